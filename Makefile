@@ -1,0 +1,34 @@
+# Thin job control: every step is a udalshift, pytest or signoff command.
+# make lib   characterise the CI sample from nothing and write its Liberty (the main job)
+# make test  what CI runs: the sample, both sample signoff runs, the pending list, the unit tests
+PYTHON ?= python3.11
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+.PHONY: install lib samples test signoff pending release
+
+install: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+lib: install
+	$(PY) -m udalshift lib --scope sample
+
+# Renew the committed samples from a fresh build (signoff's [[rebuilt]] holds them to it).
+samples: lib
+	cp build/sample/lib/udalshift_asap7_seq_tt_25c.lib build/sample/lib/udalshift_asap7_seq_eol_125c.lib lib/samples/
+
+signoff: lib
+	signoff run signoff/sample_nominal.toml
+	signoff run signoff/sample_shifted.toml
+
+pending: install
+	$(PY) -m udalshift pending
+
+test: signoff pending
+	$(PY) -m pytest -q
+
+release: install
+	@echo "make release: not built yet (signoff/pending brief:release:configurations)"; exit 1

@@ -1,0 +1,48 @@
+"""Pin capacitance picks the largest over the other input's states, whichever state that is."""
+
+import re
+
+import pytest
+
+from udalshift import kit, spice
+from udalshift.cell import netlist, pincap
+
+VDD = 0.7
+
+
+def corner(tmp_path) -> netlist.Corner:
+    cell = kit.Cell("DFFHQNx2_ASAP7_75t_L", ["VSS", "VDD", "CLK", "D", "QN"], "", [])
+    return netlist.Corner("tt_25c", 25.0, VDD, False, cell, tmp_path / "cell.sp",
+                          tmp_path / "models.pm", tmp_path / "osdi", {})
+
+
+def fake_run(monkeypatch, caps: dict):
+    """spice.run answering each pin_cap deck with the charges of caps[level of the held input]:
+    (rise, fall) capacitance in fF, as q_rise = -C*vdd and q_fall = +C*vdd."""
+    def run(deck, files, osdi, may_fail=(), expect=(), build=None):
+        pin = re.search(r"integ i\(v(\w+)\)", deck).group(1)
+        held = re.search(r"\bd0=(\d)" if pin == "clk" else r"\bclk0=(\d)", deck).group(1)
+        rise, fall = caps[int(held)]
+        return {"values": {"q_rise": -rise * VDD * 1e-15, "q_fall": fall * VDD * 1e-15},
+                "failed": []}
+    monkeypatch.setattr(spice, "run", run)
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+@pytest.mark.parametrize("caps", [
+    {0: (0.60, 0.50), 1: (0.45, 0.55)},      # rise largest in the first state, fall in the second
+    {0: (0.45, 0.55), 1: (0.60, 0.50)},      # and the other way round
+])
+def test_largest_over_states(tmp_path, cfg, monkeypatch, pin, caps):
+    fake_run(monkeypatch, caps)
+    got = pincap.pin(corner(tmp_path), cfg, pin, 20.0, 1.44)
+    assert got["rise_capacitance"] == pytest.approx(0.60)
+    assert got["fall_capacitance"] == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("caps", [{0: (-0.6, 0.5), 1: (0.6, 0.5)}, {0: (0.6, 0.5), 1: (0.6, -0.5)}],
+                         ids=["rise", "fall"])
+def test_charge_of_wrong_sign_fails(tmp_path, cfg, monkeypatch, caps):
+    fake_run(monkeypatch, caps)
+    with pytest.raises(spice.SimulationError, match="wrong sign"):
+        pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)

@@ -1,0 +1,76 @@
+"""The netlist a corner is characterised on: the kit's cell, or the kit's cell with every transistor
+carrying its mean end-of-life shift. Both are written under build/<scope>/netlists/<corner>/."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..shift import defect, gate_source
+
+
+@dataclass
+class Corner:
+    """What every deck of one (cell, corner) needs."""
+    name: str
+    temp: float
+    vdd: float
+    shifted: bool
+    cell: kit.Cell
+    netlist: Path
+    models: Path
+    osdi: Path
+    shifts: dict           # transistor -> dVth (V); empty for a kit corner
+
+    @property
+    def files(self) -> list[Path]:
+        return [self.models, self.netlist]
+
+
+def mean_shifts(cfg: dict, cell: kit.Cell, models: Path) -> dict[str, float]:
+    """Each transistor's mean shift eta*NT (V), on its total fins."""
+    text = models.read_text()
+    out = {}
+    for t in cell.transistors:
+        hfin, tfin = kit.fin_geometry(text, t.model)
+        si = defect.inputs(cfg, t.polarity, hfin, tfin)
+        area = kit.width(t.nfin, hfin, tfin) * t.l
+        out[t.name] = defect.mean_shift(area, si)
+    return out
+
+
+def prepare(cfg: dict, cell_name: str, corner: str, scope_dir: Path) -> Corner:
+    if corner not in cfg["corners"]:
+        raise kit.KitError(f"corner {corner} is not in the configuration")
+    spec = cfg["corners"][corner]
+    models = kit.kit_file(cfg["kit"]["models"])
+    osdi = kit.kit_file(cfg["kit"]["osdi"])
+    cell = kit.read_cell(cfg, cell_name)
+    shifts = mean_shifts(cfg, cell, models) if spec["shifted"] else {}
+    if spec["shifted"]:
+        head = (f"* {cell_name} with every transistor's mean end-of-life threshold shift eta*NT on\n"
+                f"* each finger's gate (defect-centric model; Not and eta_ref are ASSUMED inputs).\n"
+                f"* Written by udalshift.cell.netlist from the kit's .sp; shifts in V:\n")
+        head += "".join(f"*   {t}: {v * 1e3:.3f} mV\n" for t, v in shifts.items())
+        body = gate_source.shifted_subckts(cell, shifts)
+    else:
+        head = (f"* {cell_name} as in the kit's .sp, devices renamed for the OSDI BSIM-CMG.\n"
+                f"* Written by udalshift.cell.netlist.\n")
+        body = cell.subckts
+    path = (scope_dir / "netlists" / corner / f"{cell_name}.sp").resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = head + body
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return Corner(corner, float(spec["temp"]), float(cfg["supply"]["vdd"]), bool(spec["shifted"]),
+                  cell, path, models, osdi, shifts)
+
+
+def deck_values(c: Corner, tmax_ps: float) -> dict:
+    """Placeholders common to every cell deck."""
+    return {
+        "cell": c.cell.name, "corner": c.name, "models": c.models, "netlist": c.netlist,
+        "temp": c.temp, "vdd": c.vdd, "ports": " ".join(c.cell.ports), "tmax": f"{tmax_ps}e-12",
+        "vmid": 0.5 * c.vdd, "vlow": 0.1 * c.vdd, "vhigh": 0.9 * c.vdd,
+    }

@@ -1,0 +1,140 @@
+"""Write one Liberty library per corner: the header read from the kit, then each characterised cell
+with its NLDM delay and transition tables, setup and hold constraint tables and pin capacitances."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+@dataclass
+class CellModel:
+    """Everything measured for one flop at one corner (times in ps, capacitances in fF)."""
+    name: str
+    area: float
+    clock: str
+    data: str
+    out: str
+    slews: list             # delay index_1: input_net_transition
+    loads: list             # delay index_2: total_output_net_capacitance
+    delay: dict             # cell_rise, cell_fall, rise_transition, fall_transition -> [slew][load]
+    constraint_slews: list  # index_1 constrained pin, index_2 related pin
+    constraints: dict       # (timing_type, rise_constraint|fall_constraint) -> [d slew][clk slew]
+    caps: dict = field(default_factory=dict)   # pin -> {rise_capacitance, fall_capacitance}
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.4f}".rstrip("0").rstrip(".") if abs(x) >= 1e-4 else "0"
+
+
+def _index(values) -> str:
+    return '"' + ", ".join(_fmt(v) for v in values) + '"'
+
+
+def _values(table: np.ndarray, pad: str) -> str:
+    rows = [_index(r) for r in np.atleast_2d(table)]
+    return f"values ( \\\n{pad}  " + f", \\\n{pad}  ".join(rows) + f" \\\n{pad});"
+
+
+def _table(kind: str, template: str, i1, i2, table, pad: str) -> list[str]:
+    return [f"{pad}{kind} ({template}) {{",
+            f"{pad}  index_1 ({_index(i1)});",
+            f"{pad}  index_2 ({_index(i2)});",
+            f"{pad}  {_values(table, pad + '  ')}",
+            f"{pad}}}"]
+
+
+def _templates(cells: list[CellModel]) -> tuple[dict, list[str]]:
+    """One template per distinct index; names say their size."""
+    names, lines = {}, []
+    for c in cells:
+        for kind, i1, i2, v1, v2 in (
+                ("delay", c.slews, c.loads, "input_net_transition", "total_output_net_capacitance"),
+                ("constraint", c.constraint_slews, c.constraint_slews,
+                 "constrained_pin_transition", "related_pin_transition")):
+            key = (kind, tuple(i1), tuple(i2))
+            if key in names:
+                continue
+            name = f"{kind}_template_{len(i1)}x{len(i2)}"
+            if name in names.values():
+                name += f"_{len(names)}"
+            names[key] = name
+            lines += [f"  lu_table_template ({name}) {{",
+                      f"    variable_1 : {v1};", f"    variable_2 : {v2};",
+                      f"    index_1 ({_index(i1)});", f"    index_2 ({_index(i2)});", "  }"]
+    return names, lines
+
+
+def cell_lines(c: CellModel, templates: dict) -> list[str]:
+    dt = templates[("delay", tuple(c.slews), tuple(c.loads))]
+    ct = templates[("constraint", tuple(c.constraint_slews), tuple(c.constraint_slews))]
+    out = [f"  cell ({c.name}) {{", f"    area : {_fmt(c.area)};",
+           "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+           "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }",
+           "    ff (IQ, IQN) {", f'      clocked_on : "{c.clock}";', f'      next_state : "{c.data}";', "    }"]
+    for pin in (c.clock, c.data):
+        cap = c.caps[pin]
+        out += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == c.clock:
+            out.append("      clock : true;")
+        out += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                f"      capacitance : {_fmt(max(cap.values()))};",
+                f"      rise_capacitance : {_fmt(cap['rise_capacitance'])};",
+                f"      fall_capacitance : {_fmt(cap['fall_capacitance'])};",
+                f"      max_transition : {_fmt(max(c.slews))};"]
+        if pin == c.data:
+            for timing_type in ("setup_rising", "hold_rising"):
+                out += ["      timing () {", f'        related_pin : "{c.clock}";',
+                        f"        timing_type : {timing_type};"]
+                for constraint in ("rise_constraint", "fall_constraint"):
+                    out += _table(constraint, ct, c.constraint_slews, c.constraint_slews,
+                                  c.constraints[(timing_type, constraint)], "        ")
+                out.append("      }")
+        out.append("    }")
+    out += [f"    pin ({c.out}) {{", "      direction : output;", '      function : "IQN";',
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+            f"      max_capacitance : {_fmt(max(c.loads))};",
+            "      timing () {", f'        related_pin : "{c.clock}";',
+            "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        out += _table(kind, dt, c.slews, c.loads, c.delay[kind], "        ")
+    out += ["      }", "    }", "  }"]
+    return out
+
+
+def library(name: str, comment: list[str], header: dict, corner: str, temp: float, vdd: float,
+            cells: list[CellModel]) -> str:
+    cond = f"PVT_{str(vdd).replace('.', 'P')}V_{str(int(temp)).replace('-', 'M')}C"
+    cap_unit = header["capacitive_load_unit"]
+    lines = ["/*"] + [f" * {c}" for c in comment] + [" */", f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             f'  time_unit : "{header["time_unit"]}";',
+             f'  voltage_unit : "{header["voltage_unit"]}";',
+             f'  current_unit : "{header["current_unit"]}";',
+             f'  leakage_power_unit : "{header["leakage_power_unit"]}";',
+             f'  pulling_resistance_unit : "{header["pulling_resistance_unit"]}";',
+             f"  capacitive_load_unit ({_fmt(cap_unit[0])}, {cap_unit[1]});",
+             f"  voltage_map (VDD, {_fmt(vdd)});", "  voltage_map (VSS, 0);"]
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library"):
+        lines.append(f"  {key} : {_fmt(header[key])};")
+    lines += ["  nom_process : 1;", f"  nom_temperature : {_fmt(temp)};", f"  nom_voltage : {_fmt(vdd)};",
+              f"  operating_conditions ({cond}) {{", "    process : 1;",
+              f"    temperature : {_fmt(temp)};", f"    voltage : {_fmt(vdd)};", "  }",
+              f"  default_operating_conditions : {cond};"]
+    templates, tlines = _templates(cells)
+    lines += tlines
+    for c in cells:
+        lines += cell_lines(c, templates)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)

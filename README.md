@@ -1,0 +1,47 @@
+# udal-shift
+
+Liberty for ASAP7 sequential cells at end of life. udal-shift runs ngspice over the kit's extracted
+cell netlists with every transistor's threshold shifted by the defect-centric model (random trapped
+charge: RTN and BTI), and writes Liberty (NLDM, and LVF sigma in a later release) that OpenSTA and
+Yosys read, for -40 to 125 C. Every figure comes from the project's own ngspice runs; no table of a
+shipped library is copied.
+
+## Two commands
+
+    make lib     # the main job, from nothing: characterise the CI sample and write its Liberty
+    make test    # what CI runs: the sample, both sample signoff runs, the pending list, the tests
+
+`make lib` writes build/sample/lib/udalshift_asap7_seq_{tt_25c,eol_125c}.lib (DFFHQNx2_ASAP7_75t_L
+at 25 C on the kit's netlist and at 125 C with the end-of-life shift), the netlists it simulated and a
+Verilog model per cell. `make samples` copies the two libraries to lib/samples/, where they are
+committed and held to a fresh build by signoff's [[rebuilt]].
+
+## Tools it needs
+
+- ngspice 45, with the kit's BSIM-CMG OSDI library;
+- OpenSTA (`sta`) and Yosys, which read the written Liberty;
+- `signoff`, the project's sign-off: `signoff run signoff/sample_nominal.toml` and
+  `signoff run signoff/sample_shifted.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF
+  OPEN means every failing item stands on signoff/pending;
+- Python 3.11 (the Makefile makes a venv under build/ with the pinned packages of pyproject.toml).
+
+Kit files are found from `$PDK_ROOT` (models, OSDI library, .sp and .cdl netlists) and `$FLOW_HOME`
+(the shipped SEQ Liberty, for its header and index, and the LEF, for cell areas). A missing variable,
+file or tool stops the run with a message that names it.
+
+## Assumed inputs
+
+The kit ships no ageing or variability data. The shift model's inputs, the trap density Not and the
+per-trap shift eta_ref of a one-fin device, are the client's assumed inputs in config/asap7.toml, not
+fitted to any kit; every shifted Liberty header states them. The method is in docs/method.md.
+
+## Cells
+
+The brief names six cells. Built so far: DFFHQNx2_ASAP7_75t_L. The other five are rows of
+signoff/pending; among them DFFASRHQNx1_ASAP7_75t_SL, which stands in for ASYNC_DFFHx1_ASAP7_75t_SL
+(the kit lacks it).
+
+## What is not done
+
+signoff/pending lists every figure, cell, corner, arc class and fault of the brief not built or met
+yet, with its reason. `make test` prints it.

@@ -1,0 +1,92 @@
+# Method
+
+What udal-shift does to turn the kit's transistor netlists into Liberty, as built now. Parts of the
+plan not built yet stand on signoff/pending.
+
+## Netlists (udalshift/kit.py, udalshift/cell/netlist.py)
+
+The cell is the kit's extracted .sp subcircuit with the PM_ parasitic subcircuits it instantiates
+(resistors and coupling capacitors as extracted), devices renamed N... and W= dropped for the OSDI
+BSIM-CMG, which takes nfin and L. Ports keep the .sp's order (VSS VDD CLK D QN for the sample flop).
+
+Fingers are grouped into transistors: each device terminal is resolved to its net through the PM_
+subcircuit that lists it, and devices of one model on the same gate, channel and bulk nets are one
+transistor. The grouping is held to the kit's .cdl (count, fins, and which ports each transistor
+touches); DFFHQNx2_ASAP7_75t_L gives the .cdl's 24 transistors from 26 devices, its 6-fin QN drivers
+each made of two 3-fin devices.
+
+## Shift (udalshift/shift/)
+
+The defect-centric model of the second paper ("Evaluation of Parameter Dependence of Random
+Telegraph Noise Using Circuit-level Simulations", Sec. 3.2 to 3.5): a transistor of gate area
+A = W*L holds a Poisson number of traps of mean NT = Not*A, each shifting the threshold by an
+exponential amount of mean eta; the mean shift is eta*NT (its eq. (8)), the variance 2*eta^2*NT.
+W = nfin*(2*hfin + tfin) with hfin and tfin read from the model card (32 nm, 6.5 nm in 7nm_TT.pm).
+
+Area scaling of eta. The second paper's eq. (3) writes eta proportional to 1/sqrt(W*L). The project
+takes eta = eta_ref*A_ref/A instead (second review of the plan, case 4): a transistor of n fins on
+one set of nets is n one-fin devices in parallel, so its equivalent shift is the mean of n one-fin
+shifts, with the one-fin mean and 1/sqrt(n) of its sigma. Under 1/sqrt(A) the mean would grow as
+sqrt(n) with sigma unchanged, which no set of parallel fins can give. With eta proportional to 1/A
+the mean shift eta*NT = eta_ref*Not*A_ref does not depend on area, and sigma = eta*sqrt(2*NT) falls
+as 1/sqrt(A).
+
+Inputs (config/asap7.toml), ASSUMED, not fitted to any kit: NMOS Not = 5e11 cm^-2, eta_ref = 4 mV;
+PMOS Not = 8e11 cm^-2, eta_ref = 5 mV; A_ref the one-fin device at L = 20 nm. The mean shift is then
+28.2 mV on every NMOS and 56.4 mV on every PMOS (the comment at the head of each shifted netlist lists
+them per transistor).
+
+The shift is applied as a series source on every finger's gate: Vsh g g_sh DC v with v = +dVth for
+NMOS and -dVth for PMOS, so that a positive shift weakens both. The end-of-life corners use each
+transistor's mean shift; the sampler and the sigma tables are later work (signoff/pending).
+
+## Decks (udalshift/decks/, udalshift/spice.py)
+
+Deck templates with @name@ placeholders; each run in its own folder under build/runs/, ngspice in
+batch with one thread, the kit's 7nm_TT.pm and bsimcmg.osdi, `.option reltol=1e-4 method=gear`, a
+largest time step of 2 ps. Every input starts low at t = 0 (the flop's operating point does not
+converge with D high and CLK low at t = 0) and moves to its level before the first edge. Inputs are
+straight ramps of full swing slew/0.8 (the kit header's 10% and 90% slew thresholds, derate 1);
+delays are taken between 50% points.
+
+Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
+its caller, any ngspice error, a non-zero exit, a missing or non-finite value raises SimulationError
+naming the run folder. Results are cached by the deck's text and the bytes of every file it reads.
+
+## Clock-to-output delay and transition (udalshift/cell/delay.py, decks/arc_delay.sp)
+
+One deck per slew row, every load of the row in one ngspice process (alterparam and reset). A fast
+clock edge stores D = 0; the first measured clock edge stores D = 1 (QN falls: cell_fall,
+fall_transition), the second stores D = 0 (QN rises: cell_rise, rise_transition); both measured edges
+have the point's slew. Each point also checks that QN starts and ends each edge at the rails. The
+index is the kit's for the cell (slew 5 to 320 ps, load 1.44 to 92.16 fF).
+
+## Setup and hold (udalshift/cell/constraint.py, decks/constraint.sp)
+
+One transient per trial. The offset x runs between 50% points and is signed so that a larger x is
+safer (setup: D before the clock; hold: D after it). A trial passes when QN is past 50% toward its
+expected level no later than 1.1 times its clock-to-QN delay at a long offset (300 ps), stays past 50%
+to 200 ps later and ends within 10% of the rail; the judgement reads node voltages at fixed times, so
+a failing trial completes. The reference delay comes from a trial at the long offset, which must pass.
+The setup or hold is the least passing x, found by a search that confirms a passing upper and a
+failing lower end before it bisects, widens each end at most 4 times, stops at 0.1 ps, and raises
+when no bracket forms or 24 trials are spent. Hold is judged with the flop storing the opposite of
+the old D, so that keeping the old value is an output edge.
+
+The constraint tables are a 4 x 4 sub-grid (5, 20, 80, 320 ps) of the kit's 7 x 7 slew index, D
+(constrained pin) by CLK (related pin), with QN loaded by the smallest load of the delay index.
+
+## Pin capacitance (udalshift/cell/pincap.py, decks/pin_cap.sp)
+
+Charge drawn from the pin's source over each 20 ps edge, over the supply, with the other input held
+low and then high; the larger of the two states is written as rise_capacitance and
+fall_capacitance, and capacitance is the larger of those.
+
+## Liberty (udalshift/liberty/)
+
+The header (units, thresholds, slew derate) is read from the kit's shipped SEQ Liberty with
+liberty-parser, and held to what the decks assume; the cell's delay index is read from its tables
+there; cell area is the SIZE of the kit's LEF macro. No value table of the kit's is written. One
+library per corner, each with a comment naming the command that wrote it and, for a shifted corner,
+the assumed inputs. A Verilog model per cell carries the function and a specify block whose delays
+and checks lie inside the written tables, for signoff's logic and liberty checks.
