@@ -10,7 +10,6 @@ import pytest
 
 from udalshift import kit, spice
 
-CASES = Path(__file__).resolve().parent / "cases"
 CELL = "DFFHQNx2_ASAP7_75t_L"
 
 

@@ -17,13 +17,16 @@ def run(build, osdi, files=()):
 
 
 @pytest.mark.parametrize("garble", [
-    b'{"values": {"half_time": 5e-09}, "fai',    # cut short
-    b"\x00\xff\xfe\x00",                           # not text
-    b"[1, 2]",                                   # JSON, but not an object
+    b'{"values": {"half_time": 5e-09}, "fai',  # cut short
+    b"\x00\xff\xfe\x00",  # not text
+    b"[1, 2]",  # JSON, but not an object
 ], ids=["cut-short", "binary", "list"])
 def test_garbled_entry_is_removed_and_run_again(tmp_path, osdi, garble):
     first = run(tmp_path, osdi)
     (entry,) = (tmp_path / "cache").glob("*.json")
+    entry.write_bytes(garble)
+    assert cache.load(entry.parent, entry.stem) is None
+    assert not entry.exists()
     entry.write_bytes(garble)
     decks = spice.COUNTS["decks"]
     assert run(tmp_path, osdi) == first
@@ -31,8 +34,6 @@ def test_garbled_entry_is_removed_and_run_again(tmp_path, osdi, garble):
     assert json.loads(entry.read_text()) == first
 
 
-@pytest.mark.xfail(strict=True, reason="cache.load accepts any JSON object: an entry without "
-                   "'values' and 'failed' is returned as a result (KeyError in spice.run)")
 def test_entry_that_is_not_a_result_is_removed_and_run_again(tmp_path, osdi):
     first = run(tmp_path, osdi)
     (entry,) = (tmp_path / "cache").glob("*.json")

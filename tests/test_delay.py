@@ -1,4 +1,5 @@
-"""One clock-to-QN point of delay.row against a deck written by hand (tests/cases/clk_to_qn_point.sp)."""
+"""One clock-to-QN point of delay.row against a second simulation: the deck written by hand in
+tests/cases/clk_to_qn_point.sp."""
 
 from pathlib import Path
 

@@ -12,7 +12,8 @@ COMMITTED = Path(pending.__file__).resolve().parent.parent / "signoff" / "pendin
 
 def write(tmp_path, *rows) -> Path:
     path = tmp_path / "pending"
-    path.write_text("# a comment\n\nbrief:m3:arc:leakage   not built yet\n" + "".join(r + "\n" for r in rows))
+    path.write_text("# a comment\n\nbrief:m3:arc:leakage   not built yet\n"
+                    + "".join(r + "\n" for r in rows))
     return path
 
 

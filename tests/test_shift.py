@@ -1,4 +1,5 @@
-"""Threshold shifts: the defect-centric mean and sigma, and the series gate sources that carry them."""
+"""Threshold shifts: the defect-centric mean and sigma, and the series gate sources that carry
+them."""
 
 import math
 import re
@@ -10,9 +11,9 @@ from udalshift import kit, spice
 from udalshift.shift import defect, gate_source
 
 PAIR = (Path(__file__).resolve().parent / "cases" / "gate_source_pair.sp").read_text()
-HFIN, TFIN, L = 32e-9, 6.5e-9, 20e-9
+HFIN, TFIN = 32e-9, 6.5e-9
 
-# made-up inputs, so that the hand calculation below does not follow the project's configuration
+# inputs written here, so that the hand calculation below does not change with config/asap7.toml
 SHIFT = {"nmos": {"not_per_cm2": 5.0e11, "eta_ref_mv": 4.0}, "ref_nfin": 1, "ref_l_nm": 20.0}
 
 
@@ -74,7 +75,7 @@ def test_negative_input_fails(key):
 
 
 @pytest.mark.parametrize("shift", [
-    {},                                                                  # no [shift]
+    {},                                                                  # empty [shift]
     {"ref_nfin": 1, "ref_l_nm": 20.0},                                   # no nmos
     dict(SHIFT, nmos={"not_per_cm2": 5.0e11}),                           # no eta_ref_mv
     dict(SHIFT, nmos={"not_per_cm2": "many", "eta_ref_mv": 4.0}),        # not a number

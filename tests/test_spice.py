@@ -52,3 +52,14 @@ def test_parse_refuses_non_finite_value(text):
 def test_parse_refuses_garbled_output(output):
     with pytest.raises(spice.SimulationError):
         spice.parse(output, expect=["delay"])
+
+
+def test_node_voltage_blocks_are_read_in_order():
+    out = ("* Intermediate Transient Solution\n.ic v(qn) = 0.7\n.ic v(xdut.n1) = 1e-06\n"
+           "* Intermediate Transient Solution\n.ic v(qn) = 2e-06\n")
+    assert spice.parse(out)["nodes"] == [{"qn": 0.7, "xdut.n1": 1e-06}, {"qn": 2e-06}]
+
+
+def test_node_voltage_outside_a_block_fails():
+    with pytest.raises(spice.SimulationError, match="outside a block"):
+        spice.parse(".ic v(qn) = 0.7\n")

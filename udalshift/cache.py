@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import tempfile
 from pathlib import Path
@@ -28,10 +29,14 @@ def load(folder: Path, k: str) -> dict | None:
         return None
     try:
         data = json.loads(path.read_text())
-        if not isinstance(data, dict):
-            raise ValueError("not an object")
+        values, failed = data["values"], data["failed"]
+        if not (isinstance(values, dict) and isinstance(failed, list)
+                and all(isinstance(v, float) and math.isfinite(v) for v in values.values())
+                and all(isinstance(n, str) for n in failed)
+                and all(isinstance(b, dict) for b in data.get("nodes", []))):
+            raise ValueError("not a result")
         return data
-    except (ValueError, OSError):
+    except (ValueError, OSError, KeyError, TypeError):
         path.unlink(missing_ok=True)
         return None
 

@@ -20,6 +20,9 @@ from . import cache
 from .kit import ROOT, tool
 
 DECKS = Path(__file__).resolve().parent / "decks"
+# A guard against a hung simulator (a transient that stalls on a tiny time step), far above the
+# longest deck here (about 2 minutes); a run that reaches it is a failure, never a result.
+HUNG_S = 1200
 BUILD = ROOT / "build"
 
 
@@ -50,6 +53,9 @@ def fill(text: str, values: dict) -> str:
 
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# node voltages written by wrnodev: ".ic v(node) = value", one block per file, each opened by a comment
+NODE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$")
+NODE_BLOCK = "* Intermediate Transient Solution"
 FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed", re.I)
 MEAS_ERROR = re.compile(r"^\s*Error:\s+measure\s+(\w+)\s", re.I)
 BAD = re.compile(r"error|timestep too small|aborted|fatal|singular|no simulations run|"
@@ -57,10 +63,21 @@ BAD = re.compile(r"error|timestep too small|aborted|fatal|singular|no simulation
 
 
 def parse(output: str, may_fail=(), expect=()) -> dict:
-    """Figures printed as "name = value"; failed measurements must match a may_fail pattern."""
+    """Figures printed as "name = value"; failed measurements must match a may_fail pattern. Node
+    voltages that a deck prints from wrnodev files come back as a list of blocks, in order."""
     values: dict[str, float] = {}
     failed: list[str] = []
+    nodes: list[dict[str, float]] = []
     for line in output.splitlines():
+        if line.startswith(NODE_BLOCK):
+            nodes.append({})
+            continue
+        n = NODE.match(line)
+        if n:
+            if not nodes:
+                raise SimulationError(f"node voltage outside a block: {line.strip()}")
+            nodes[-1][n.group(1)] = float(n.group(2))
+            continue
         f = FAILED.match(line)
         if f:
             name = f.group(1).lower()
@@ -88,7 +105,10 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
         name = name.lower()
         if name not in values and name not in failed:
             raise SimulationError(f"measurement {name} is missing from the output")
-    return {"values": values, "failed": failed}
+    result = {"values": values, "failed": failed}
+    if nodes:
+        result["nodes"] = nodes
+    return result
 
 
 def spiceinit(osdi: Path) -> str:
@@ -117,8 +137,11 @@ def run(deck: str, files: list[Path], osdi: Path, may_fail=(), expect=(),
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
+    try:
+        proc = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=HUNG_S)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish within {HUNG_S} s (a hung run)", folder) from None
     out = proc.stdout + "\n" + proc.stderr
     (folder / "ngspice.out").write_text(out)
     with _lock:

@@ -10,7 +10,8 @@
 vdd vdd 0 0.7
 vss vss 0 0
 * measured clock edges are full-swing ramps of 25 ps: 20 ps from 10% to 90%
-vclk clk 0 pwl(0 0 100p 0 110p 0.7 200p 0.7 210p 0 500p 0 525p 0.7 800p 0.7 810p 0 1100p 0 1125p 0.7)
+vclk clk 0 pwl(0 0 100p 0 110p 0.7 200p 0.7 210p 0
++ 500p 0 525p 0.7 800p 0.7 810p 0 1100p 0 1125p 0.7)
 vd d 0 pwl(0 0 300p 0 325p 0.7 900p 0.7 925p 0)
 cl qn 0 5.76f
 * the kit's port order: VSS VDD CLK D QN

@@ -1,7 +1,8 @@
-* One NMOS and one PMOS (nfin = 1, L = 20 nm) at 0.7 V across the channel, each gate behind a
-* series source as udalshift.shift.gate_source writes it: Vsh <gate> <gate>_sh DC <value>.
-* Filled in by the test: @models@, the gate drives @vgs_n@ and @vsg_p@ (V, magnitude), and the
-* series sources @vsh_n@ and @vsh_p@ (V).
+* One NMOS and one PMOS (nmos_lvt, pmos_lvt, nfin = 1, L = 20 nm), 0.7 V from drain to source, each
+* gate behind a series source written as udalshift.shift.gate_source writes it:
+* Vsh <gate> <gate>_sh DC <value>. The test fills in @models@, the gate drives @vgs_n@ (Vgs) and
+* @vsg_p@ (Vsg), and the series sources @vsh_n@ and @vsh_p@; ngspice loads the OSDI BSIM-CMG from
+* .spiceinit.
 .include @models@
 .temp 25
 
@@ -20,7 +21,7 @@ Np1 dp gp_sh sp sp pmos_lvt L=20n nfin=1
 
 .control
 op
-* drain currents as magnitudes: out of vdn's + terminal into the NMOS, into vdp's + terminal
+* drain current magnitudes: out of vdn's + terminal into the NMOS, out of the PMOS into vdp's +
 let id_n = -i(vdn)
 let id_p = i(vdp)
 print id_n

@@ -1,5 +1,6 @@
 """Clock-to-output delay and output transition of a rising-edge flop with an inverting output, over
-the slew x load grid: cell_rise, cell_fall, rise_transition, fall_transition (ps).
+the slew x load grid: cell_rise, cell_fall, rise_transition, fall_transition (ps), and the supply
+energy of each clock edge, from which udalshift.cell.power takes the internal power.
 
 One deck per slew row measures every load of that row in one ngspice process (alterparam and
 reset), so the rows can run side by side and each loads the models once."""
@@ -20,7 +21,8 @@ def row(c: Corner, cfg: dict, slew_ps: float, loads_ff: list[float]) -> dict[str
                   loads=" ".join(f"{x}e-15" for x in loads_ff))
     deck = spice.fill(spice.template("arc_delay"), values)
     n = len(loads_ff)
-    names = [f"{f}_{k}" for f in FIGURES + ("before1", "after1", "before2", "after2") for k in range(n)]
+    names = [f"{f}_{k}" for f in FIGURES + ("before1", "after1", "before2", "after2",
+                                             "q1", "q2", "w1", "w2") for k in range(n)]
     res = spice.run(deck, c.files, c.osdi, expect=names)
     v = res["values"]
     hi, lo = 0.9 * c.vdd, 0.1 * c.vdd
@@ -31,4 +33,10 @@ def row(c: Corner, cfg: dict, slew_ps: float, loads_ff: list[float]) -> dict[str
             raise spice.SimulationError(
                 f"{c.cell.name} {c.name}: output did not switch rail to rail at slew {slew_ps} ps, "
                 f"load {loads_ff[k]} fF")
-    return {f: [v[f"{f}_{k}"] * 1e12 for k in range(n)] for f in FIGURES}
+    out = {f: [v[f"{f}_{k}"] * 1e12 for k in range(n)] for f in FIGURES}
+    # supply energy (fJ) and window (ps) of edge 1 (output falls) and edge 2 (output rises)
+    out["supply_fall_fj"] = [-c.vdd * v[f"q1_{k}"] * 1e15 for k in range(n)]
+    out["supply_rise_fj"] = [-c.vdd * v[f"q2_{k}"] * 1e15 for k in range(n)]
+    out["window_fall_ps"] = [v[f"w1_{k}"] * 1e12 for k in range(n)]
+    out["window_rise_ps"] = [v[f"w2_{k}"] * 1e12 for k in range(n)]
+    return out

@@ -5,7 +5,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option reltol=1e-4 method=gear
+.option method=gear
 
 .param vdd=@vdd@ slew=10p cload=1f
 .param tr='slew/0.8'
@@ -19,14 +19,16 @@ vss VSS 0 0
 * clock: one fast edge to store D = 0, then the two measured edges
 vclk @clock@ 0 pwl(0 0 20p 0 30p {vdd} 100p {vdd} 110p 0 {ta} 0 {ta+tr} {vdd} {ta+tr+tw} {vdd}
 + {ta+2*tr+tw} 0 {tb} 0 {tb+tr} {vdd})
-* data: low for the first edge, high for edge 1, low again for edge 2
-vd @data@ 0 pwl(0 0 150p 0 160p {vdd} {ta+tr+tw/2} {vdd} {ta+tr+tw/2+10p} 0)
+* data: low for the first edge, high for edge 1, low again for edge 2 (it falls while the clock is
+* low, outside both measured windows)
+vd @data@ 0 pwl(0 0 150p 0 160p {vdd} {ta+2*tr+1.5*tw} {vdd} {ta+2*tr+1.5*tw+10p} 0)
 cl @out@ 0 {cload}
 xdut @ports@ @cell@
 
 .control
 set num_threads=1
-* each point's figures are named by k = slew index * number of loads + load index
+* each point's figures are named by k = slew index * number of loads + load index; q1 and q2 are
+* the supply charge over each measured edge's window, w1 and w2 the windows' lengths
 let k = 0
 foreach s @slews@
   foreach c @loads@
@@ -45,6 +47,12 @@ foreach s @slews@
     meas tran after1_$&k find v(@out@) at=$&ta_end
     meas tran before2_$&k find v(@out@) at=$&tb
     meas tran after2_$&k find v(@out@) at=$&tend
+    meas tran q1_$&k integ i(vdd) from=$&ta to=$&ta_end
+    meas tran q2_$&k integ i(vdd) from=$&tb to=$&tend
+    let w1 = ta_end - ta
+    let w2 = tend - tb
+    echo "w1_$&k = $&w1"
+    echo "w2_$&k = $&w2"
     meas tran cell_fall_$&k trig v(@clock@) val=@vmid@ td=$&ta rise=1 targ v(@out@) val=@vmid@ td=$&ta fall=1
     meas tran fall_transition_$&k trig v(@out@) val=@vhigh@ td=$&ta fall=1 targ v(@out@) val=@vlow@ td=$&ta fall=1
     meas tran cell_rise_$&k trig v(@clock@) val=@vmid@ td=$&tb rise=1 targ v(@out@) val=@vmid@ td=$&tb rise=1

@@ -7,7 +7,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option reltol=1e-4 method=gear
+.option method=gear
 
 .param vdd=@vdd@
 .param trc='@clk_slew@/0.8'

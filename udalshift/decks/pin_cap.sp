@@ -1,10 +1,12 @@
-* udal-shift pin_cap: @cell@ at @corner@, input capacitance of @pin@ as charge over swing.
-* Inputs start low (a clean operating point) and move to their held levels by 40 ps; the pin then
-* rises at 200 ps and falls at 600 ps with a straight ramp of @slew@ s (10% to 90%).
+* udal-shift pin_cap: @cell@ at @corner@, input capacitance of @pin@ as charge over swing, and the
+* supply energy of its edges when the output does not switch. Inputs start low (a clean operating
+* point); D goes to its first level (20 ps), a clock pulse (40 to 110 ps) stores it, the clock goes
+* to its first level (150 ps); the pin then rises at 300 ps and falls at 700 ps with a straight
+* ramp of @slew@ s (10% to 90%).
 .include @models@
 .include @netlist@
 .temp @temp@
-.option reltol=1e-4 method=gear
+.option method=gear
 
 .param vdd=@vdd@
 .param tr='@slew@/0.8'
@@ -13,18 +15,23 @@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vclk CLK 0 pwl(0 0 20p 0 30p {clk0*vdd} 200p {clk0*vdd} {200p+tr} {clk1*vdd} 600p {clk1*vdd} {600p+tr} {clk0*vdd})
-vd D 0 pwl(0 0 20p 0 30p {d0*vdd} 200p {d0*vdd} {200p+tr} {d1*vdd} 600p {d1*vdd} {600p+tr} {d0*vdd})
+vclk CLK 0 pwl(0 0 40p 0 50p {vdd} 100p {vdd} 110p 0 150p 0 160p {clk0*vdd}
++ 300p {clk0*vdd} {300p+tr} {clk1*vdd} 700p {clk1*vdd} {700p+tr} {clk0*vdd})
+vd D 0 pwl(0 0 20p 0 30p {d0*vdd} 300p {d0*vdd} {300p+tr} {d1*vdd} 700p {d1*vdd} {700p+tr} {d0*vdd})
 cl QN 0 @cload@
 xdut @ports@ @cell@
 
 .control
 set num_threads=1
-tran 1p 1000p 0 @tmax@
-* charge drawn from the pin's source on each edge (the source's current is negative while it
-* charges the pin)
-meas tran q_rise integ i(v@pin@) from=150p to=550p
-meas tran q_fall integ i(v@pin@) from=550p to=999p
+tran 1p 1100p 0 @tmax@
+* charge drawn from the pin's source and from the supply over each edge's window (a source's
+* current is negative while it drives current into the cell), and the output's level
+meas tran q_rise integ i(v@pin@) from=250p to=650p
+meas tran q_fall integ i(v@pin@) from=650p to=1099p
+meas tran qdd_rise integ i(vdd) from=250p to=650p
+meas tran qdd_fall integ i(vdd) from=650p to=1099p
+meas tran out_min min v(QN) from=250p to=1099p
+meas tran out_max max v(QN) from=250p to=1099p
 quit
 .endc
 .end

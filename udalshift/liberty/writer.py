@@ -1,5 +1,6 @@
 """Write one Liberty library per corner: the header read from the kit, then each characterised cell
-with its NLDM delay and transition tables, setup and hold constraint tables and pin capacitances."""
+with its NLDM delay and transition tables, setup, hold and min_pulse_width tables, pin capacitances,
+leakage per state and internal power."""
 
 from __future__ import annotations
 
@@ -23,6 +24,10 @@ class CellModel:
     constraint_slews: list  # index_1 constrained pin, index_2 related pin
     constraints: dict       # (timing_type, rise_constraint|fall_constraint) -> [d slew][clk slew]
     caps: dict = field(default_factory=dict)   # pin -> {rise_capacitance, fall_capacitance}
+    pulse_width: dict = field(default_factory=dict)   # (rise|fall_constraint, when) -> [clk slew]
+    leakage: list = field(default_factory=list)       # [{clk, d, q, power_pw}], q stored
+    output_power: dict = field(default_factory=dict)  # rise_power, fall_power -> [slew][load] (fJ)
+    pin_power: dict = field(default_factory=dict)     # pin -> {rise_power, fall_power} (fJ)
 
 
 def _fmt(x: float) -> str:
@@ -64,13 +69,46 @@ def _templates(cells: list[CellModel]) -> tuple[dict, list[str]]:
             lines += [f"  lu_table_template ({name}) {{",
                       f"    variable_1 : {v1};", f"    variable_2 : {v2};",
                       f"    index_1 ({_index(i1)});", f"    index_2 ({_index(i2)});", "  }"]
+        for kind, i1 in (("mpw", c.constraint_slews),):
+            key = (kind, tuple(i1), ())
+            if key not in names:
+                names[key] = f"mpw_constraint_template_{len(i1)}"
+                lines += [f"  lu_table_template ({names[key]}) {{",
+                          "    variable_1 : constrained_pin_transition;",
+                          f"    index_1 ({_index(i1)});", "  }"]
+        key = ("power", tuple(c.slews), tuple(c.loads))
+        if key not in names:
+            names[key] = f"power_template_{len(c.slews)}x{len(c.loads)}"
+            lines += [f"  power_lut_template ({names[key]}) {{",
+                      "    variable_1 : input_transition_time;",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({_index(c.slews)});", f"    index_2 ({_index(c.loads)});", "  }"]
     return names, lines
+
+
+def _when(clk: int, d: int, q: int, c: CellModel) -> str:
+    """A state as a Liberty condition; the output is the inverse of the stored value."""
+    return " & ".join([("" if clk else "!") + c.clock, ("" if d else "!") + c.data,
+                       ("!" if q else "") + c.out])
+
+
+def _table1(kind: str, template: str, i1, values, pad: str) -> list[str]:
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(i1)});",
+            f"{pad}  values ({_index(values)});", f"{pad}}}"]
 
 
 def cell_lines(c: CellModel, templates: dict) -> list[str]:
     dt = templates[("delay", tuple(c.slews), tuple(c.loads))]
     ct = templates[("constraint", tuple(c.constraint_slews), tuple(c.constraint_slews))]
+    mt = templates[("mpw", tuple(c.constraint_slews), ())]
+    pt = templates[("power", tuple(c.slews), tuple(c.loads))]
+    leak = [s["power_pw"] for s in c.leakage]
     out = [f"  cell ({c.name}) {{", f"    area : {_fmt(c.area)};",
+           f"    cell_leakage_power : {_fmt(sum(leak) / len(leak))};"]
+    for s in c.leakage:
+        out += ["    leakage_power () {", f'      when : "{_when(s["clk"], s["d"], s["q"], c)}";',
+                f"      value : {_fmt(s['power_pw'])};", "    }"]
+    out += [
            "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
            "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }",
            "    ff (IQ, IQN) {", f'      clocked_on : "{c.clock}";', f'      next_state : "{c.data}";', "    }"]
@@ -84,6 +122,20 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
                 f"      rise_capacitance : {_fmt(cap['rise_capacitance'])};",
                 f"      fall_capacitance : {_fmt(cap['fall_capacitance'])};",
                 f"      max_transition : {_fmt(max(c.slews))};"]
+        if pin == c.clock:
+            for when in ("D", "!D"):
+                out += ["      timing () {", f'        related_pin : "{c.clock}";',
+                        "        timing_type : min_pulse_width;", f'        when : "{when}";',
+                        f'        sdf_cond : "{when.replace("!", "~")}";']
+                for constraint in ("rise_constraint", "fall_constraint"):
+                    out += _table1(constraint, mt, c.constraint_slews,
+                                   c.pulse_width[(constraint, when)], "        ")
+                out.append("      }")
+        pp = c.pin_power[pin]
+        out += ["      internal_power () {",
+                f"        rise_power (scalar) {{ values (\"{_fmt(pp['rise_power'])}\"); }}",
+                f"        fall_power (scalar) {{ values (\"{_fmt(pp['fall_power'])}\"); }}",
+                "      }"]
         if pin == c.data:
             for timing_type in ("setup_rising", "hold_rising"):
                 out += ["      timing () {", f'        related_pin : "{c.clock}";',
@@ -100,6 +152,9 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
             "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         out += _table(kind, dt, c.slews, c.loads, c.delay[kind], "        ")
+    out += ["      }", "      internal_power () {", f'        related_pin : "{c.clock}";']
+    for kind in ("rise_power", "fall_power"):
+        out += _table(kind, pt, c.slews, c.loads, c.output_power[kind], "        ")
     out += ["      }", "    }", "  }"]
     return out
 

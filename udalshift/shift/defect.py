@@ -32,7 +32,7 @@ class ShiftInputs:
     def __post_init__(self):
         for name in ("not_per_cm2", "eta_ref_v", "area_ref_m2"):
             v = getattr(self, name)
-            if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+            if isinstance(v, bool) or not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
                 raise KitError(f"shift input {name} must be a finite number >= 0, not {v!r}")
         if self.area_ref_m2 == 0:
             raise KitError("shift input area_ref_m2 must be above 0")

@@ -90,3 +90,30 @@ there; cell area is the SIZE of the kit's LEF macro. No value table of the kit's
 library per corner, each with a comment naming the command that wrote it and, for a shifted corner,
 the assumed inputs. A Verilog model per cell carries the function and a specify block whose delays
 and checks lie inside the written tables, for signoff's logic and liberty checks.
+
+## Clock pulse width (udalshift/cell/pulse.py, decks/pulse_width.sp)
+
+min_pulse_width on CLK: the narrowest high pulse (rise_constraint) and low pulse (fall_constraint),
+each with D = 1 (when "D") and D = 0 (when "!D"), at each clock slew of the constraint sub-grid. A
+high pulse stores D at its rising edge; a low pulse opens the master and its rising edge stores D.
+The pulse has ramps of full swing slew/0.8, cut to a triangle of the same 50% width when it is
+narrower than a ramp. A pulse passes as a constraint trial does: the output reaches the new value no
+later than 1.1 times its clock-to-QN delay after a long pulse, stays there and ends at the rail (so
+a pulse after which the slave only barely regenerates fails; second review of the plan, case 2).
+The width is found by the constraint search.
+
+## Leakage (udalshift/cell/leakage.py, decks/leakage.sp)
+
+Each of the 8 states of CLK, D and the stored value is set by a transient (the value is stored by a
+clock edge, then the inputs take the state's levels) and read at 2.9 ns, when every node has settled:
+the power drawn from the supply and from both inputs, -V*I summed. Written as one leakage_power
+group per state (when over CLK, D and QN) and cell_leakage_power as their mean.
+
+## Internal power (udalshift/cell/power.py)
+
+The delay deck integrates the supply current over each measured clock edge's window (the data edge
+lies outside both windows). The output's rise_power and fall_power are that energy less the leakage
+of the state the edge leaves over the window, and less the load's C*V^2 on the rising edge, where
+the supply charges the load. An input's rise_power and fall_power come from the pin deck's windows,
+with the output not switching (the deck stores the held D first, and fails if the output moves), as
+the mean over the other input's two states.
