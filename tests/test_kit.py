@@ -58,3 +58,20 @@ def test_finger_gate_on_another_net_fails_the_cdl_check(cfg, raw):
 def test_missing_cell_fails(cfg):
     with pytest.raises(kit.KitError, match="no subcircuit"):
         kit.read_cell(cfg, "NOCELLx1_ASAP7_75t_L")
+
+
+def test_missing_kit_variable_is_named(monkeypatch, cfg):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match=r"\$PDK_ROOT is not set"):
+        kit.kit_file(cfg["kit"]["models"])
+
+
+def test_missing_kit_file_is_named(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="nokit.pm is missing"):
+        kit.kit_file("$PDK_ROOT/nokit.pm")
+
+
+def test_wrong_kit_cell_name_fails():
+    with pytest.raises(kit.KitError, match="does not end in"):
+        kit.flavour("nokit_inv")

@@ -16,15 +16,17 @@ def corner(tmp_path) -> netlist.Corner:
                           tmp_path / "models.pm", tmp_path / "osdi", {})
 
 
-def fake_run(monkeypatch, caps: dict):
+def fake_run(monkeypatch, caps: dict, out=(0.0, 0.0)):
     """spice.run answering each pin_cap deck with the charges of caps[level of the held input]:
-    (rise, fall) capacitance in fF, as q_rise = -C*vdd and q_fall = +C*vdd."""
+    (rise, fall) capacitance in fF, as q_rise = -C*vdd and q_fall = +C*vdd; the output's least and
+    greatest level are out."""
     def run(deck, files, osdi, may_fail=(), expect=(), build=None):
         pin = re.search(r"integ i\(v(\w+)\)", deck).group(1)
         held = re.search(r"\bd0=(\d)" if pin == "clk" else r"\bclk0=(\d)", deck).group(1)
         rise, fall = caps[int(held)]
-        return {"values": {"q_rise": -rise * VDD * 1e-15, "q_fall": fall * VDD * 1e-15},
-                "failed": []}
+        return {"values": {"q_rise": -rise * VDD * 1e-15, "q_fall": fall * VDD * 1e-15,
+                           "qdd_rise": -1e-15, "qdd_fall": -0.5e-15,
+                           "out_min": out[0], "out_max": out[1]}, "failed": []}
     monkeypatch.setattr(spice, "run", run)
 
 
@@ -46,3 +48,14 @@ def test_charge_of_wrong_sign_fails(tmp_path, cfg, monkeypatch, caps):
     fake_run(monkeypatch, caps)
     with pytest.raises(spice.SimulationError, match="wrong sign"):
         pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)
+
+
+@pytest.mark.parametrize("out, ok", [((0.0, 0.069), True), ((0.0, 0.071), False)])
+def test_output_that_moves_fails(tmp_path, cfg, monkeypatch, out, ok):
+    """The pin's edges must not switch the output (10% of the supply), or its energy is not passive."""
+    fake_run(monkeypatch, {0: (0.6, 0.5), 1: (0.6, 0.5)}, out)
+    if ok:
+        pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)
+    else:
+        with pytest.raises(spice.SimulationError, match="output switched"):
+            pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)

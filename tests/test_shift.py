@@ -104,3 +104,20 @@ def test_gate_source_acts_as_lower_vgs(tmp_path, models, osdi):
     for s, low, f in zip(shifted, lowered, fresh):
         assert s == pytest.approx(low, rel=1e-3)
         assert s < 0.95 * f
+
+
+SIX = (Path(__file__).resolve().parent / "cases" / "six_fins.sp").read_text()
+
+
+@pytest.mark.parametrize("vgs", [0.45, 0.7])
+def test_six_fins_take_the_mean_shift(tmp_path, models, osdi, vgs):
+    """Six one-fin devices with their own shifts draw the current of one six-fin device with their
+    mean shift (above threshold, within 1%), so a six-fin transistor's mean shift is the one-fin
+    mean; under eta proportional to 1/sqrt(A) it would be sqrt(6) = 2.45 times that."""
+    deck = spice.fill(SIX, {"models": models, "vgs": vgs})
+    v = spice.run(deck, [models], osdi, expect=["id_fins", "id_six"], build=tmp_path)["values"]
+    assert v["id_fins"] == pytest.approx(v["id_six"], rel=0.01)
+    # the mean-shift device is far from one carrying sqrt(6) times the mean
+    far = spice.fill(SIX.replace("vm g gm DC 0.030", "vm g gm DC 0.0735"), {"models": models, "vgs": vgs})
+    w = spice.run(far, [models], osdi, expect=["id_fins", "id_six"], build=tmp_path)["values"]
+    assert w["id_six"] < 0.9 * v["id_fins"]

@@ -105,9 +105,12 @@ The width is found by the constraint search.
 ## Leakage (udalshift/cell/leakage.py, decks/leakage.sp)
 
 Each of the 8 states of CLK, D and the stored value is set by a transient (the value is stored by a
-clock edge, then the inputs take the state's levels) and read at 2.9 ns, when every node has settled:
-the power drawn from the supply and from both inputs, -V*I summed. Written as one leakage_power
-group per state (when over CLK, D and QN) and cell_leakage_power as their mean.
+clock edge, then the inputs take the state's levels), whose node voltages at 3 ns are written out
+(wrnodev). An operating point started from them (.nodeset) gives the settled currents: some inner
+nodes of a stack settle over far longer than a transient can run (the state CLK=0 D=0 stored 1 still
+drew 3604 pW at 3 ns, and 2131 pW at its operating point, in the tt_25c runs of 2026-12-19). The power
+is drawn from the supply and both inputs, -V*I summed. Written as one leakage_power group per state
+(when over CLK, D and QN) and cell_leakage_power as their mean.
 
 ## Internal power (udalshift/cell/power.py)
 

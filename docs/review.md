@@ -24,11 +24,34 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 
 ## Second review (cases from reading the plan)
 
+Each case, whether it held for the plan, and what was done. The plan is the project's architecture as
+first written; the fixes are in this project's code and in the pending rows named.
+
 | case | finding, in short | state |
 |---|---|---|
-| 1 | a clock gate's runt GCLK pulse passes a setup or hold trial judged at fixed times | not built yet: the rule (a disabled trial fails if GCLK rises above 10% of VDD at any time of the CLK-high phase) is in the pending row brief:m3:cell:ICGx3_ASAP7_75t_SL. The flop's trials already read the output's extreme over the judging window (decks/constraint.sp, vmax and vmin), not only its value at one time |
-| 2 | a minimum pulse width passed with the state barely right and a slow output | not built yet: the rule (right state and clock-to-output within 10% of the long-pulse value) is in the pending row brief:m3:arc:min_pulse_width |
-| 3 | no LVF sigma on latch D-to-Q, preset and clear arcs | not built yet: the rule (ocv_sigma on every delay arc) is in the pending row brief:m3:sigma-tables |
-| 4 | eta proportional to 1/sqrt(A) gives larger transistors a larger mean shift with the same sigma | fixed: eta = eta_ref*A_ref/A (udalshift/shift/defect.py; docs/method.md, Shift); tests/test_shift.py holds the 1-fin and 6-fin mean and sigma to a hand calculation |
-| 5 | an importance-sampling gate passing with no failing samples | not built yet: the rule (effective size and largest weight over failing samples only; none fails) is in the pending row brief:m3:importance-sampling |
-| 6 | importance sampling extended to lower supplies, where failures are common | not built yet: the rule (extend from the comparison supply upwards towards 0.70 V, the gate at each supply) is in the pending row brief:m3:importance-sampling |
+| 1 | a clock gate's runt GCLK pulse passes a setup or hold trial judged at fixed times | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (a disabled trial fails if GCLK rises above 10% of VDD at any time of the CLK-high phase) is in the pending row brief:m3:cell:ICGx3_ASAP7_75t_SL. The flop's trials already read the output's extreme over the judging window (decks/constraint.sp, vmax and vmin), not only its value at one time |
+| 2 | a minimum pulse width passed with the state barely right and a slow output | held, and fixed for the clock of DFFHQNx2_ASAP7_75t_L: a pulse passes only with the right state and clock-to-QN within 10% of its long-pulse value (udalshift/cell/pulse.py; tests/test_pulse.py). Shown by the run below. SETN and RESETN pulses come with DFFASRHQNx1_ASAP7_75t_SL (pending row brief:m3:cell:DFFASRHQNx1_ASAP7_75t_SL) |
+| 3 | no LVF sigma on latch D-to-Q, preset and clear arcs | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (ocv_sigma on every delay arc) is in the pending row brief:m3:sigma-tables |
+| 4 | eta proportional to 1/sqrt(A) gives larger transistors a larger mean shift with the same sigma | held, and fixed: eta = eta_ref*A_ref/A (udalshift/shift/defect.py; docs/method.md, Shift). Shown by tests/test_shift.py::test_six_fins_take_the_mean_shift: six one-fin NMOS with shifts of 20 to 40 mV (mean 30 mV) draw the current of one six-fin NMOS shifted by 30 mV within 0.03% at Vgs = 0.45 V (ngspice, tests/cases/six_fins.sp); the same file holds the 1-fin and 6-fin mean and sigma to a hand calculation |
+| 5 | an importance-sampling gate passing with no failing samples | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (effective size and largest weight over failing samples only; none fails) is in the pending row brief:m3:importance-sampling |
+| 6 | importance sampling extended to lower supplies, where failures are common | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (extend from the comparison supply upwards towards 0.70 V, the gate at each supply) is in the pending row brief:m3:importance-sampling |
+
+### Case 2, the run that shows it
+
+udalshift.cell.pulse.trial at CLK slew 5 ps and QN load 1.44 fF, searched by constraint.search once
+with the judging time 500 ps after the storing edge (the state alone) and once at 1.1 times the
+long-pulse clock-to-QN (the rule built), run on 2026-12-19 on the sample netlists:
+
+| corner | pulse | when | long-pulse clock-to-QN (ps) | state alone: width (ps), its clock-to-QN | with the rule: width (ps) |
+|---|---|---|---|---|---|
+| tt_25c | high | D | 44.99 | 37.03, 44.62 (-0.8%) | 37.03 |
+| tt_25c | high | !D | 44.21 | 28.83, 46.52 (+5.2%) | 28.83 |
+| tt_25c | low | D | 44.99 | 14.45, 62.41 (+38.7%) | 14.77 |
+| tt_25c | low | !D | 44.21 | 19.30, 62.54 (+41.5%) | 20.78 |
+| eol_125c | high | D | 54.41 | 44.84, 53.90 (-0.9%) | 44.84 |
+| eol_125c | high | !D | 53.32 | 34.06, 56.01 (+5.1%) | 34.06 |
+| eol_125c | low | D | 54.40 | 17.97, 94.73 (+74.2%) | 18.67 |
+| eol_125c | low | !D | 53.31 | 23.98, 105.41 (+97.7%) | 25.94 |
+
+A low pulse judged by its state alone would be written up to 2 ps short, where the flop's
+clock-to-QN is up to twice its table value.
