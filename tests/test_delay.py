@@ -1,4 +1,4 @@
-"""One clock-to-QN point of delay.row against a second simulation: the deck written by hand in
+"""One clock-to-QN point of delay.row against a second simulation: the deck written for the test in
 tests/cases/clk_to_qn_point.sp."""
 
 from pathlib import Path

@@ -53,5 +53,5 @@ def test_trial_from_a_wrong_first_state_fails(monkeypatch, cfg, cell, models, os
     c = Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, {})
     monkeypatch.setattr(spice, "run", _fake({"before": 0.0, "judged": 0.0, "vmax": 0.0,
                                              "vmin": 0.0, "final": 0.0, "clock_to_out": 4e-11}))
-    with pytest.raises(spice.SimulationError, match="first state"):
+    with pytest.raises(spice.SimulationError, match="initial state"):
         pulse.trial(c, cfg, pulse.Pulse("rise_constraint", "D", 1), 5.0, 30.0, 40.0, 1.44)

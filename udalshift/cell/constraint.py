@@ -117,16 +117,23 @@ def trial(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slew: float, x_ps
     res = spice.run(deck, c.files, c.osdi, may_fail=["clock_to_out"],
                     expect=["before", "judged", "vmax", "vmin", "final", "clock_to_out"])
     v = res["values"]
-    start_high = kind.out_edge == "fall"
-    if (v["before"] > 0.9 * c.vdd) != start_high or not (v["before"] > 0.9 * c.vdd or v["before"] < 0.1 * c.vdd):
-        raise spice.SimulationError(
-            f"{c.cell.name} {c.name} {kind.timing_type} {kind.constraint}: the flop did not hold "
-            f"its initial state before the clock edge (output {v['before']:.3f} V)")
-    mid = 0.5 * c.vdd
-    if kind.out_edge == "fall":
-        ok = v["judged"] < mid and v["vmax"] < mid and v["final"] < 0.1 * c.vdd
+    return judge(v, c.vdd, kind.out_edge,
+                 f"{c.cell.name} {c.name} {kind.timing_type} {kind.constraint}")
+
+
+def judge(v: dict, vdd: float, out_edge: str, what: str) -> dict:
+    """A trial's verdict from its node voltages: the output must start at the rail it leaves, be
+    past 50% toward the other at the judging time, stay past it, and end within 10% of that rail.
+    An output that did not start at the right rail is a failed set-up, not a failed trial."""
+    start_high = out_edge == "fall"
+    if (v["before"] > 0.5 * vdd) != start_high or 0.1 * vdd < v["before"] < 0.9 * vdd:
+        raise spice.SimulationError(f"{what}: the flop did not hold its initial state before the "
+                                    f"clock edge (output {v['before']:.3f} V)")
+    mid = 0.5 * vdd
+    if out_edge == "fall":
+        ok = v["judged"] < mid and v["vmax"] < mid and v["final"] < 0.1 * vdd
     else:
-        ok = v["judged"] > mid and v["vmin"] > mid and v["final"] > 0.9 * c.vdd
+        ok = v["judged"] > mid and v["vmin"] > mid and v["final"] > 0.9 * vdd
     tcq = v.get("clock_to_out")
     return {"pass": ok, "tcq_ps": None if tcq is None else tcq * 1e12}
 

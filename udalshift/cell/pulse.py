@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import spice
-from .constraint import search
+from .constraint import judge, search
 from .netlist import Corner, deck_values
 
 
@@ -65,18 +65,8 @@ def trial(c: Corner, cfg: dict, p: Pulse, slew: float, width: float, tcq_ps: flo
     res = spice.run(spice.fill(spice.template("pulse_width"), values), c.files, c.osdi,
                     may_fail=["clock_to_out"],
                     expect=["before", "judged", "vmax", "vmin", "final", "clock_to_out"])
-    v = res["values"]
-    mid = 0.5 * c.vdd
-    old_out_high = p.d_new == 1           # the inverting output before the pulse
-    if (v["before"] > mid) != old_out_high or 0.1 * c.vdd < v["before"] < 0.9 * c.vdd:
-        raise spice.SimulationError(f"{c.cell.name} {c.name} pulse {p}: the flop did not hold its "
-                                    f"first state (output {v['before']:.3f} V)")
-    if p.d_new:
-        ok = v["judged"] < mid and v["vmax"] < mid and v["final"] < 0.1 * c.vdd
-    else:
-        ok = v["judged"] > mid and v["vmin"] > mid and v["final"] > 0.9 * c.vdd
-    tcq = v.get("clock_to_out")
-    return {"pass": ok, "tcq_ps": None if tcq is None else tcq * 1e12}
+    return judge(res["values"], c.vdd, "fall" if p.d_new else "rise",
+                 f"{c.cell.name} {c.name} pulse {p.constraint} when {p.when}")
 
 
 def point(c: Corner, cfg: dict, p: Pulse, slew: float, start: float, step: float,
