@@ -103,7 +103,7 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
     mt = templates[("mpw", tuple(c.constraint_slews), ())]
     pt = templates[("power", tuple(c.slews), tuple(c.loads))]
     leak = [s["power_pw"] for s in c.leakage]
-    out = [f"  cell ({c.name}) {{", f"    area : {_fmt(c.area)};",
+    out = [f"  cell ({c.name}) {{", f"    area : {c.area:g};",
            f"    cell_leakage_power : {_fmt(sum(leak) / len(leak))};"]
     for s in c.leakage:
         out += ["    leakage_power () {", f'      when : "{_when(s["clk"], s["d"], s["q"], c)}";',
