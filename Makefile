@@ -1,11 +1,12 @@
 # Thin job control: every step is a udalshift, pytest or signoff command.
 # make lib   characterise the CI sample from nothing and write its Liberty (the main job)
-# make test  what CI runs: the sample, both sample signoff runs, the pending list, the unit tests
+# make test  what CI runs: the sample, both sample signoff runs, the own checks, the pending list,
+#            the unit tests
 PYTHON ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: install lib samples test signoff pending release
+.PHONY: install lib samples test signoff check pending release
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -24,10 +25,14 @@ signoff: lib
 	signoff run signoff/sample_nominal.toml
 	signoff run signoff/sample_shifted.toml
 
+# the project's own checks that are built (the others stand on signoff/pending)
+check: lib
+	$(PY) -m udalshift check kit-constraints
+
 pending: install
 	$(PY) -m udalshift pending
 
-test: signoff pending
+test: signoff check pending
 	$(PY) -m pytest -q
 
 release: install

@@ -2,6 +2,7 @@
 
     udalshift lib [--scope sample]     characterise the scope's cells at its corners, write Liberty
     udalshift pending                  print signoff/pending; fail if an accuracy gate stands on it
+    udalshift check kit-constraints    the sample's setup and hold against the kit's, per entry
 """
 
 from __future__ import annotations
@@ -13,6 +14,7 @@ import time
 from pathlib import Path
 
 from . import kit, pending, pool, spice
+from .check.kit_constraints import CheckError
 from .kit import ROOT
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"
@@ -117,6 +119,24 @@ def lib(scope: str) -> int:
     return 0
 
 
+def check_kit_constraints(scope: str) -> int:
+    """At the kit's corner (tt_25c), every cell of the scope."""
+    from .check import kit_constraints as kc
+
+    cfg = kit.load_config()
+    failed = 0
+    for cell in cfg["scopes"][scope]["cells"]:
+        built = ROOT / "build" / scope / "lib" / "udalshift_asap7_seq_tt_25c.lib"
+        v = kc.run(built, kit.seq_liberty_path(cfg, cell), cell)
+        w = v["worst"]
+        print(f"check kit-constraints {cell} tt_25c: {'PASS' if v['pass'] else 'FAIL'}: median of "
+              f"error / max(25% of kit, 2 ps) is {v['median_ratio']:.3f} (bound 1); {v['within']} of "
+              f"{v['entries']} entries within; worst {w.table} at {w.index}: {w.ours:.2f} ps against "
+              f"the kit's {w.kit:.2f} ps")
+        failed += not v["pass"]
+    return 1 if failed else 0
+
+
 def show_pending(path: Path) -> int:
     rows = pending.read(path)
     print(f"signoff/pending: {len(rows)} rows")
@@ -132,13 +152,18 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("lib", help="characterise a scope's cells and write its Liberty")
     p.add_argument("--scope", default="sample")
     sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
+    c = sub.add_parser("check", help="the project's own checks")
+    c.add_argument("what", choices=["kit-constraints"])
+    c.add_argument("--scope", default="sample")
     args = ap.parse_args(argv)
     try:
         if args.command == "lib":
             return lib(args.scope)
         if args.command == "pending":
             return show_pending(ROOT / "signoff" / "pending")
-    except (kit.KitError, spice.SimulationError, pending.PendingError) as e:
+        if args.command == "check":
+            return check_kit_constraints(args.scope)
+    except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError) as e:
         print(f"udalshift: {e}", file=sys.stderr)
         return 1
     return 2

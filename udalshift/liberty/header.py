@@ -70,9 +70,10 @@ def read(path: Path) -> dict:
 def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
     """Slew and load index of the cell's first delay table (cell_rise) in the kit's library."""
     lib = _library(path)
-    c = lib.get_group("cell", cell)
-    if c is None:
-        raise KitError(f"kit Liberty {path} has no cell {cell}")
+    found = [g for g in lib.get_groups("cell") if str(g.args[0]).strip('"') == cell]
+    if len(found) != 1:
+        raise KitError(f"kit Liberty {path} has {len(found)} cells named {cell}, not one")
+    c = found[0]
     for pin in c.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             for table in timing.get_groups("cell_rise"):

@@ -1,0 +1,95 @@
+"""The own check of setup and hold against the kit, per entry by max(25% of the kit's value, 2 ps)."""
+
+import numpy as np
+import pytest
+
+from udalshift.check import kit_constraints as kc
+
+KINDS = kc.KINDS
+
+
+def grid(values_by_kind: dict, index=(5.0, 20.0)) -> dict:
+    return {k: (list(index), list(index), np.array(v, dtype=float)) for k, v in values_by_kind.items()}
+
+
+def test_ratio_by_hand():
+    # 10 ps against the kit's 4 ps: error 6 over the 2 ps floor, 3; 30 against 20: 10 over 5, 2
+    assert kc.Entry("t", (5, 5), 10.0, 4.0).ratio == pytest.approx(3.0)
+    assert kc.Entry("t", (5, 5), 30.0, 20.0).ratio == pytest.approx(2.0)
+    assert kc.Entry("t", (5, 5), -3.0, -20.0).ratio == pytest.approx(17.0 / 5.0)
+
+
+def entries_with_ratios(ratios):
+    """Entries against a kit value of 40 ps (bound 10 ps) with the given error ratios."""
+    return [kc.Entry("t", (i, 0), 40.0 + 10.0 * r, 40.0) for i, r in enumerate(ratios)]
+
+
+@pytest.mark.parametrize("middle, ok", [(0.999, True), (1.001, False)])
+def test_median_just_either_side_of_the_bound(middle, ok):
+    v = kc.verdict(entries_with_ratios([0.1, 0.2, middle, 5.0, 6.0]))
+    assert v["median_ratio"] == pytest.approx(middle)
+    assert v["pass"] is ok
+
+
+@pytest.mark.parametrize("ratios", [[0.5, 4.0, 0.2], [4.0, 0.5, 0.2]])
+def test_worst_entry_in_either_order(ratios):
+    assert kc.verdict(entries_with_ratios(ratios))["worst"].ratio == pytest.approx(4.0)
+
+
+def test_entries_pair_the_same_index():
+    ours = grid({k: [[1, 2], [3, 4]] for k in KINDS})
+    kit = {k: ([5.0, 10.0, 20.0], [5.0, 10.0, 20.0],
+               np.array([[10, 0, 20], [0, 0, 0], [30, 0, 40]], dtype=float)) for k in KINDS}
+    e = kc.entries(ours, kit)
+    assert [(x.index, x.ours, x.kit) for x in e[:4]] == [
+        ((5.0, 5.0), 1.0, 10.0), ((5.0, 20.0), 2.0, 20.0), ((20.0, 5.0), 3.0, 30.0), ((20.0, 20.0), 4.0, 40.0)]
+
+
+def test_index_off_the_kit_grid_fails():
+    ours = grid({k: [[1, 2], [3, 4]] for k in KINDS}, index=(5.0, 15.0))
+    kit = grid({k: [[1, 2], [3, 4]] for k in KINDS}, index=(5.0, 20.0))
+    with pytest.raises(kc.CheckError, match="not on the kit's grid"):
+        kc.entries(ours, kit)
+
+
+LIB = """library (x) {
+  cell (C) {
+    pin (D) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (t) { index_1 ("5, 20"); index_2 ("5, 20"); values ("1, 2", "3, 4"); }
+        fall_constraint (t) { index_1 ("5, 20"); index_2 ("5, 20"); values ("5, 6", "7, 8"); }
+      }
+      %s
+    }
+  }
+}
+"""
+HOLD = """timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (t) { index_1 ("5, 20"); index_2 ("5, 20"); values ("-1, -2", "-3, -4"); }
+        fall_constraint (t) { index_1 ("5, 20"); index_2 ("5, 20"); values ("9, 10", "11, 12"); }
+      }"""
+
+
+def test_tables_read_from_liberty():
+    t = kc.tables(LIB % HOLD, "C", "test")
+    assert t[("hold_rising", "rise_constraint")][2].tolist() == [[-1, -2], [-3, -4]]
+    assert t[("setup_rising", "fall_constraint")][0] == [5.0, 20.0]
+
+
+def test_missing_table_fails():
+    with pytest.raises(kc.CheckError, match="no hold_rising rise_constraint, hold_rising fall_constraint"):
+        kc.tables(LIB % "", "C", "test")
+
+
+def test_garbled_or_missing_input_fails(tmp_path):
+    with pytest.raises(kc.CheckError, match="does not parse"):
+        kc.tables("library (x) { cell (C) {", "C", "test")
+    with pytest.raises(kc.CheckError, match="0 cells named nokit"):
+        kc.tables(LIB % HOLD, "nokit", "test")
+    (tmp_path / "kit.lib").write_text(LIB % HOLD)
+    with pytest.raises(kc.CheckError, match="missing"):
+        kc.run(tmp_path / "built.lib", tmp_path / "kit.lib", "C")

@@ -14,7 +14,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 | DR5 | a search converging to the edge of a bracket that does not hold the answer | udalshift/cell/constraint.py search: both ends confirmed, counted widening, SimulationError with no bracket; tests/test_search.py |
 | DR6 | importance-sampling weights and comparison supply | pending: brief:m3:importance-sampling, brief:m3:check-sampling |
 | DR7 | a failed measure of a failing trial aborting the search | decks/constraint.sp judges by node voltages at fixed times; clock_to_out is the only may-fail measure; tests/test_spice.py (one may-fail and one unexpected failed measure) |
-| DR8 | a pure-percentage kit median on constraints | pending: brief:m3:check-kit-constraints (per entry max(25%, 2 ps), at the median) |
+| DR8 | a pure-percentage kit median on constraints | udalshift check kit-constraints (udalshift/check/kit_constraints.py), run by CI: per entry max(25% of the kit's value, 2 ps), the median of error over bound at most 1; tests/test_kit_constraints.py (entries just inside and outside, the worst in both orders) |
 | DR9 | the cost of sampled write tests | pending: brief:m3:write-test, brief:m3:check-sampling |
 | DR10 | sigma of constraints by a full search per transistor | pending: brief:m3:sigma-tables, brief:m3:sensitivity (linearised at the boundary) |
 | DR11 | the cost of the Monte Carlo sigma check | pending: brief:m3:check-sigma |
