@@ -14,7 +14,12 @@ shipped library is copied.
 `make lib` writes build/sample/lib/udalshift_asap7_seq_{tt_25c,eol_125c}.lib (DFFHQNx2_ASAP7_75t_L
 at 25 C on the kit's netlist and at 125 C with the end-of-life shift), the netlists it simulated and a
 Verilog model per cell. `make samples` copies the two libraries to lib/samples/, where they are
-committed and held to a fresh build by signoff's [[rebuilt]].
+committed and held to a fresh build by signoff's [[rebuilt]]. reports/sample.md is the short report
+of one such build (its runs, the assumed inputs, each transistor's shift, the range of each table).
+
+`make test` also runs the project's own checks that are built (`udalshift check kit-constraints`)
+and prints signoff/pending. On a clean clone it took 5.8 minutes on 8 cores and 17.0 minutes on 2
+(runs of 2026-12-19; 1,797 ngspice decks, 1,895 transient analyses).
 
 ## Tools it needs
 
