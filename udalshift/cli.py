@@ -71,8 +71,9 @@ def lib(scope: str) -> int:
     (scope_dir / "run.json").write_text(json.dumps(counts, indent=1) + "\n")
     (scope_dir / "report.md").write_text(build.report(cfg, scope, GENERATOR.format(scope=scope),
                                                       models, counts))
-    print(f"udalshift lib {scope}: {counts['decks']} ngspice decks ({counts['analyses']} transient "
-          f"analyses), {counts['cached']} from the cache, {counts['minutes']} min on {counts['jobs']} jobs")
+    print(f"udalshift lib {scope}: {counts['decks']} ngspice decks ({counts['analyses']} analyses, "
+          f"transient or operating point), {counts['cached']} from the cache, {counts['minutes']} min "
+          f"on {counts['jobs']} jobs")
     return 0
 
 

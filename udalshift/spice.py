@@ -26,7 +26,8 @@ HUNG_S = 1200
 BUILD = ROOT / "build"
 
 
-# Counted over this process: decks run, transient analyses run, decks answered from the cache.
+# Counted over this process: decks run, analyses run (transient or operating point), decks
+# answered from the cache.
 COUNTS = {"decks": 0, "analyses": 0, "cached": 0}
 _lock = threading.Lock()
 

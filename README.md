@@ -19,7 +19,7 @@ of one such build (its runs, the assumed inputs, each transistor's shift, the ra
 
 `make test` also runs the project's own checks that are built (`udalshift check kit-constraints`)
 and prints signoff/pending. On a clean clone it took 5.8 minutes on 8 cores and 17.0 minutes on 2
-(runs of 2026-12-19; 1,797 ngspice decks, 1,895 transient analyses).
+(runs of 2026-12-19; 1,797 ngspice decks, 1,895 analyses, transient or operating point).
 
 ## Tools it needs
 

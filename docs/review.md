@@ -8,7 +8,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 | id | finding, in short | shown fixed by, or pending as |
 |---|---|---|
 | DR1 | configurations listed corners and cells that CI does not build | CI runs signoff/sample_nominal.toml (tt_25c) and signoff/sample_shifted.toml (eol_125c), each with its locked limits and one cell; the release configurations are pending (brief:release:configurations) |
-| DR2 | CI budget, and a pool sized by the host's cores | udalshift/pool.py sizes the pool from os.sched_getaffinity; tests/test_pool.py; CI's counted runs and minutes are printed by `make lib` (build/sample/run.json). A clean clone under taskset -c 0,1 took 17.0 minutes in all, the characterisation 15.1 minutes on 2 jobs (1,797 decks, 1,895 transient analyses; 2026-12-19) |
+| DR2 | CI budget, and a pool sized by the host's cores | udalshift/pool.py sizes the pool from os.sched_getaffinity; tests/test_pool.py; CI's counted runs and minutes are printed by `make lib` (build/sample/run.json). A clean clone under taskset -c 0,1 took 17.0 minutes in all, the characterisation 15.1 minutes on 2 jobs (1,797 decks, 1,895 analyses, transient or operating point; 2026-12-19) |
 | DR3 | fingers shifted one by one instead of per transistor | udalshift/kit.py groups fingers through the PM_ nets and holds the grouping to the .cdl; tests/test_kit.py (24 transistors with the .cdl's fins, and a garbled netlist that must fail) |
 | DR4 | write Vmin passing below retention | pending: brief:m3:write-test (hold-only control, both directions, confirmed-bracket bisection) |
 | DR5 | a search converging to the edge of a bracket that does not hold the answer | udalshift/cell/constraint.py search: both ends confirmed, counted widening, SimulationError with no bracket; tests/test_search.py |
