@@ -6,8 +6,9 @@ from __future__ import annotations
 from .. import spice
 from .netlist import Corner, deck_values
 
-# the deck's windows for the rising and the falling edge (ps)
-WINDOWS = (400.0, 449.0)
+# the bounds of the deck's windows (ps): the rising edge (at 300 ps) between the first two, the
+# falling edge (at 700 ps) between the last two
+WINDOW_EDGES = (250.0, 650.0, 1099.0)
 # pin -> states of the other input (its held level)
 STATES = {"CLK": [{"d": 0}, {"d": 1}], "D": [{"clk": 0}, {"clk": 1}]}
 
@@ -23,7 +24,8 @@ def pin(c: Corner, cfg: dict, name: str, slew_ps: float, cload_ff: float) -> dic
         values = deck_values(c, cfg["characterise"]["tmax_ps"])
         values.update(pin=name.lower(), slew=f"{slew_ps}e-12", cload=f"{cload_ff}e-15",
                       clk0=0 if clk is None else clk, clk1=1 if clk is None else clk,
-                      d0=0 if d is None else d, d1=1 if d is None else d)
+                      d0=0 if d is None else d, d1=1 if d is None else d,
+                      **{f"w{i}": f"{t:g}p" for i, t in enumerate(WINDOW_EDGES)})
         res = spice.run(spice.fill(spice.template("pin_cap"), values), c.files, c.osdi,
                         expect=["q_rise", "q_fall", "qdd_rise", "qdd_fall", "out_min", "out_max"])
         v = res["values"]
@@ -41,6 +43,7 @@ def pin(c: Corner, cfg: dict, name: str, slew_ps: float, cload_ff: float) -> dic
         after_rise = (1, d, q) if name == "CLK" else (clk, 1, q)
         after_fall = (0, d, q) if name == "CLK" else (clk, 0, q)
         energy.append({"rise_fj": -c.vdd * v["qdd_rise"] * 1e15, "fall_fj": -c.vdd * v["qdd_fall"] * 1e15,
-                       "window_rise_ps": WINDOWS[0], "window_fall_ps": WINDOWS[1],
+                       "window_rise_ps": WINDOW_EDGES[1] - WINDOW_EDGES[0],
+                       "window_fall_ps": WINDOW_EDGES[2] - WINDOW_EDGES[1],
                        "after_rise": after_rise, "after_fall": after_fall})
     return {"rise_capacitance": max(rise), "fall_capacitance": max(fall), "energy": energy}

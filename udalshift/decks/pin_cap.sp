@@ -26,12 +26,12 @@ set num_threads=1
 tran 1p 1100p 0 @tmax@
 * charge drawn from the pin's source and from the supply over each edge's window (a source's
 * current is negative while it drives current into the cell), and the output's level
-meas tran q_rise integ i(v@pin@) from=250p to=650p
-meas tran q_fall integ i(v@pin@) from=650p to=1099p
-meas tran qdd_rise integ i(vdd) from=250p to=650p
-meas tran qdd_fall integ i(vdd) from=650p to=1099p
-meas tran out_min min v(QN) from=250p to=1099p
-meas tran out_max max v(QN) from=250p to=1099p
+meas tran q_rise integ i(v@pin@) from=@w0@ to=@w1@
+meas tran q_fall integ i(v@pin@) from=@w1@ to=@w2@
+meas tran qdd_rise integ i(vdd) from=@w0@ to=@w1@
+meas tran qdd_fall integ i(vdd) from=@w1@ to=@w2@
+meas tran out_min min v(QN) from=@w0@ to=@w2@
+meas tran out_max max v(QN) from=@w0@ to=@w2@
 quit
 .endc
 .end
