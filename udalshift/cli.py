@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from . import kit, pending, pool, spice
-from .check.kit_constraints import CheckError
+from .check import CheckError
 from .kit import ROOT
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"

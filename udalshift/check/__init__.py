@@ -1,0 +1,2 @@
+class CheckError(Exception):
+    """An input a check cannot read, or a run it cannot make: never a pass."""

@@ -15,13 +15,11 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from . import CheckError
+
 SHARE = 0.25
 FLOOR_PS = 2.0
 KINDS = [(t, k) for t in ("setup_rising", "hold_rising") for k in ("rise_constraint", "fall_constraint")]
-
-
-class CheckError(Exception):
-    """An input the check cannot read: never a pass."""
 
 
 @dataclass
