@@ -83,7 +83,7 @@ def check_kit_constraints(scope: str) -> int:
 
     cfg = kit.load_config()
     failed = 0
-    for cell in cfg["scopes"][scope]["cells"]:
+    for cell in scope_of(cfg, scope)["cells"]:
         built = ROOT / "build" / scope / "lib" / "udalshift_asap7_seq_tt_25c.lib"
         v = kc.run(built, kit.seq_liberty_path(cfg, cell), cell)
         w = v["worst"]
@@ -92,6 +92,48 @@ def check_kit_constraints(scope: str) -> int:
               f"{v['entries']} entries within; worst {w.table} at {w.index}: {w.ours:.2f} ps against "
               f"the kit's {w.kit:.2f} ps")
         failed += not v["pass"]
+    return 1 if failed else 0
+
+
+def scope_of(cfg: dict, scope: str) -> dict:
+    if scope not in cfg["scopes"]:
+        raise kit.KitError(f"scope {scope} is not in the configuration (scopes: {', '.join(cfg['scopes'])})")
+    return cfg["scopes"][scope]
+
+
+def write_result(scope: str, check: str, data: dict, start: float) -> Path:
+    """The figures of one check and its runs, for the checks report."""
+    data["runs"] = dict(spice.COUNTS, minutes=round((time.time() - start) / 60, 2), jobs=pool.size(),
+                        date=time.strftime("%Y-%m-%d"))
+    path = ROOT / "build" / scope / "checks" / f"{check}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def check_constraints(scope: str) -> int:
+    """Every written constraint table of the scope at every corner, at points off its grid."""
+    from .check import constraints as cc
+
+    cfg = kit.load_config()
+    start = time.time()
+    bound = float(cfg["checks"]["constraints"]["bound_ps"])
+    found, failed = [], 0
+    for cell in scope_of(cfg, scope)["cells"]:
+        for corner in scope_of(cfg, scope)["corners"]:
+            points = cc.corner(cfg, scope, corner, cell)
+            for table in dict.fromkeys(p.table for p in points):
+                worst = cc.verdict([p for p in points if p.table == table], bound)["worst"]
+                print(f"check constraints {cell} {corner} {table}: worst {worst.error:+.2f} ps at "
+                      f"{worst.at} (searched {worst.searched:.2f}, written {worst.written:.2f})")
+            v = cc.verdict(points, bound)
+            w = v["worst"]
+            print(f"check constraints {cell} {corner}: {'PASS' if v['pass'] else 'FAIL'}: {v['within']} of "
+                  f"{v['points']} points within {bound} ps; worst {w.table} at {w.at}: {w.error:+.2f} ps")
+            failed += not v["pass"]
+            found += [dict(cell=cell, corner=corner, table=p.table, at=list(p.at), written=p.written,
+                           searched=p.searched, error=p.error) for p in points]
+    write_result(scope, "constraints", {"bound_ps": bound, "points": found}, start)
     return 1 if failed else 0
 
 
@@ -104,6 +146,9 @@ def show_pending(path: Path) -> int:
     return 0
 
 
+CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints}
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="udalshift")
     sub = ap.add_subparsers(dest="command", required=True)
@@ -111,7 +156,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--scope", default="sample")
     sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
     c = sub.add_parser("check", help="the project's own checks")
-    c.add_argument("what", choices=["kit-constraints"])
+    c.add_argument("what", choices=list(CHECKS))
     c.add_argument("--scope", default="sample")
     args = ap.parse_args(argv)
     try:
@@ -120,7 +165,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "pending":
             return show_pending(ROOT / "signoff" / "pending")
         if args.command == "check":
-            return check_kit_constraints(args.scope)
+            return CHECKS[args.what](args.scope)
     except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError) as e:
         print(f"udalshift: {e}", file=sys.stderr)
         return 1

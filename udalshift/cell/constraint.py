@@ -29,6 +29,10 @@ class Kind:
     d_before: int         # D's level before its constrained edge
     out_edge: str         # the inverting output's expected edge: rise or fall
 
+    @property
+    def table(self) -> str:
+        return f"{self.timing_type} {self.constraint}"
+
 
 KINDS = (
     # setup: D moves to the new value before the clock; the flop must store it
@@ -39,6 +43,11 @@ KINDS = (
     Kind("hold_rising", "rise_constraint", 1, 0, "rise"),
     Kind("hold_rising", "fall_constraint", 0, 1, "fall"),
 )
+
+
+def output_load(loads: list[float]) -> float:
+    """QN's load in every constraint and pulse-width trial: the smallest of the delay index (fF)."""
+    return min(loads)
 
 
 def search(judge, start: float, step: float, resolution: float, max_widenings: int,

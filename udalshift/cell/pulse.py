@@ -26,6 +26,10 @@ class Pulse:
     def high(self) -> bool:
         return self.constraint == "rise_constraint"
 
+    @property
+    def table(self) -> str:
+        return f"min_pulse_width {self.constraint} when {self.when}"
+
 
 PULSES = tuple(Pulse(k, w, d) for k in ("rise_constraint", "fall_constraint")
                for w, d in (("D", 1), ("!D", 0)))

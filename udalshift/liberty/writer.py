@@ -21,10 +21,11 @@ class CellModel:
     slews: list             # delay index_1: input_net_transition
     loads: list             # delay index_2: total_output_net_capacitance
     delay: dict             # cell_rise, cell_fall, rise_transition, fall_transition -> [slew][load]
-    constraint_slews: list  # index_1 constrained pin, index_2 related pin
     constraints: dict       # (timing_type, rise_constraint|fall_constraint) -> [d slew][clk slew]
+    constraint_index: dict  # the same keys -> slews of both axes (constrained pin, related pin)
     caps: dict = field(default_factory=dict)   # pin -> {rise_capacitance, fall_capacitance}
     pulse_width: dict = field(default_factory=dict)   # (rise|fall_constraint, when) -> [clk slew]
+    pulse_index: dict = field(default_factory=dict)   # the same keys -> clock slews
     leakage: list = field(default_factory=list)       # [{clk, d, q, power_pw}], q stored
     output_power: dict = field(default_factory=dict)  # rise_power, fall_power -> [slew][load] (fJ)
     pin_power: dict = field(default_factory=dict)     # pin -> {rise_power, fall_power} (fJ)
@@ -54,35 +55,29 @@ def _table(kind: str, template: str, i1, i2, table, pad: str) -> list[str]:
 def _templates(cells: list[CellModel]) -> tuple[dict, list[str]]:
     """One template per distinct index; names say their size."""
     names, lines = {}, []
+
+    def add(key, name, variables, index):
+        if key in names:
+            return
+        if name in names.values():
+            name += f"_{len(names)}"
+        names[key] = name
+        lines.append(f"  {'power_lut_template' if key[0] == 'power' else 'lu_table_template'} ({name}) {{")
+        lines.extend(f"    variable_{n + 1} : {v};" for n, v in enumerate(variables))
+        lines.extend(f"    index_{n + 1} ({_index(i)});" for n, i in enumerate(index))
+        lines.append("  }")
+
     for c in cells:
-        for kind, i1, i2, v1, v2 in (
-                ("delay", c.slews, c.loads, "input_net_transition", "total_output_net_capacitance"),
-                ("constraint", c.constraint_slews, c.constraint_slews,
-                 "constrained_pin_transition", "related_pin_transition")):
-            key = (kind, tuple(i1), tuple(i2))
-            if key in names:
-                continue
-            name = f"{kind}_template_{len(i1)}x{len(i2)}"
-            if name in names.values():
-                name += f"_{len(names)}"
-            names[key] = name
-            lines += [f"  lu_table_template ({name}) {{",
-                      f"    variable_1 : {v1};", f"    variable_2 : {v2};",
-                      f"    index_1 ({_index(i1)});", f"    index_2 ({_index(i2)});", "  }"]
-        for kind, i1 in (("mpw", c.constraint_slews),):
-            key = (kind, tuple(i1), ())
-            if key not in names:
-                names[key] = f"mpw_constraint_template_{len(i1)}"
-                lines += [f"  lu_table_template ({names[key]}) {{",
-                          "    variable_1 : constrained_pin_transition;",
-                          f"    index_1 ({_index(i1)});", "  }"]
-        key = ("power", tuple(c.slews), tuple(c.loads))
-        if key not in names:
-            names[key] = f"power_template_{len(c.slews)}x{len(c.loads)}"
-            lines += [f"  power_lut_template ({names[key]}) {{",
-                      "    variable_1 : input_transition_time;",
-                      "    variable_2 : total_output_net_capacitance;",
-                      f"    index_1 ({_index(c.slews)});", f"    index_2 ({_index(c.loads)});", "  }"]
+        add(("delay", tuple(c.slews), tuple(c.loads)), f"delay_template_{len(c.slews)}x{len(c.loads)}",
+            ("input_net_transition", "total_output_net_capacitance"), (c.slews, c.loads))
+        for slews in c.constraint_index.values():
+            add(("constraint", tuple(slews), tuple(slews)), f"constraint_template_{len(slews)}x{len(slews)}",
+                ("constrained_pin_transition", "related_pin_transition"), (slews, slews))
+        for slews in c.pulse_index.values():
+            add(("mpw", tuple(slews), ()), f"mpw_constraint_template_{len(slews)}",
+                ("constrained_pin_transition",), (slews,))
+        add(("power", tuple(c.slews), tuple(c.loads)), f"power_template_{len(c.slews)}x{len(c.loads)}",
+            ("input_transition_time", "total_output_net_capacitance"), (c.slews, c.loads))
     return names, lines
 
 
@@ -98,10 +93,8 @@ def _table1(kind: str, template: str, i1, values, pad: str) -> list[str]:
 
 
 def cell_lines(c: CellModel, templates: dict) -> list[str]:
-    dt = templates[("delay", tuple(c.slews), tuple(c.loads))]
-    ct = templates[("constraint", tuple(c.constraint_slews), tuple(c.constraint_slews))]
-    mt = templates[("mpw", tuple(c.constraint_slews), ())]
-    pt = templates[("power", tuple(c.slews), tuple(c.loads))]
+    delay_template = templates[("delay", tuple(c.slews), tuple(c.loads))]
+    power_template = templates[("power", tuple(c.slews), tuple(c.loads))]
     leak = [s["power_pw"] for s in c.leakage]
     out = [f"  cell ({c.name}) {{", f"    area : {c.area:g};",
            f"    cell_leakage_power : {_fmt(sum(leak) / len(leak))};"]
@@ -128,7 +121,8 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
                         "        timing_type : min_pulse_width;", f'        when : "{when}";',
                         f'        sdf_cond : "{when.replace("!", "~")}";']
                 for constraint in ("rise_constraint", "fall_constraint"):
-                    out += _table1(constraint, mt, c.constraint_slews,
+                    slews = c.pulse_index[(constraint, when)]
+                    out += _table1(constraint, templates[("mpw", tuple(slews), ())], slews,
                                    c.pulse_width[(constraint, when)], "        ")
                 out.append("      }")
         pp = c.pin_power[pin]
@@ -141,8 +135,9 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
                 out += ["      timing () {", f'        related_pin : "{c.clock}";',
                         f"        timing_type : {timing_type};"]
                 for constraint in ("rise_constraint", "fall_constraint"):
-                    out += _table(constraint, ct, c.constraint_slews, c.constraint_slews,
-                                  c.constraints[(timing_type, constraint)], "        ")
+                    slews = c.constraint_index[(timing_type, constraint)]
+                    out += _table(constraint, templates[("constraint", tuple(slews), tuple(slews))],
+                                  slews, slews, c.constraints[(timing_type, constraint)], "        ")
                 out.append("      }")
         out.append("    }")
     out += [f"    pin ({c.out}) {{", "      direction : output;", '      function : "IQN";',
@@ -151,10 +146,10 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
             "      timing () {", f'        related_pin : "{c.clock}";',
             "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        out += _table(kind, dt, c.slews, c.loads, c.delay[kind], "        ")
+        out += _table(kind, delay_template, c.slews, c.loads, c.delay[kind], "        ")
     out += ["      }", "      internal_power () {", f'        related_pin : "{c.clock}";']
     for kind in ("rise_power", "fall_power"):
-        out += _table(kind, pt, c.slews, c.loads, c.output_power[kind], "        ")
+        out += _table(kind, power_template, c.slews, c.loads, c.output_power[kind], "        ")
     out += ["      }", "    }", "  }"]
     return out
 
