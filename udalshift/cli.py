@@ -137,6 +137,26 @@ def check_constraints(scope: str) -> int:
     return 1 if failed else 0
 
 
+def check_map(scope: str) -> int:
+    """Map a small design with every written Liberty of the scope, then time it."""
+    from .check import map as mapping
+
+    cfg = kit.load_config()
+    start = time.time()
+    found, failed = [], 0
+    for corner in scope_of(cfg, scope)["corners"]:
+        r = mapping.corner(cfg, scope, corner)
+        cells = ", ".join(f"{n} {t}" for t, n in sorted(r["cells"].items()))
+        slack = "not timed" if r["slack_ps"] is None else f"worst slack {r['slack_ps']:.2f} ps"
+        print(f"check map {corner}: {'PASS' if r['pass'] else 'FAIL'}: {cells}; {slack}"
+              + "".join(f"\n  {reason}" for reason in r["reasons"]))
+        failed += not r["pass"]
+        found.append(dict(corner=corner, flops=r["flop_cells"], others=r["kit_cells"],
+                          generic=sum(r["generic"].values()), slack_ps=r["slack_ps"], passed=r["pass"]))
+    write_result(scope, "map", {"design": cfg["checks"]["map"]["design"], "corners": found}, start)
+    return 1 if failed else 0
+
+
 def show_pending(path: Path) -> int:
     rows = pending.read(path)
     print(f"signoff/pending: {len(rows)} rows")
@@ -146,7 +166,7 @@ def show_pending(path: Path) -> int:
     return 0
 
 
-CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints}
+CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints, "map": check_map}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,0 +1,155 @@
+import copy
+import shutil
+
+import pytest
+
+from udalshift.check import CheckError
+from udalshift.check import map as check_map
+from udalshift.kit import ROOT
+
+CELL = "DFFHQNx2_ASAP7_75t_L"
+CASES = ROOT / "tests" / "cases"
+SAMPLES = ROOT / "lib" / "samples"
+CORNERS = ["tt_25c", "eol_125c"]
+FLOPS = {CELL}
+KIT = {"INVx1_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L"}
+PERIOD_PS = 200.0
+
+
+@pytest.fixture(scope="module")
+def libraries(cfg):
+    return check_map.kit_libraries(cfg, CELL)
+
+
+@pytest.fixture
+def sample_build(tmp_path):
+    """A build folder holding the committed sample Liberty, so that nothing is characterised."""
+    lib = tmp_path / "sample" / "lib"
+    lib.mkdir(parents=True)
+    for corner in CORNERS:
+        shutil.copy(SAMPLES / f"udalshift_asap7_seq_{corner}.lib", lib)
+    return tmp_path
+
+
+def liberty(corner="tt_25c"):
+    return SAMPLES / f"udalshift_asap7_seq_{corner}.lib"
+
+
+# SAMPLE FLOP
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sample_maps_the_lfsr(cfg, sample_build, corner):
+    result = check_map.corner(cfg, "sample", corner, build=sample_build)
+    assert result["pass"], result["reasons"]
+    assert result["flop_cells"] == {CELL: 4} and result["rtl_flops"] == 4
+    assert result["generic"] == {} and result["other"] == {}
+    assert result["sta_complaints"] == []
+    assert isinstance(result["slack_ps"], float)
+    assert (sample_build / "sample" / "map" / corner / "lfsr4_mapped.v").is_file()
+
+
+# INVERTER BESIDE A FLOP
+
+def test_toggle_maps_with_invbuf(libraries, tmp_path):
+    result = check_map.run(CASES / "map_toggle.v", liberty(), libraries, tmp_path, PERIOD_PS)
+    assert result["pass"], result["reasons"]
+    assert result["flop_cells"] == {CELL: 1}
+    assert any(cell.startswith("INV") for cell in result["kit_cells"])
+
+
+def test_toggle_without_invbuf_fails(libraries, tmp_path):
+    # yosys-abc crashes in &nf when its library has no inverter (status B, signal 11)
+    with pytest.raises(CheckError, match="ABC failed with status B"):
+        check_map.synthesise(CASES / "map_toggle.v", liberty(), [libraries["SIMPLE"]], tmp_path)
+
+
+# MISSING OR GARBLED INPUTS
+
+def test_missing_or_garbled_written_liberty_fails(libraries, tmp_path):
+    with pytest.raises(CheckError, match="is missing"):
+        check_map.run(ROOT / "sta" / "designs" / "lfsr4.v", tmp_path / "nokit.lib", libraries, tmp_path,
+                      PERIOD_PS)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(liberty().read_text()[:4000])
+    with pytest.raises(CheckError, match="does not parse"):
+        check_map.run(ROOT / "sta" / "designs" / "lfsr4.v", garbled, libraries, tmp_path, PERIOD_PS)
+
+
+def test_missing_written_liberty_of_a_corner_fails(cfg, tmp_path):
+    with pytest.raises(CheckError, match="udalshift_asap7_seq_tt_25c.lib is missing"):
+        check_map.corner(cfg, "sample", "tt_25c", build=tmp_path)
+
+
+def test_missing_design_fails(cfg, sample_build):
+    other = copy.deepcopy(cfg)
+    other["checks"]["map"]["design"] = "sta/designs/nokit.v"
+    with pytest.raises(CheckError, match="nokit.v is missing"):
+        check_map.corner(other, "sample", "tt_25c", build=sample_build)
+
+
+def test_garbled_stat_fails():
+    with pytest.raises(CheckError, match="not a Yosys stat -json report"):
+        check_map.stat_counts((CASES / "map_garbled_stat.json").read_text(), "map_garbled_stat.json")
+    text = (CASES / "map_not_left.json").read_text().replace('"$_NOT_": 1', '"$_NOT_": 2')
+    with pytest.raises(CheckError, match="add to 10, num_cells is 9"):
+        check_map.stat_counts(text, "test")
+
+
+def test_garbled_sta_report_fails():
+    with pytest.raises(CheckError, match="0 slack lines"):
+        check_map.sta_report((CASES / "map_garbled_sta.out").read_text(), "map_garbled_sta.out")
+    text = (CASES / "map_sta.out").read_text().replace(" time 1ps", "")
+    with pytest.raises(CheckError, match="0 time units"):
+        check_map.sta_report(text, "test")
+
+
+def test_sta_report_read_and_a_warning_fails():
+    text = (CASES / "map_sta.out").read_text()
+    report = check_map.sta_report(text, "test")
+    assert report["slack_ps"] == pytest.approx(114.427) and report["met"] and report["pass"]
+    assert (report["startpoint"], report["endpoint"]) == ("_13_", "_10_")
+    warned = check_map.sta_report("Warning 198: mapped.v line 14, module nokit not found.\n" + text, "test")
+    assert not warned["pass"] and warned["sta_complaints"][0].startswith("Warning 198")
+    in_ns = check_map.sta_report(text.replace(" time 1ps", " time 1ns"), "test")
+    assert in_ns["slack_ps"] == pytest.approx(114427.0)
+
+
+def test_tool_missing_or_hung_fails(libraries, tmp_path, monkeypatch):
+    design = ROOT / "sta" / "designs" / "lfsr4.v"
+    monkeypatch.setattr(check_map, "TIMEOUT_S", 0.01)
+    with pytest.raises(CheckError, match="did not finish within 0.01 s"):
+        check_map.synthesise(design, liberty(), list(libraries.values()), tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="'yosys' is not on PATH"):
+        check_map.synthesise(design, liberty(), list(libraries.values()), tmp_path)
+
+
+# COUNTING
+
+def counts(case):
+    return check_map.stat_counts((CASES / case).read_text(), case)
+
+
+def test_flop_of_another_type_fails():
+    verdict = check_map.judge(counts("map_other_flop.json"), 4, FLOPS, KIT)
+    assert not verdict["pass"]
+    assert verdict["other"] == {"DFFHQNx1_ASAP7_75t_L": 1}
+    assert "3 written flops in the mapped design, the RTL has 4" in verdict["reasons"]
+
+
+def test_generic_not_left_fails():
+    verdict = check_map.judge(counts("map_not_left.json"), 4, FLOPS, KIT)
+    assert not verdict["pass"]
+    assert verdict["reasons"] == ["generic cells left: 1 $_NOT_"]
+
+
+@pytest.mark.parametrize("rtl_flops, ok", [(3, False), (4, True), (5, False)])
+def test_flop_count_either_side(rtl_flops, ok):
+    mapped = {CELL: 4, "INVx1_ASAP7_75t_L": 4, "XOR2xp5_ASAP7_75t_L": 1}
+    assert check_map.judge(mapped, rtl_flops, FLOPS, KIT)["pass"] is ok
+
+
+def test_rtl_without_flops_fails():
+    with pytest.raises(CheckError, match="no flop after synth"):
+        check_map.rtl_flops({"$_XOR_": 1}, "test")
+    assert check_map.rtl_flops({"$_DFF_P_": 3, "$_SDFFE_PP0P_": 1, "$_XOR_": 1}, "test") == 4
