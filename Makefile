@@ -6,7 +6,7 @@ PYTHON ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: install lib samples test signoff check pending release
+.PHONY: install lib samples test signoff check reports pending release
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -25,9 +25,17 @@ signoff: lib
 	signoff run signoff/sample_nominal.toml
 	signoff run signoff/sample_shifted.toml
 
-# the project's own checks that are built (the others stand on signoff/pending)
+# the project's own checks that are built (the others stand on signoff/pending), and their report
 check: lib
 	$(PY) -m udalshift check kit-constraints
+	$(PY) -m udalshift check constraints --scope sample
+	$(PY) -m udalshift check paths --scope sample
+	$(PY) -m udalshift check map --scope sample
+	$(PY) -m udalshift report checks --scope sample
+
+# Renew the committed report of the own checks from a fresh run.
+reports: check
+	cp build/sample/checks.md reports/checks.md
 
 pending: install
 	$(PY) -m udalshift pending

@@ -1,10 +1,3 @@
-"""udalshift: characterise, write Liberty, run the project's own checks.
-
-    udalshift lib [--scope sample]     characterise the scope's cells at its corners, write Liberty
-    udalshift pending                  print signoff/pending; fail if an accuracy gate stands on it
-    udalshift check kit-constraints    the sample's setup and hold against the kit's, per entry
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -137,6 +130,28 @@ def check_constraints(scope: str) -> int:
     return 1 if failed else 0
 
 
+def check_paths(scope: str) -> int:
+    """A chain of three flops, timed by OpenSTA on the written Liberty and run in ngspice."""
+    from .check import paths
+
+    cfg = kit.load_config()
+    start = time.time()
+    found, failed = [], 0
+    corners = scope_of(cfg, scope)["corners"]
+    for corner, r in zip(corners, pool.run(lambda name: paths.corner(cfg, scope, name), corners)):
+        for p in r["paths"]:
+            print(f"check paths {corner} {p.launch} -> {p.capture}.D {p.edge}: OpenSTA {p.sta_ps:.2f} ps, "
+                  f"ngspice {p.spice_ps:.2f} ps, {100 * p.error:+.2f}%")
+        w = r["worst"]
+        print(f"check paths {corner}: {'PASS' if r['pass'] else 'FAIL'}: worst {w.launch} -> {w.capture} "
+              f"{w.edge} {100 * w.error:+.2f}% (bound {r['bound_pct']}%)")
+        failed += not r["pass"]
+        found += [dict(corner=corner, path=f"{p.launch} -> {p.capture}", edge=p.edge, sta_ps=p.sta_ps,
+                       spice_ps=p.spice_ps, error=p.error) for p in r["paths"]]
+    write_result(scope, "paths", {"bound_pct": cfg["checks"]["paths"]["bound_pct"], "paths": found}, start)
+    return 1 if failed else 0
+
+
 def check_map(scope: str) -> int:
     """Map a small design with every written Liberty of the scope, then time it."""
     from .check import map as mapping
@@ -157,6 +172,18 @@ def check_map(scope: str) -> int:
     return 1 if failed else 0
 
 
+def report_checks(scope: str) -> int:
+    from .report import checks
+
+    scope_of(kit.load_config(), scope)
+    folder = ROOT / "build" / scope
+    text = checks.report(folder / "checks", scope,
+                         f"make check (python -m udalshift report checks --scope {scope})")
+    (folder / "checks.md").write_text(text)
+    print(f"udalshift report checks: wrote {folder / 'checks.md'}")
+    return 0
+
+
 def show_pending(path: Path) -> int:
     rows = pending.read(path)
     print(f"signoff/pending: {len(rows)} rows")
@@ -166,7 +193,8 @@ def show_pending(path: Path) -> int:
     return 0
 
 
-CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints, "map": check_map}
+CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints,
+          "paths": check_paths, "map": check_map}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -178,6 +206,9 @@ def main(argv: list[str] | None = None) -> int:
     c = sub.add_parser("check", help="the project's own checks")
     c.add_argument("what", choices=list(CHECKS))
     c.add_argument("--scope", default="sample")
+    r = sub.add_parser("report", help="write the report of the own checks from their figures")
+    r.add_argument("what", choices=["checks"])
+    r.add_argument("--scope", default="sample")
     args = ap.parse_args(argv)
     try:
         if args.command == "lib":
@@ -186,6 +217,8 @@ def main(argv: list[str] | None = None) -> int:
             return show_pending(ROOT / "signoff" / "pending")
         if args.command == "check":
             return CHECKS[args.what](args.scope)
+        if args.command == "report":
+            return report_checks(args.scope)
     except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError) as e:
         print(f"udalshift: {e}", file=sys.stderr)
         return 1

@@ -85,14 +85,19 @@ def _table(library, group, source: str) -> Table:
     return Table(variables, index, values)
 
 
-def constraints(library, cell: str, source: str) -> dict:
-    """(pin, timing_type, constraint, when) -> Table for every constraint table of the cell, each
-    against its related pin; when is None for a table without a condition."""
-    found = [g for g in library.get_groups("cell") if _plain(g.args[0]) == cell]
+def cell(library, name: str, source: str):
+    """The one cell group of that name."""
+    found = [g for g in library.get_groups("cell") if _plain(g.args[0]) == name]
     if len(found) != 1:
-        raise CheckError(f"{source} has {len(found)} cells named {cell}, not one")
+        raise CheckError(f"{source} has {len(found)} cells named {name}, not one")
+    return found[0]
+
+
+def constraints(library, name: str, source: str) -> dict:
+    """(pin, related pin, timing_type, constraint, when) -> Table for every constraint table of the
+    cell; when is None for a table without a condition."""
     out = {}
-    for pin in found[0].get_groups("pin"):
+    for pin in cell(library, name, source).get_groups("pin"):
         for timing in pin.get_groups("timing"):
             kind = _plain(timing["timing_type"])
             if not (kind.startswith(("setup_", "hold_")) or kind == "min_pulse_width"):
@@ -102,10 +107,10 @@ def constraints(library, cell: str, source: str) -> dict:
                 for group in timing.get_groups(constraint):
                     key = (_plain(pin.args[0]), _plain(timing["related_pin"]), kind, constraint, when)
                     if key in out:
-                        raise CheckError(f"{source}: {cell} has two tables {key}")
+                        raise CheckError(f"{source}: {name} has two tables {key}")
                     out[key] = _table(library, group, source)
     if not out:
-        raise CheckError(f"{source}: {cell} has no constraint table")
+        raise CheckError(f"{source}: {name} has no constraint table")
     return out
 
 

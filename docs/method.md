@@ -76,7 +76,10 @@ when no bracket forms or 24 trials are spent. Hold is judged with the flop stori
 the old D, so that keeping the old value is an output edge.
 
 The constraint tables are a 4 x 4 sub-grid (5, 20, 80, 320 ps) of the kit's 7 x 7 slew index, D
-(constrained pin) by CLK (related pin), with QN loaded by the smallest load of the delay index.
+(constrained pin) by CLK (related pin), with QN loaded by the smallest load of the delay index. A
+table whose check at unseen points misses takes the kit's whole 7-point index at its corner, alone
+(config/asap7.toml, [characterise.grown]; see the checks below). The Liberty then holds one
+template per index in use.
 
 ## Pin capacitance (udalshift/cell/pincap.py, decks/pin_cap.sp)
 
@@ -122,3 +125,67 @@ of the state the edge leaves over the window, and less the load's C*V^2 on the r
 the supply charges the load. An input's rise_power and fall_power come from the pin deck's windows,
 with the output not switching (the deck stores the held D first, and fails if the output moves), as
 the mean over the other input's two states.
+
+## Setup, hold and pulse width at unseen points (udalshift/check/constraints.py)
+
+`udalshift check constraints` reads every setup_rising, hold_rising and min_pulse_width table back
+from the written Liberty of each corner and derives its check points from the written index at
+check time, never from the configuration. On each axis we take the logarithmic midpoints of the
+first interval, the last interval and the interval of largest curvature. The curvature of an
+interval is how far a parabola through three neighbouring entries departs from the straight line
+that interpolation draws, at the interval's midpoint, taken over every row along that axis. A 2-D
+table gets the three pairs (first, first), (curved, curved) and (last, last), and where two of those
+coincide the pairs (first, last) and (last, first) are added until there are three. Every point is
+thus off the grid in both axes, and one lies in the last interval of both. A point that equals an
+index value fails the check, because a table that grows can make an old midpoint a grid point.
+
+At each point the check runs the same search as the table, from its own bracket (the interpolated
+value plus and minus 2 ps, both ends confirmed by simulation) to 0.1 ps, with the same trial (push-out
+10%, QN at the smallest load). The written table is interpolated linearly in each index between its
+neighbouring entries, as OpenSTA does, and every point must be within 2 ps of the search. One point
+costs about 9 transients.
+
+The first run of the check, on 2026-12-20 with every table on the 4 x 4 sub-grid (the libraries of
+commit 6547f56), missed at these points; each of these tables now takes the kit's 7-point index at
+its corner and passes (reports/checks.md):
+
+| corner | table | point (ps) | searched (ps) | written (ps) | error (ps) |
+|---|---|---|---|---|---|
+| tt_25c | hold_rising fall_constraint | 160, 160 | 26.55 | 24.36 | +2.19 |
+| tt_25c | min_pulse_width fall_constraint when D | 160 | 48.42 | 46.17 | +2.25 |
+| tt_25c | min_pulse_width rise_constraint when !D | 160 | 43.16 | 40.47 | +2.69 |
+| tt_25c | min_pulse_width fall_constraint when !D | 160 | 50.34 | 48.28 | +2.06 |
+| eol_125c | setup_rising fall_constraint | 10, 160 | -16.91 | -14.66 | -2.25 |
+| eol_125c | hold_rising fall_constraint | 160, 160 | 28.51 | 25.95 | +2.56 |
+| eol_125c | min_pulse_width fall_constraint when D | 160 | 58.64 | 56.02 | +2.62 |
+| eol_125c | min_pulse_width rise_constraint when !D | 160 | 46.71 | 43.96 | +2.75 |
+| eol_125c | min_pulse_width fall_constraint when !D | 160 | 61.41 | 59.04 | +2.38 |
+
+Every miss lies in the last interval of the clock slew (80 to 320 ps), where the pulse width and the
+hold of a falling D bend most.
+
+## Timed paths (udalshift/check/paths.py)
+
+`udalshift check paths` times a chain of three DFFHQNx2_ASAP7_75t_L (sta/designs/chain3.v) in OpenSTA
+with the written Liberty of each corner and runs the same chain in ngspice. Each QN drives the next
+D through a wire capacitor, and the clock is an ideal ramp of the stated slew (config/asap7.toml,
+[checks.paths]). The path delay is taken from the launching CLK pin's 50% point to the capturing D
+pin's 50% point, for a rising and a falling D, on both flop-to-flop paths. The ngspice chain is
+built from the netlist that signoff simulates at that corner (the kit's .sp at tt_25c, the shifted
+netlist at eol_125c), with the same capacitors and clock ramp. Every path must be within 10% of
+ngspice. OpenSTA also writes SDF and reads it back, and the paths are timed again from it, with no
+warning or error in its output.
+
+## Mapping (udalshift/check/map.py)
+
+`udalshift check map` has Yosys map a 4-bit LFSR (sta/designs/lfsr4.v) with dfflibmap on each written
+Liberty and abc on the kit's shipped INVBUF and SIMPLE Liberty, read where the kit keeps them. It
+passes when no generic cell is left and every flop of the mapped netlist is the written
+DFFHQNx2_ASAP7_75t_L, as many as the RTL has. OpenSTA then reads the mapped netlist with the written
+and the kit's Liberty and reports its worst path with no warning.
+
+Yosys 0.69 hands abc a merged SCL of its -liberty files, and yosys-abc crashes on it (status B). The
+abc step is therefore given the INVBUF file alone, and its script (sta/map.abc) reads both kit files
+with one read_lib, which ABC merges. OpenSTA warns (1212) on ten timing groups of the kit's SIMPLE
+file that name an output as related pin (FAx1 and HAxp5); that one message is held off while that
+one file is read, and our Liberty, the INVBUF file and the netlist are read with every message on.
