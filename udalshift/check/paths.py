@@ -11,6 +11,7 @@ from liberty.parser import parse_liberty
 
 from .. import spice
 from ..cell import netlist
+from ..liberty import tables
 from ..kit import ROOT
 from . import CheckError
 
@@ -65,10 +66,7 @@ def d_capacitance(text: str, source: str) -> dict[str, float]:
         lib = parse_liberty(text)
     except Exception as e:                       # lark errors of several kinds
         raise CheckError(f"{source} does not parse: {e}") from None
-    cells = [g for g in lib.get_groups("cell") if str(g.args[0]).strip('"') == CELL]
-    if len(cells) != 1:
-        raise CheckError(f"{source} has {len(cells)} cells named {CELL}, not one")
-    pins = [g for g in cells[0].get_groups("pin") if str(g.args[0]).strip('"') == "D"]
+    pins = [g for g in tables.cell(lib, CELL, source).get_groups("pin") if str(g.args[0]).strip('"') == "D"]
     if len(pins) != 1:
         raise CheckError(f"{source}: {CELL} has {len(pins)} pins named D, not one")
     out = {}
