@@ -5,7 +5,7 @@ import pytest
 from udalshift.check import CheckError
 from udalshift.report import checks
 
-RUNS = {"decks": 3, "analyses": 3, "cached": 1, "minutes": 0.5, "jobs": 2, "date": "2026-12-20"}
+RUNS = {"decks": 3, "analyses": 3, "cached": 1, "minutes": 0.5, "jobs": 2, "date": "2026-12-20", "commit": "abc1234"}
 FIGURES = {
     "constraints": {"bound_ps": 2.0, "runs": RUNS, "points": [
         {"cell": "C", "corner": "tt_25c", "table": "D setup_rising rise_constraint", "at": [10.0, 160.0],

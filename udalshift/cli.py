@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -94,10 +95,16 @@ def scope_of(cfg: dict, scope: str) -> dict:
     return cfg["scopes"][scope]
 
 
+def commit() -> str:
+    """The checkout's commit, for the record of a run."""
+    proc = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return proc.stdout.strip() if proc.returncode == 0 else "outside a git checkout"
+
+
 def write_result(scope: str, check: str, data: dict, start: float) -> Path:
     """The figures of one check and its runs, for the checks report."""
     data["runs"] = dict(spice.COUNTS, minutes=round((time.time() - start) / 60, 2), jobs=pool.size(),
-                        date=time.strftime("%Y-%m-%d"))
+                        date=time.strftime("%Y-%m-%d"), commit=commit())
     path = ROOT / "build" / scope / "checks" / f"{check}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1) + "\n")

@@ -24,7 +24,7 @@ def _load(folder: Path, check: str) -> dict:
 def _runs(data: dict) -> str:
     runs = data["runs"]
     return (f"{runs['decks']} ngspice decks ({runs['analyses']} analyses), {runs['cached']} from the "
-            f"cache, {runs['minutes']} min on {runs['jobs']} jobs, on {runs['date']}")
+            f"cache, {runs['minutes']} min on {runs['jobs']} jobs, on {runs['date']} at commit {runs['commit']}")
 
 
 def constraints(data: dict) -> list[str]:
@@ -59,7 +59,7 @@ def paths(data: dict) -> list[str]:
 def mapping(data: dict) -> list[str]:
     lines = ["## Mapping", "",
              f"Yosys maps {data['design']} with dfflibmap on the written Liberty and abc on the kit's "
-             "INVBUF and SIMPLE Liberty; OpenSTA then times the mapped netlist.", "",
+             f"INVBUF and SIMPLE Liberty; OpenSTA then times the mapped netlist. Runs: {_runs(data)}.", "",
              "| corner | flops | other cells | generic cells | worst slack (ps) | result |",
              "|---|---|---|---|---|---|"]
     for c in data["corners"]:
