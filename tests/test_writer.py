@@ -115,3 +115,22 @@ def test_opensta_reads_without_warning(text, tmp_path):
     assert proc.returncode == 0, out
     assert "Warning" not in out and "Error" not in out, out
     assert f"Cell {CELL}" in out
+
+
+def test_grown_table_takes_its_own_template():
+    grown = dict(MODEL.constraint_index)
+    grown[("hold_rising", "fall_constraint")] = [5.0, 20.0, 80.0]
+    values = dict(MODEL.constraints)
+    values[("hold_rising", "fall_constraint")] = np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0],
+                                                           [7.0, 8.0, 9.5]])
+    model = writer.CellModel(**{**MODEL.__dict__, "constraint_index": grown, "constraints": values})
+    lib = parse_liberty(writer.library("grown", ["t"], HEADER, "tt_25c", 25, 0.7, [model]))
+    hold = [t for t in lib.get_group("cell", CELL).get_group("pin", "D").get_groups("timing")
+            if str(t["timing_type"]) == "hold_rising"][0]
+    fall, rise = hold.get_group("fall_constraint"), hold.get_group("rise_constraint")
+    assert str(fall.args[0]) != str(rise.args[0])
+    assert fall.get_array("index_2").ravel().tolist() == [5.0, 20.0, 80.0]
+    assert fall.get_array("values")[2].tolist() == [7.0, 8.0, 9.5]
+    template = lib.get_group("lu_table_template", fall.args[0])
+    assert template.get_array("index_1").ravel().tolist() == [5.0, 20.0, 80.0]
+    assert rise.get_array("index_1").ravel().tolist() == CSLEWS
