@@ -9,7 +9,7 @@ shipped library is copied.
 ## Two commands
 
     make lib     # the main job, from nothing: characterise the CI sample and write its Liberty
-    make test    # what CI runs: the sample, both sample signoff runs, the pending list, the tests
+    make test    # what CI runs: the sample, both sample signoff runs, the own checks, the pending list, the tests
 
 `make lib` writes build/sample/lib/udalshift_asap7_seq_{tt_25c,eol_125c}.lib (DFFHQNx2_ASAP7_75t_L
 at 25 C on the kit's netlist and at 125 C with the end-of-life shift), the netlists it simulated and a
@@ -17,9 +17,18 @@ Verilog model per cell. `make samples` copies the two libraries to lib/samples/,
 committed and held to a fresh build by signoff's [[rebuilt]]. reports/sample.md is the short report
 of one such build (its runs, the assumed inputs, each transistor's shift, the range of each table).
 
-`make test` also runs the project's own checks that are built (`udalshift check kit-constraints`)
-and prints signoff/pending. On a clean clone it took 5.8 minutes on 8 cores and 17.0 minutes on 2
-(runs of 2026-12-19; 1,797 ngspice decks, 1,895 analyses, transient or operating point).
+`make test` also runs the project's own checks and prints signoff/pending. The checks are
+`udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
+(every setup, hold and min_pulse_width table against a direct search at points off its grid, within
+2 ps), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
+`check map` (Yosys maps a small design with each written Liberty). `make check` runs them alone and
+writes build/sample/checks.md; `make reports` copies it to reports/checks.md.
+
+On a clean clone `make test` took 12.1 minutes on 8 cores (commit 375a670) and 30.3 minutes on 2
+(taskset -c 0,1, commit c52f609), runs of 2026-12-20. The characterisation ran 2,977 ngspice decks
+(3,075 analyses, transient or operating point) in 7.6 and 22.0 minutes, the constraints check 378
+decks in 0.8 and 3.3 minutes, and the paths check 2 decks in 1.5 and 2.5 minutes. Set
+UDALSHIFT_JOBS to run fewer ngspice processes at once than the CPUs the process may use.
 
 ## Tools it needs
 
