@@ -29,7 +29,7 @@ def _capture(monkeypatch, values):
 
 @pytest.fixture
 def corner(cell, models, osdi):
-    return Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, {})
+    return Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, [])
 
 
 GOOD_FALL = {"before": 0.7, "judged": 0.01, "vmax": 0.02, "vmin": 0.0, "final": 0.0,

@@ -13,7 +13,7 @@ VDD = 0.7
 def corner(tmp_path) -> netlist.Corner:
     cell = kit.Cell("DFFHQNx2_ASAP7_75t_L", ["VSS", "VDD", "CLK", "D", "QN"], "", [])
     return netlist.Corner("tt_25c", 25.0, VDD, False, cell, tmp_path / "cell.sp",
-                          tmp_path / "models.pm", tmp_path / "osdi", {})
+                          tmp_path / "models.pm", tmp_path / "osdi", [])
 
 
 def fake_run(monkeypatch, caps: dict, out=(0.0, 0.0)):

@@ -41,7 +41,7 @@ def test_passive_power_is_the_mean_over_states():
 
 
 def _corner(cell, models, osdi):
-    return Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, {})
+    return Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, [])
 
 
 def _fake_run(out_of_state, i_vdd=-3e-9, blocks=8, op_out=None):

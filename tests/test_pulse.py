@@ -42,7 +42,7 @@ def _fake(values):
     (0.01, 0.02, 0.200, False),      # not at the rail at the end
 ])
 def test_trial_judges_the_output(monkeypatch, cfg, cell, models, osdi, judged, vmax, final, ok):
-    c = Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, {})
+    c = Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, [])
     monkeypatch.setattr(spice, "run", _fake({"before": 0.7, "judged": judged, "vmax": vmax,
                                              "vmin": 0.0, "final": final, "clock_to_out": 4e-11}))
     p = pulse.Pulse("rise_constraint", "D", 1)
@@ -50,7 +50,7 @@ def test_trial_judges_the_output(monkeypatch, cfg, cell, models, osdi, judged, v
 
 
 def test_trial_from_a_wrong_first_state_fails(monkeypatch, cfg, cell, models, osdi):
-    c = Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, {})
+    c = Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, [])
     monkeypatch.setattr(spice, "run", _fake({"before": 0.0, "judged": 0.0, "vmax": 0.0,
                                              "vmin": 0.0, "final": 0.0, "clock_to_out": 4e-11}))
     with pytest.raises(spice.SimulationError, match="initial state"):

@@ -8,6 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from udalshift import kit
+from udalshift.cell.model import CellModel
 from udalshift.liberty import writer
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
@@ -27,7 +28,7 @@ def table(base: float) -> np.ndarray:
     return np.array([[base, base + 1], [base + 10, base + 11]])
 
 
-MODEL = writer.CellModel(
+MODEL = CellModel(
     name=CELL, area=0.29, clock="CLK", data="D", out="QN", slews=SLEWS, loads=LOADS,
     delay={"cell_rise": table(100), "cell_fall": table(200), "rise_transition": table(300),
            "fall_transition": table(400)},
@@ -123,7 +124,7 @@ def test_grown_table_takes_its_own_template():
     values = dict(MODEL.constraints)
     values[("hold_rising", "fall_constraint")] = np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0],
                                                            [7.0, 8.0, 9.5]])
-    model = writer.CellModel(**{**MODEL.__dict__, "constraint_index": grown, "constraints": values})
+    model = CellModel(**{**MODEL.__dict__, "constraint_index": grown, "constraints": values})
     lib = parse_liberty(writer.library("grown", ["t"], HEADER, "tt_25c", 25, 0.7, [model]))
     hold = [t for t in lib.get_group("cell", CELL).get_group("pin", "D").get_groups("timing")
             if str(t["timing_type"]) == "hold_rising"][0]

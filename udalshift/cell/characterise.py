@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import kit, pool
 from ..liberty import header
-from ..liberty.writer import CellModel
+from .model import CellModel
 from . import constraint, delay, leakage, netlist, pincap, power, pulse
 
 PIN_SLEW_PS = 20.0
@@ -78,5 +78,6 @@ def characterise(cfg: dict, cell: str, corners: list[str], scope_dir: Path) -> d
             pulse_index={(p.constraint, p.when): grid[p.table] for p in pulse.PULSES},
             leakage=states,
             output_power=power.output(rows, loads, leak, prepared[name].vdd),
-            pin_power={p: power.passive(pins[p], leak) for p in pins})
+            pin_power={p: power.passive(pins[p], leak) for p in pins},
+            shifts=prepared[name].shifts)
     return models

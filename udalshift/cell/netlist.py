@@ -21,22 +21,36 @@ class Corner:
     netlist: Path
     models: Path
     osdi: Path
-    shifts: dict           # transistor -> dVth (V); empty for a kit corner
+    shifts: list           # Shift of every transistor; empty for a kit corner
 
     @property
     def files(self) -> list[Path]:
         return [self.models, self.netlist]
 
 
-def mean_shifts(cfg: dict, cell: kit.Cell, models: Path) -> dict[str, float]:
-    """Each transistor's mean shift eta*NT (V), on its total fins."""
+@dataclass(frozen=True)
+class Shift:
+    """The defect-centric shift of one transistor, on its total fins."""
+    transistor: str
+    model: str
+    nfin: int
+    fingers: tuple
+    traps: float           # NT, the mean number of charged traps
+    eta_v: float           # mean shift per trap
+    mean_v: float          # eta*NT, the shift the end-of-life netlist carries
+    sigma_v: float         # eta*sqrt(2*NT)
+
+
+def transistor_shifts(cfg: dict, cell: kit.Cell, models: Path) -> list[Shift]:
     text = models.read_text()
-    out = {}
+    out = []
     for t in cell.transistors:
         hfin, tfin = kit.fin_geometry(text, t.model)
-        si = defect.inputs(cfg, t.polarity, hfin, tfin)
+        inputs = defect.inputs(cfg, t.polarity, hfin, tfin)
         area = kit.width(t.nfin, hfin, tfin) * t.l
-        out[t.name] = defect.mean_shift(area, si)
+        out.append(Shift(t.name, t.model, t.nfin, tuple(t.fingers), defect.trap_count(area, inputs),
+                         defect.eta(area, inputs), defect.mean_shift(area, inputs),
+                         defect.sigma_shift(area, inputs)))
     return out
 
 
@@ -47,13 +61,13 @@ def prepare(cfg: dict, cell_name: str, corner: str, scope_dir: Path) -> Corner:
     models = kit.kit_file(cfg["kit"]["models"])
     osdi = kit.kit_file(cfg["kit"]["osdi"])
     cell = kit.read_cell(cfg, cell_name)
-    shifts = mean_shifts(cfg, cell, models) if spec["shifted"] else {}
+    shifts = transistor_shifts(cfg, cell, models) if spec["shifted"] else []
     if spec["shifted"]:
         head = (f"* {cell_name} with every transistor's mean end-of-life threshold shift eta*NT on\n"
                 f"* each finger's gate (defect-centric model; Not and eta_ref are ASSUMED inputs).\n"
-                f"* Written by udalshift.cell.netlist from the kit's .sp; shifts in V:\n")
-        head += "".join(f"*   {t}: {v * 1e3:.3f} mV\n" for t, v in shifts.items())
-        body = gate_source.shifted_subckts(cell, shifts)
+                f"* Written by udalshift.cell.netlist from the kit's .sp; mean shifts:\n")
+        head += "".join(f"*   {s.transistor}: {s.mean_v * 1e3:.3f} mV\n" for s in shifts)
+        body = gate_source.shifted_subckts(cell, {s.transistor: s.mean_v for s in shifts})
     else:
         head = (f"* {cell_name} as in the kit's .sp, devices renamed for the OSDI BSIM-CMG.\n"
                 f"* Written by udalshift.cell.netlist.\n")

@@ -1,8 +1,6 @@
-* udal-shift leakage, setting the states: @cell@ at @corner@, each of the 8 states of CLK, D and the
-* stored value. Inputs start low; D goes to the value to store (50 ps), a clock edge at 100 ps
-* stores it, the clock then goes to its state's level (200 ps) and D to its own (250 ps). The node
-* voltages at 3 ns are written out: decks/leakage_op.sp starts its operating point from them, since
-* some inner nodes of a stack settle over far longer than a transient can run.
+* udal-shift leakage states of @cell@ at @corner@
+* Each state's node voltages at 3 ns seed the operating point of decks/leakage_op.sp, because some
+* inner nodes of a stack settle far later than a transient can run.
 .include @models@
 .include @netlist@
 .temp @temp@
@@ -10,6 +8,7 @@
 
 .param vdd=@vdd@ clk=0 d=0 q=0
 
+* D to the value to store, a clock edge, then CLK and D to the state's levels
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vclk @clock@ 0 pwl(0 0 100p 0 110p {vdd} 200p {vdd} 210p {clk*vdd})
@@ -28,7 +27,7 @@ foreach s 0 1 2 3 4 5 6 7
   alterparam d = $&d
   alterparam q = $&q
   reset
-  tran 1p 3n 0 5p
+  tran 1p 3n 0 @tmax@
   meas tran out_$s find v(@out@) at=2.9n
   wrnodev state_{$s}.ns
 end

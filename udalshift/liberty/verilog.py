@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .writer import CellModel
+from ..cell.model import CellModel
 
 
 def _mid(table) -> float:

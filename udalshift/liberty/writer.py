@@ -4,31 +4,12 @@ leakage per state and internal power."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-
-@dataclass
-class CellModel:
-    """Everything measured for one flop at one corner (times in ps, capacitances in fF)."""
-    name: str
-    area: float
-    clock: str
-    data: str
-    out: str
-    slews: list             # delay index_1: input_net_transition
-    loads: list             # delay index_2: total_output_net_capacitance
-    delay: dict             # cell_rise, cell_fall, rise_transition, fall_transition -> [slew][load]
-    constraints: dict       # (timing_type, rise_constraint|fall_constraint) -> [d slew][clk slew]
-    constraint_index: dict  # the same keys -> slews of both axes (constrained pin, related pin)
-    caps: dict = field(default_factory=dict)   # pin -> {rise_capacitance, fall_capacitance}
-    pulse_width: dict = field(default_factory=dict)   # (rise|fall_constraint, when) -> [clk slew]
-    pulse_index: dict = field(default_factory=dict)   # the same keys -> clock slews
-    leakage: list = field(default_factory=list)       # [{clk, d, q, power_pw}], q stored
-    output_power: dict = field(default_factory=dict)  # rise_power, fall_power -> [slew][load] (fJ)
-    pin_power: dict = field(default_factory=dict)     # pin -> {rise_power, fall_power} (fJ)
+from ..cell.model import CellModel
+from . import header
 
 
 def _fmt(x: float) -> str:
@@ -154,25 +135,21 @@ def cell_lines(c: CellModel, templates: dict) -> list[str]:
     return out
 
 
-def library(name: str, comment: list[str], header: dict, corner: str, temp: float, vdd: float,
+def library(name: str, comment: list[str], kit_header: dict, corner: str, temp: float, vdd: float,
             cells: list[CellModel]) -> str:
     cond = f"PVT_{str(vdd).replace('.', 'P')}V_{str(int(temp)).replace('-', 'M')}C"
-    cap_unit = header["capacitive_load_unit"]
+    cap_unit = kit_header["capacitive_load_unit"]
     lines = ["/*"] + [f" * {c}" for c in comment] + [" */", f"library ({name}) {{",
              "  delay_model : table_lookup;",
-             f'  time_unit : "{header["time_unit"]}";',
-             f'  voltage_unit : "{header["voltage_unit"]}";',
-             f'  current_unit : "{header["current_unit"]}";',
-             f'  leakage_power_unit : "{header["leakage_power_unit"]}";',
-             f'  pulling_resistance_unit : "{header["pulling_resistance_unit"]}";',
+             f'  time_unit : "{kit_header["time_unit"]}";',
+             f'  voltage_unit : "{kit_header["voltage_unit"]}";',
+             f'  current_unit : "{kit_header["current_unit"]}";',
+             f'  leakage_power_unit : "{kit_header["leakage_power_unit"]}";',
+             f'  pulling_resistance_unit : "{kit_header["pulling_resistance_unit"]}";',
              f"  capacitive_load_unit ({_fmt(cap_unit[0])}, {cap_unit[1]});",
              f"  voltage_map (VDD, {_fmt(vdd)});", "  voltage_map (VSS, 0);"]
-    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
-                "output_threshold_pct_rise", "output_threshold_pct_fall",
-                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-                "slew_derate_from_library"):
-        lines.append(f"  {key} : {_fmt(header[key])};")
+    for key in header.THRESHOLDS:
+        lines.append(f"  {key} : {_fmt(kit_header[key])};")
     lines += ["  nom_process : 1;", f"  nom_temperature : {_fmt(temp)};", f"  nom_voltage : {_fmt(vdd)};",
               f"  operating_conditions ({cond}) {{", "    process : 1;",
               f"    temperature : {_fmt(temp)};", f"    voltage : {_fmt(vdd)};", "  }",

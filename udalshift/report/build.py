@@ -5,9 +5,6 @@ from __future__ import annotations
 
 import time
 
-from .. import kit
-from ..shift import defect
-
 
 def report(cfg: dict, scope: str, generator: str, models: dict, counts: dict) -> str:
     """A short account of the build: its runs, the assumed shift inputs, each transistor's mean
@@ -24,20 +21,14 @@ def report(cfg: dict, scope: str, generator: str, models: dict, counts: dict) ->
         lines.append(f"- {pol.upper()}: Not = {s[pol]['not_per_cm2']:.3g} cm^-2, eta_ref = "
                      f"{s[pol]['eta_ref_mv']} mV per trap on {s['ref_nfin']} fin at L = {s['ref_l_nm']} nm; "
                      "eta = eta_ref*A_ref/A.")
-    models_path = kit.kit_file(cfg["kit"]["models"])
-    text = models_path.read_text()
-    for cell in cfg["scopes"][scope]["cells"]:
-        c = kit.read_cell(cfg, cell)
+    shifted = {m.name: m for cells in models.values() for m in cells if m.shifts}
+    for cell, model in shifted.items():
         lines += ["", f"## {cell}: mean shift of each transistor at the end-of-life corners", "",
                   "| transistor | model | fins | fingers | NT | eta (mV) | mean eta*NT (mV) | sigma (mV) |",
                   "|---|---|---|---|---|---|---|---|"]
-        for t in c.transistors:
-            hfin, tfin = kit.fin_geometry(text, t.model)
-            si = defect.inputs(cfg, t.polarity, hfin, tfin)
-            area = kit.width(t.nfin, hfin, tfin) * t.l
-            lines.append(f"| {t.name} | {t.model} | {t.nfin} | {' '.join(t.fingers)} | "
-                         f"{defect.trap_count(area, si):.2f} | {defect.eta(area, si) * 1e3:.3f} | "
-                         f"{defect.mean_shift(area, si) * 1e3:.2f} | {defect.sigma_shift(area, si) * 1e3:.2f} |")
+        for s in model.shifts:
+            lines.append(f"| {s.transistor} | {s.model} | {s.nfin} | {' '.join(s.fingers)} | "
+                         f"{s.traps:.2f} | {s.eta_v * 1e3:.3f} | {s.mean_v * 1e3:.2f} | {s.sigma_v * 1e3:.2f} |")
     lines += ["", "## Written tables, least and greatest entry", "",
               "| corner | cell | table | least | greatest |", "|---|---|---|---|---|"]
     for corner, cells in models.items():
