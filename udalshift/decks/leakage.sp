@@ -8,9 +8,9 @@
 
 .param vdd=@vdd@ clk=0 d=0 q=0
 
-* D to the value to store, a clock edge, then CLK and D to the state's levels
 vdd VDD 0 {vdd}
 vss VSS 0 0
+* D to the value to store, a clock edge, then CLK and D to the state's levels
 vclk @clock@ 0 pwl(0 0 100p 0 110p {vdd} 200p {vdd} 210p {clk*vdd})
 vd @data@ 0 pwl(0 0 50p 0 60p {q*vdd} 250p {q*vdd} 260p {d*vdd})
 xdut @ports@ @cell@
