@@ -1,17 +1,3 @@
-"""Setup and hold of a rising-edge flop with an inverting output, by a search on the data-to-clock
-offset at each point of the constraint grid.
-
-Offset x is measured between 50% points, signed so that a larger x is safer: for setup, x is how
-long before the clock's 50% point D makes its edge; for hold, how long after. A trial passes when
-the output reaches the expected level no later than (1 + pushout) times its clock-to-output delay at
-a long offset, stays past 50% and ends within 10% of the rail (judged from node voltages at fixed
-times, so a failing trial always completes). The constraint is the least passing x.
-
-The search (design review DR5): start from the neighbouring point's value, confirm that the upper
-end of the bracket passes and the lower end fails before narrowing, widen each end by a counted
-number of doublings, and raise SimulationError when no bracket forms; then bisect to the stated
-resolution within a stated number of trials."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -22,7 +8,7 @@ from .netlist import Corner, deck_values
 
 @dataclass(frozen=True)
 class Kind:
-    """One constraint table: timing_type and rise_constraint or fall_constraint (D's edge)."""
+    """One constraint table of a rising-edge flop with an inverting output."""
     timing_type: str      # setup_rising or hold_rising
     constraint: str       # rise_constraint (D rises) or fall_constraint (D falls)
     d_init: int           # what the flop stores before the measured clock edge
@@ -35,14 +21,20 @@ class Kind:
 
 
 KINDS = (
-    # setup: D moves to the new value before the clock; the flop must store it
+    # setup: D moves to the new value before the clock, and the flop must store it
     Kind("setup_rising", "rise_constraint", 0, 0, "fall"),
     Kind("setup_rising", "fall_constraint", 1, 1, "rise"),
-    # hold: D moves away after the clock; the flop must keep the old value (the opposite of what it
-    # stored before, so that the output makes an edge)
+    # Hold starts from the opposite of the value kept, so that the output makes an edge when the
+    # flop keeps the old D.
     Kind("hold_rising", "rise_constraint", 1, 0, "rise"),
     Kind("hold_rising", "fall_constraint", 0, 1, "fall"),
 )
+
+
+# half width of a point's first bracket (ps), coarse at a row's first point and then around the
+# neighbour's value
+FIRST_STEP_PS = 20.0
+NEXT_STEP_PS = 4.0
 
 
 def output_load(loads: list[float]) -> float:
@@ -52,11 +44,7 @@ def output_load(loads: list[float]) -> float:
 
 def search(judge, start: float, step: float, resolution: float, max_widenings: int,
            max_trials: int) -> float:
-    """Least x for which judge(x) is True, assuming judge is False below it and True above.
-
-    Both ends of the bracket are confirmed before narrowing; each is widened at most max_widenings
-    times (the step doubling each time). Raises SimulationError when no bracket forms or the trial
-    count would pass max_trials."""
+    """Least x for which judge(x) is True, assuming judge is False below it and True above."""
     if step <= 0 or resolution <= 0:
         raise ValueError("step and resolution must be above 0")
     trials = 0
@@ -68,76 +56,89 @@ def search(judge, start: float, step: float, resolution: float, max_widenings: i
             raise spice.SimulationError(f"search used more than {max_trials} trials")
         return bool(judge(x))
 
-    # upper end: must pass; a failing one is kept as a confirmed lower end
-    lo = None
-    hi, widen = start + step, step
-    for k in range(max_widenings + 1):
-        if ask(hi):
+    # Both ends of the bracket are confirmed by a trial before any bisection, and each end is
+    # widened a counted number of times, so that the search never settles on the edge of a
+    # bracket that does not hold the answer.
+
+    # upper end
+    lower = None
+    upper, widen = start + step, step
+    for attempt in range(max_widenings + 1):
+        if ask(upper):
             break
-        if k == max_widenings:
-            raise spice.SimulationError(f"no passing offset up to {hi:.3f} ps: no bracket")
-        lo = hi
+        if attempt == max_widenings:
+            raise spice.SimulationError(f"no passing offset up to {upper:.3f} ps: no bracket")
+        lower = upper                   # a failing upper end is a confirmed lower end
         widen *= 2
-        hi += widen
-    # lower end: must fail; a passing one is kept as a tighter upper end
-    if lo is None:
-        lo, widen = start - step, step
-        for k in range(max_widenings + 1):
-            if not ask(lo):
+        upper += widen
+
+    # lower end
+    if lower is None:
+        lower, widen = start - step, step
+        for attempt in range(max_widenings + 1):
+            if not ask(lower):
                 break
-            if k == max_widenings:
-                raise spice.SimulationError(f"no failing offset down to {lo:.3f} ps: no bracket")
-            hi = lo
+            if attempt == max_widenings:
+                raise spice.SimulationError(f"no failing offset down to {lower:.3f} ps: no bracket")
+            upper = lower               # a passing lower end is a tighter upper end
             widen *= 2
-            lo -= widen
-    while hi - lo > resolution:
-        mid = 0.5 * (lo + hi)
-        if ask(mid):
-            hi = mid
+            lower -= widen
+
+    # bisect
+    while upper - lower > resolution:
+        middle = 0.5 * (lower + upper)
+        if ask(middle):
+            upper = middle
         else:
-            lo = mid
-    return hi
+            lower = middle
+    return upper
 
 
 def _timing(kind: Kind, x_ps: float, d_slew: float, clk_slew: float):
-    """Clock edge start and data 50% time (ps) so that no edge starts before 200 ps."""
-    trc, trd = clk_slew / 0.8, d_slew / 0.8
-    delta = x_ps if kind.timing_type.startswith("setup") else -x_ps   # clock 50% minus data 50%
-    tc = 200.0 + max(delta + trd / 2, trc / 2)
-    return tc - trc / 2, tc, tc - delta
+    """Clock edge start, clock 50% point and data 50% point (ps), no edge starting before 200 ps."""
+    clock_ramp, data_ramp = clk_slew / 0.8, d_slew / 0.8
+
+    # The offset is signed so that a larger x is safer: D's 50% point is x before the clock's for
+    # setup and x after it for hold.
+    delta = x_ps if kind.timing_type.startswith("setup") else -x_ps
+    clock_mid = 200.0 + max(delta + data_ramp / 2, clock_ramp / 2)
+    return clock_mid - clock_ramp / 2, clock_mid, clock_mid - delta
 
 
 def trial(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slew: float, x_ps: float,
           tcq_ps: float | None, cload_ff: float) -> dict:
-    """One transient at offset x. With tcq_ps None, the judging time is late (reference run)."""
-    tc0, tc, td50 = _timing(kind, x_ps, d_slew, clk_slew)
+    """One transient at offset x. With tcq_ps None (the reference), it is judged 500 ps late."""
+    clock_start, clock_mid, data_mid = _timing(kind, x_ps, d_slew, clk_slew)
     wait = 500.0 if tcq_ps is None else (1 + cfg["characterise"]["pushout"]) * tcq_ps
-    t_judge = tc + wait
+    t_judge = clock_mid + wait
     t_end = t_judge + 200.0
+
+    # fill and run
     values = deck_values(c, cfg["characterise"]["tmax_ps"])
     values.update(
         timing_type=kind.timing_type, constraint=kind.constraint, clock="CLK", data="D", out="QN",
         offset=f"{x_ps:.4f}e-12", relation="before" if kind.timing_type.startswith("setup") else "after",
         d_init=kind.d_init, d_before=kind.d_before, clk_slew=f"{clk_slew}e-12", d_slew=f"{d_slew}e-12",
-        tc0=f"{tc0:.4f}e-12", td50=f"{td50:.4f}e-12", cload=f"{cload_ff}e-15",
-        t_before=f"{tc0:.4f}e-12", t_judge=f"{t_judge:.4f}e-12", t_end=f"{t_end:.4f}e-12",
+        tc0=f"{clock_start:.4f}e-12", td50=f"{data_mid:.4f}e-12", cload=f"{cload_ff}e-15",
+        t_before=f"{clock_start:.4f}e-12", t_judge=f"{t_judge:.4f}e-12", t_end=f"{t_end:.4f}e-12",
         tstop=f"{t_end + 10:.4f}e-12", out_edge=kind.out_edge)
     deck = spice.fill(spice.template("constraint"), values)
     res = spice.run(deck, c.files, c.osdi, may_fail=["clock_to_out"],
                     expect=["before", "judged", "vmax", "vmin", "final", "clock_to_out"])
-    v = res["values"]
-    return judge(v, c.vdd, kind.out_edge,
+    return judge(res["values"], c.vdd, kind.out_edge,
                  f"{c.cell.name} {c.name} {kind.timing_type} {kind.constraint}")
 
 
 def judge(v: dict, vdd: float, out_edge: str, what: str) -> dict:
-    """A trial's verdict from its node voltages: the output must start at the rail it leaves, be
-    past 50% toward the other at the judging time, stay past it, and end within 10% of that rail.
-    An output that did not start at the right rail is a failed set-up, not a failed trial."""
+    """A trial's verdict from the output's voltages at fixed times, which a failing trial reaches
+    as well as a passing one."""
+    # An output that did not start at the rail it must leave is a broken set-up, not a failed trial.
     start_high = out_edge == "fall"
     if (v["before"] > 0.5 * vdd) != start_high or 0.1 * vdd < v["before"] < 0.9 * vdd:
         raise spice.SimulationError(f"{what}: the flop did not hold its initial state before the "
                                     f"clock edge (output {v['before']:.3f} V)")
+
+    # past 50% by the judging time, staying there, ending within 10% of the rail
     mid = 0.5 * vdd
     if out_edge == "fall":
         ok = v["judged"] < mid and v["vmax"] < mid and v["final"] < 0.1 * vdd
@@ -149,24 +150,28 @@ def judge(v: dict, vdd: float, out_edge: str, what: str) -> dict:
 
 def point(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slew: float, start: float,
           step: float, cload_ff: float) -> float:
-    ch = cfg["characterise"]
-    ref = trial(c, cfg, kind, d_slew, clk_slew, ch["long_offset_ps"], None, cload_ff)
-    if not ref["pass"] or ref["tcq_ps"] is None:
+    settings = cfg["characterise"]
+
+    # reference at the long offset
+    reference = trial(c, cfg, kind, d_slew, clk_slew, settings["long_offset_ps"], None, cload_ff)
+    if not reference["pass"] or reference["tcq_ps"] is None:
         raise spice.SimulationError(
             f"{c.cell.name} {c.name} {kind.timing_type} {kind.constraint}: the flop does not work "
-            f"at the long offset {ch['long_offset_ps']} ps (slews {d_slew}, {clk_slew} ps)")
-    tcq = ref["tcq_ps"]
+            f"at the long offset {settings['long_offset_ps']} ps (slews {d_slew}, {clk_slew} ps)")
+
+    tcq = reference["tcq_ps"]
     return search(lambda x: trial(c, cfg, kind, d_slew, clk_slew, x, tcq, cload_ff)["pass"],
-                  start, step, ch["resolution_ps"], ch["max_widenings"], ch["max_trials"])
+                  start, step, settings["resolution_ps"], settings["max_widenings"],
+                  settings["max_trials"])
 
 
 def row(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slews: list[float],
         cload_ff: float) -> list[float]:
-    """One row of a table: constrained pin (D) slew fixed, over the related pin (CLK) slews. The
-    first point starts from a coarse bracket; each next point starts from its neighbour."""
-    out, start, step = [], 0.0, 20.0
+    """One row of a table: D's slew fixed, over the clock slews. The first point starts from a
+    coarse bracket and each next point from its neighbour."""
+    out, start, step = [], 0.0, FIRST_STEP_PS
     for clk_slew in clk_slews:
         x = point(c, cfg, kind, d_slew, clk_slew, start, step, cload_ff)
         out.append(x)
-        start, step = x, 4.0
+        start, step = x, NEXT_STEP_PS
     return out

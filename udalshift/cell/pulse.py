@@ -1,12 +1,3 @@
-"""min_pulse_width of the clock: the narrowest high pulse and low pulse after which the flop holds
-the new value, for D = 1 and D = 0, at each clock slew of the constraint grid.
-
-A pulse passes only if the output reaches the new value no later than (1 + pushout) times its
-clock-to-output delay after a long pulse, stays there, and ends at the rail (second review of the
-plan, case 2: a pulse after which the slave barely regenerates must not pass). A high pulse stores
-D at its leading (rising) edge; a low pulse opens the master, and its trailing (rising) edge stores
-D. The search is constraint.search, on the pulse width."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -31,37 +22,54 @@ class Pulse:
         return f"min_pulse_width {self.constraint} when {self.when}"
 
 
-PULSES = tuple(Pulse(k, w, d) for k in ("rise_constraint", "fall_constraint")
-               for w, d in (("D", 1), ("!D", 0)))
-T_EDGE = 500.0        # the pulse's first 50% point (ps): the D edge at 250 ps is long settled
+PULSES = tuple(Pulse(constraint, when, d_new) for constraint in ("rise_constraint", "fall_constraint")
+               for when, d_new in (("D", 1), ("!D", 0)))
+T_EDGE = 500.0        # the pulse's first 50% point (ps), long after D's edge at 250 ps
+
+# the first point's search from 30 ps -/+ 20 ps, then around the neighbour's value (ps)
+FIRST_WIDTH_PS = 30.0
+FIRST_STEP_PS = 20.0
+NEXT_STEP_PS = 5.0
 
 
 def shape(width: float, slew: float) -> tuple[float, float, float, float, float]:
-    """Corner times t1..t4 (ps) of the pulse and its peak as a share of the swing: full ramps of
-    slew/0.8, cut to a triangle of the same 50% width when the pulse is narrower than a ramp."""
-    tr = slew / 0.8
-    h = min(1.0, 0.5 + width / (2 * tr))
-    t1, t4 = T_EDGE - tr / 2, T_EDGE + width + tr / 2
-    t2 = t1 + h * tr
-    t3 = max(t4 - h * tr, t2 + 0.01)
-    return t1, t2, t3, t4, h
+    """Corner times t1..t4 (ps) of the pulse and its peak as a share of the swing. A pulse narrower
+    than a full ramp of slew/0.8 is cut to a triangle of the same 50% width."""
+    ramp = slew / 0.8
+    peak = min(1.0, 0.5 + width / (2 * ramp))
+    t1, t4 = T_EDGE - ramp / 2, T_EDGE + width + ramp / 2
+    t2 = t1 + peak * ramp
+    t3 = max(t4 - peak * ramp, t2 + 0.01)
+    return t1, t2, t3, t4, peak
 
 
 def trial(c: Corner, cfg: dict, p: Pulse, slew: float, width: float, tcq_ps: float | None,
           cload_ff: float) -> dict:
+    # Stop at a width of 0 ps or less. There is no pulse to simulate there, and both ends of the
+    # search's bracket must come from a run.
     if width <= 0:
-        return {"pass": False, "tcq_ps": None}      # no pulse at all
-    t1, t2, t3, t4, h = shape(width, slew)
+        raise spice.SimulationError(
+            f"{c.cell.name} {c.name} pulse {p.constraint} when {p.when} at slew {slew} ps: the search "
+            f"reached a width of {width:.3f} ps and has no failing width above 0 ps")
+
+    # pulse shape and times
+    t1, t2, t3, t4, peak = shape(width, slew)
     rest = 0 if p.high else 1
-    t_edge = T_EDGE if p.high else T_EDGE + width    # 50% of the rising edge that stores D
+
+    # A low pulse opens the master, so D is stored at its trailing rising edge. The output must
+    # settle within (1 + pushout) times the long-pulse clock-to-QN, so that a pulse after which the
+    # slave only barely regenerates fails.
+    t_edge = T_EDGE if p.high else T_EDGE + width
     wait = 500.0 if tcq_ps is None else (1 + cfg["characterise"]["pushout"]) * tcq_ps
     t_judge = t_edge + wait
     t_end = max(t_judge, t4) + 200.0
+
+    # fill and run
     values = deck_values(c, cfg["characterise"]["tmax_ps"])
     values.update(
         clock="CLK", data="D", out="QN", pulse="high" if p.high else "low",
         width=f"{width:.4f}e-12", d_new=p.d_new, d_old=1 - p.d_new, clk_rest=rest,
-        peak=f"{(h if p.high else 1 - h):.6f}",
+        peak=f"{(peak if p.high else 1 - peak):.6f}",
         t1=f"{t1:.4f}p", t2=f"{t2:.4f}p", t3=f"{t3:.4f}p", t4=f"{t4:.4f}p",
         cload=f"{cload_ff}e-15", t_before=f"{t1:.4f}e-12", t_edge=f"{t_edge - slew:.4f}e-12",
         t_judge=f"{t_judge:.4f}e-12", t_end=f"{t_end:.4f}e-12", tstop=f"{t_end + 10:.4f}e-12",
@@ -75,21 +83,26 @@ def trial(c: Corner, cfg: dict, p: Pulse, slew: float, width: float, tcq_ps: flo
 
 def point(c: Corner, cfg: dict, p: Pulse, slew: float, start: float, step: float,
           cload_ff: float) -> float:
-    ch = cfg["characterise"]
-    long = ch["long_offset_ps"] + slew / 0.8
-    ref = trial(c, cfg, p, slew, long, None, cload_ff)
-    if not ref["pass"] or ref["tcq_ps"] is None:
-        raise spice.SimulationError(f"{c.cell.name} {c.name} pulse {p}: the flop does not work "
-                                    f"after a {long} ps pulse at slew {slew} ps")
-    return search(lambda w: trial(c, cfg, p, slew, w, ref["tcq_ps"], cload_ff)["pass"],
-                  start, step, ch["resolution_ps"], ch["max_widenings"], ch["max_trials"])
+    settings = cfg["characterise"]
+
+    # reference at a long pulse
+    long = settings["long_offset_ps"] + slew / 0.8
+    reference = trial(c, cfg, p, slew, long, None, cload_ff)
+    if not reference["pass"] or reference["tcq_ps"] is None:
+        raise spice.SimulationError(
+            f"{c.cell.name} {c.name} pulse {p.constraint} when {p.when}: the flop does not work "
+            f"after a {long} ps pulse at slew {slew} ps")
+
+    return search(lambda width: trial(c, cfg, p, slew, width, reference["tcq_ps"], cload_ff)["pass"],
+                  start, step, settings["resolution_ps"], settings["max_widenings"],
+                  settings["max_trials"])
 
 
 def row(c: Corner, cfg: dict, p: Pulse, slews: list[float], cload_ff: float) -> list[float]:
     """The pulse width at each clock slew; each point starts from its neighbour."""
-    out, start, step = [], 30.0, 20.0
+    out, start, step = [], FIRST_WIDTH_PS, FIRST_STEP_PS
     for slew in slews:
-        x = point(c, cfg, p, slew, start, step, cload_ff)
-        out.append(x)
-        start, step = x, 5.0
+        width = point(c, cfg, p, slew, start, step, cload_ff)
+        out.append(width)
+        start, step = width, NEXT_STEP_PS
     return out
