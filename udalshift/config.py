@@ -1,0 +1,203 @@
+from __future__ import annotations
+
+import math
+import re
+
+from . import kit
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+ABSOLUTE_ZERO_C = -273.15
+
+
+# VALUE KINDS
+
+def _is_number(value) -> bool:
+    # tomllib reads integers of any length, and math.isfinite overflows past a double.
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    return abs(value) <= 1e300 if isinstance(value, int) else math.isfinite(value)
+
+
+def boolean(value) -> str | None:
+    return None if isinstance(value, bool) else "must be true or false"
+
+
+def text(value) -> str | None:
+    return None if isinstance(value, str) and value.strip() else "must be a non-empty string"
+
+
+def liberty_name(value) -> str | None:
+    """A file name with {flavour_upper} as its only placeholder."""
+    if text(value):
+        return text(value)
+    try:
+        value.format(flavour_upper="LVT")
+    except (KeyError, IndexError, ValueError):
+        return "must be a file name whose only placeholder is {flavour_upper}"
+    return None
+
+
+def _wanted(above: float | None, least: float | None, noun: str = "number") -> str:
+    if above is not None:
+        return f"finite {noun} above {above:g}"
+    if least is not None:
+        return f"finite {noun} of at least {least:g}"
+    return f"finite {noun}"
+
+
+def number(above: float | None = None, least: float | None = None):
+    wanted = _wanted(above, least)
+
+    def kind(value) -> str | None:
+        ok = (_is_number(value) and (above is None or value > above)
+              and (least is None or value >= least))
+        return None if ok else f"must be a {wanted}"
+    return kind
+
+
+def count(least: int):
+    def kind(value) -> str | None:
+        ok = isinstance(value, int) and not isinstance(value, bool) and value >= least
+        return None if ok else f"must be a whole number of at least {least}"
+    return kind
+
+
+def numbers(above: float | None = None, least: float | None = None, rising: bool = False):
+    element = number(above, least)
+    wanted = _wanted(above, least, "numbers")
+    order = ", rising" if rising else ""
+
+    def kind(value) -> str | None:
+        ok = (isinstance(value, list) and value and all(element(v) is None for v in value)
+              and (not rising or all(a < b for a, b in zip(value, value[1:]))))
+        return None if ok else f"must be a non-empty list of {wanted}{order}"
+    return kind
+
+
+def names(value) -> str | None:
+    ok = (isinstance(value, list) and value and all(isinstance(v, str) for v in value)
+          and len(set(value)) == len(value))
+    return None if ok else "must be a non-empty list of distinct strings"
+
+
+# EXPECTED KEYS
+
+# Every key the project reads, and three it carries for the record only (kit.name, shift.assumed,
+# seeds.root). A table here is closed: a key it does not list is an error, so that a misspelt key
+# is not ignored.
+KIT = {"name": text, "models": text, "osdi": text, "netlist_dir": text, "lef_dir": text,
+       "liberty_dir": text, "seq_liberty": liberty_name, "invbuf_liberty": liberty_name,
+       "simple_liberty": liberty_name, "flavours": dict}
+CORNER = {"temp": number(above=ABSOLUTE_ZERO_C), "shifted": boolean}
+SCOPE = {"cells": names, "corners": names}
+POLARITY = {"not_per_cm2": number(least=0), "eta_ref_mv": number(least=0)}
+SHIFT = {"assumed": boolean, "nmos": POLARITY, "pmos": POLARITY, "ref_nfin": count(1),
+         "ref_l_nm": number(above=0)}
+CHARACTERISE = {"constraint_slews_ps": numbers(above=0, rising=True), "pushout": number(above=0),
+                "long_offset_ps": number(above=0), "resolution_ps": number(above=0),
+                "max_widenings": count(0), "max_trials": count(1), "tmax_ps": number(above=0),
+                "grown": dict}
+CHECKS = {
+    "constraints": {"bound_ps": number(above=0)},
+    "paths": {"bound_pct": number(above=0), "design": text, "clock_slew_ps": number(above=0),
+              "wire_ff": numbers(least=0)},
+    "map": {"design": text, "period_ps": number(above=0)},
+}
+TOP = {"kit": KIT, "supply": {"vdd": number(above=0)}, "corners": dict, "scopes": dict,
+       "shift": SHIFT, "characterise": CHARACTERISE, "seeds": {"root": count(0)},
+       "checks": CHECKS}
+OPTIONAL = {"characterise.grown"}
+FLAVOURS = ("L", "R", "SL")
+
+
+# CHECK
+
+def check(cfg: dict, path) -> dict:
+    """cfg unchanged, or KitError for the first bad value, naming the file and the dotted key."""
+    def fail(key: str, reason: str, value) -> None:
+        raise kit.KitError(f"{path}: {key} {reason}, not {value!r}")
+
+    def table(value, expected: dict, key: str) -> None:
+        if not isinstance(value, dict):
+            fail(key, "must be a table", value)
+        for name, kind in expected.items():
+            dotted = f"{key}.{name}" if key else name
+            if name not in value:
+                if dotted in OPTIONAL:
+                    continue
+                raise kit.KitError(f"{path}: {dotted} is missing")
+            if isinstance(kind, dict):
+                table(value[name], kind, dotted)
+            elif kind is dict:
+                if not isinstance(value[name], dict):
+                    fail(dotted, "must be a table", value[name])
+            elif reason := kind(value[name]):
+                fail(dotted, reason, value[name])
+        for name in value:
+            if name not in expected:
+                where = f"[{key}]" if key else "the top level"
+                raise kit.KitError(f"{path}: {f'{key}.' if key else ''}{name} is not a key of "
+                                   f"{where}, which holds {', '.join(expected)}")
+
+    def named(key: str, expected: dict) -> None:
+        if not cfg[key]:
+            raise kit.KitError(f"{path}: [{key}] holds no {key}")
+        for name, value in cfg[key].items():
+            if not NAME.fullmatch(name):
+                fail(f"[{key}] name", "must start with a letter and hold only letters, digits and "
+                     "underscores", name)
+            table(value, expected, f"{key}.{name}")
+
+    # tables of fixed keys, then the named corners and scopes
+    table(cfg, TOP, "")
+    named("corners", CORNER)
+    named("scopes", SCOPE)
+
+    # flavours
+    flavours = cfg["kit"]["flavours"]
+    for suffix, upper in flavours.items():
+        if suffix not in FLAVOURS:
+            raise kit.KitError(f"{path}: kit.flavours.{suffix} is not a cell name suffix of the kit "
+                               f"({', '.join(FLAVOURS)})")
+        if reason := text(upper):
+            fail(f"kit.flavours.{suffix}", reason, upper)
+
+    # cells and corners of each scope
+    for name, settings in cfg["scopes"].items():
+        for cell in settings["cells"]:
+            try:
+                suffix = kit.flavour(cell)
+            except kit.KitError as e:
+                raise kit.KitError(f"{path}: scopes.{name}.cells: {e}") from None
+            if suffix not in flavours:
+                raise kit.KitError(f"{path}: scopes.{name}.cells: {cell} has flavour {suffix}, "
+                                   f"which kit.flavours does not name")
+        for corner in settings["corners"]:
+            if corner not in cfg["corners"]:
+                raise kit.KitError(f"{path}: scopes.{name}.corners names {corner!r}, which is not "
+                                   f"in [corners] ({', '.join(cfg['corners'])})")
+
+    # tables grown to the kit's whole index
+    # Imported here, not at the top, because cell.netlist imports kit, and kit calls check.
+    from .cell import constraint, pulse
+
+    tables = [k.table for k in constraint.KINDS] + [p.table for p in pulse.PULSES]
+    for corner, grown in cfg["characterise"].get("grown", {}).items():
+        key = f"characterise.grown.{corner}"
+        if corner not in cfg["corners"]:
+            raise kit.KitError(f"{path}: {key} is not a corner of [corners] "
+                               f"({', '.join(cfg['corners'])})")
+        if reason := names(grown):
+            fail(key, reason, grown)
+        for name in grown:
+            if name not in tables:
+                raise kit.KitError(f"{path}: {key} names {name!r}, which is no table of the cell "
+                                   f"({', '.join(tables)})")
+    return cfg
+
+
+def scope(cfg: dict, name: str) -> dict:
+    if name not in cfg["scopes"]:
+        raise kit.KitError(f"scope {name} is not in the configuration "
+                           f"(scopes: {', '.join(cfg['scopes'])})")
+    return cfg["scopes"][name]
