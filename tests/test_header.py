@@ -1,4 +1,4 @@
-"""The library header and cell index read from the kit's SEQ Liberty."""
+from pathlib import Path
 
 import pytest
 
@@ -6,8 +6,9 @@ from udalshift import kit
 from udalshift.liberty import header
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
+SCAN_FLOP = Path(__file__).parent / "cases" / "liberty_scan_flop.lib"
 
-# A header with what the project's decks measure with; a test changes one line of it.
+# the header the decks measure with, one line of which a test changes
 HEADER = """library (small) {
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -35,7 +36,14 @@ def write(tmp_path, text):
 
 
 def test_small_header_reads(tmp_path):
-    assert header.read(write(tmp_path, HEADER))["slew_upper_threshold_pct_fall"] == 90
+    assert header.read(write(tmp_path, HEADER)) == {
+        "time_unit": "1ps", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1pW",
+        "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1.0, "ff"),
+        "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+        "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+        "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
+        "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
+        "slew_derate_from_library": 1}
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -57,18 +65,64 @@ def test_other_slew_thresholds_fail(tmp_path, line, changed):
         header.read(write(tmp_path, HEADER.replace(line, changed)))
 
 
+@pytest.mark.parametrize("line, changed, key", [
+    ('time_unit : "1ps";', 'time_unit : "1ns";', "time_unit"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1mV";', "voltage_unit"),
+    ("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);", "capacitive_load_unit"),
+])
+def test_other_units_fail(tmp_path, line, changed, key):
+    with pytest.raises(kit.KitError, match=f"{key} is"):
+        header.read(write(tmp_path, HEADER.replace(line, changed)))
+
+
+def test_garbled_load_unit_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="capacitive_load_unit"):
+        header.read(write(tmp_path, HEADER.replace("capacitive_load_unit (1, ff);",
+                                                   "capacitive_load_unit (one, ff);")))
+
+
+def test_missing_slew_derate_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="has no slew_derate_from_library"):
+        header.read(write(tmp_path, HEADER.replace("  slew_derate_from_library : 1;\n", "")))
+
+
 def test_kit_seq_header(cfg):
-    h = header.read(kit.seq_liberty_path(cfg, CELL))
-    assert h["time_unit"] == "1ps"
-    assert h["capacitive_load_unit"] == (1.0, "ff")
-    for edge in ("rise", "fall"):
-        assert h[f"input_threshold_pct_{edge}"] == h[f"output_threshold_pct_{edge}"] == 50
-    assert h["slew_lower_threshold_pct_rise"] == h["slew_lower_threshold_pct_fall"] == 10
-    assert h["slew_upper_threshold_pct_rise"] == h["slew_upper_threshold_pct_fall"] == 90
-    assert h["slew_derate_from_library"] == 1
+    assert header.read(kit.seq_liberty_path(cfg, CELL)) == {
+        "time_unit": "1ps", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1pW",
+        "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1.0, "ff"),
+        "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+        "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+        "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
+        "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
+        "slew_derate_from_library": 1}
 
 
 def test_kit_cell_index(cfg):
-    slews, loads = header.cell_index(kit.seq_liberty_path(cfg, CELL), CELL)
+    slews, loads = header.cell_index(kit.seq_liberty_path(cfg, CELL), CELL, output="QN", clock="CLK")
     assert slews == [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
     assert loads == [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
+
+
+def test_cell_index_from_the_clock_to_the_output():
+    """Pin Q and the arc from SE come first in the file, each with a cell_rise of another index."""
+    assert header.cell_index(SCAN_FLOP, "SCAN", output="QN", clock="CLK") == ([5.0, 10.0, 20.0],
+                                                                              [1.44, 2.88])
+    assert header.cell_index(SCAN_FLOP, "SCAN", output="Q", clock="CLK") == ([1.0, 2.0], [3.0, 4.0])
+
+
+@pytest.mark.parametrize("cell, output, clock, message", [
+    ("nokit", "QN", "CLK", "0 cells named nokit"),
+    ("SCAN", "QX", "CLK", "0 pins named QX"),
+    ("SCAN", "QN", "CLKB", "0 cell_rise tables from CLKB to QN"),
+    ("SCAN", "D", "CLK", "0 cell_rise tables from CLK to D"),
+])
+def test_cell_index_without_its_table_fails(cell, output, clock, message):
+    with pytest.raises(kit.KitError, match=message):
+        header.cell_index(SCAN_FLOP, cell, output=output, clock=clock)
+
+
+def test_cell_index_with_two_tables_fails(tmp_path):
+    text = SCAN_FLOP.read_text().replace('related_pin : "SE";\n        timing_type : combinational;',
+                                         'related_pin : "CLK";\n        timing_type : rising_edge;')
+    with pytest.raises(kit.KitError, match="2 cell_rise tables from CLK to QN"):
+        header.cell_index(write(tmp_path, text), "SCAN", output="QN", clock="CLK")

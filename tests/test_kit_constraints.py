@@ -1,4 +1,4 @@
-"""The own check of setup and hold against the kit, per entry by max(25% of the kit's value, 2 ps)."""
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,13 +6,14 @@ import pytest
 from udalshift.check import kit_constraints as kc
 
 KINDS = kc.KINDS
+SCAN_FLOP = Path(__file__).parent / "cases" / "liberty_scan_flop.lib"
 
 
 def grid(values_by_kind: dict, index=(5.0, 20.0)) -> dict:
     return {k: (list(index), list(index), np.array(v, dtype=float)) for k, v in values_by_kind.items()}
 
 
-def test_ratio_by_hand():
+def test_ratio_worked_out():
     # 10 ps against the kit's 4 ps: error 6 over the 2 ps floor, 3; 30 against 20: 10 over 5, 2
     assert kc.Entry("t", (5, 5), 10.0, 4.0).ratio == pytest.approx(3.0)
     assert kc.Entry("t", (5, 5), 30.0, 20.0).ratio == pytest.approx(2.0)
@@ -93,3 +94,82 @@ def test_garbled_or_missing_input_fails(tmp_path):
     (tmp_path / "kit.lib").write_text(LIB % HOLD)
     with pytest.raises(kc.CheckError, match="missing"):
         kc.run(tmp_path / "built.lib", tmp_path / "kit.lib", "C")
+
+
+def test_only_d_against_clk_is_taken():
+    """SE's checks and D's checks against SE come first in the file, with values above 100."""
+    t = kc.tables(SCAN_FLOP.read_text(), "SCAN", "scan")
+    assert t[("setup_rising", "rise_constraint")][2].tolist() == [[1, 2], [3, 4]]
+    assert t[("setup_rising", "fall_constraint")][2].tolist() == [[5, 6], [7, 8]]
+    assert t[("hold_rising", "rise_constraint")][2].tolist() == [[-1, -2], [-3, -4]]
+    assert t[("hold_rising", "fall_constraint")][2].tolist() == [[9, 10], [11, 12]]
+
+
+def written(tmp_path, name: str, text: str) -> Path:
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_run_against_a_scan_flop(tmp_path):
+    built = written(tmp_path, "built.lib", (LIB % HOLD).replace("cell (C)", "cell (SCAN)"))
+    v = kc.run(built, SCAN_FLOP, "SCAN")
+    assert (v["pass"], v["median_ratio"], v["entries"], v["within"]) == (True, 0.0, 16, 16)
+    v = kc.run(SCAN_FLOP, built, "SCAN")
+    assert (v["pass"], v["median_ratio"], v["entries"]) == (True, 0.0, 16)
+
+
+def test_tables_against_another_pin_are_not_enough(tmp_path):
+    """D's hold against SE stays, its hold against CLK is taken out."""
+    text = SCAN_FLOP.read_text()
+    start = text.index('related_pin : "CLK";\n        timing_type : hold_rising;\n        rise_constraint (t) '
+                       '{ index_1 ("5, 20"); index_2 ("5, 20"); values ("-1')
+    text = text[:start] + text[start:].replace("timing_type : hold_rising;", "timing_type : skew_rising;", 1)
+    kit = written(tmp_path, "kit.lib", text)
+    with pytest.raises(kc.CheckError, match="kit.lib: SCAN has no hold_rising rise_constraint, "
+                                            "hold_rising fall_constraint on D against CLK"):
+        kc.tables(kit.read_text(), "SCAN", str(kit))
+
+
+@pytest.mark.parametrize("side", ["built", "kit"])
+def test_table_missing_on_either_side_fails(tmp_path, side):
+    whole = written(tmp_path, "whole.lib", LIB % HOLD)
+    short = written(tmp_path, f"{side}.lib", LIB % "")
+    built, kit = (short, whole) if side == "built" else (whole, short)
+    with pytest.raises(kc.CheckError, match=f"{side}.lib: C has no hold_rising rise_constraint"):
+        kc.run(built, kit, "C")
+
+
+@pytest.mark.parametrize("side", ["ours", "kit"])
+def test_entries_without_a_table_fail(side):
+    whole = grid({k: [[1, 2], [3, 4]] for k in KINDS})
+    short = grid({k: [[1, 2], [3, 4]] for k in KINDS if k != ("hold_rising", "fall_constraint")})
+    ours, kit = (short, whole) if side == "ours" else (whole, short)
+    with pytest.raises(kc.CheckError, match="hold_rising fall_constraint: no table"):
+        kc.entries(ours, kit)
+
+
+def test_nothing_to_compare_fails(tmp_path):
+    with pytest.raises(kc.CheckError, match="no entries to compare"):
+        kc.verdict([])
+    kit = written(tmp_path, "kit.lib", LIB % HOLD)
+    other_cell = written(tmp_path, "other.lib", (LIB % HOLD).replace("cell (C)", "cell (B)"))
+    with pytest.raises(kc.CheckError, match="other.lib has 0 cells named C"):
+        kc.run(other_cell, kit, "C")
+    no_checks = written(tmp_path, "no_checks.lib", "library (x) {\n  cell (C) {\n    pin (D) { }\n  }\n}\n")
+    with pytest.raises(kc.CheckError, match="no_checks.lib: C has no setup_rising rise_constraint"):
+        kc.run(no_checks, kit, "C")
+    with pytest.raises(kc.CheckError, match="no_checks.lib: C has no setup_rising rise_constraint"):
+        kc.run(kit, no_checks, "C")
+
+
+@pytest.mark.parametrize("values, message", [
+    ('values ("-1, -2", "-3, nan")', "not finite"),
+    ('values ("-1, -2", "-3, inf")', "not finite"),
+    ('values ("-1, -2", "-3")', "do not read"),
+    ('values ("-1, -2")', "do not fit the index"),
+])
+def test_garbled_table_fails(values, message):
+    text = LIB % HOLD.replace('values ("-1, -2", "-3, -4")', values)
+    with pytest.raises(kc.CheckError, match=f"C D hold_rising rise_constraint: .*{message}"):
+        kc.tables(text, "C", "test")

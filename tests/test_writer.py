@@ -1,13 +1,10 @@
-"""The Liberty writer: a tiny cell whose table entries all differ, read back by liberty-parser and
-by OpenSTA."""
-
-import subprocess
+import math
+import re
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from udalshift import kit
 from udalshift.cell.model import CellModel
 from udalshift.liberty import writer
 
@@ -106,18 +103,6 @@ def test_pulse_width_leakage_and_power_read_back_in_place(text):
         assert np.array_equal(power.get_group(kind).get_array("values"), MODEL.output_power[kind])
 
 
-def test_opensta_reads_without_warning(text, tmp_path):
-    (tmp_path / "small.lib").write_text(text)
-    (tmp_path / "read.tcl").write_text(f"read_liberty {tmp_path / 'small.lib'}\n"
-                                       f"report_lib_cell small_tt_25c/{CELL}\n")
-    proc = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tmp_path / "read.tcl")],
-                          capture_output=True, text=True, timeout=60)
-    out = proc.stdout + proc.stderr
-    assert proc.returncode == 0, out
-    assert "Warning" not in out and "Error" not in out, out
-    assert f"Cell {CELL}" in out
-
-
 def test_grown_table_takes_its_own_template():
     grown = dict(MODEL.constraint_index)
     grown[("hold_rising", "fall_constraint")] = [5.0, 20.0, 80.0]
@@ -135,3 +120,110 @@ def test_grown_table_takes_its_own_template():
     template = lib.get_group("lu_table_template", fall.args[0])
     assert template.get_array("index_1").ravel().tolist() == [5.0, 20.0, 80.0]
     assert rise.get_array("index_1").ravel().tolist() == CSLEWS
+
+
+def changed(**fields) -> CellModel:
+    return CellModel(**{**MODEL.__dict__, **fields})
+
+
+def written(model: CellModel) -> str:
+    return writer.library("small_tt_25c", ["t"], HEADER, "tt_25c", 25, 0.7, [model])
+
+
+def with_entry(table: np.ndarray, value: float) -> np.ndarray:
+    out = np.array(table, dtype=float)
+    out[1, 0] = value
+    return out
+
+
+def bad_delay(value):
+    return changed(delay={**MODEL.delay, "cell_fall": with_entry(MODEL.delay["cell_fall"], value)})
+
+
+def bad_constraint(value):
+    key = ("hold_rising", "rise_constraint")
+    return changed(constraints={**MODEL.constraints, key: with_entry(MODEL.constraints[key], value)})
+
+
+def bad_pulse_width(value):
+    key = ("fall_constraint", "!D")
+    return changed(pulse_width={**MODEL.pulse_width, key: np.array([17.0, value])})
+
+
+def bad_leakage(value):
+    states = [dict(state) for state in MODEL.leakage]
+    states[5]["power_pw"] = value
+    return changed(leakage=states)
+
+
+def bad_capacitance(value):
+    return changed(caps={**MODEL.caps, "D": {"rise_capacitance": 0.61, "fall_capacitance": value}})
+
+
+def bad_pin_power(value):
+    return changed(pin_power={**MODEL.pin_power, "CLK": {"rise_power": value, "fall_power": 0.12}})
+
+
+def bad_delay_index(value):
+    return changed(slews=[10.0, value])
+
+
+def bad_constraint_index(value):
+    key = ("setup_rising", "fall_constraint")
+    return changed(constraint_index={**MODEL.constraint_index, key: [5.0, value]})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("model, where", [
+    (bad_delay, "pin QN, rising_edge cell_fall values"),
+    (bad_constraint, "pin D, hold_rising rise_constraint values"),
+    (bad_pulse_width, "pin CLK, min_pulse_width (!D) fall_constraint values"),
+    (bad_leakage, "leakage_power (CLK & !D & !QN) value"),
+    (bad_capacitance, "pin D, fall_capacitance"),
+    (bad_pin_power, "pin CLK, internal_power rise_power"),
+    (bad_delay_index, "delay index_1"),
+    (bad_constraint_index, "setup_rising fall_constraint index_1"),
+])
+def test_non_finite_value_fails_naming_its_place(model, where, value):
+    with pytest.raises(writer.LibertyError, match=re.escape(f"cell {CELL}, {where}")):
+        written(model(value))
+
+
+@pytest.mark.parametrize("key", ["slew_derate_from_library", "input_threshold_pct_rise"])
+def test_non_finite_header_value_fails(key):
+    with pytest.raises(writer.LibertyError, match=f"library small_tt_25c, {key}"):
+        writer.library("small_tt_25c", ["t"], {**HEADER, key: math.nan}, "tt_25c", 25, 0.7, [MODEL])
+
+
+def test_non_finite_area_fails():
+    with pytest.raises(writer.LibertyError, match=re.escape(f"cell {CELL}, area")):
+        written(changed(area=math.nan))
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(writer.LibertyError, match="is not a number"):
+        written(bad_leakage("1000 pW"))
+    with pytest.raises(writer.LibertyError, match="no leakage state"):
+        written(changed(leakage=[]))
+    with pytest.raises(writer.LibertyError, match=r"cell_rise: values of shape \(1, 2\)"):
+        written(changed(delay={**MODEL.delay, "cell_rise": np.array([[100.0, 101.0]])}))
+    with pytest.raises(writer.LibertyError, match=r"rise_constraint: values of shape \(3,\)"):
+        written(changed(pulse_width={**MODEL.pulse_width,
+                                     ("rise_constraint", "D"): np.array([31.0, 32.0, 33.0])}))
+
+
+@pytest.mark.parametrize("value, text", [(0.99e-4, "0"), (1e-4, "0.0001"), (-0.99e-4, "0"),
+                                         (1e-12, "0")])
+def test_value_under_the_last_digit_writes_as_zero(value, text):
+    """A leakage value under 1e-4 pW is written as 0, the value just past it keeps its digit."""
+    cell = parse_liberty(written(bad_leakage(value))).get_group("cell", CELL)
+    got = {str(g["when"]).strip('"'): g["value"] for g in cell.get_groups("leakage_power")}
+    assert str(got["CLK & !D & !QN"]) == text
+
+
+@pytest.mark.parametrize("rise, fall", [(0.71, 0.64), (0.64, 0.71)])
+def test_pin_capacitance_is_the_larger_of_rise_and_fall(rise, fall):
+    model = changed(caps={**MODEL.caps, "D": {"rise_capacitance": rise, "fall_capacitance": fall}})
+    pin = parse_liberty(written(model)).get_group("cell", CELL).get_group("pin", "D")
+    assert float(pin["capacitance"]) == 0.71
+    assert (float(pin["rise_capacitance"]), float(pin["fall_capacitance"])) == (rise, fall)

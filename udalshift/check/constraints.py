@@ -139,7 +139,7 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     library = kit.ROOT / "build" / scope / "lib" / f"udalshift_asap7_seq_{corner_name}.lib"
     written = tables.constraints(tables.parse(library), cell, str(library))
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
-    _, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell)
+    _, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell, output="QN", clock="CLK")
     load = constraint.output_load(loads)
     c = netlist.prepare(cfg, cell, corner_name, kit.ROOT / "build" / scope)
     work = [(key, point, _searches(key, written[key])) for key, point in planned(written)]

@@ -1,12 +1,3 @@
-"""udalshift check kit-constraints: the written setup and hold tables against the kit's own, at the
-kit's corner (tt_25c: the kit ships 25 C only).
-
-Setup and hold are judged per entry in absolute terms (design review DR8: many of the kit's entries
-are a few ps, and hold is noise around zero): an entry is within bound when its error is at most
-max(25% of the kit's value, 2 ps), and the check passes when at least half are, that is when the
-median of error / max(0.25*|kit|, 2 ps) is at most 1. Every written entry must have a kit entry at
-the same index; the kit's tables are read for this comparison only."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -17,9 +8,15 @@ from liberty.parser import parse_liberty
 
 from . import CheckError
 
+# An entry is within bound when its error is at most max(SHARE * |kit|, FLOOR_PS), and the check
+# passes when the median of error over bound is at most 1. The bound is absolute below 8 ps because
+# many of the kit's entries are a few ps and its hold values sit near zero.
 SHARE = 0.25
 FLOOR_PS = 2.0
-KINDS = [(t, k) for t in ("setup_rising", "hold_rising") for k in ("rise_constraint", "fall_constraint")]
+PIN = "D"
+CLOCK = "CLK"
+KINDS = [(timing_type, constraint) for timing_type in ("setup_rising", "hold_rising")
+         for constraint in ("rise_constraint", "fall_constraint")]
 
 
 @dataclass
@@ -38,46 +35,75 @@ class Entry:
         return self.error / max(SHARE * abs(self.kit), FLOOR_PS)
 
 
+def _plain(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _table(group, where: str) -> tuple:
+    try:
+        index_1 = [float(x) for x in group.get_array("index_1").ravel()]
+        index_2 = [float(x) for x in group.get_array("index_2").ravel()]
+        values = np.atleast_2d(np.array(group.get_array("values"), dtype=float))
+    except Exception:                            # a missing or garbled array, of several kinds
+        raise CheckError(f"{where}: index or values do not read") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise CheckError(f"{where}: values of shape {values.shape} do not fit the index "
+                         f"({len(index_1)}, {len(index_2)})")
+    if not np.all(np.isfinite(values)):
+        raise CheckError(f"{where}: a value is not finite")
+    return index_1, index_2, values
+
+
 def tables(text: str, cell: str, source: str) -> dict:
     """(timing_type, constraint) -> (index_1, index_2, values) of pin D's checks against CLK."""
     try:
         lib = parse_liberty(text)
     except Exception as e:                       # liberty-parser raises lark errors of several kinds
         raise CheckError(f"{source} does not parse: {e}") from None
-    found = [g for g in lib.get_groups("cell") if str(g.args[0]).strip('"') == cell]
+    found = [g for g in lib.get_groups("cell") if _plain(g.args[0]) == cell]
     if len(found) != 1:
         raise CheckError(f"{source} has {len(found)} cells named {cell}, not one")
-    c = found[0]
+
+    # only D's setup and hold against CLK, so that a scan input's checks are never taken
     out = {}
-    for pin in c.get_groups("pin"):
+    for pin in found[0].get_groups("pin"):
+        if _plain(pin.args[0]) != PIN:
+            continue
         for timing in pin.get_groups("timing"):
-            tt = str(timing["timing_type"]).strip('"')
-            if tt not in ("setup_rising", "hold_rising"):
+            if timing["related_pin"] is None or _plain(timing["related_pin"]) != CLOCK:
                 continue
-            for k in ("rise_constraint", "fall_constraint"):
-                for t in timing.get_groups(k):
-                    if (tt, k) in out:
-                        raise CheckError(f"{source}: {cell} has two {tt} {k} tables")
-                    out[(tt, k)] = ([float(x) for x in t.get_array("index_1").ravel()],
-                                    [float(x) for x in t.get_array("index_2").ravel()],
-                                    np.atleast_2d(t.get_array("values")))
-    missing = [f"{tt} {k}" for tt, k in KINDS if (tt, k) not in out]
+            timing_type = _plain(timing["timing_type"])
+            if timing_type not in ("setup_rising", "hold_rising"):
+                continue
+            for constraint in ("rise_constraint", "fall_constraint"):
+                for group in timing.get_groups(constraint):
+                    if (timing_type, constraint) in out:
+                        raise CheckError(f"{source}: {cell} has two {timing_type} {constraint} tables "
+                                         f"on {PIN} against {CLOCK}")
+                    out[(timing_type, constraint)] = _table(
+                        group, f"{source}: {cell} {PIN} {timing_type} {constraint}")
+
+    missing = [f"{timing_type} {constraint}" for timing_type, constraint in KINDS
+               if (timing_type, constraint) not in out]
     if missing:
-        raise CheckError(f"{source}: {cell} has no {', '.join(missing)}")
+        raise CheckError(f"{source}: {cell} has no {', '.join(missing)} on {PIN} against {CLOCK}")
     return out
 
 
 def entries(ours: dict, kit: dict) -> list[Entry]:
     found = []
     for key in KINDS:
-        i1, i2, v = ours[key]
-        k1, k2, kv = kit[key]
-        for a, x in enumerate(i1):
-            for b, y in enumerate(i2):
-                if x not in k1 or y not in k2:
-                    raise CheckError(f"{key[0]} {key[1]}: index ({x}, {y}) is not on the kit's grid")
-                found.append(Entry(f"{key[0]} {key[1]}", (x, y), float(v[a][b]),
-                                   float(kv[k1.index(x)][k2.index(y)])))
+        name = " ".join(key)
+        if key not in ours or key not in kit:
+            raise CheckError(f"{name}: no table on {'our' if key not in ours else 'the kit'} side")
+        index_1, index_2, values = ours[key]
+        kit_1, kit_2, kit_values = kit[key]
+        for row, x in enumerate(index_1):
+            for column, y in enumerate(index_2):
+                if x not in kit_1 or y not in kit_2:
+                    raise CheckError(f"{name}: index ({x}, {y}) is not on the kit's grid")
+                found.append(Entry(name, (x, y), float(values[row][column]),
+                                   float(kit_values[kit_1.index(x)][kit_2.index(y)])))
     return found
 
 
@@ -92,8 +118,8 @@ def verdict(found: list[Entry]) -> dict:
 
 
 def run(built: Path, kit: Path, cell: str) -> dict:
-    for p in (built, kit):
-        if not p.is_file():
-            raise CheckError(f"{p} is missing")
+    for path in (built, kit):
+        if not path.is_file():
+            raise CheckError(f"{path} is missing")
     return verdict(entries(tables(built.read_text(), cell, str(built)),
                            tables(kit.read_text(), cell, str(kit))))

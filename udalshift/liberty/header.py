@@ -1,7 +1,3 @@
-"""The library header the project writes, read from the kit's shipped SEQ Liberty with
-liberty-parser: units, thresholds and slew derate (the measurement definitions), and a cell's index
-values. No table of the kit's values is read into a written file."""
-
 from __future__ import annotations
 
 from pathlib import Path
@@ -17,7 +13,7 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
               "slew_derate_from_library")
-# What the project's measurements assume; a kit header that says otherwise is an error.
+# The decks measure with these, so a kit header that says otherwise is an error.
 EXPECTED = {"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": (1.0, "ff"),
             "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
             "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
@@ -59,28 +55,43 @@ def read(path: Path) -> dict:
     cap = lib["capacitive_load_unit"]
     if cap is None:
         raise KitError(f"kit Liberty {path} has no capacitive_load_unit")
-    out["capacitive_load_unit"] = (float(cap[0]), str(cap[1]).strip('"'))
+    try:
+        out["capacitive_load_unit"] = (float(cap[0]), str(cap[1]).strip('"'))
+    except (IndexError, TypeError, ValueError):
+        raise KitError(f"kit Liberty {path}: capacitive_load_unit {cap} is not a number and "
+                       f"a unit") from None
     for name, want in EXPECTED.items():
         if out[name] != want:
-            raise KitError(f"kit Liberty {path}: {name} is {out[name]!r}; the project's decks "
+            raise KitError(f"kit Liberty {path}: {name} is {out[name]!r}, but the project's decks "
                            f"measure with {want!r}")
     return out
 
 
-def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
-    """Slew and load index of the cell's first delay table (cell_rise) in the kit's library."""
+def cell_index(path: Path, cell: str, *, output: str, clock: str) -> tuple[list[float], list[float]]:
+    """Slew and load index of the cell_rise table from the clock to the output pin."""
     lib = _library(path)
-    found = [g for g in lib.get_groups("cell") if str(g.args[0]).strip('"') == cell]
+    found = [g for g in lib.get_groups("cell") if _plain(g.args[0]) == cell]
     if len(found) != 1:
         raise KitError(f"kit Liberty {path} has {len(found)} cells named {cell}, not one")
-    c = found[0]
-    for pin in c.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            for table in timing.get_groups("cell_rise"):
-                i1 = [float(x) for x in table.get_array("index_1").ravel()]
-                i2 = [float(x) for x in table.get_array("index_2").ravel()]
-                return i1, i2
-    raise KitError(f"kit Liberty {path}: cell {cell} has no cell_rise table")
+
+    # the clock-to-output timing group of the output pin
+    pins = [g for g in found[0].get_groups("pin") if _plain(g.args[0]) == output]
+    if len(pins) != 1:
+        raise KitError(f"kit Liberty {path}: cell {cell} has {len(pins)} pins named {output}, not one")
+    tables = [table for timing in pins[0].get_groups("timing")
+              if timing["related_pin"] is not None and _plain(timing["related_pin"]) == clock
+              for table in timing.get_groups("cell_rise")]
+    if len(tables) != 1:
+        raise KitError(f"kit Liberty {path}: cell {cell} has {len(tables)} cell_rise tables from "
+                       f"{clock} to {output}, not one")
+
+    try:
+        slews = [float(x) for x in tables[0].get_array("index_1").ravel()]
+        loads = [float(x) for x in tables[0].get_array("index_2").ravel()]
+    except Exception:                   # a missing or garbled index, of several kinds
+        raise KitError(f"kit Liberty {path}: the cell_rise index of {cell} pin {output} "
+                       f"does not read") from None
+    return slews, loads
 
 
 def comment(cfg: dict, corner: str, cells: list[str], generator: str) -> list[str]:

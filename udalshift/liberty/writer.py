@@ -1,9 +1,6 @@
-"""Write one Liberty library per corner: the header read from the kit, then each characterised cell
-with its NLDM delay and transition tables, setup, hold and min_pulse_width tables, pin capacitances,
-leakage per state and internal power."""
-
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -12,150 +9,237 @@ from ..cell.model import CellModel
 from . import header
 
 
-def _fmt(x: float) -> str:
-    return f"{x:.4f}".rstrip("0").rstrip(".") if abs(x) >= 1e-4 else "0"
+class LibertyError(Exception):
+    """A value of a cell or of the library that cannot be written as a Liberty number."""
 
 
-def _index(values) -> str:
-    return '"' + ", ".join(_fmt(v) for v in values) + '"'
+def _number(value, where: str) -> str:
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise LibertyError(f"{where}: {number} is not a finite number")
+    if abs(number) < 1e-4:
+        return "0"
+    return f"{number:.4f}".rstrip("0").rstrip(".")
 
 
-def _values(table: np.ndarray, pad: str) -> str:
-    rows = [_index(r) for r in np.atleast_2d(table)]
+def _index(values, where: str) -> str:
+    return '"' + ", ".join(_number(value, where) for value in values) + '"'
+
+
+def _values(table: np.ndarray, pad: str, where: str) -> str:
+    rows = [_index(row, where) for row in np.atleast_2d(table)]
     return f"values ( \\\n{pad}  " + f", \\\n{pad}  ".join(rows) + f" \\\n{pad});"
 
 
-def _table(kind: str, template: str, i1, i2, table, pad: str) -> list[str]:
+def _table(kind: str, template: str, index_1, index_2, table, pad: str, where: str) -> list[str]:
+    where = f"{where} {kind}"
+    shape = np.shape(table)
+    if shape != (len(index_1), len(index_2)):
+        raise LibertyError(f"{where}: values of shape {shape} do not fit the index "
+                           f"({len(index_1)}, {len(index_2)})")
     return [f"{pad}{kind} ({template}) {{",
-            f"{pad}  index_1 ({_index(i1)});",
-            f"{pad}  index_2 ({_index(i2)});",
-            f"{pad}  {_values(table, pad + '  ')}",
+            f"{pad}  index_1 ({_index(index_1, where + ' index_1')});",
+            f"{pad}  index_2 ({_index(index_2, where + ' index_2')});",
+            f"{pad}  {_values(table, pad + '  ', where + ' values')}",
+            f"{pad}}}"]
+
+
+def _vector_table(kind: str, template: str, index_1, values, pad: str, where: str) -> list[str]:
+    where = f"{where} {kind}"
+    shape = np.shape(values)
+    if shape != (len(index_1),):
+        raise LibertyError(f"{where}: values of shape {shape} do not fit the index ({len(index_1)},)")
+    return [f"{pad}{kind} ({template}) {{",
+            f"{pad}  index_1 ({_index(index_1, where + ' index_1')});",
+            f"{pad}  values ({_index(values, where + ' values')});",
             f"{pad}}}"]
 
 
 def _templates(cells: list[CellModel]) -> tuple[dict, list[str]]:
-    """One template per distinct index; names say their size."""
+    """One template per distinct index, named by its size."""
     names, lines = {}, []
 
-    def add(key, name, variables, index):
+    def add(key, name, variables, index, where):
         if key in names:
             return
         if name in names.values():
             name += f"_{len(names)}"
         names[key] = name
-        lines.append(f"  {'power_lut_template' if key[0] == 'power' else 'lu_table_template'} ({name}) {{")
-        lines.extend(f"    variable_{n + 1} : {v};" for n, v in enumerate(variables))
-        lines.extend(f"    index_{n + 1} ({_index(i)});" for n, i in enumerate(index))
+        group = "power_lut_template" if key[0] == "power" else "lu_table_template"
+        lines.append(f"  {group} ({name}) {{")
+        lines.extend(f"    variable_{n + 1} : {variable};" for n, variable in enumerate(variables))
+        lines.extend(f"    index_{n + 1} ({_index(axis, f'{where} index_{n + 1}')});"
+                     for n, axis in enumerate(index))
         lines.append("  }")
 
     for c in cells:
+        where = f"cell {c.name}"
         add(("delay", tuple(c.slews), tuple(c.loads)), f"delay_template_{len(c.slews)}x{len(c.loads)}",
-            ("input_net_transition", "total_output_net_capacitance"), (c.slews, c.loads))
-        for slews in c.constraint_index.values():
+            ("input_net_transition", "total_output_net_capacitance"), (c.slews, c.loads),
+            f"{where}, delay")
+        for key, slews in c.constraint_index.items():
             add(("constraint", tuple(slews), tuple(slews)), f"constraint_template_{len(slews)}x{len(slews)}",
-                ("constrained_pin_transition", "related_pin_transition"), (slews, slews))
-        for slews in c.pulse_index.values():
+                ("constrained_pin_transition", "related_pin_transition"), (slews, slews),
+                f"{where}, {' '.join(key)}")
+        for key, slews in c.pulse_index.items():
             add(("mpw", tuple(slews), ()), f"mpw_constraint_template_{len(slews)}",
-                ("constrained_pin_transition",), (slews,))
+                ("constrained_pin_transition",), (slews,), f"{where}, min_pulse_width {' '.join(key)}")
         add(("power", tuple(c.slews), tuple(c.loads)), f"power_template_{len(c.slews)}x{len(c.loads)}",
-            ("input_transition_time", "total_output_net_capacitance"), (c.slews, c.loads))
+            ("input_transition_time", "total_output_net_capacitance"), (c.slews, c.loads),
+            f"{where}, internal_power")
     return names, lines
 
 
 def _when(clk: int, d: int, q: int, c: CellModel) -> str:
-    """A state as a Liberty condition; the output is the inverse of the stored value."""
+    """A state as a Liberty condition. The output pin is the inverse of the stored value q."""
     return " & ".join([("" if clk else "!") + c.clock, ("" if d else "!") + c.data,
                        ("!" if q else "") + c.out])
 
 
-def _table1(kind: str, template: str, i1, values, pad: str) -> list[str]:
-    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(i1)});",
-            f"{pad}  values ({_index(values)});", f"{pad}}}"]
+def _leakage(c: CellModel) -> list[str]:
+    if not c.leakage:
+        raise LibertyError(f"cell {c.name} has no leakage state")
+
+    # each state first, so that a bad value is named by its state
+    states, total = [], 0.0
+    for state in c.leakage:
+        when = _when(state["clk"], state["d"], state["q"], c)
+        value = _number(state["power_pw"], f"cell {c.name}, leakage_power ({when}) value")
+        states += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value};", "    }"]
+        total += float(state["power_pw"])
+
+    average = _number(total / len(c.leakage), f"cell {c.name}, cell_leakage_power")
+    return [f"    cell_leakage_power : {average};"] + states
+
+
+def _input_pin(c: CellModel, pin: str, templates: dict) -> list[str]:
+    where = f"cell {c.name}, pin {pin}"
+    capacitance = c.caps[pin]
+    rise = _number(capacitance["rise_capacitance"], f"{where}, rise_capacitance")
+    fall = _number(capacitance["fall_capacitance"], f"{where}, fall_capacitance")
+    largest = max(capacitance["rise_capacitance"], capacitance["fall_capacitance"])
+
+    # pin attributes
+    lines = [f"    pin ({pin}) {{", "      direction : input;"]
+    if pin == c.clock:
+        lines.append("      clock : true;")
+    lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+              f"      capacitance : {_number(largest, f'{where}, capacitance')};",
+              f"      rise_capacitance : {rise};",
+              f"      fall_capacitance : {fall};",
+              f"      max_transition : {_number(max(c.slews), f'{where}, max_transition')};"]
+
+    # minimum pulse width
+    if pin == c.clock:
+        for when in ("D", "!D"):
+            lines += ["      timing () {", f'        related_pin : "{c.clock}";',
+                      "        timing_type : min_pulse_width;", f'        when : "{when}";',
+                      f'        sdf_cond : "{when.replace("!", "~")}";']
+            for constraint in ("rise_constraint", "fall_constraint"):
+                slews = c.pulse_index[(constraint, when)]
+                lines += _vector_table(constraint, templates[("mpw", tuple(slews), ())], slews,
+                                       c.pulse_width[(constraint, when)], "        ",
+                                       f"{where}, min_pulse_width ({when})")
+            lines.append("      }")
+
+    # input pin power
+    lines.append("      internal_power () {")
+    for kind in ("rise_power", "fall_power"):
+        energy = _number(c.pin_power[pin][kind], f"{where}, internal_power {kind}")
+        lines.append(f'        {kind} (scalar) {{ values ("{energy}"); }}')
+    lines.append("      }")
+
+    # setup and hold
+    if pin == c.data:
+        for timing_type in ("setup_rising", "hold_rising"):
+            lines += ["      timing () {", f'        related_pin : "{c.clock}";',
+                      f"        timing_type : {timing_type};"]
+            for constraint in ("rise_constraint", "fall_constraint"):
+                slews = c.constraint_index[(timing_type, constraint)]
+                lines += _table(constraint, templates[("constraint", tuple(slews), tuple(slews))],
+                                slews, slews, c.constraints[(timing_type, constraint)], "        ",
+                                f"{where}, {timing_type}")
+            lines.append("      }")
+
+    lines.append("    }")
+    return lines
+
+
+def _output_pin(c: CellModel, templates: dict) -> list[str]:
+    where = f"cell {c.name}, pin {c.out}"
+    delay_template = templates[("delay", tuple(c.slews), tuple(c.loads))]
+    power_template = templates[("power", tuple(c.slews), tuple(c.loads))]
+
+    # pin attributes
+    lines = [f"    pin ({c.out}) {{", "      direction : output;", '      function : "IQN";',
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      max_capacitance : {_number(max(c.loads), f'{where}, max_capacitance')};"]
+
+    # clock to output
+    lines += ["      timing () {", f'        related_pin : "{c.clock}";',
+              "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += _table(kind, delay_template, c.slews, c.loads, c.delay[kind], "        ",
+                        f"{where}, rising_edge")
+    lines.append("      }")
+
+    # output power
+    lines += ["      internal_power () {", f'        related_pin : "{c.clock}";']
+    for kind in ("rise_power", "fall_power"):
+        lines += _table(kind, power_template, c.slews, c.loads, c.output_power[kind], "        ",
+                        f"{where}, internal_power")
+    lines += ["      }", "    }"]
+    return lines
 
 
 def cell_lines(c: CellModel, templates: dict) -> list[str]:
-    delay_template = templates[("delay", tuple(c.slews), tuple(c.loads))]
-    power_template = templates[("power", tuple(c.slews), tuple(c.loads))]
-    leak = [s["power_pw"] for s in c.leakage]
-    out = [f"  cell ({c.name}) {{", f"    area : {c.area:g};",
-           f"    cell_leakage_power : {_fmt(sum(leak) / len(leak))};"]
-    for s in c.leakage:
-        out += ["    leakage_power () {", f'      when : "{_when(s["clk"], s["d"], s["q"], c)}";',
-                f"      value : {_fmt(s['power_pw'])};", "    }"]
-    out += [
-           "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
-           "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }",
-           "    ff (IQ, IQN) {", f'      clocked_on : "{c.clock}";', f'      next_state : "{c.data}";', "    }"]
+    _number(c.area, f"cell {c.name}, area")
+    lines = [f"  cell ({c.name}) {{", f"    area : {c.area:g};"]
+    lines += _leakage(c)
+
+    # supplies and state
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }",
+              "    ff (IQ, IQN) {", f'      clocked_on : "{c.clock}";', f'      next_state : "{c.data}";',
+              "    }"]
+
+    # pins
     for pin in (c.clock, c.data):
-        cap = c.caps[pin]
-        out += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin == c.clock:
-            out.append("      clock : true;")
-        out += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                f"      capacitance : {_fmt(max(cap.values()))};",
-                f"      rise_capacitance : {_fmt(cap['rise_capacitance'])};",
-                f"      fall_capacitance : {_fmt(cap['fall_capacitance'])};",
-                f"      max_transition : {_fmt(max(c.slews))};"]
-        if pin == c.clock:
-            for when in ("D", "!D"):
-                out += ["      timing () {", f'        related_pin : "{c.clock}";',
-                        "        timing_type : min_pulse_width;", f'        when : "{when}";',
-                        f'        sdf_cond : "{when.replace("!", "~")}";']
-                for constraint in ("rise_constraint", "fall_constraint"):
-                    slews = c.pulse_index[(constraint, when)]
-                    out += _table1(constraint, templates[("mpw", tuple(slews), ())], slews,
-                                   c.pulse_width[(constraint, when)], "        ")
-                out.append("      }")
-        pp = c.pin_power[pin]
-        out += ["      internal_power () {",
-                f"        rise_power (scalar) {{ values (\"{_fmt(pp['rise_power'])}\"); }}",
-                f"        fall_power (scalar) {{ values (\"{_fmt(pp['fall_power'])}\"); }}",
-                "      }"]
-        if pin == c.data:
-            for timing_type in ("setup_rising", "hold_rising"):
-                out += ["      timing () {", f'        related_pin : "{c.clock}";',
-                        f"        timing_type : {timing_type};"]
-                for constraint in ("rise_constraint", "fall_constraint"):
-                    slews = c.constraint_index[(timing_type, constraint)]
-                    out += _table(constraint, templates[("constraint", tuple(slews), tuple(slews))],
-                                  slews, slews, c.constraints[(timing_type, constraint)], "        ")
-                out.append("      }")
-        out.append("    }")
-    out += [f"    pin ({c.out}) {{", "      direction : output;", '      function : "IQN";',
-            "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-            f"      max_capacitance : {_fmt(max(c.loads))};",
-            "      timing () {", f'        related_pin : "{c.clock}";',
-            "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        out += _table(kind, delay_template, c.slews, c.loads, c.delay[kind], "        ")
-    out += ["      }", "      internal_power () {", f'        related_pin : "{c.clock}";']
-    for kind in ("rise_power", "fall_power"):
-        out += _table(kind, power_template, c.slews, c.loads, c.output_power[kind], "        ")
-    out += ["      }", "    }", "  }"]
-    return out
+        lines += _input_pin(c, pin, templates)
+    lines += _output_pin(c, templates)
+    lines.append("  }")
+    return lines
 
 
 def library(name: str, comment: list[str], kit_header: dict, corner: str, temp: float, vdd: float,
             cells: list[CellModel]) -> str:
-    cond = f"PVT_{str(vdd).replace('.', 'P')}V_{str(int(temp)).replace('-', 'M')}C"
-    cap_unit = kit_header["capacitive_load_unit"]
-    lines = ["/*"] + [f" * {c}" for c in comment] + [" */", f"library ({name}) {{",
-             "  delay_model : table_lookup;",
-             f'  time_unit : "{kit_header["time_unit"]}";',
-             f'  voltage_unit : "{kit_header["voltage_unit"]}";',
-             f'  current_unit : "{kit_header["current_unit"]}";',
-             f'  leakage_power_unit : "{kit_header["leakage_power_unit"]}";',
-             f'  pulling_resistance_unit : "{kit_header["pulling_resistance_unit"]}";',
-             f"  capacitive_load_unit ({_fmt(cap_unit[0])}, {cap_unit[1]});",
-             f"  voltage_map (VDD, {_fmt(vdd)});", "  voltage_map (VSS, 0);"]
-    for key in header.THRESHOLDS:
-        lines.append(f"  {key} : {_fmt(kit_header[key])};")
-    lines += ["  nom_process : 1;", f"  nom_temperature : {_fmt(temp)};", f"  nom_voltage : {_fmt(vdd)};",
-              f"  operating_conditions ({cond}) {{", "    process : 1;",
-              f"    temperature : {_fmt(temp)};", f"    voltage : {_fmt(vdd)};", "  }",
-              f"  default_operating_conditions : {cond};"]
-    templates, tlines = _templates(cells)
-    lines += tlines
+    where = f"library {name}"
+    temperature = _number(temp, f"{where}, temperature")
+    voltage = _number(vdd, f"{where}, voltage")
+    conditions = f"PVT_{str(vdd).replace('.', 'P')}V_{str(int(temp)).replace('-', 'M')}C"
+
+    # units
+    lines = ["/*"] + [f" * {line}" for line in comment] + [" */", f"library ({name}) {{",
+                                                            "  delay_model : table_lookup;"]
+    lines += [f'  {key} : "{kit_header[key]}";' for key in header.UNITS]
+    load_unit = kit_header["capacitive_load_unit"]
+    lines += [f"  capacitive_load_unit ({_number(load_unit[0], f'{where}, capacitive_load_unit')}, "
+              f"{load_unit[1]});",
+              f"  voltage_map (VDD, {voltage});", "  voltage_map (VSS, 0);"]
+
+    # thresholds and operating conditions
+    lines += [f"  {key} : {_number(kit_header[key], f'{where}, {key}')};" for key in header.THRESHOLDS]
+    lines += ["  nom_process : 1;", f"  nom_temperature : {temperature};", f"  nom_voltage : {voltage};",
+              f"  operating_conditions ({conditions}) {{", "    process : 1;",
+              f"    temperature : {temperature};", f"    voltage : {voltage};", "  }",
+              f"  default_operating_conditions : {conditions};"]
+
+    # templates and cells
+    templates, template_lines = _templates(cells)
+    lines += template_lines
     for c in cells:
         lines += cell_lines(c, templates)
     lines.append("}")
