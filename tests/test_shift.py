@@ -1,7 +1,4 @@
-"""Threshold shifts: the defect-centric mean and sigma, and the series gate sources that carry
-them."""
-
-import math
+import dataclasses
 import re
 from pathlib import Path
 
@@ -10,12 +7,134 @@ import pytest
 from udalshift import kit, spice
 from udalshift.shift import defect, gate_source
 
-PAIR = (Path(__file__).resolve().parent / "cases" / "gate_source_pair.sp").read_text()
+CASES = Path(__file__).resolve().parent / "cases"
+PAIR = (CASES / "gate_source_pair.sp").read_text()
+SIX = (CASES / "six_fins.sp").read_text()
 HFIN, TFIN = 32e-9, 6.5e-9
+LENGTH = 20e-9
 
-# inputs written here, so that the hand calculation below does not change with config/asap7.toml
+# Inputs are written here, not read from config/asap7.toml, so that the numbers worked out below
+# stay fixed when the configuration changes.
 SHIFT = {"nmos": {"not_per_cm2": 5.0e11, "eta_ref_mv": 4.0}, "ref_nfin": 1, "ref_l_nm": 20.0}
 
+# shifts of the six one-fin devices about their mean (mV)
+OFFSETS_MV = (-10, -5, -2, 2, 5, 10)
+
+
+def shift_inputs(shift=SHIFT):
+    return defect.inputs({"shift": shift}, "nmos", HFIN, TFIN)
+
+
+def with_nmos(key, value):
+    return dict(SHIFT, nmos=dict(SHIFT["nmos"], **{key: value}))
+
+
+# FIN GEOMETRY
+
+def test_kit_fin_geometry(models):
+    for model in ("nmos_lvt", "pmos_lvt"):
+        assert kit.fin_geometry(models.read_text(), model) == (HFIN, TFIN)
+
+
+# MEAN AND SIGMA
+
+def test_one_fin_by_numbers():
+    inputs = shift_inputs()
+
+    # W = 2*32 + 6.5 = 70.5 nm, A = 70.5 nm * 20 nm = 1.41e-15 m^2, the reference area
+    assert kit.width(1, HFIN, TFIN) * LENGTH == pytest.approx(1.41e-15, rel=1e-12)
+    assert inputs.area_ref_m2 == pytest.approx(1.41e-15, rel=1e-12)
+
+    # NT = 5e11 cm^-2 * 1.41e-11 cm^2 = 7.05
+    assert defect.trap_count(1.41e-15, inputs) == pytest.approx(7.05, rel=1e-12)
+
+    # eta = eta_ref on the reference area = 4 mV
+    assert defect.eta(1.41e-15, inputs) == pytest.approx(4.0e-3, rel=1e-12)
+
+    # mean = 4 mV * 7.05 = 28.2 mV
+    assert defect.mean_shift(1.41e-15, inputs) == pytest.approx(28.2e-3, rel=1e-12)
+
+    # sigma = 4 mV * sqrt(2 * 7.05) = 4 mV * 3.7550 = 15.020 mV
+    assert defect.sigma_shift(1.41e-15, inputs) == pytest.approx(15.020e-3, rel=1e-4)
+
+
+def test_six_fins_by_numbers():
+    inputs = shift_inputs()
+
+    # A = 6 * 1.41e-15 = 8.46e-15 m^2
+    assert kit.width(6, HFIN, TFIN) * LENGTH == pytest.approx(8.46e-15, rel=1e-12)
+
+    # NT = 5e11 cm^-2 * 8.46e-11 cm^2 = 42.3
+    assert defect.trap_count(8.46e-15, inputs) == pytest.approx(42.3, rel=1e-12)
+
+    # eta = 4 mV * 1.41 / 8.46 = 0.66667 mV
+    assert defect.eta(8.46e-15, inputs) == pytest.approx(0.66667e-3, rel=1e-4)
+
+    # mean = 0.66667 mV * 42.3 = 28.2 mV, the one-fin mean
+    assert defect.mean_shift(8.46e-15, inputs) == pytest.approx(28.2e-3, rel=1e-12)
+
+    # sigma = 0.66667 mV * sqrt(2 * 42.3) = 0.66667 mV * 9.1978 = 6.1319 mV
+    assert defect.sigma_shift(8.46e-15, inputs) == pytest.approx(6.1319e-3, rel=1e-4)
+
+
+# AREA LIMIT
+
+@pytest.mark.parametrize("function", [defect.eta, defect.mean_shift, defect.sigma_shift])
+@pytest.mark.parametrize("area", [0.0, -1e-21])
+def test_area_not_above_zero_fails(function, area):
+    with pytest.raises(kit.KitError, match="above 0"):
+        function(area, shift_inputs())
+
+
+def test_area_just_above_zero_passes():
+    # eta = 4 mV * 1.41e-15 / 1e-21 = 5640 V, NT = 5e-6, mean = 28.2 mV
+    assert defect.mean_shift(1e-21, shift_inputs()) == pytest.approx(28.2e-3, rel=1e-12)
+
+
+# SHIFT INPUTS
+
+@pytest.mark.parametrize("key", ["not_per_cm2", "eta_ref_mv"])
+def test_input_just_below_zero_fails(key):
+    with pytest.raises(kit.KitError, match=">= 0"):
+        shift_inputs(with_nmos(key, -1e-9))
+
+
+@pytest.mark.parametrize("key", ["not_per_cm2", "eta_ref_mv"])
+def test_input_at_zero_passes(key):
+    assert defect.mean_shift(1.41e-15, shift_inputs(with_nmos(key, 0.0))) == 0.0
+
+
+@pytest.mark.parametrize("key, value", [
+    ("ref_nfin", 0),
+    ("ref_nfin", 1.5),
+    ("ref_nfin", True),
+    ("ref_l_nm", 0.0),
+    ("ref_l_nm", -1e-9),
+])
+def test_bad_reference_device_fails(key, value):
+    with pytest.raises(kit.KitError):
+        shift_inputs(dict(SHIFT, **{key: value}))
+
+
+@pytest.mark.parametrize("shift", [
+    {},
+    {"ref_nfin": 1, "ref_l_nm": 20.0},
+    dict(SHIFT, nmos={"not_per_cm2": 5.0e11}),
+    dict(SHIFT, nmos="5e11 4.0"),
+    with_nmos("not_per_cm2", "many"),
+    with_nmos("not_per_cm2", "5e11"),
+    with_nmos("eta_ref_mv", True),
+    dict(SHIFT, ref_l_nm="20 nm"),
+    with_nmos("not_per_cm2", float("nan")),
+    with_nmos("eta_ref_mv", float("inf")),
+], ids=["empty", "no-polarity", "no-eta", "polarity-text", "words", "quoted-number", "boolean",
+        "unit", "nan", "inf"])
+def test_garbled_shift_config_fails(shift):
+    with pytest.raises(kit.KitError):
+        shift_inputs(shift)
+
+
+# SERIES GATE SOURCES
 
 def test_gate_voltage_sign():
     assert gate_source.gate_voltage("nmos", 0.02) == 0.02
@@ -24,100 +143,125 @@ def test_gate_voltage_sign():
         gate_source.gate_voltage("nokit", 0.02)
 
 
+@pytest.mark.parametrize("shift", [float("nan"), float("inf"), "0.02", None, True])
+def test_gate_voltage_of_garbled_shift_fails(shift):
+    with pytest.raises(kit.KitError, match="finite number"):
+        gate_source.gate_voltage("nmos", shift)
+
+
 def test_shifted_subckts_sources(cell):
     shifts = {t.name: 1e-3 * (k + 1) for k, t in enumerate(cell.transistors)}
     text = gate_source.shifted_subckts(cell, shifts)
+
     source, behind = {}, {}
-    for m in re.finditer(r"^Vsh_(\S+) (\S+) (\S+) DC (\S+)$", text, re.M):
-        source[m.group(1)] = float(m.group(4))
-        behind[m.group(1)] = m.group(3)
+    for match in re.finditer(r"^Vsh_(\S+) (\S+) (\S+) DC (\S+)$", text, re.M):
+        source[match.group(1)] = float(match.group(4))
+        behind[match.group(1)] = match.group(3)
+
     for t in cell.transistors:
         sign = 1 if t.polarity == "nmos" else -1
-        for f in t.fingers:
-            assert source[f"N{f}"] == pytest.approx(sign * shifts[t.name], rel=1e-6)
+        for finger in t.fingers:
+            assert source[f"N{finger}"] == pytest.approx(sign * shifts[t.name], rel=1e-6)
             # the finger's gate is the source's far node
-            assert re.search(rf"^N{f} \S+ (\S+) ", text, re.M).group(1) == behind[f"N{f}"]
+            gate = re.search(rf"^N{finger} \S+ (\S+) ", text, re.M).group(1)
+            assert gate == behind[f"N{finger}"]
+
+    # both fingers of a QN driver carry one shift
     for t in cell.transistors:
         if "QN" in t.channel:
             assert len(t.fingers) == 2
             assert source[f"N{t.fingers[0]}"] == source[f"N{t.fingers[1]}"]
 
 
-def test_kit_fin_geometry(models):
-    for model in ("nmos_lvt", "pmos_lvt"):
-        assert kit.fin_geometry(models.read_text(), model) == (HFIN, TFIN)
+def device_line(cell, name):
+    return next(line for line in cell.subckts.splitlines() if line.startswith(f"{name} "))
 
 
-def test_mean_shift_by_hand():
-    si = defect.inputs({"shift": SHIFT}, "nmos", HFIN, TFIN)
-    # W = nfin * (2*hfin + tfin) = nfin * 70.5 nm; A = W * L = nfin * 1.41e-15 m2
-    a1 = 1 * (2 * 32e-9 + 6.5e-9) * 20e-9
-    a6 = 6 * a1
-    # NT = Not * A, with Not = 5e11 cm^-2 = 5e15 m^-2: 7.05 traps on one fin, 42.3 on six
-    nt1, nt6 = 5e15 * a1, 5e15 * a6
-    # eta = eta_ref * A_ref / A with A_ref = A of one fin: 4 mV on one fin, 4/6 mV on six
-    eta1, eta6 = 4e-3, 4e-3 / 6
-    assert defect.mean_shift(a1, si) == pytest.approx(eta1 * nt1, rel=1e-12)    # 28.2 mV
-    assert defect.mean_shift(a6, si) == pytest.approx(eta6 * nt6, rel=1e-12)    # 28.2 mV
-    assert eta1 * nt1 == pytest.approx(28.2e-3, rel=1e-12)
-    assert eta6 * nt6 == pytest.approx(28.2e-3, rel=1e-12)
-    # sigma = eta * sqrt(2 * NT): six fins have 1/sqrt(6) of one fin's
-    assert defect.sigma_shift(a1, si) == pytest.approx(eta1 * math.sqrt(2 * nt1), rel=1e-12)
-    assert defect.sigma_shift(a6, si) == pytest.approx(defect.sigma_shift(a1, si) / math.sqrt(6),
-                                                       rel=1e-12)
+def test_missing_shift_fails(cell):
+    last = cell.transistors[-1].name
+    shifts = {t.name: 1e-3 for t in cell.transistors if t.name != last}
+    with pytest.raises(kit.KitError, match=f"transistor {last} of"):
+        gate_source.shifted_subckts(cell, shifts)
 
 
-@pytest.mark.parametrize("key", ["not_per_cm2", "eta_ref_mv"])
-def test_negative_input_fails(key):
-    shift = dict(SHIFT, nmos=dict(SHIFT["nmos"], **{key: -1.0}))
-    with pytest.raises(kit.KitError, match="must be"):
-        defect.inputs({"shift": shift}, "nmos", HFIN, TFIN)
+def test_shift_of_unknown_transistor_fails(cell):
+    shifts = {t.name: 1e-3 for t in cell.transistors}
+    shifts["M99"] = 1e-3
+    with pytest.raises(kit.KitError, match="M99"):
+        gate_source.shifted_subckts(cell, shifts)
 
 
-@pytest.mark.parametrize("shift", [
-    {},                                                                  # empty [shift]
-    {"ref_nfin": 1, "ref_l_nm": 20.0},                                   # no nmos
-    dict(SHIFT, nmos={"not_per_cm2": 5.0e11}),                           # no eta_ref_mv
-    dict(SHIFT, nmos={"not_per_cm2": "many", "eta_ref_mv": 4.0}),        # not a number
-    dict(SHIFT, ref_l_nm="20 nm"),                                       # not a number
-    dict(SHIFT, nmos={"not_per_cm2": float("nan"), "eta_ref_mv": 4.0}),  # not finite
-], ids=["empty", "no-polarity", "no-eta", "words", "unit", "nan"])
-def test_garbled_shift_config_fails(shift):
-    with pytest.raises(kit.KitError):
-        defect.inputs({"shift": shift}, "nmos", HFIN, TFIN)
+def test_device_of_no_transistor_fails(cell):
+    line = device_line(cell, "NM0")
+    extra = line.replace("NM0 ", "NM99 ", 1)
+    odd = dataclasses.replace(cell, subckts=cell.subckts.replace(line, f"{line}\n{extra}"))
+    with pytest.raises(kit.KitError, match="NM99 .*belongs to no transistor"):
+        gate_source.shifted_subckts(odd, {t.name: 1e-3 for t in cell.transistors})
 
 
-def pair_currents(tmp_path, models, osdi, vgs, dv):
-    """Drain currents of the two-device deck at |Vgs| = vgs with each gate's series source set by
-    gate_source.gate_voltage for a shift dv."""
+def test_device_written_twice_fails(cell):
+    line = device_line(cell, "NM0")
+    odd = dataclasses.replace(cell, subckts=cell.subckts.replace(line, f"{line}\n{line}"))
+    with pytest.raises(kit.KitError, match="NM0 .*twice"):
+        gate_source.shifted_subckts(odd, {t.name: 1e-3 for t in cell.transistors})
+
+
+def test_missing_finger_fails(cell):
+    line = device_line(cell, "NM0")
+    odd = dataclasses.replace(cell, subckts=cell.subckts.replace(line + "\n", ""))
+    with pytest.raises(kit.KitError, match="fingers not found.*NM0"):
+        gate_source.shifted_subckts(odd, {t.name: 1e-3 for t in cell.transistors})
+
+
+# SHIFTS IN NGSPICE
+
+def pair_currents(tmp_path, models, osdi, vgs, shift):
     deck = spice.fill(PAIR, {"models": models, "vgs_n": vgs, "vsg_p": vgs,
-                             "vsh_n": gate_source.gate_voltage("nmos", dv),
-                             "vsh_p": gate_source.gate_voltage("pmos", dv)})
-    v = spice.run(deck, [models], osdi, expect=["id_n", "id_p"], build=tmp_path)["values"]
-    return v["id_n"], v["id_p"]
+                             "vsh_n": gate_source.gate_voltage("nmos", shift),
+                             "vsh_p": gate_source.gate_voltage("pmos", shift)})
+    values = spice.run(deck, [models], osdi, expect=["id_n", "id_p"], build=tmp_path)["values"]
+    return values["id_n"], values["id_p"]
 
 
 def test_gate_source_acts_as_lower_vgs(tmp_path, models, osdi):
     shifted = pair_currents(tmp_path, models, osdi, 0.5, 0.03)
     lowered = pair_currents(tmp_path, models, osdi, 0.47, 0.0)
     fresh = pair_currents(tmp_path, models, osdi, 0.5, 0.0)
-    for s, low, f in zip(shifted, lowered, fresh):
-        assert s == pytest.approx(low, rel=1e-3)
-        assert s < 0.95 * f
+    for current, low, unshifted in zip(shifted, lowered, fresh):
+        assert current == pytest.approx(low, rel=1e-3)
+        assert current < 0.95 * unshifted
 
 
-SIX = (Path(__file__).resolve().parent / "cases" / "six_fins.sp").read_text()
+def six_fin_currents(tmp_path, models, osdi, vgs, scale=1.0):
+    """Currents of the six one-fin devices and of the six-fin device, whose mean shift is scaled by
+    scale."""
+    hfin, tfin = kit.fin_geometry(models.read_text(), "nmos_lvt")
+    inputs = defect.inputs({"shift": SHIFT}, "nmos", hfin, tfin)
+    one_fin = defect.mean_shift(kit.width(1, hfin, tfin) * LENGTH, inputs)
+    six_fins = scale * defect.mean_shift(kit.width(6, hfin, tfin) * LENGTH, inputs)
+
+    values = {"models": models, "vgs": vgs, "vsh_six": gate_source.gate_voltage("nmos", six_fins)}
+    for number, offset in enumerate(OFFSETS_MV, 1):
+        values[f"vsh_{number}"] = gate_source.gate_voltage("nmos", one_fin + offset * 1e-3)
+
+    deck = spice.fill(SIX, values)
+    result = spice.run(deck, [models], osdi, expect=["id_fins", "id_six"], build=tmp_path)
+    return result["values"]["id_fins"], result["values"]["id_six"]
 
 
 @pytest.mark.parametrize("vgs", [0.45, 0.7])
 def test_six_fins_take_the_mean_shift(tmp_path, models, osdi, vgs):
-    """Six one-fin devices with their own shifts draw the current of one six-fin device with their
-    mean shift (above threshold, within 1%), so a six-fin transistor's mean shift is the one-fin
-    mean; under eta proportional to 1/sqrt(A) it would be sqrt(6) = 2.45 times that."""
-    deck = spice.fill(SIX, {"models": models, "vgs": vgs})
-    v = spice.run(deck, [models], osdi, expect=["id_fins", "id_six"], build=tmp_path)["values"]
-    assert v["id_fins"] == pytest.approx(v["id_six"], rel=0.01)
-    # the mean-shift device is far from one carrying sqrt(6) times the mean
-    far = spice.fill(SIX.replace("vm g gm DC 0.030", "vm g gm DC 0.0735"), {"models": models, "vgs": vgs})
-    w = spice.run(far, [models], osdi, expect=["id_fins", "id_six"], build=tmp_path)["values"]
-    assert w["id_six"] < 0.9 * v["id_fins"]
+    """Six one-fin devices spread about the one-fin mean shift draw the current of one six-fin
+    device carrying its own mean shift. Under eta proportional to 1/sqrt(A) the six-fin mean would
+    be sqrt(6) times the one-fin mean."""
+    assert sum(OFFSETS_MV) == 0
+    fins, six = six_fin_currents(tmp_path, models, osdi, vgs)
+    assert fins == pytest.approx(six, rel=0.01)
+
+
+@pytest.mark.parametrize("vgs", [0.45, 0.7])
+def test_six_fins_tell_the_area_laws_apart(tmp_path, models, osdi, vgs):
+    """The same deck with the six-fin shift that eta proportional to 1/sqrt(A) gives, sqrt(6) times
+    the mean, misses the one-fin devices by far more than the 1% above."""
+    fins, six = six_fin_currents(tmp_path, models, osdi, vgs, scale=6 ** 0.5)
+    assert six < 0.95 * fins

@@ -1,16 +1,8 @@
-"""The defect-centric threshold shift of one transistor (second paper, Sec. 3.2 to 3.5).
-
-A transistor of gate area A = W*L holds a Poisson number of charged traps with mean NT = Not*A; each
-trap shifts the threshold by an exponential amount of mean eta. The mean shift is eta*NT and the
-variance 2*eta^2*NT (second paper, eq. (8), and the variance of a compound Poisson sum).
-
-Area scaling of eta: the project takes eta = eta_ref * A_ref / A, so that a transistor of n fins
-has the mean shift of one fin and 1/sqrt(n) of its sigma, as n one-fin devices in parallel would.
-The second paper's eq. (3) writes eta proportional to 1/sqrt(W*L); under that law a 6-fin driver
-would get sqrt(6) times the mean shift of a 1-fin device with the same sigma, which six fins on the
-same nets cannot have. docs/method.md gives the reasoning.
-
-Not and eta_ref are the client's assumed inputs (config/asap7.toml), not fitted to any kit.
+"""Eta falls as 1/A here, not as 1/sqrt(A) as in eq. (3) of "Evaluation of Parameter
+Dependence of Random Telegraph Noise Using Circuit-level Simulations". A transistor of n fins on one
+set of nets is n one-fin devices in parallel, so it must have the one-fin mean shift and 1/sqrt(n)
+of its sigma. Under 1/sqrt(A) the mean would grow as sqrt(n) with sigma unchanged (Method, section
+Shift).
 """
 
 from __future__ import annotations
@@ -27,44 +19,61 @@ CM2_PER_M2 = 1e4
 class ShiftInputs:
     not_per_cm2: float     # oxide trap density
     eta_ref_v: float       # mean shift per trap of the reference device
-    area_ref_m2: float     # area of the reference device (one fin, L_ref)
+    area_ref_m2: float     # gate area of the reference device
 
     def __post_init__(self):
         for name in ("not_per_cm2", "eta_ref_v", "area_ref_m2"):
-            v = getattr(self, name)
-            if isinstance(v, bool) or not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
-                raise KitError(f"shift input {name} must be a finite number >= 0, not {v!r}")
+            value = getattr(self, name)
+            if not (number(value) and value >= 0):
+                raise KitError(f"shift input {name} must be a finite number >= 0, not {value!r}")
         if self.area_ref_m2 == 0:
             raise KitError("shift input area_ref_m2 must be above 0")
 
 
+def number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def inputs(cfg: dict, polarity: str, hfin: float, tfin: float) -> ShiftInputs:
-    s = cfg.get("shift", {})
+    shift = cfg.get("shift", {})
     try:
-        p = s[polarity]
-        area_ref = width(int(s["ref_nfin"]), hfin, tfin) * float(s["ref_l_nm"]) * 1e-9
-        return ShiftInputs(float(p["not_per_cm2"]), float(p["eta_ref_mv"]) * 1e-3, area_ref)
-    except (KeyError, TypeError, ValueError) as e:
-        raise KitError(f"config [shift] is missing or garbled for {polarity}: {e!r}") from None
+        per_polarity = shift[polarity]
+        fields = {"ref_nfin": shift["ref_nfin"], "ref_l_nm": shift["ref_l_nm"],
+                  "not_per_cm2": per_polarity["not_per_cm2"],
+                  "eta_ref_mv": per_polarity["eta_ref_mv"]}
+    except (KeyError, TypeError) as e:
+        raise KitError(f"config [shift] is missing {e} for {polarity}") from None
+
+    # numbers only
+    for key, value in fields.items():
+        if not number(value):
+            raise KitError(f"config [shift] {key} for {polarity} must be a finite number, "
+                           f"not {value!r}")
+    if not (isinstance(fields["ref_nfin"], int) and fields["ref_nfin"] >= 1):
+        raise KitError(f"config [shift] ref_nfin must be a whole number of fins above 0, "
+                       f"not {fields['ref_nfin']!r}")
+
+    area_ref = width(fields["ref_nfin"], hfin, tfin) * fields["ref_l_nm"] * 1e-9
+    return ShiftInputs(float(fields["not_per_cm2"]), fields["eta_ref_mv"] * 1e-3, area_ref)
 
 
-def trap_count(area_m2: float, si: ShiftInputs) -> float:
-    """NT: mean number of traps in a gate of this area."""
-    return si.not_per_cm2 * area_m2 * CM2_PER_M2
+def trap_count(area_m2: float, shift_inputs: ShiftInputs) -> float:
+    """NT, the mean number of traps in a gate of this area."""
+    return shift_inputs.not_per_cm2 * area_m2 * CM2_PER_M2
 
 
-def eta(area_m2: float, si: ShiftInputs) -> float:
+def eta(area_m2: float, shift_inputs: ShiftInputs) -> float:
     """Mean shift per trap (V) of a gate of this area."""
     if area_m2 <= 0:
         raise KitError(f"gate area must be above 0, not {area_m2}")
-    return si.eta_ref_v * si.area_ref_m2 / area_m2
+    return shift_inputs.eta_ref_v * shift_inputs.area_ref_m2 / area_m2
 
 
-def mean_shift(area_m2: float, si: ShiftInputs) -> float:
+def mean_shift(area_m2: float, shift_inputs: ShiftInputs) -> float:
     """Mean threshold shift eta*NT (V)."""
-    return eta(area_m2, si) * trap_count(area_m2, si)
+    return eta(area_m2, shift_inputs) * trap_count(area_m2, shift_inputs)
 
 
-def sigma_shift(area_m2: float, si: ShiftInputs) -> float:
+def sigma_shift(area_m2: float, shift_inputs: ShiftInputs) -> float:
     """Standard deviation eta*sqrt(2*NT) (V)."""
-    return eta(area_m2, si) * math.sqrt(2 * trap_count(area_m2, si))
+    return eta(area_m2, shift_inputs) * math.sqrt(2 * trap_count(area_m2, shift_inputs))
