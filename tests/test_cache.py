@@ -1,5 +1,3 @@
-"""The result cache: a garbled entry is dropped and run again; the key follows the files' bytes."""
-
 import json
 import shutil
 from pathlib import Path
@@ -52,3 +50,36 @@ def test_changed_model_file_changes_key_and_runs_again(tmp_path, osdi, models):
     decks = spice.COUNTS["decks"]
     run(tmp_path, osdi, [copy])
     assert spice.COUNTS["decks"] == decks + 1
+
+
+@pytest.mark.parametrize("entry", [
+    {"values": {}, "failed": ["half_time"]},                         # an expected figure listed as failed
+    {"values": {"half_time": 5e-09}, "failed": ["quarter_time"]},    # a failed name that may not fail
+    {"values": {"never_time": 1e-09}, "failed": []},                 # the expected figure missing
+], ids=["expected-failed", "not-may-fail", "missing"])
+def test_entry_that_a_fresh_run_would_refuse_is_run_again(tmp_path, osdi, entry):
+    first = run(tmp_path, osdi)
+    (path,) = (tmp_path / "cache").glob("*.json")
+    path.write_text(json.dumps(entry))
+    decks = spice.COUNTS["decks"]
+    assert run(tmp_path, osdi) == first
+    assert spice.COUNTS["decks"] == decks + 1
+    assert json.loads(path.read_text()) == first
+
+
+@pytest.mark.parametrize("value", ["NaN", "Infinity", "-Infinity", "1"], ids=["nan", "inf", "-inf", "integer"])
+def test_entry_with_a_value_that_is_not_a_finite_float_is_run_again(tmp_path, osdi, value):
+    first = run(tmp_path, osdi)
+    (path,) = (tmp_path / "cache").glob("*.json")
+    path.write_text('{"values": {"half_time": %s}, "failed": ["never_time"]}' % value)
+    assert cache.load(path.parent, path.stem) is None
+    assert not path.exists()
+    path.write_text('{"values": {"half_time": %s}, "failed": ["never_time"]}' % value)
+    assert run(tmp_path, osdi) == first
+
+
+def test_good_entry_is_answered_without_a_run(tmp_path, osdi):
+    first = run(tmp_path, osdi)
+    decks, cached = spice.COUNTS["decks"], spice.COUNTS["cached"]
+    assert run(tmp_path, osdi) == first
+    assert (spice.COUNTS["decks"], spice.COUNTS["cached"]) == (decks, cached + 1)

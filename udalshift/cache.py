@@ -1,10 +1,3 @@
-"""Results of ngspice runs, kept by what produced them.
-
-The key is the deck text plus the bytes of every file the deck reads (models, OSDI library,
-netlist), so a changed model or netlist runs again. Only parsed figures are kept, as JSON; a cache
-file that does not parse is removed and the deck runs again. Nothing failed is ever stored.
-"""
-
 from __future__ import annotations
 
 import hashlib
@@ -16,6 +9,8 @@ from pathlib import Path
 
 
 def key(deck: str, files: list[Path]) -> str:
+    """The deck's text and the bytes of every file it reads, so a changed model or netlist runs
+    again."""
     h = hashlib.sha256(deck.encode())
     for f in sorted(str(p) for p in files):
         h.update(f.encode())
@@ -37,8 +32,12 @@ def load(folder: Path, k: str) -> dict | None:
             raise ValueError("not a result")
         return data
     except (ValueError, OSError, KeyError, TypeError):
-        path.unlink(missing_ok=True)
+        remove(folder, k)
         return None
+
+
+def remove(folder: Path, k: str) -> None:
+    (folder / f"{k}.json").unlink(missing_ok=True)
 
 
 def store(folder: Path, k: str, data: dict) -> None:

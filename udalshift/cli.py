@@ -7,45 +7,62 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, pending, pool, spice
+from . import config, kit, pending, pool, spice
 from .check import CheckError
+from .liberty.verilog import VerilogError
+from .liberty.writer import LibertyError
 from .kit import ROOT
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"
 
 
 def lib(scope: str) -> int:
-    from .cell.characterise import characterise
+    from .cell import characterise
     from .liberty import header, verilog, writer
     from .report import build
 
     cfg = kit.load_config()
-    for t in ("ngspice",):
-        kit.tool(t)
-    sc = cfg["scopes"][scope]
+    settings = config.scope(cfg, scope)
+    kit.tool("ngspice")
+    jobs = pool.size()
     scope_dir = ROOT / "build" / scope
+    generator = GENERATOR.format(scope=scope)
     start = time.time()
-    models = {corner: [] for corner in sc["corners"]}
-    for cell in sc["cells"]:
-        for corner, model in characterise(cfg, cell, sc["corners"], scope_dir).items():
+    before = dict(spice.COUNTS)
+
+    # read and check every input before the first deck
+    earlier = build.runs(scope_dir / "run.json")
+    kit_header = header.read(kit.seq_liberty_path(cfg, settings["cells"][0]))
+    plans = [characterise.plan(cfg, cell, settings["corners"], scope_dir) for cell in settings["cells"]]
+
+    # characterise
+    models = {corner: [] for corner in settings["corners"]}
+    for p in plans:
+        for corner, model in characterise.characterise(cfg, p).items():
             models[corner].append(model)
-    hdr = header.read(kit.seq_liberty_path(cfg, sc["cells"][0]))
+
+    # write a library and the Verilog models per corner
     for corner, cells in models.items():
         name = f"udalshift_asap7_seq_{corner}"
-        text = writer.library(name, header.comment(cfg, corner, [c.name for c in cells], GENERATOR.format(scope=scope)), hdr,
-                              corner, cfg["corners"][corner]["temp"], cfg["supply"]["vdd"], cells)
+        comment = header.comment(cfg, corner, [c.name for c in cells], generator)
+        text = writer.library(name, comment, kit_header, corner, cfg["corners"][corner]["temp"],
+                              cfg["supply"]["vdd"], cells)
         writer.write(scope_dir / "lib" / f"{name}.lib", text)
         for c in cells:
             path = scope_dir / "verilog" / corner / f"{c.name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(verilog.flop(c, GENERATOR.format(scope=scope)))
-    counts = dict(spice.COUNTS, minutes=round((time.time() - start) / 60, 2), jobs=pool.size())
-    (scope_dir / "run.json").write_text(json.dumps(counts, indent=1) + "\n")
-    (scope_dir / "report.md").write_text(build.report(cfg, scope, GENERATOR.format(scope=scope),
-                                                      models, counts))
-    print(f"udalshift lib {scope}: {counts['decks']} ngspice decks ({counts['analyses']} analyses, "
-          f"transient or operating point), {counts['cached']} from the cache, {counts['minutes']} min "
-          f"on {counts['jobs']} jobs")
+            path.write_text(verilog.flop(c, generator))
+
+    # record of the run, kept with those before it
+    record = {key: spice.COUNTS[key] - before[key] for key in before}
+    record.update(minutes=round((time.time() - start) / 60, 2), jobs=jobs,
+                  date=time.strftime("%Y-%m-%d"), commit=commit())
+    runs = earlier + [record]
+    (scope_dir / "run.json").write_text(json.dumps({"runs": runs}, indent=1) + "\n")
+    (scope_dir / "report.md").write_text(build.report(cfg, scope, generator, models, runs))
+    print(f"udalshift lib {scope}: {record['decks']} ngspice decks ({record['analyses']} analyses, "
+          f"transient or operating point), {record['cached']} from the cache, {record['minutes']} min "
+          f"on {record['jobs']} jobs")
     return 0
 
 
@@ -54,8 +71,11 @@ def check_kit_constraints(scope: str) -> int:
     from .check import kit_constraints as kc
 
     cfg = kit.load_config()
+    cells = config.scope(cfg, scope)["cells"]
+    if not cells:
+        raise CheckError(f"scope {scope} has no cells to check")
     failed = 0
-    for cell in scope_of(cfg, scope)["cells"]:
+    for cell in cells:
         built = ROOT / "build" / scope / "lib" / "udalshift_asap7_seq_tt_25c.lib"
         v = kc.run(built, kit.seq_liberty_path(cfg, cell), cell)
         w = v["worst"]
@@ -67,16 +87,16 @@ def check_kit_constraints(scope: str) -> int:
     return 1 if failed else 0
 
 
-def scope_of(cfg: dict, scope: str) -> dict:
-    if scope not in cfg["scopes"]:
-        raise kit.KitError(f"scope {scope} is not in the configuration (scopes: {', '.join(cfg['scopes'])})")
-    return cfg["scopes"][scope]
-
-
 def commit() -> str:
     """The checkout's commit, for the record of a run."""
-    proc = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return proc.stdout.strip() if proc.returncode == 0 else "outside a git checkout"
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "outside a git checkout"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if changed.returncode != 0 or changed.stdout.strip():
+        return f"{head.stdout.strip()} with uncommitted changes"
+    return head.stdout.strip()
 
 
 def write_result(scope: str, check: str, data: dict, start: float) -> Path:
@@ -97,8 +117,8 @@ def check_constraints(scope: str) -> int:
     start = time.time()
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
     found, failed = [], 0
-    for cell in scope_of(cfg, scope)["cells"]:
-        for corner in scope_of(cfg, scope)["corners"]:
+    for cell in config.scope(cfg, scope)["cells"]:
+        for corner in config.scope(cfg, scope)["corners"]:
             points = cc.corner(cfg, scope, corner, cell)
             for table in dict.fromkeys(p.table for p in points):
                 worst = cc.verdict([p for p in points if p.table == table], bound)["worst"]
@@ -122,7 +142,7 @@ def check_paths(scope: str) -> int:
     cfg = kit.load_config()
     start = time.time()
     found, failed = [], 0
-    corners = scope_of(cfg, scope)["corners"]
+    corners = config.scope(cfg, scope)["corners"]
     for corner, r in zip(corners, pool.run(lambda name: paths.corner(cfg, scope, name), corners)):
         for p in r["paths"]:
             print(f"check paths {corner} {p.launch} -> {p.capture}.D {p.edge}: OpenSTA {p.sta_ps:.2f} ps, "
@@ -144,7 +164,7 @@ def check_map(scope: str) -> int:
     cfg = kit.load_config()
     start = time.time()
     found, failed = [], 0
-    for corner in scope_of(cfg, scope)["corners"]:
+    for corner in config.scope(cfg, scope)["corners"]:
         r = mapping.corner(cfg, scope, corner)
         cells = ", ".join(f"{n} {t}" for t, n in sorted(r["cells"].items()))
         slack = "not timed" if r["slack_ps"] is None else f"worst slack {r['slack_ps']:.2f} ps"
@@ -160,7 +180,7 @@ def check_map(scope: str) -> int:
 def report_checks(scope: str) -> int:
     from .report import checks
 
-    scope_of(kit.load_config(), scope)
+    config.scope(kit.load_config(), scope)
     folder = ROOT / "build" / scope
     text = checks.report(folder / "checks", scope,
                          f"make check (python -m udalshift report checks --scope {scope})")
@@ -182,19 +202,53 @@ CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constra
           "paths": check_paths, "map": check_map}
 
 
+def _scopes() -> str:
+    """The configured scopes and their cells and corners, for --help."""
+    try:
+        cfg = kit.load_config()
+    except kit.KitError as e:
+        return f"  (the configuration does not load: {e})"
+    return "\n".join(f"  {name}: {', '.join(s['cells'])} at {', '.join(s['corners'])}"
+                     for name, s in cfg["scopes"].items())
+
+
+LIB_HELP = """scopes in config/asap7.toml:
+{scopes}
+
+writes, under build/SCOPE/:
+  lib/udalshift_asap7_seq_CORNER.lib   the Liberty of each corner
+  netlists/CORNER/CELL.sp              the netlists simulated (shifted at an end-of-life corner)
+  verilog/CORNER/CELL.v                a Verilog model per cell
+  report.md, run.json                  the short report, and the record of every run
+  cache/, runs/                        ngspice results by deck, and each deck's run folder
+
+environment:
+  PDK_ROOT         the kit's models, OSDI library and cell netlists (required)
+  FLOW_HOME        the kit's shipped Liberty and LEF (required)
+  UDALSHIFT_JOBS   ngspice runs at once (a whole number, at least 1); unset, the CPUs this
+                   process may use
+
+Progress goes to stderr, a line as each cell, corner and measurement starts and ends."""
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="udalshift")
-    sub = ap.add_subparsers(dest="command", required=True)
-    p = sub.add_parser("lib", help="characterise a scope's cells and write its Liberty")
-    p.add_argument("--scope", default="sample")
+    words = sys.argv[1:] if argv is None else argv
+    wants_help = "-h" in words or "--help" in words
+    parser = argparse.ArgumentParser(prog="udalshift")
+    sub = parser.add_subparsers(dest="command", required=True)
+    lib_parser = sub.add_parser("lib", help="characterise a scope's cells and write its Liberty",
+                                formatter_class=argparse.RawDescriptionHelpFormatter,
+                                epilog=LIB_HELP.format(scopes=_scopes()) if wants_help else None)
+    lib_parser.add_argument("--scope", default="sample", help="a scope of config/asap7.toml (sample)")
     sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
-    c = sub.add_parser("check", help="the project's own checks")
-    c.add_argument("what", choices=list(CHECKS))
-    c.add_argument("--scope", default="sample")
-    r = sub.add_parser("report", help="write the report of the own checks from their figures")
-    r.add_argument("what", choices=["checks"])
-    r.add_argument("--scope", default="sample")
-    args = ap.parse_args(argv)
+    check_parser = sub.add_parser("check", help="the project's own checks")
+    check_parser.add_argument("what", choices=list(CHECKS))
+    check_parser.add_argument("--scope", default="sample")
+    report_parser = sub.add_parser("report", help="write the report of the own checks from their figures")
+    report_parser.add_argument("what", choices=["checks"])
+    report_parser.add_argument("--scope", default="sample")
+    args = parser.parse_args(argv)
+
     try:
         if args.command == "lib":
             return lib(args.scope)
@@ -204,7 +258,8 @@ def main(argv: list[str] | None = None) -> int:
             return CHECKS[args.what](args.scope)
         if args.command == "report":
             return report_checks(args.scope)
-    except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError) as e:
+    except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError, LibertyError,
+            VerilogError) as e:
         print(f"udalshift: {e}", file=sys.stderr)
         return 1
     return 2

@@ -1,13 +1,6 @@
-"""Fill a deck template, run ngspice on it in its own folder, and read back "name = value" lines.
-
-ngspice 45 prints a failed .meas and still exits 0, so every output is read line by line: a failed
-measurement that the caller did not list as may-fail, any ngspice error, a non-zero exit, a missing
-or non-finite value raises SimulationError naming the run's folder. Nothing is defaulted and nothing
-failed is cached.
-"""
-
 from __future__ import annotations
 
+import contextlib
 import fnmatch
 import math
 import os
@@ -26,10 +19,11 @@ HUNG_S = 1200
 BUILD = ROOT / "build"
 
 
-# Counted over this process: decks run, analyses run (transient or operating point), decks
-# answered from the cache.
+# decks run, analyses run (transient or operating point) and decks answered from the cache, over
+# this process and over the calls inside counting()
 COUNTS = {"decks": 0, "analyses": 0, "cached": 0}
 _lock = threading.Lock()
+_local = threading.local()
 
 
 class SimulationError(Exception):
@@ -64,12 +58,16 @@ BAD = re.compile(r"error|timestep too small|aborted|fatal|singular|no simulation
 
 
 def parse(output: str, may_fail=(), expect=()) -> dict:
-    """Figures printed as "name = value"; failed measurements must match a may_fail pattern. Node
-    voltages that a deck prints from wrnodev files come back as a list of blocks, in order."""
+    """Figures printed as "name = value", and node voltages that a deck prints from wrnodev files as
+    a list of blocks, in order.
+
+    ngspice 45 prints a failed .meas and still exits 0, so every line is read: a failed measurement
+    not listed as may-fail, an ngspice error, or a missing or non-finite value raises."""
     values: dict[str, float] = {}
     failed: list[str] = []
     nodes: list[dict[str, float]] = []
     for line in output.splitlines():
+        # node voltages
         if line.startswith(NODE_BLOCK):
             nodes.append({})
             continue
@@ -79,17 +77,18 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
                 raise SimulationError(f"node voltage outside a block: {line.strip()}")
             nodes[-1][n.group(1)] = float(n.group(2))
             continue
+
+        # failed measurements and errors
         f = FAILED.match(line)
         if f:
-            name = f.group(1).lower()
-            if not any(fnmatch.fnmatch(name, p.lower()) for p in may_fail):
-                raise SimulationError(f"measurement {name} failed and is not listed as may-fail")
-            failed.append(name)
+            failed.append(f.group(1).lower())
             continue
         if MEAS_ERROR.match(line):
             continue                      # the line that names why a measurement failed
         if BAD.search(line):
             raise SimulationError(f"ngspice: {line.strip()}")
+
+        # figures
         v = VALUE.match(line)
         if v:
             name = v.group(1).lower()
@@ -102,14 +101,42 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
             if name in values:
                 raise SimulationError(f"measurement {name} printed twice")
             values[name] = x
-    for name in expect:
-        name = name.lower()
-        if name not in values and name not in failed:
-            raise SimulationError(f"measurement {name} is missing from the output")
+
     result = {"values": values, "failed": failed}
     if nodes:
         result["nodes"] = nodes
+    accept(result, may_fail, expect)
     return result
+
+
+def accept(result: dict, may_fail=(), expect=()) -> None:
+    """Raise unless every failed measurement may fail and every expected one is there; a result from
+    the cache passes this as a fresh one does."""
+    for name in result["failed"]:
+        if not any(fnmatch.fnmatch(name, p.lower()) for p in may_fail):
+            raise SimulationError(f"measurement {name} failed and is not listed as may-fail")
+    for name in expect:
+        name = name.lower()
+        if name not in result["values"] and name not in result["failed"]:
+            raise SimulationError(f"measurement {name} is missing from the output")
+
+
+@contextlib.contextmanager
+def counting(into: dict):
+    """Count the decks of this thread's calls inside the block into a dict like COUNTS as well."""
+    _local.counts = into
+    try:
+        yield into
+    finally:
+        _local.counts = None
+
+
+def _count(**added) -> None:
+    with _lock:
+        for bucket in (COUNTS, getattr(_local, "counts", None)):
+            if bucket is not None:
+                for name, n in added.items():
+                    bucket[name] = bucket.get(name, 0) + n
 
 
 def spiceinit(osdi: Path) -> str:
@@ -123,16 +150,19 @@ def run(deck: str, files: list[Path], osdi: Path, may_fail=(), expect=(),
     for f in files:
         if not f.is_file():
             raise SimulationError(f"file {f} read by the deck is missing")
+
+    # answer from the cache
     k = cache.key(deck + spiceinit(osdi) + repr(sorted(may_fail)), files)
     hit = cache.load(build / "cache", k)
     if hit is not None:
-        for name in expect:
-            if name.lower() not in hit["values"] and name.lower() not in hit["failed"]:
-                break
-        else:
-            with _lock:
-                COUNTS["cached"] += 1
+        try:
+            accept(hit, may_fail, expect)
+            _count(cached=1)
             return hit
+        except SimulationError:
+            cache.remove(build / "cache", k)
+
+    # run in the deck's own folder
     folder = build / "runs" / k
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -145,9 +175,9 @@ def run(deck: str, files: list[Path], osdi: Path, may_fail=(), expect=(),
         raise SimulationError(f"ngspice did not finish within {HUNG_S} s (a hung run)", folder) from None
     out = proc.stdout + "\n" + proc.stderr
     (folder / "ngspice.out").write_text(out)
-    with _lock:
-        COUNTS["decks"] += 1
-        COUNTS["analyses"] += out.count("Doing analysis at TEMP")
+    _count(decks=1, analyses=out.count("Doing analysis at TEMP"))
+
+    # read back and keep
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited with {proc.returncode}", folder)
     try:

@@ -1,18 +1,19 @@
-"""Characterise one flop at several corners: every deck of every corner goes into one pool, so the
-delay rows, constraint rows and pin decks of all corners run side by side."""
-
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit, pool
 from ..liberty import header
-from .model import CellModel
+from ..progress import Progress
 from . import constraint, delay, leakage, netlist, pincap, power, pulse
+from .model import CellModel
 
 PIN_SLEW_PS = 20.0
+PINS = ("CLK", "D")
 
 
 def constraint_grids(cfg: dict, corner: str, kit_slews: list[float]) -> dict[str, list[float]]:
@@ -29,55 +30,111 @@ def constraint_grids(cfg: dict, corner: str, kit_slews: list[float]) -> dict[str
     return {t: list(kit_slews) if t in grown else sub for t in tables}
 
 
-def characterise(cfg: dict, cell: str, corners: list[str], scope_dir: Path) -> dict[str, CellModel]:
-    slews, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell)
-    grids = {name: constraint_grids(cfg, name, slews) for name in corners}
-    area = kit.cell_area(cfg, cell)
-    prepared = {name: netlist.prepare(cfg, cell, name, scope_dir) for name in corners}
-    cload = constraint.output_load(loads)
+@dataclass
+class Plan:
+    """What one cell's characterisation reads from the kit before its first deck."""
+    cell: str
+    slews: list
+    loads: list
+    area: float
+    grids: dict            # corner -> table -> slews
+    corners: dict          # corner -> netlist.Corner
+    cload: float
+
+
+def plan(cfg: dict, cell: str, corners: list[str], scope_dir: Path) -> Plan:
+    liberty = kit.seq_liberty_path(cfg, cell)
+    header.read(liberty)
+    slews, loads = header.cell_index(liberty, cell, output="QN", clock="CLK")
+    return Plan(cell, slews, loads, kit.cell_area(cfg, cell),
+                {name: constraint_grids(cfg, name, slews) for name in corners},
+                {name: netlist.prepare(cfg, cell, name, scope_dir) for name in corners},
+                constraint.output_load(loads))
+
+
+def _search_decks(points: int, first_step: float, next_step: float, resolution: float) -> int:
+    """Decks of a row of searched points that needs no widening: a reference and both bracket ends
+    per point, then bisection to the resolution."""
+    def one(step: float) -> int:
+        return 3 + math.ceil(math.log2(2 * step / resolution))
+    return one(first_step) + (points - 1) * one(next_step) if points else 0
+
+
+def _group(cell: str, corner: str, what) -> str:
+    if isinstance(what, (constraint.Kind, pulse.Pulse)):
+        return f"{cell} {corner} {what.table}"
+    return f"{cell} {corner} {what}"
+
+
+def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
+    settings = cfg["characterise"]
+    corners = list(p.corners)
 
     # the longest jobs first, so that the pool ends together: rows of searched points by their
     # length, then the delay rows
-    searches = [(name, k, s) for name in corners for k in constraint.KINDS for s in grids[name][k.table]]
-    searches += [(name, p, None) for name in corners for p in pulse.PULSES]
-    jobs = sorted(searches, key=lambda job: -len(grids[job[0]][job[1].table]))
+    searches = [(name, k, s) for name in corners for k in constraint.KINDS for s in p.grids[name][k.table]]
+    searches += [(name, pw, None) for name in corners for pw in pulse.PULSES]
+    jobs = sorted(searches, key=lambda job: -len(p.grids[job[0]][job[1].table]))
     for name in corners:
-        jobs += [(name, "delay", s) for s in slews]
+        jobs += [(name, "delay", s) for s in p.slews]
         jobs.append((name, "leakage", None))
-        jobs += [(name, "pin", p) for p in ("CLK", "D")]
+        jobs += [(name, "pin capacitance", pin) for pin in PINS]
+
+    # progress by cell, corner and measurement
+    def planned(job) -> int:
+        name, what, _ = job
+        if isinstance(what, constraint.Kind):
+            return _search_decks(len(p.grids[name][what.table]), constraint.FIRST_STEP_PS,
+                                 constraint.NEXT_STEP_PS, settings["resolution_ps"])
+        if isinstance(what, pulse.Pulse):
+            return _search_decks(len(p.grids[name][what.table]), pulse.FIRST_STEP_PS,
+                                 pulse.NEXT_STEP_PS, settings["resolution_ps"])
+        if what == "pin capacitance":
+            return len(pincap.STATES[job[2]])
+        return 1 + 8 if what == "leakage" else 1
+
+    groups: dict[str, tuple[int, int]] = {}
+    for job in jobs:
+        group = _group(p.cell, job[0], job[1])
+        count, decks = groups.get(group, (0, 0))
+        groups[group] = (count + 1, decks + planned(job))
+    progress = Progress("udalshift lib", groups)
 
     def run(job):
         name, what, arg = job
-        c = prepared[name]
-        if what == "delay":
-            return delay.row(c, cfg, arg, loads)
-        if what == "pin":
-            return pincap.pin(c, cfg, arg, PIN_SLEW_PS, cload)
-        if what == "leakage":
-            return leakage.states(c, cfg)
-        if isinstance(what, pulse.Pulse):
-            return pulse.row(c, cfg, what, grids[name][what.table], cload)
-        return constraint.row(c, cfg, what, arg, grids[name][what.table], cload)
+        c = p.corners[name]
+        with progress.job(_group(p.cell, name, what)):
+            if what == "delay":
+                return delay.row(c, cfg, arg, p.loads)
+            if what == "pin capacitance":
+                return pincap.pin(c, cfg, arg, PIN_SLEW_PS, p.cload)
+            if what == "leakage":
+                return leakage.states(c, cfg)
+            if isinstance(what, pulse.Pulse):
+                return pulse.row(c, cfg, what, p.grids[name][what.table], p.cload)
+            return constraint.row(c, cfg, what, arg, p.grids[name][what.table], p.cload)
 
     results = dict(zip(jobs, pool.run(run, jobs)))
+
+    # one model per corner
     models = {}
     for name in corners:
-        rows = [results[(name, "delay", s)] for s in slews]
+        rows = [results[(name, "delay", s)] for s in p.slews]
         states = results[(name, "leakage", None)]
         leak = power.leakage_of(states)
-        pins = {p: results[(name, "pin", p)] for p in ("CLK", "D")}
-        grid = grids[name]
+        pins = {pin: results[(name, "pin capacitance", pin)] for pin in PINS}
+        grid = p.grids[name]
         models[name] = CellModel(
-            name=cell, area=area, clock="CLK", data="D", out="QN", slews=slews, loads=loads,
+            name=p.cell, area=p.area, clock="CLK", data="D", out="QN", slews=p.slews, loads=p.loads,
             delay={f: np.array([r[f] for r in rows]) for f in delay.FIGURES},
             constraints={(k.timing_type, k.constraint):
                          np.array([results[(name, k, s)] for s in grid[k.table]]) for k in constraint.KINDS},
             constraint_index={(k.timing_type, k.constraint): grid[k.table] for k in constraint.KINDS},
-            caps={p: {k: pins[p][k] for k in ("rise_capacitance", "fall_capacitance")} for p in pins},
-            pulse_width={(p.constraint, p.when): np.array(results[(name, p, None)]) for p in pulse.PULSES},
-            pulse_index={(p.constraint, p.when): grid[p.table] for p in pulse.PULSES},
+            caps={pin: {k: pins[pin][k] for k in ("rise_capacitance", "fall_capacitance")} for pin in pins},
+            pulse_width={(pw.constraint, pw.when): np.array(results[(name, pw, None)]) for pw in pulse.PULSES},
+            pulse_index={(pw.constraint, pw.when): grid[pw.table] for pw in pulse.PULSES},
             leakage=states,
-            output_power=power.output(rows, loads, leak, prepared[name].vdd),
-            pin_power={p: power.passive(pins[p], leak) for p in pins},
-            shifts=prepared[name].shifts)
+            output_power=power.output(rows, p.loads, leak, p.corners[name].vdd),
+            pin_power={pin: power.passive(pins[pin], leak) for pin in pins},
+            shifts=p.corners[name].shifts)
     return models

@@ -77,7 +77,7 @@ def prepare(cfg: dict, cell_name: str, corner: str, scope_dir: Path) -> Corner:
     text = head + body
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
-    return Corner(corner, float(spec["temp"]), float(cfg["supply"]["vdd"]), bool(spec["shifted"]),
+    return Corner(corner, float(spec["temp"]), float(cfg["supply"]["vdd"]), spec["shifted"],
                   cell, path, models, osdi, shifts)
 
 

@@ -27,7 +27,9 @@ foreach s 0 1 2 3 4 5 6 7
   alterparam d = $&d
   alterparam q = $&q
   reset
-  tran 1p 3n 0 @tmax@
+  * A largest step of 5 ps, not the 2 ps of the measured transients: only the final node voltages
+  * are used, and at 2 ps the state CLK=0 D=1 stored 0 at 25 C ran for minutes without finishing.
+  tran 1p 3n 0 5p
   meas tran out_$s find v(@out@) at=2.9n
   wrnodev state_{$s}.ns
 end

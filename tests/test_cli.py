@@ -1,0 +1,59 @@
+import copy
+
+import pytest
+
+from udalshift import cli, kit, spice
+
+
+@pytest.fixture
+def no_decks(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(spice, "run", refuse)
+
+
+def test_lib_help_names_scopes_outputs_and_environment(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["lib", "--help"])
+    out = capsys.readouterr().out
+    assert "sample: DFFHQNx2_ASAP7_75t_L at tt_25c, eol_125c" in out
+    for word in ("lib/udalshift_asap7_seq_CORNER.lib", "verilog/CORNER/CELL.v", "run.json",
+                 "PDK_ROOT", "FLOW_HOME", "UDALSHIFT_JOBS"):
+        assert word in out
+
+
+def test_unknown_scope_is_named(capsys, no_decks):
+    assert cli.main(["lib", "--scope", "nokit"]) == 1
+    assert "udalshift: scope nokit is not in the configuration" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs", ["abc", "0"])
+def test_garbled_job_count_stops_before_any_deck(monkeypatch, capsys, no_decks, jobs):
+    monkeypatch.setenv("UDALSHIFT_JOBS", jobs)
+    assert cli.main(["lib"]) == 1
+    assert "UDALSHIFT_JOBS" in capsys.readouterr().err
+
+
+def test_garbled_kit_header_stops_before_any_deck(monkeypatch, capsys, tmp_path, cfg, no_decks):
+    garbled = kit.seq_liberty_path(cfg, "DFFHQNx2_ASAP7_75t_L").read_text()
+    garbled = garbled.replace('time_unit : "1ps"', 'time_unit : "1ns"', 1)
+    (tmp_path / "seq.lib").write_text(garbled)
+    monkeypatch.setattr(kit, "seq_liberty_path", lambda cfg, cell: tmp_path / "seq.lib")
+    assert cli.main(["lib"]) == 1
+    assert "time_unit" in capsys.readouterr().err
+
+
+def test_kit_constraints_on_a_scope_without_cells_fails(monkeypatch, capsys, cfg):
+    empty = copy.deepcopy(cfg)
+    empty["scopes"]["sample"]["cells"] = []
+    monkeypatch.setattr(kit, "load_config", lambda *args: empty)
+    assert cli.main(["check", "kit-constraints"]) == 1
+    assert "no cells" in capsys.readouterr().err
+
+
+def test_configuration_is_checked_as_it_loads(tmp_path):
+    text = kit.CONFIG.read_text()
+    assert "shifted = false" in text
+    (tmp_path / "bad.toml").write_text(text.replace("shifted = false", 'shifted = "false"', 1))
+    with pytest.raises(kit.KitError, match=r"shifted must be true or false, not 'false'"):
+        kit.load_config(tmp_path / "bad.toml")

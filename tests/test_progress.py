@@ -1,0 +1,48 @@
+import io
+from pathlib import Path
+
+from udalshift import spice
+from udalshift.cell import characterise
+from udalshift.progress import Progress
+
+DIVIDER = (Path(__file__).resolve().parent / "cases" / "divider.sp").read_text()
+
+
+def divider(build, osdi):
+    spice.run(DIVIDER, [], osdi, may_fail=["never_time"], expect=["half_time"], build=build)
+
+
+def test_groups_start_and_end_with_their_decks(tmp_path, osdi):
+    stream = io.StringIO()
+    progress = Progress("lib", {"tt_25c delay": (2, 2), "tt_25c leakage": (1, 9)}, stream)
+    with progress.job("tt_25c delay"):
+        divider(tmp_path, osdi)                           # run
+    with progress.job("tt_25c leakage"):
+        divider(tmp_path, osdi)                           # from the cache
+    with progress.job("tt_25c delay"):
+        divider(tmp_path / "other", osdi)                 # run
+    lines = stream.getvalue().splitlines()
+    assert lines == [
+        "lib: tt_25c delay started; 0 of about 11 decks done, 0 from the cache",
+        "lib: tt_25c leakage started; 1 of about 11 decks done, 0 from the cache",
+        "lib: tt_25c leakage done, 0 decks run and 1 from the cache; 2 of about 11 decks done, 1 from the cache",
+        "lib: tt_25c delay done, 2 decks run and 0 from the cache; 3 of about 11 decks done, 1 from the cache",
+    ]
+
+
+def test_decks_outside_a_job_are_not_counted_in_a_group(tmp_path, osdi):
+    stream = io.StringIO()
+    progress = Progress("lib", {"g": (1, 1)}, stream)
+    divider(tmp_path, osdi)
+    with progress.job("g"):
+        pass
+    assert stream.getvalue().splitlines()[-1] == \
+        "lib: g done, 0 decks run and 0 from the cache; 0 of about 1 decks done, 0 from the cache"
+
+
+def test_planned_decks_of_a_search_row():
+    # first point: reference, two ends, then 40 ps bisected to 0.1 ps in 9 steps (2**9 = 512 > 400)
+    # next points: reference, two ends, then 8 ps to 0.1 ps in 7 steps (2**7 = 128 > 80)
+    assert characterise._search_decks(1, 20.0, 4.0, 0.1) == 12
+    assert characterise._search_decks(4, 20.0, 4.0, 0.1) == 12 + 3 * 10
+    assert characterise._search_decks(0, 20.0, 4.0, 0.1) == 0

@@ -1,0 +1,45 @@
+from __future__ import annotations
+
+import contextlib
+import sys
+import threading
+
+from . import spice
+
+
+class Progress:
+    """Lines on stderr as each group of jobs (a cell, corner and measurement) starts and ends, with
+    the decks done of those planned and the cache hits. The planned count is an estimate: a search
+    that widens its bracket runs more decks than planned."""
+
+    def __init__(self, title: str, groups: dict[str, tuple[int, int]], stream=None):
+        self.title = title
+        self.left = {group: jobs for group, (jobs, _) in groups.items()}
+        self.planned = sum(decks for _, decks in groups.values())
+        self.counts = {group: {} for group in groups}
+        self.stream = stream or sys.stderr
+        self._lock = threading.Lock()
+
+    def _done(self) -> str:
+        total = sum(c.get("decks", 0) + c.get("cached", 0) for c in self.counts.values())
+        cached = sum(c.get("cached", 0) for c in self.counts.values())
+        return f"{total} of about {self.planned} decks done, {cached} from the cache"
+
+    def _print(self, text: str) -> None:
+        print(f"{self.title}: {text}", file=self.stream, flush=True)
+
+    @contextlib.contextmanager
+    def job(self, group: str):
+        """One job of a group: the group's first job prints its start, its last one its end."""
+        with self._lock:
+            if not self.counts[group]:
+                self.counts[group]["decks"] = 0
+                self._print(f"{group} started; {self._done()}")
+        with spice.counting(self.counts[group]):
+            yield
+        with self._lock:
+            self.left[group] -= 1
+            if self.left[group] == 0:
+                own = self.counts[group]
+                self._print(f"{group} done, {own.get('decks', 0)} decks run and "
+                            f"{own.get('cached', 0)} from the cache; {self._done()}")
