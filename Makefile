@@ -1,7 +1,3 @@
-# Thin job control: every step is a udalshift, pytest or signoff command.
-# make lib   characterise the CI sample from nothing and write its Liberty (the main job)
-# make test  what CI runs: the sample, both sample signoff runs, the own checks, the pending list,
-#            the unit tests
 PYTHON ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -17,9 +13,11 @@ $(VENV)/.installed: pyproject.toml
 lib: install
 	$(PY) -m udalshift lib --scope sample
 
-# Renew the committed samples from a fresh build (signoff's [[rebuilt]] holds them to it).
+# Renew the committed samples and their report from a fresh build (signoff's [[rebuilt]] holds the
+# samples to it).
 samples: lib
 	cp build/sample/lib/udalshift_asap7_seq_tt_25c.lib build/sample/lib/udalshift_asap7_seq_eol_125c.lib lib/samples/
+	cp build/sample/report.md reports/sample.md
 
 signoff: lib
 	signoff run signoff/sample_nominal.toml

@@ -14,8 +14,9 @@ shipped library is copied.
 `make lib` writes build/sample/lib/udalshift_asap7_seq_{tt_25c,eol_125c}.lib (DFFHQNx2_ASAP7_75t_L
 at 25 C on the kit's netlist and at 125 C with the end-of-life shift), the netlists it simulated and a
 Verilog model per cell. `make samples` copies the two libraries to lib/samples/, where they are
-committed and held to a fresh build by signoff's [[rebuilt]]. reports/sample.md is the short report
-of one such build (its runs, the assumed inputs, each transistor's shift, the range of each table).
+committed and held to a fresh build by signoff's [[rebuilt]]. `make samples` also copies the build's
+short report to reports/sample.md (its runs, the assumed inputs, each transistor's shift, the range of
+each table).
 
 `make test` also runs the project's own checks and prints signoff/pending. The checks are
 `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
@@ -24,16 +25,18 @@ of one such build (its runs, the assumed inputs, each transistor's shift, the ra
 `check map` (Yosys maps a small design with each written Liberty). `make check` runs them alone and
 writes build/sample/checks.md; `make reports` copies it to reports/checks.md.
 
-On a clean clone `make test` took 12.1 minutes on 8 cores (commit 375a670) and 30.3 minutes on 2
-(taskset -c 0,1, commit c52f609), runs of 2026-12-20. The characterisation ran 2,977 ngspice decks
-(3,075 analyses, transient or operating point) in 7.6 and 22.0 minutes, the constraints check 378
-decks in 0.8 and 3.3 minutes, and the paths check 2 decks in 1.5 and 2.5 minutes. Set
-UDALSHIFT_JOBS to run fewer ngspice processes at once than the CPUs the process may use.
+`make lib` prints a line on stderr as each cell, corner and measurement starts and ends, with the
+decks done of those planned. It runs as many ngspice processes at once as the CPUs it may use; set
+UDALSHIFT_JOBS to run fewer (`UDALSHIFT_JOBS=2 make lib`), or start it under `taskset -c 0,1`.
+`build/venv/bin/python -m udalshift lib --help` lists the scopes, the outputs and the environment. How long CI took
+on a clean clone, on 8 cores and on 2, is in reports/ci.md with each run's commit; the counts of the
+characterisation's decks are in reports/sample.md.
 
 ## Tools it needs
 
 - ngspice 45, with the kit's BSIM-CMG OSDI library;
-- OpenSTA (`sta`) and Yosys, which read the written Liberty;
+- OpenSTA (`sta`) and Yosys, which read the written Liberty, and Icarus Verilog (`iverilog`), which
+  signoff runs on the Verilog models;
 - `signoff`, the project's sign-off: `signoff run signoff/sample_nominal.toml` and
   `signoff run signoff/sample_shifted.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF
   OPEN means every failing item stands on signoff/pending;

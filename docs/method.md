@@ -11,9 +11,10 @@ BSIM-CMG, which takes nfin and L. Ports keep the .sp's order (VSS VDD CLK D QN f
 
 Fingers are grouped into transistors: each device terminal is resolved to its net through the PM_
 subcircuit that lists it, and devices of one model on the same gate, channel and bulk nets are one
-transistor. The grouping is held to the kit's .cdl (count, fins, and which ports each transistor
-touches); DFFHQNx2_ASAP7_75t_L gives the .cdl's 24 transistors from 26 devices, its 6-fin QN drivers
-each made of two 3-fin devices.
+transistor. The grouping is held to the kit's .cdl: count, fins, and the whole connectivity, with the
+.sp's internal nets matched to the .cdl's by structure, and a net that reaches one device terminal
+only fails. DFFHQNx2_ASAP7_75t_L gives the .cdl's 24 transistors from 26 devices, its 6-fin QN
+drivers each made of two 3-fin devices.
 
 ## Shift (udalshift/shift/)
 
@@ -43,15 +44,20 @@ transistor's mean shift; the sampler and the sigma tables are later work (signof
 ## Decks (udalshift/decks/, udalshift/spice.py)
 
 Deck templates with @name@ placeholders; each run in its own folder under build/runs/, ngspice in
-batch with one thread, the kit's 7nm_TT.pm and bsimcmg.osdi, `.option reltol=1e-4 method=gear`, a
-largest time step of 2 ps. Every input starts low at t = 0 (the flop's operating point does not
+batch with one thread, the kit's 7nm_TT.pm and bsimcmg.osdi, `.option method=gear` with ngspice's own
+tolerances (reltol 1e-3, abstol 1 pA, vntol 1 uV), and a largest time step of 2 ps (tmax_ps in
+config/asap7.toml) in every transient that is measured. The leakage deck's transients, which only set
+each state for an operating point, take 5 ps, because at 2 ps one of them did not finish within
+minutes. Every input starts low at t = 0 (the flop's operating point does not
 converge with D high and CLK low at t = 0) and moves to its level before the first edge. Inputs are
 straight ramps of full swing slew/0.8 (the kit header's 10% and 90% slew thresholds, derate 1);
 delays are taken between 50% points.
 
 Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
 its caller, any ngspice error, a non-zero exit, a missing or non-finite value raises SimulationError
-naming the run folder. Results are cached by the deck's text and the bytes of every file it reads.
+naming the run folder. Results are cached by the deck's text and the bytes of every file it reads,
+and a cached result must pass the same reading as a fresh one, or it is removed and the deck runs
+again.
 
 ## Clock-to-output delay and transition (udalshift/cell/delay.py, decks/arc_delay.sp)
 
@@ -59,9 +65,9 @@ One deck per slew row, every load of the row in one ngspice process (alterparam 
 clock edge stores D = 0; the first measured clock edge stores D = 1 (QN falls: cell_fall,
 fall_transition), the second stores D = 0 (QN rises: cell_rise, rise_transition); both measured edges
 have the point's slew. Each point also checks that QN starts and ends each edge at the rails. The
-index is the kit's for the cell (slew 5 to 320 ps, load 1.44 to 92.16 fF). No points were added: in
-the signoff runs of 2026-12-19 every delay and slew item, on and between grid points, is within
-its bound at both sample corners (the largest gap between points there was 0.4 ps).
+index is the kit's for the cell (slew 5 to 320 ps, load 1.44 to 92.16 fF), taken from the kit's
+cell_rise table of QN related to CLK. No points were added, because signoff's delay and slew items,
+on and between grid points, pass at both sample corners in CI (`make test`).
 
 ## Setup and hold (udalshift/cell/constraint.py, decks/constraint.sp)
 
@@ -111,9 +117,8 @@ The width is found by the constraint search.
 
 Each of the 8 states of CLK, D and the stored value is set by a transient (the value is stored by a
 clock edge, then the inputs take the state's levels), whose node voltages at 3 ns are written out
-(wrnodev). An operating point started from them (.nodeset) gives the settled currents: some inner
-nodes of a stack settle over far longer than a transient can run (the state CLK=0 D=0 stored 1 still
-drew 3604 pW at 3 ns, and 2131 pW at its operating point, in the tt_25c runs of 2026-12-19). The power
+(wrnodev). An operating point started from them (.nodeset) gives the settled currents, because some
+inner nodes of a stack settle over far longer than a transient can run. The power
 is drawn from the supply and both inputs, -V*I summed. Written as one leakage_power group per state
 (when over CLK, D and QN) and cell_leakage_power as their mean.
 

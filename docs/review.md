@@ -40,28 +40,32 @@ first written; the fixes are in this project's code and in the pending rows name
 | case | finding, in short | state |
 |---|---|---|
 | 1 | a clock gate's runt GCLK pulse passes a setup or hold trial judged at fixed times | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (a disabled trial fails if GCLK rises above 10% of VDD at any time of the CLK-high phase) is in the pending row brief:m3:cell:ICGx3_ASAP7_75t_SL. The flop's trials already read the output's extreme over the judging window (decks/constraint.sp, vmax and vmin), not only its value at one time |
-| 2 | a minimum pulse width passed with the state barely right and a slow output | held, and fixed for the clock of DFFHQNx2_ASAP7_75t_L: a pulse passes only with the right state and clock-to-QN within 10% of its long-pulse value (udalshift/cell/pulse.py; tests/test_pulse.py). Shown by the run below. SETN and RESETN pulses come with DFFASRHQNx1_ASAP7_75t_SL (pending row brief:m3:cell:DFFASRHQNx1_ASAP7_75t_SL) |
+| 2 | a minimum pulse width passed with the state barely right and a slow output | held, and fixed for the clock of DFFHQNx2_ASAP7_75t_L: a pulse passes only with the right state and clock-to-QN within 10% of its long-pulse value (udalshift/cell/pulse.py). tests/test_pulse.py::test_judged_after_the_storing_edge reads the judging time from the filled deck, for a high pulse (storing edge at 500 ps) and a low pulse (at 500 ps plus its width): 44 ps after the storing edge for a clock-to-QN of 40 ps. SETN and RESETN pulses come with DFFASRHQNx1_ASAP7_75t_SL (pending row brief:m3:cell:DFFASRHQNx1_ASAP7_75t_SL) |
 | 3 | no LVF sigma on latch D-to-Q, preset and clear arcs | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (ocv_sigma on every delay arc) is in the pending row brief:m3:sigma-tables |
-| 4 | eta proportional to 1/sqrt(A) gives larger transistors a larger mean shift with the same sigma | held, and fixed: eta = eta_ref*A_ref/A (udalshift/shift/defect.py; docs/method.md, Shift). Shown by tests/test_shift.py::test_six_fins_take_the_mean_shift: six one-fin NMOS with shifts of 20 to 40 mV (mean 30 mV) draw the current of one six-fin NMOS shifted by 30 mV within 0.03% at Vgs = 0.45 V (ngspice, tests/cases/six_fins.sp); the same file holds the 1-fin and 6-fin mean and sigma to a hand calculation |
+| 4 | eta proportional to 1/sqrt(A) gives larger transistors a larger mean shift with the same sigma | held, and fixed: eta = eta_ref*A_ref/A (udalshift/shift/defect.py; docs/method.md, Shift). Shown by tests/test_shift.py::test_six_fins_take_the_mean_shift, which takes every shift from the product (defect.mean_shift, gate_source.gate_voltage): six one-fin NMOS at the one-fin mean shift plus -10, -5, -2, 2, 5 and 10 mV draw the current of one six-fin NMOS at the six-fin mean shift within 1%, at Vgs = 0.45 and 0.7 V (ngspice, tests/cases/six_fins.sp). ::test_six_fins_tell_the_area_laws_apart runs the same deck with sqrt(6) times that shift, which 1/sqrt(A) would give, and asserts a current at least 5% lower. The one-fin and six-fin NT, eta, mean and sigma are asserted against numbers worked out in the test |
 | 5 | an importance-sampling gate passing with no failing samples | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (effective size and largest weight over failing samples only; none fails) is in the pending row brief:m3:importance-sampling |
 | 6 | importance sampling extended to lower supplies, where failures are common | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (extend from the comparison supply upwards towards 0.70 V, the gate at each supply) is in the pending row brief:m3:importance-sampling |
 
-### Case 2, the run that shows it
+## Review of the first landing (issue 12)
 
-udalshift.cell.pulse.trial at CLK slew 5 ps and QN load 1.44 fF, searched by constraint.search once
-with the judging time 500 ps after the storing edge (the state alone) and once at 1.1 times the
-long-pulse clock-to-QN (the rule built), run on 2026-12-19 on the sample netlists:
+Each numbered finding of the read of the whole tree after issue 2, and what mends it.
 
-| corner | pulse | when | long-pulse clock-to-QN (ps) | state alone: width (ps), its clock-to-QN | with the rule: width (ps) |
-|---|---|---|---|---|---|
-| tt_25c | high | D | 44.99 | 37.03, 44.62 (-0.8%) | 37.03 |
-| tt_25c | high | !D | 44.21 | 28.83, 46.52 (+5.2%) | 28.83 |
-| tt_25c | low | D | 44.99 | 14.45, 62.41 (+38.7%) | 14.77 |
-| tt_25c | low | !D | 44.21 | 19.30, 62.54 (+41.5%) | 20.78 |
-| eol_125c | high | D | 54.41 | 44.84, 53.90 (-0.9%) | 44.84 |
-| eol_125c | high | !D | 53.32 | 34.06, 56.01 (+5.1%) | 34.06 |
-| eol_125c | low | D | 54.40 | 17.97, 94.73 (+74.2%) | 18.67 |
-| eol_125c | low | !D | 53.31 | 23.98, 105.41 (+97.7%) | 25.94 |
-
-A low pulse judged by its state alone would be written up to 2 ps short, where the flop's
-clock-to-QN is up to twice its table value.
+| item | finding, in short | mended by |
+|---|---|---|
+| 1 | the pulse tests never read the deck, so the judging time could be lost unseen | tests/test_pulse.py reads the judging time from the filled deck for the high and the low pulse (44 ps after the storing edge for a clock-to-QN of 40 ps, 27.5 ps for 25 ps), and 500 ps for the reference trial |
+| 2 | the six-fin test ran shifts typed into its deck, and the table cited a figure no output gave | the deck is a template whose sources come from defect.mean_shift and gate_source.gate_voltage; the case 4 row above cites what the test asserts (1%), and a second test shows the same deck tells the two area laws apart |
+| 3 | the garbled netlist failed on the transistor count, so the connectivity guard was never reached | tests/test_kit.py::test_single_finger_gates_swapped_fail_on_connectivity: two one-finger gates exchange nodes, the count and fins stay, and it fails on connectivity naming the transistors |
+| 4 | tests that repeated the product's formula or constants | tests/test_header.py compares with values written out in the test; tests/test_shift.py asserts NT, eta, mean and sigma of one and six fins against numbers worked out in its comments |
+| 5 | tests and a rule for what signoff checks (OpenSTA warnings, a re-simulated delay, pending's arcs and reference rows) | removed; udalshift/pending.py keeps only the project's own accuracy checks, a check:NAME row fails (tests/test_pending.py) |
+| 6 | NaN written as 0, a pulse width of 0 or less taken as failing without a run, kit-constraints passing a scope without cells | writer.py raises LibertyError on any non-finite value, naming where (tests/test_writer.py); pulse.trial raises SimulationError at a width of 0 or less and runs no deck (tests/test_pulse.py); kc.run and `udalshift check kit-constraints` fail with nothing to compare (tests/test_kit_constraints.py, tests/test_cli.py) |
+| 7 | kit tables taken from any pin | header.cell_index takes the cell_rise table of the named output related to the named clock, and kit_constraints compares D's setup_rising and hold_rising against CLK only, on both sides; tests/cases/liberty_scan_flop.lib has an SE pin and another related pin whose tables the old code took |
+| 8 | a floating gate passed the .cdl check, and make lib wrote 650 times the leakage | udalshift/kit.py compares the whole connectivity with the .cdl, internal nets matched by structure (the .sp's are numbered, the .cdl's named), series stacks in any order, and fails a net that reaches one device terminal; tests/cases/kit_floating_gate.sp must fail naming its net |
+| 9 | config strings taken as booleans, and tracebacks on bad values | udalshift/config.py checks every key's type and every name when the configuration loads, and refuses a key the project does not read; pool.size names UDALSHIFT_JOBS (tests/test_config.py, tests/test_pool.py, tests/test_cli.py) |
+| 10 | the kit header read after characterisation | `udalshift lib` reads and checks the kit header, the cell index, the LEF area, the netlists against the .cdl, the job count and the record of runs before its first deck (tests/test_cli.py::test_garbled_kit_header_stops_before_any_deck) |
+| 11 | a cached result listing expected names as failed crashed every later run | spice.run holds a cached result to the same reading as a fresh one (spice.accept), else removes it and runs the deck again (tests/test_cache.py) |
+| 12 | a rerun from the cache overwrote the record of the run that computed the tables, and lib --help said little | build/SCOPE/run.json keeps every run into the folder and report.md lists them; `udalshift lib --help` lists the scopes, the outputs and PDK_ROOT, FLOW_HOME and UDALSHIFT_JOBS; the README says how to limit the jobs |
+| 13 | reltol and step in the text not as in the decks, figures without a committed run | docs/method.md gives ngspice's own tolerances, the 2 ps step of every measured transient and the 5 ps of the leakage deck's settling transients, with its reason in the deck; the 0.4 ps and 3604 pW figures and the state-only pulse table are dropped; `make samples` copies build/sample/report.md to reports/sample.md; CI times stand in reports/ci.md with their commits and commands |
+| 14 | .ci/run's install claim, iverilog missing from the README, the Liberty comment's claim about area | .ci/run installs the Debian packages it uses and names the tools that come with the machine's image; the README lists Icarus Verilog; the Liberty comment says the area is the LEF's SIZE |
+| 15 | results, header text and shifts living in the wrong modules | CellModel in udalshift/cell/model.py; each transistor's shift (netlist.Shift) made once in cell/netlist.py and carried by the model to the report; the library comment in liberty/header.py; the writer takes the threshold and unit keys from header.py |
+| 16 | make lib silent for 15 minutes on 2 cores | udalshift/progress.py prints a line on stderr as each cell, corner and measurement starts and ends, with the decks done of those planned and the cache hits (tests/test_progress.py) |
+| 17 | test shapes missing | cases just past each level of constraint.judge (both branches), the delay rail check, the leakage band, the search's widening and trial limits; failing references of constraint and pulse points; port mismatch, missing nfin or L, a LEF without SIZE; header unit mismatch; defect inputs just below 0 and area 0; a missing gate-source shift; pool sizes "1" and garbled; non-finite and refused cache entries; the writer's capacitance max in both orders; tests/test_verilog.py; the report's least and greatest (tests/test_report_build.py) |
