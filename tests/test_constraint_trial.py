@@ -6,6 +6,8 @@ from udalshift import spice
 from udalshift.cell import constraint
 from udalshift.cell.netlist import Corner
 
+from fakes import capture_run
+
 SETUP_RISE, SETUP_FALL, HOLD_RISE, HOLD_FALL = constraint.KINDS
 VDD = 0.7
 
@@ -25,26 +27,11 @@ def _params(deck: str) -> dict:
             re.findall(r"^\.param (tc0|td50)=(\S+)", deck, re.M)}
 
 
-def _capture(monkeypatch, values, failed=()):
-    """spice.run keeping every deck and, as the real one does, failing on an expected name that
-    is neither a value nor a failed measurement."""
-    decks = []
-
-    def run(deck, files, osdi, may_fail=(), expect=()):
-        decks.append(deck)
-        for name in expect:
-            if name not in values and name not in failed:
-                raise spice.SimulationError(f"measurement {name} is missing from the output")
-        return {"values": dict(values), "failed": list(failed)}
-    monkeypatch.setattr(spice, "run", run)
-    return decks
-
-
 # TIMING
 
 @pytest.mark.parametrize("kind, sign", [(SETUP_RISE, -1), (HOLD_FALL, +1)])
 def test_data_edge_side_and_judging_time(monkeypatch, cfg, corner, kind, sign):
-    decks = _capture(monkeypatch, GOOD_FALL)
+    decks = capture_run(monkeypatch, GOOD_FALL)
     constraint.trial(corner, cfg, kind, 20.0, 40.0, 12.0, 50.0, 1.44)
     params = _params(decks[0])
     clock_mid = params["tc0"] + 40.0 / 0.8 / 2
@@ -58,7 +45,7 @@ def test_data_edge_side_and_judging_time(monkeypatch, cfg, corner, kind, sign):
 
 
 def test_reference_is_judged_late(monkeypatch, cfg, corner):
-    decks = _capture(monkeypatch, GOOD_FALL)
+    decks = capture_run(monkeypatch, GOOD_FALL)
     constraint.trial(corner, cfg, SETUP_RISE, 20.0, 40.0, 300.0, None, 1.44)
     clock_mid = _params(decks[0])["tc0"] + 25.0
     judged = re.search(r"meas tran judged find v\(QN\) at=(\S+)e-12", decks[0]).group(1)
@@ -69,21 +56,21 @@ def test_reference_is_judged_late(monkeypatch, cfg, corner):
 
 @pytest.mark.parametrize("judged, ok", [(0.349, True), (0.351, False)])
 def test_output_just_either_side_of_half_swing(monkeypatch, cfg, corner, judged, ok):
-    _capture(monkeypatch, dict(GOOD_FALL, judged=judged, vmax=judged))
+    capture_run(monkeypatch, dict(GOOD_FALL, judged=judged, vmax=judged))
     assert constraint.trial(corner, cfg, SETUP_RISE, 20.0, 20.0, 10.0, 50.0, 1.44)["pass"] is ok
 
 
 def test_rising_output_is_read_the_other_way(monkeypatch, cfg, corner):
-    _capture(monkeypatch, GOOD_RISE)
+    capture_run(monkeypatch, GOOD_RISE)
     assert constraint.trial(corner, cfg, SETUP_FALL, 20.0, 20.0, 10.0, 50.0, 1.44)["pass"] is True
-    _capture(monkeypatch, GOOD_FALL)     # a falling output where a rise is due
+    capture_run(monkeypatch, GOOD_FALL)     # a falling output where a rise is due
     with pytest.raises(spice.SimulationError, match="initial state"):
         constraint.trial(corner, cfg, SETUP_FALL, 20.0, 20.0, 10.0, 50.0, 1.44)
 
 
 @pytest.mark.parametrize("name", ["before", "judged", "vmax", "vmin", "final"])
 def test_missing_voltage_fails(monkeypatch, cfg, corner, name):
-    _capture(monkeypatch, {k: x for k, x in GOOD_FALL.items() if k != name})
+    capture_run(monkeypatch, {k: x for k, x in GOOD_FALL.items() if k != name})
     with pytest.raises(spice.SimulationError, match=f"measurement {name} is missing"):
         constraint.trial(corner, cfg, SETUP_RISE, 20.0, 20.0, 10.0, 50.0, 1.44)
 
@@ -132,7 +119,7 @@ def test_judge_from_a_wrong_first_state_fails(out_edge, base, before):
 # REFERENCE
 
 def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
-    decks = _capture(monkeypatch, dict(GOOD_FALL, judged=0.6, vmax=0.6, final=0.6))
+    decks = capture_run(monkeypatch, dict(GOOD_FALL, judged=0.6, vmax=0.6, final=0.6))
     with pytest.raises(spice.SimulationError, match="does not work at the long offset 300.0 ps"):
         constraint.point(corner, cfg, SETUP_RISE, 20.0, 20.0, 0.0, 20.0, 1.44)
     assert len(decks) == 1
@@ -140,7 +127,7 @@ def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
 
 def test_reference_without_clock_to_output_stops_the_point(monkeypatch, cfg, corner):
     values = {k: x for k, x in GOOD_FALL.items() if k != "clock_to_out"}
-    decks = _capture(monkeypatch, values, failed=["clock_to_out"])
+    decks = capture_run(monkeypatch, values, failed=["clock_to_out"])
     with pytest.raises(spice.SimulationError, match="does not work at the long offset"):
         constraint.point(corner, cfg, SETUP_RISE, 20.0, 20.0, 0.0, 20.0, 1.44)
     assert len(decks) == 1

@@ -6,6 +6,8 @@ from udalshift import spice
 from udalshift.cell import pulse
 from udalshift.cell.netlist import Corner
 
+from fakes import capture_run
+
 HIGH_D = pulse.Pulse("rise_constraint", "D", 1)
 LOW_D = pulse.Pulse("fall_constraint", "D", 1)
 
@@ -16,21 +18,6 @@ STORED_ONE = {"before": 0.7, "judged": 0.01, "vmax": 0.02, "vmin": 0.0, "final":
 @pytest.fixture
 def corner(cell, models, osdi):
     return Corner("tt_25c", 25.0, 0.7, False, cell, models, models, osdi, [])
-
-
-def _capture(monkeypatch, values, failed=()):
-    """spice.run keeping every deck and, as the real one does, failing on an expected name that
-    is neither a value nor a failed measurement."""
-    decks = []
-
-    def run(deck, files, osdi, may_fail=(), expect=()):
-        decks.append(deck)
-        for name in expect:
-            if name not in values and name not in failed:
-                raise spice.SimulationError(f"measurement {name} is missing from the output")
-        return {"values": dict(values), "failed": list(failed)}
-    monkeypatch.setattr(spice, "run", run)
-    return decks
 
 
 def _judged(deck: str) -> float:
@@ -74,7 +61,7 @@ def test_narrow_pulse_is_a_triangle_of_the_same_width():
     (LOW_D, 30.0, None, 530.0, 500.0),
 ], ids=["high-40", "high-25", "low-40", "low-25", "high-reference", "low-reference"])
 def test_judged_after_the_storing_edge(monkeypatch, cfg, corner, p, width, tcq, storing_edge, wait):
-    decks = _capture(monkeypatch, STORED_ONE)
+    decks = capture_run(monkeypatch, STORED_ONE)
     pulse.trial(corner, cfg, p, 5.0, width, tcq, 1.44)
     assert _judged(decks[0]) - storing_edge == pytest.approx(wait, abs=1e-4)
 
@@ -88,19 +75,19 @@ def test_judged_after_the_storing_edge(monkeypatch, cfg, corner, p, width, tcq, 
     (0.01, 0.02, 0.200, False),      # not at the rail at the end
 ])
 def test_trial_judges_the_output(monkeypatch, cfg, corner, judged, vmax, final, ok):
-    _capture(monkeypatch, dict(STORED_ONE, judged=judged, vmax=vmax, final=final))
+    capture_run(monkeypatch, dict(STORED_ONE, judged=judged, vmax=vmax, final=final))
     assert pulse.trial(corner, cfg, HIGH_D, 5.0, 30.0, 40.0, 1.44)["pass"] is ok
 
 
 def test_trial_from_a_wrong_first_state_fails(monkeypatch, cfg, corner):
-    _capture(monkeypatch, dict(STORED_ONE, before=0.0))
+    capture_run(monkeypatch, dict(STORED_ONE, before=0.0))
     with pytest.raises(spice.SimulationError, match="initial state"):
         pulse.trial(corner, cfg, HIGH_D, 5.0, 30.0, 40.0, 1.44)
 
 
 @pytest.mark.parametrize("name", ["before", "judged", "vmax", "vmin", "final"])
 def test_missing_voltage_fails(monkeypatch, cfg, corner, name):
-    _capture(monkeypatch, {k: x for k, x in STORED_ONE.items() if k != name})
+    capture_run(monkeypatch, {k: x for k, x in STORED_ONE.items() if k != name})
     with pytest.raises(spice.SimulationError, match=f"measurement {name} is missing"):
         pulse.trial(corner, cfg, HIGH_D, 5.0, 30.0, 40.0, 1.44)
 
@@ -108,7 +95,7 @@ def test_missing_voltage_fails(monkeypatch, cfg, corner, name):
 # NO PULSE
 
 def test_search_that_reaches_no_width_stops(monkeypatch, cfg, corner):
-    decks = _capture(monkeypatch, STORED_ONE)      # every width passes
+    decks = capture_run(monkeypatch, STORED_ONE)      # every width passes
     with pytest.raises(spice.SimulationError,
                        match=r"DFFHQNx2_ASAP7_75t_L tt_25c pulse rise_constraint when D at slew "
                              r"5\.0 ps: the search reached a width of -?\d"):
@@ -120,7 +107,7 @@ def test_search_that_reaches_no_width_stops(monkeypatch, cfg, corner):
 
 @pytest.mark.parametrize("width", [0.0, -0.1])
 def test_trial_at_no_width_runs_no_deck(monkeypatch, cfg, corner, width):
-    decks = _capture(monkeypatch, STORED_ONE)
+    decks = capture_run(monkeypatch, STORED_ONE)
     with pytest.raises(spice.SimulationError,
                        match=r"DFFHQNx2_ASAP7_75t_L tt_25c pulse rise_constraint when D at slew 5\.0 ps"):
         pulse.trial(corner, cfg, HIGH_D, 5.0, width, 40.0, 1.44)
@@ -130,7 +117,7 @@ def test_trial_at_no_width_runs_no_deck(monkeypatch, cfg, corner, width):
 # REFERENCE
 
 def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
-    decks = _capture(monkeypatch, dict(STORED_ONE, judged=0.6, vmax=0.6, final=0.6))
+    decks = capture_run(monkeypatch, dict(STORED_ONE, judged=0.6, vmax=0.6, final=0.6))
     with pytest.raises(spice.SimulationError, match="does not work after a 306.25 ps pulse"):
         pulse.point(corner, cfg, HIGH_D, 5.0, 30.0, 20.0, 1.44)
     assert len(decks) == 1
@@ -138,7 +125,7 @@ def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
 
 def test_reference_without_clock_to_output_stops_the_point(monkeypatch, cfg, corner):
     values = {k: x for k, x in STORED_ONE.items() if k != "clock_to_out"}
-    decks = _capture(monkeypatch, values, failed=["clock_to_out"])
+    decks = capture_run(monkeypatch, values, failed=["clock_to_out"])
     with pytest.raises(spice.SimulationError, match="does not work"):
         pulse.point(corner, cfg, HIGH_D, 5.0, 30.0, 20.0, 1.44)
     assert len(decks) == 1
