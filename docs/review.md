@@ -8,7 +8,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 | id | finding, in short | shown fixed by, or pending as |
 |---|---|---|
 | DR1 | configurations listed corners and cells that CI does not build | CI runs signoff/sample_nominal.toml (tt_25c) and signoff/sample_shifted.toml (eol_125c), each with its locked limits and one cell; the release configurations are pending (brief:release:configurations) |
-| DR2 | CI budget, and a pool sized by the host's cores | udalshift/pool.py sizes the pool from os.sched_getaffinity; tests/test_pool.py; CI's counted runs and minutes are printed by `make lib` (build/sample/run.json). A clean clone under taskset -c 0,1 took 17.0 minutes in all, the characterisation 15.1 minutes on 2 jobs (1,797 decks, 1,895 analyses, transient or operating point; 2026-12-19) |
+| DR2 | CI budget, and a pool sized by the host's cores | udalshift/pool.py sizes the pool from os.sched_getaffinity; tests/test_pool.py; CI's counted runs and minutes are printed by `make lib` and kept in build/sample/run.json; reports/ci.md lists each clean-clone CI run with its commit, cores and minutes, on 8 cores and on 2 |
 | DR3 | fingers shifted one by one instead of per transistor | udalshift/kit.py groups fingers through the PM_ nets and holds the grouping to the .cdl; tests/test_kit.py (24 transistors with the .cdl's fins, and a garbled netlist that must fail) |
 | DR4 | write Vmin passing below retention | pending: brief:m3:write-test (hold-only control, both directions, confirmed-bracket bisection) |
 | DR5 | a search converging to the edge of a bracket that does not hold the answer | udalshift/cell/constraint.py search: both ends confirmed, counted widening, SimulationError with no bracket; tests/test_search.py |
@@ -28,7 +28,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 |---|---|---|
 | DR15 | a sigma check at 2 ps alone passes an all-zero table or a factor of 2 | pending: brief:m3:check-sigma and brief:m3:sigma-tables (issue 10) |
 | DR16 | check points fixed in config become grid points once a table grows | udalshift check constraints derives its points from the written index at check time (log-midpoints of the first, last and most curved interval) and fails on a point that equals an index value: tests/test_check_constraints.py::test_a_point_on_the_grid_fails, and ::test_points_of_a_grown_table_lie_off_its_index (on the kit's 7-point index the sub-grid's check points 10 and 160 ps are index values and are not chosen). CI runs the check on the written tables, of which four at tt_25c and five at eol_125c are grown to the 7-point index (reports/checks.md) |
-| DR17 | the next items together exceed the CI allowance | each issue's note gives the analyses and minutes it adds. The checks at unseen points, paths and map ran 380 analyses (allowance 700). The tables they grew to the kit's 7-point index raised the sample characterisation from 1,895 to 3,075 analyses, 1,175 over its allowance of 1,900; CI took 30.3 minutes on 2 cores (clean clone of commit c52f609, 2026-12-20) |
+| DR17 | the next items together exceed the CI allowance | each issue's note gives the analyses and minutes it adds. The checks at unseen points, paths and map ran 380 analyses (allowance 700). The tables they grew to the kit's 7-point index raised the sample characterisation from 1,895 to 3,075 analyses, 1,175 over its allowance of 1,900; the CI minutes on 8 and 2 cores are in reports/ci.md |
 | DR18 | pending's accuracy rule matched no row, and brief rows stood for the checks of written tables | the project's own accuracy checks are keyed check:NAME and udalshift pending fails on any such row (udalshift/pending.py; tests/test_pending.py::test_accuracy_gate_fails with check:constraints); the rows brief:m3:check-constraints, brief:m3:check-paths and brief:m3:check-map are removed, because the three checks are built and gate CI (make test runs them through make check) |
 | DR19 | many KS and mean tests at single-test bounds fail a correct sampler | pending: brief:m2:check-shift (issue 9) |
 
