@@ -1,5 +1,3 @@
-"""Pin capacitance picks the largest over the other input's states, whichever state that is."""
-
 import re
 
 import pytest

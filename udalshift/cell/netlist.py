@@ -1,6 +1,3 @@
-"""The netlist a corner is characterised on: the kit's cell, or the kit's cell with every transistor
-carrying its mean end-of-life shift. Both are written under build/<scope>/netlists/<corner>/."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,6 +1,3 @@
-"""udalshift check constraints: every written setup, hold and min_pulse_width table against a direct
-search at points that no characterisation ran."""
-
 from __future__ import annotations
 
 import sys

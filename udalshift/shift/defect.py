@@ -1,10 +1,3 @@
-"""Eta falls as 1/A here, not as 1/sqrt(A) as in eq. (3) of "Evaluation of Parameter
-Dependence of Random Telegraph Noise Using Circuit-level Simulations". A transistor of n fins on one
-set of nets is n one-fin devices in parallel, so it must have the one-fin mean shift and 1/sqrt(n)
-of its sigma. Under 1/sqrt(A) the mean would grow as sqrt(n) with sigma unchanged (Method, section
-Shift).
-"""
-
 from __future__ import annotations
 
 import math
@@ -66,6 +59,10 @@ def eta(area_m2: float, shift_inputs: ShiftInputs) -> float:
     """Mean shift per trap (V) of a gate of this area."""
     if area_m2 <= 0:
         raise KitError(f"gate area must be above 0, not {area_m2}")
+
+    # Eta falls as 1/A, not as 1/sqrt(A) as in eq. (3) of "Evaluation of Parameter Dependence of
+    # Random Telegraph Noise Using Circuit-level Simulations", because n fins on one set of nets are
+    # n one-fin devices in parallel: the one-fin mean shift and 1/sqrt(n) of its sigma.
     return shift_inputs.eta_ref_v * shift_inputs.area_ref_m2 / area_m2
 
 
