@@ -29,6 +29,16 @@ HEADER = """library (small) {
 """
 
 
+# what the header above reads as, and the kit's SEQ header with it
+READ = {"time_unit": "1ps", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1pW",
+        "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1.0, "ff"),
+        "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+        "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+        "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
+        "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
+        "slew_derate_from_library": 1}
+
+
 def write(tmp_path, text):
     path = tmp_path / "small.lib"
     path.write_text(text)
@@ -36,14 +46,7 @@ def write(tmp_path, text):
 
 
 def test_small_header_reads(tmp_path):
-    assert header.read(write(tmp_path, HEADER)) == {
-        "time_unit": "1ps", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1pW",
-        "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1.0, "ff"),
-        "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-        "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-        "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
-        "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
-        "slew_derate_from_library": 1}
+    assert header.read(write(tmp_path, HEADER)) == READ
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -87,14 +90,7 @@ def test_missing_slew_derate_fails(tmp_path):
 
 
 def test_kit_seq_header(cfg):
-    assert header.read(kit.seq_liberty_path(cfg, CELL)) == {
-        "time_unit": "1ps", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1pW",
-        "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1.0, "ff"),
-        "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-        "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-        "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
-        "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
-        "slew_derate_from_library": 1}
+    assert header.read(kit.seq_liberty_path(cfg, CELL)) == READ
 
 
 def test_kit_cell_index(cfg):
