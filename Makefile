@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: install lib samples test signoff check reports pending release
+.PHONY: install lib device samples test signoff check reports pending release
 
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -13,18 +13,26 @@ $(VENV)/.installed: pyproject.toml
 lib: install
 	$(PY) -m udalshift lib --scope sample
 
-# Renew the committed samples and their report from a fresh build (signoff's [[rebuilt]] holds the
-# samples to it).
-samples: lib
+# Id, gm and gds tables and Vth of every device (milestone 1), under build/device/
+device: install
+	$(PY) -m udalshift device
+
+# Renew the committed samples, their report and the sample device table from a fresh build
+# (signoff's [[rebuilt]] holds the Liberty samples to it).
+samples: lib device
 	cp build/sample/lib/udalshift_asap7_seq_tt_25c.lib build/sample/lib/udalshift_asap7_seq_eol_125c.lib lib/samples/
 	cp build/sample/report.md reports/sample.md
+	mkdir -p lib/samples/device
+	cp build/device/nmos_lvt_nfin1_25.csv lib/samples/device/
 
 signoff: lib
 	signoff run signoff/sample_nominal.toml
 	signoff run signoff/sample_shifted.toml
 
 # the project's own checks that are built (the others stand on signoff/pending), and their report
-check: lib
+check: lib device
+	$(PY) -m udalshift check device
+	$(PY) -m udalshift report device
 	$(PY) -m udalshift check kit-constraints
 	$(PY) -m udalshift check constraints --scope sample
 	$(PY) -m udalshift check paths --scope sample
@@ -34,6 +42,7 @@ check: lib
 # Renew the committed report of the own checks from a fresh run.
 reports: check
 	cp build/sample/checks.md reports/checks.md
+	cp build/device/device.md reports/device.md
 
 pending: install
 	$(PY) -m udalshift pending

@@ -57,3 +57,9 @@ def test_configuration_is_checked_as_it_loads(tmp_path):
     (tmp_path / "bad.toml").write_text(text.replace("shifted = false", 'shifted = "false"', 1))
     with pytest.raises(kit.KitError, match=r"shifted must be true or false, not 'false'"):
         kit.load_config(tmp_path / "bad.toml")
+
+
+def test_device_check_without_its_tables_fails_naming_the_file(monkeypatch, capsys, tmp_path, no_decks):
+    monkeypatch.setattr(cli, "DEVICE_FOLDER", tmp_path)
+    assert cli.main(["check", "device"]) == 1
+    assert "nmos_rvt_nfin1_m40.csv" in capsys.readouterr().err

@@ -219,3 +219,27 @@ def test_unknown_scope_fails(cfg):
     with pytest.raises(kit.KitError) as caught:
         config.scope(cfg, "every")
     assert str(caught.value) == "scope every is not in the configuration (scopes: sample)"
+
+
+# DEVICE TABLES
+
+@pytest.mark.parametrize("key, past, within", [
+    ("device.step", 0.0, 1e-3),
+    ("device.vth_vds", 0.0, 1e-3),
+    ("checks.device.bound_pct", 0.0, 1e-3),
+    ("checks.device.bound_na", 0.0, 1e-3),
+])
+def test_device_value_just_past_its_limit_fails(cfg, key, past, within):
+    fails(changed(cfg, key, past), key)
+    config.check(changed(cfg, key, within), PATH)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("device.models", ["nokit_lvt"]),
+    ("device.models", []),
+    ("device.nfins", [1, 1]),
+    ("device.nfins", [0, 1]),
+    ("device.temps", [125.0, 25.0]),
+])
+def test_garbled_device_list_fails(cfg, key, value):
+    fails(changed(cfg, key, value), key)

@@ -14,6 +14,7 @@ from .liberty.writer import LibertyError
 from .kit import ROOT
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"
+DEVICE_FOLDER = ROOT / "build" / "device"
 
 
 def lib(scope: str) -> int:
@@ -54,9 +55,7 @@ def lib(scope: str) -> int:
             path.write_text(verilog.flop(c, generator))
 
     # record of the run, kept with those before it
-    record = {key: spice.COUNTS[key] - before[key] for key in before}
-    record.update(minutes=round((time.time() - start) / 60, 2), jobs=jobs,
-                  date=time.strftime("%Y-%m-%d"), commit=commit())
+    record = _record(before, start, jobs)
     runs = earlier + [record]
     (scope_dir / "run.json").write_text(json.dumps({"runs": runs}, indent=1) + "\n")
     (scope_dir / "report.md").write_text(build.report(cfg, scope, generator, models, runs))
@@ -189,6 +188,100 @@ def report_checks(scope: str) -> int:
     return 0
 
 
+DEVICE_GENERATOR = "make device (python -m udalshift device)"
+
+
+def _record(before: dict, start: float, jobs: int) -> dict:
+    """The counts and minutes of the ngspice runs since before, with the date and commit."""
+    record = {key: spice.COUNTS[key] - before[key] for key in before}
+    record.update(minutes=round((time.time() - start) / 60, 2), jobs=jobs,
+                  date=time.strftime("%Y-%m-%d"), commit=commit())
+    return record
+
+
+def device() -> int:
+    """Every device table and Vth of the configuration, under build/device/."""
+    from .device import release
+
+    cfg = kit.load_config()
+    kit.tool("ngspice")
+    jobs = pool.size()
+    start, before = time.time(), dict(spice.COUNTS)
+    run = f"{DEVICE_GENERATOR} on {time.strftime('%Y-%m-%d')} at commit {commit()}"
+    found = release.build(cfg, DEVICE_FOLDER, run)
+
+    record = _record(before, start, jobs)
+    settings = {key: cfg["device"][key] for key in ("vth_vds", "vth_step", "icrit_na_per_square",
+                                                    "length_nm")}
+    (DEVICE_FOLDER / "release.json").write_text(
+        json.dumps({"run": record, "settings": settings, "devices": found}, indent=1) + "\n")
+    print(f"udalshift device: {len(found)} tables and Vth under {DEVICE_FOLDER}, {record['decks']} "
+          f"ngspice decks ({record['analyses']} analyses), {record['cached']} from the cache, "
+          f"{record['minutes']} min on {jobs} jobs")
+    return 0
+
+
+def check_device(scope: str) -> int:
+    """Every device table played back against direct ngspice at the centre of every grid cell."""
+    from .check import device as playback
+    from .device import release, table
+
+    cfg = kit.load_config()
+    jobs = pool.size()
+    bounds = cfg["checks"]["device"]
+    models = kit.kit_file(cfg["kit"]["models"])
+    osdi = kit.kit_file(cfg["kit"]["osdi"])
+    start, before = time.time(), dict(spice.COUNTS)
+
+    # every table of the configuration, read before the first deck
+    tables = [table.read(table.path_of(d.model, d.nfin, d.temp, DEVICE_FOLDER))
+              for d in release.devices(cfg)]
+    length = float(cfg["device"]["length_nm"])
+    verdicts = pool.run(lambda t: playback.verdict(playback.playback(t, length, models, osdi), bounds),
+                        tables)
+
+    found, failed = [], 0
+    for t, v in zip(tables, verdicts):
+        w = v["worst"]
+        mark = " (EXTRAPOLATED)" if t.extrapolated else ""
+        print(f"check device {t.model} nfin {t.nfin} {t.temp:g} C{mark}: {'PASS' if v['pass'] else 'FAIL'}: "
+              f"{v['within']} of {v['points']} points within; worst at Vgs {w.vgs:.3f} V, Vds {w.vds:.3f} V: "
+              f"{w.error:+.3g} A on {w.direct:.4g} A, {v['worst_ratio']:.3f} of its bound")
+        failed += not v["pass"]
+        found.append(dict(model=t.model, nfin=t.nfin, temp=t.temp, extrapolated=t.extrapolated,
+                          points=v["points"], within=v["within"], vgs=w.vgs, vds=w.vds, direct=w.direct,
+                          error=w.error, ratio=v["worst_ratio"], passed=bool(v["pass"])))
+
+    record = _record(before, start, jobs)
+    (DEVICE_FOLDER / "playback.json").write_text(
+        json.dumps({"run": record, "bounds": bounds, "tables": found}, indent=1) + "\n")
+    print(f"check device: {'PASS' if not failed else 'FAIL'}: {len(tables) - failed} of {len(tables)} "
+          f"tables within their bound")
+    return 1 if failed else 0
+
+
+def report_device() -> int:
+    from .report import device as device_report
+
+    texts = {}
+    for name in ("release", "playback"):
+        path = DEVICE_FOLDER / f"{name}.json"
+        if not path.is_file():
+            raise CheckError(f"{path} is missing: run make device and udalshift check device first")
+        try:
+            texts[name] = json.loads(path.read_text())
+        except ValueError as e:
+            raise CheckError(f"{path} does not read: {e}") from None
+    try:
+        text = device_report.report("make check (python -m udalshift report device)", texts["release"],
+                                    texts["playback"])
+    except (KeyError, TypeError) as e:
+        raise CheckError(f"build/device records lack {e}") from None
+    (DEVICE_FOLDER / "device.md").write_text(text)
+    print(f"udalshift report device: wrote {DEVICE_FOLDER / 'device.md'}")
+    return 0
+
+
 def show_pending(path: Path) -> int:
     rows = pending.read(path)
     print(f"signoff/pending: {len(rows)} rows")
@@ -199,7 +292,7 @@ def show_pending(path: Path) -> int:
 
 
 CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints,
-          "paths": check_paths, "map": check_map}
+          "paths": check_paths, "map": check_map, "device": check_device}
 
 
 def _scopes() -> str:
@@ -240,24 +333,27 @@ def main(argv: list[str] | None = None) -> int:
                                 formatter_class=argparse.RawDescriptionHelpFormatter,
                                 epilog=LIB_HELP.format(scopes=_scopes()) if wants_help else None)
     lib_parser.add_argument("--scope", default="sample", help="a scope of config/asap7.toml (sample)")
+    sub.add_parser("device", help="Id, gm and gds tables and Vth of every device of the configuration")
     sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
     check_parser = sub.add_parser("check", help="the project's own checks")
     check_parser.add_argument("what", choices=list(CHECKS))
     check_parser.add_argument("--scope", default="sample")
     report_parser = sub.add_parser("report", help="write the report of the own checks from their figures")
-    report_parser.add_argument("what", choices=["checks"])
+    report_parser.add_argument("what", choices=["checks", "device"])
     report_parser.add_argument("--scope", default="sample")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "lib":
             return lib(args.scope)
+        if args.command == "device":
+            return device()
         if args.command == "pending":
             return show_pending(ROOT / "signoff" / "pending")
         if args.command == "check":
             return CHECKS[args.what](args.scope)
         if args.command == "report":
-            return report_checks(args.scope)
+            return report_device() if args.what == "device" else report_checks(args.scope)
     except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError, LibertyError,
             VerilogError) as e:
         print(f"udalshift: {e}", file=sys.stderr)

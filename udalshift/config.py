@@ -74,6 +74,16 @@ def numbers(above: float | None = None, least: float | None = None, rising: bool
     return kind
 
 
+def counts(least: int):
+    element = count(least)
+
+    def kind(value) -> str | None:
+        ok = (isinstance(value, list) and value and all(element(v) is None for v in value)
+              and len(set(value)) == len(value))
+        return None if ok else f"must be a non-empty list of distinct whole numbers of at least {least}"
+    return kind
+
+
 def names(value) -> str | None:
     ok = (isinstance(value, list) and value and all(isinstance(v, str) for v in value)
           and len(set(value)) == len(value))
@@ -102,9 +112,14 @@ CHECKS = {
     "paths": {"bound_pct": number(above=0), "design": text, "clock_slew_ps": number(above=0),
               "wire_ff": numbers(least=0)},
     "map": {"design": text, "period_ps": number(above=0)},
+    "device": {"bound_pct": number(above=0), "bound_na": number(above=0), "split_ua": number(above=0)},
 }
+DEVICE = {"models": names, "nfins": counts(1), "temps": numbers(above=ABSOLUTE_ZERO_C, rising=True),
+          "length_nm": number(above=0), "vmax": number(above=0), "step": number(above=0),
+          "vth_vds": number(above=0), "vth_step": number(above=0),
+          "icrit_na_per_square": number(above=0)}
 TOP = {"kit": KIT, "supply": {"vdd": number(above=0)}, "corners": dict, "scopes": dict,
-       "shift": SHIFT, "characterise": CHARACTERISE, "seeds": {"root": count(0)},
+       "shift": SHIFT, "characterise": CHARACTERISE, "device": DEVICE, "seeds": {"root": count(0)},
        "checks": CHECKS}
 OPTIONAL = {"characterise.grown"}
 FLAVOURS = ("L", "R", "SL")
@@ -176,6 +191,11 @@ def check(cfg: dict, path) -> dict:
             if corner not in cfg["corners"]:
                 raise kit.KitError(f"{path}: scopes.{name}.corners names {corner!r}, which is not "
                                    f"in [corners] ({', '.join(cfg['corners'])})")
+
+    # device models
+    for model in cfg["device"]["models"]:
+        if not re.fullmatch(r"(nmos|pmos)_\w+", model):
+            fail("device.models", "must name nmos_ or pmos_ models", model)
 
     # tables grown to the kit's whole index
     # Imported here, not at the top, because cell.netlist imports kit, and kit calls check.

@@ -18,8 +18,14 @@ committed and held to a fresh build by signoff's [[rebuilt]]. `make samples` als
 short report to reports/sample.md (its runs, the assumed inputs, each transistor's shift, the range of
 each table).
 
+`make device` writes the Id, gm and gds table of every ASAP7 device flavour (nmos and pmos, rvt, lvt
+and slvt) at 1 to 4 fins and -40, 25 and 125 C under build/device/, with each device's Vth by
+constant current. `udalshift check device` plays every table back against ngspice, and
+reports/device.md is its report. lib/samples/device/ holds one table as a sample.
+
 `make test` also runs the project's own checks and prints signoff/pending. The checks are
-`udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
+`udalshift check device` (every device table against direct ngspice, within 2% above 1 uA and 5 nA
+below), `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
 (every setup, hold and min_pulse_width table against a direct search at points off its grid, within
 2 ps), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
 `check map` (Yosys maps a small design with each written Liberty). `make check` runs them alone and

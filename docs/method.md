@@ -16,6 +16,31 @@ transistor. The grouping is held to the kit's .cdl: count, fins, and the whole c
 only fails. DFFHQNx2_ASAP7_75t_L gives the .cdl's 24 transistors from 26 devices, its 6-fin QN
 drivers each made of two 3-fin devices.
 
+## Device tables (udalshift/device/, decks/device_iv.sp, decks/device_vth.sp)
+
+Every model of the kit's three flavours (nmos and pmos, rvt, lvt and slvt), at 1 to 4 fins, L = 20 nm
+and -40, 25 and 125 C, has one .dc deck that loads the models once and sweeps |Vds| inside |Vgs|, both
+from 0 to 0.7 V in 10 mV steps (PMOS with both negative, reported by magnitude). It gives |Id| and the
+OSDI model's own operating-point gm and gds at each of the 5,041 points, and the deck's echo of the
+grid's ends is held to the grid asked for. Each table is a CSV under build/device/ whose header names
+the model, fins, temperature, the run that made it and how gm and gds were obtained.
+
+The tables are interpolated by a monotone cubic (PCHIP, as scipy's) along Vds and then along Vgs.
+We chose it over linear interpolation, which errs most where Id bends from exponential to square law
+near 1 uA, and over interpolating log(Id), which cannot be taken near Vds = 0, where Id passes
+through zero.
+
+Vth is the |Vgs| at which |Id| reaches Icrit at |Vds| = 50 mV, the per-transistor method of the lead
+paper (Joint Impact of Random Variations and RTN on Dynamic Writeability in 28nm Bulk and FDSOI SRAM,
+Sec. III), on a 1 mV sweep, interpolated in log(Id) between the two points that bracket it. Icrit is
+100 nA times W/L with W the fins' effective width, 352.5 nA per fin. A temperature outside -40 to
+125 C is computed and marked EXTRAPOLATED in the table's header and in every report row.
+
+`udalshift check device` plays every table back against direct ngspice at the centre of every grid
+cell (4,900 points a table, off the grid in both axes and in the last interval of each). Every point
+must be within 2% of |Id| where the direct |Id| is above 1 uA, and within 5 nA at or below it.
+reports/device.md lists each device's Vth and each table's worst point.
+
 ## Shift (udalshift/shift/)
 
 The defect-centric model of the second paper ("Evaluation of Parameter Dependence of Random

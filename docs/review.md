@@ -28,7 +28,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 |---|---|---|
 | DR15 | a sigma check at 2 ps alone passes an all-zero table or a factor of 2 | pending: brief:m3:check-sigma and brief:m3:sigma-tables (issue 10) |
 | DR16 | check points fixed in config become grid points once a table grows | udalshift check constraints derives its points from the written index at check time (log-midpoints of the first, last and most curved interval) and fails on a point that equals an index value: tests/test_check_constraints.py::test_a_point_on_the_grid_fails, and ::test_points_of_a_grown_table_lie_off_its_index (on the kit's 7-point index the sub-grid's check points 10 and 160 ps are index values and are not chosen). CI runs the check on the written tables, of which four at tt_25c and five at eol_125c are grown to the 7-point index (reports/checks.md) |
-| DR17 | the next items together exceed the CI allowance | each issue's note gives the analyses and minutes it adds. The checks at unseen points, paths and map ran 380 analyses (allowance 700). The tables they grew to the kit's 7-point index raised the sample characterisation from 1,895 to 3,075 analyses, 1,175 over its allowance of 1,900; the CI minutes on 8 and 2 cores are in reports/ci.md |
+| DR17 | the next items together exceed the CI allowance | each issue's note gives the analyses and minutes it adds. The checks at unseen points, paths and map ran 380 analyses (allowance 700). The tables they grew to the kit's 7-point index raised the sample characterisation from 1,895 to 3,075 analyses, 1,175 over its allowance of 1,900 (pending brief:ci:allowance:sample). The device tables, Vth and playback add 216 analyses against their 200 (pending brief:ci:allowance:device). The CI minutes on 8 and 2 cores are in reports/ci.md |
 | DR18 | pending's accuracy rule matched no row, and brief rows stood for the checks of written tables | the project's own accuracy checks are keyed check:NAME and udalshift pending fails on any such row (udalshift/pending.py; tests/test_pending.py::test_accuracy_gate_fails with check:constraints); the rows brief:m3:check-constraints, brief:m3:check-paths and brief:m3:check-map are removed, because the three checks are built and gate CI (make test runs them through make check) |
 | DR19 | many KS and mean tests at single-test bounds fail a correct sampler | pending: brief:m2:check-shift (issue 9) |
 
