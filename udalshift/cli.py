@@ -11,6 +11,7 @@ from . import config, kit, pending, pool, spice
 from .check import CheckError
 from .liberty.verilog import VerilogError
 from .liberty.writer import LibertyError
+from .progress import Progress
 from .kit import ROOT
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"
@@ -237,8 +238,17 @@ def check_device(scope: str) -> int:
     tables = [table.read(table.path_of(d.model, d.nfin, d.temp, DEVICE_FOLDER))
               for d in release.devices(cfg)]
     length = float(cfg["device"]["length_nm"])
-    verdicts = pool.run(lambda t: playback.verdict(playback.playback(t, length, models, osdi), bounds),
-                        tables)
+    groups: dict[str, tuple[int, int]] = {}
+    for t in tables:
+        count, decks = groups.get(f"{t.model} {t.temp:g} C", (0, 0))
+        groups[f"{t.model} {t.temp:g} C"] = (count + 1, decks + 1)
+    progress = Progress("udalshift check device", groups)
+
+    def one(t):
+        with progress.job(f"{t.model} {t.temp:g} C"):
+            return playback.verdict(playback.playback(t, length, models, osdi), bounds)
+
+    verdicts = pool.run(one, tables)
 
     found, failed = [], 0
     for t, v in zip(tables, verdicts):
