@@ -1,10 +1,12 @@
 # CI on a clean clone
 
 Each row is one run of `bash .ci/run` with CI=true on a fresh clone of main, timed with `time`. The
-counts are the ones that run printed: the characterisation's from `udalshift lib`, the checks' from
-build/sample/checks/. The copies of that run's reports are reports/sample.md and reports/checks.md.
+counts are the ones that run printed: the characterisation's from `udalshift lib`, the device
+release's from `udalshift device` and `udalshift check device`, the checks' from build/sample/checks/.
+reports/sample.md, reports/checks.md and reports/device.md are copies of the latest run's reports.
 
-| date | commit | cores | minutes in all | characterisation | constraints check | paths check | result |
-|---|---|---|---|---|---|---|---|
-| 2026-12-20 | d10e443 | 8 | 11.3 | 2,977 decks (3,075 analyses), 6.12 min on 8 jobs | 378 decks, 0.83 min | 2 decks, 2.14 min | both signoff runs SIGNOFF PASS, every own check PASS, 522 tests passed |
-| 2026-12-20 | 854d5a3 | 2 (taskset -c 0,1) | 31.5 | 2,977 decks (3,075 analyses), 23.76 min on 2 jobs | 378 decks, 3.1 min | 2 decks, 2.26 min | both signoff runs SIGNOFF PASS, every own check PASS, 517 tests passed |
+| date | commit | cores | minutes in all | characterisation | device tables, Vth and playback | constraints check | paths check | result |
+|---|---|---|---|---|---|---|---|---|
+| 2026-12-20 | d10e443 | 8 | 11.3 | 2,977 decks (3,075 analyses), 6.12 min on 8 jobs | not built yet | 378 decks, 0.83 min | 2 decks, 2.14 min | both signoff runs SIGNOFF PASS, every own check PASS, 522 tests passed |
+| 2026-12-20 | 854d5a3 | 2 (taskset -c 0,1) | 31.5 | 2,977 decks (3,075 analyses), 23.76 min on 2 jobs | not built yet | 378 decks, 3.1 min | 2 decks, 2.26 min | both signoff runs SIGNOFF PASS, every own check PASS, 517 tests passed |
+| 2026-12-20 | b4302ec | 8 | 14.2 | 2,977 decks (3,075 analyses), 6.74 min on 8 jobs | 216 decks (216 analyses), 0.64 and 0.34 min | 378 decks, 1.2 min | 2 decks, 2.61 min | both signoff runs SIGNOFF PASS, every own check PASS (72 of 72 device tables), 663 tests passed |
