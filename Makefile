@@ -25,7 +25,7 @@ samples: lib device
 	mkdir -p lib/samples/device
 	cp build/device/nmos_lvt_nfin1_25.csv lib/samples/device/
 
-signoff: lib
+signoff: lib device
 	signoff run signoff/sample_nominal.toml
 	signoff run signoff/sample_shifted.toml
 
@@ -33,6 +33,9 @@ signoff: lib
 check: lib device
 	$(PY) -m udalshift check device
 	$(PY) -m udalshift report device
+	$(PY) -m udalshift check gate-source
+	$(PY) -m udalshift check shift
+	$(PY) -m udalshift report shift
 	$(PY) -m udalshift check kit-constraints
 	$(PY) -m udalshift check constraints --scope sample
 	$(PY) -m udalshift check paths --scope sample
@@ -43,6 +46,7 @@ check: lib device
 reports: check
 	cp build/sample/checks.md reports/checks.md
 	cp build/device/device.md reports/device.md
+	cp build/shift/shift.md build/shift/shift_cdf.png reports/
 
 pending: install
 	$(PY) -m udalshift pending

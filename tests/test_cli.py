@@ -63,3 +63,37 @@ def test_device_check_without_its_tables_fails_naming_the_file(monkeypatch, caps
     monkeypatch.setattr(cli, "DEVICE_FOLDER", tmp_path)
     assert cli.main(["check", "device"]) == 1
     assert "nmos_rvt_nfin1_m40.csv" in capsys.readouterr().err
+
+
+def _shift_results(monkeypatch, passed: dict):
+    """check shift with every figure passing and the sampler cases of the seeds given."""
+    from udalshift.check import shift
+
+    worst = {"transistor": "M0", "area_power": 1.0, "error": 1e-6, "passed": True}
+    monkeypatch.setattr(shift, "numbers", lambda cfg: {"cell": "CELL", "pass": True, "rows": [worst],
+                                                       "relative": 1e-4, "worst": worst})
+    cases = [{"seed": seed, "polarity": "nmos", "nfin": 1, "area_power": 1.0, "traps": 7.05,
+              "ks_p": 0.5 if ok else 0.002, "zero_p": 1.0, "mean_error_se": 0.1, "passed": ok}
+             for seed, ok in passed.items()]
+    monkeypatch.setattr(shift, "sampler", lambda cfg: {"cases": cases})
+
+
+@pytest.mark.parametrize("rows, passed, code, word", [
+    ([], {1: False, 2: True}, 1, "seed 1 nmos 1 fins p = 1, NT 7.05: FAIL:"),
+    ([("brief:m2:check-shift:seed-1", "listed miss")], {1: False, 2: True}, 0, "FAIL, listed"),
+    ([("brief:m2:check-shift:seed-2", "listed miss")], {1: False, 2: False}, 1, "seed 1 nmos"),
+], ids=["unlisted", "listed", "other-listed"])
+def test_failing_sampler_case_fails_unless_listed(monkeypatch, tmp_path, capsys, rows, passed, code, word):
+    _shift_results(monkeypatch, passed)
+    monkeypatch.setattr(cli.pending, "read", lambda path: rows)
+    monkeypatch.setattr(cli, "SHIFT_FOLDER", tmp_path)
+    assert cli.main(["check", "shift"]) == code
+    assert word in capsys.readouterr().out
+
+
+def test_listed_case_that_passes_is_an_error(monkeypatch, tmp_path, capsys):
+    _shift_results(monkeypatch, {1: True})
+    monkeypatch.setattr(cli.pending, "read", lambda path: [("brief:m2:check-shift:seed-1", "miss")])
+    monkeypatch.setattr(cli, "SHIFT_FOLDER", tmp_path)
+    assert cli.main(["check", "shift"]) == 1
+    assert "remove the row" in capsys.readouterr().err

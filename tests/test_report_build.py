@@ -9,7 +9,8 @@ from udalshift.cell.netlist import Shift
 from udalshift.report import build
 
 CFG = {"shift": {"nmos": {"not_per_cm2": 5.0e11, "eta_ref_mv": 4.0},
-                 "pmos": {"not_per_cm2": 4.0e11, "eta_ref_mv": 3.0}, "ref_nfin": 1, "ref_l_nm": 20.0}}
+                 "pmos": {"not_per_cm2": 4.0e11, "eta_ref_mv": 3.0}, "ref_nfin": 1, "ref_l_nm": 20.0,
+                 "area_power": 1.0}}
 RUN = {"date": "2026-12-20", "commit": "abc1234", "decks": 12, "analyses": 14, "cached": 3,
        "minutes": 0.5, "jobs": 2}
 

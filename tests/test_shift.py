@@ -15,7 +15,8 @@ LENGTH = 20e-9
 
 # Inputs are written here, not read from config/asap7.toml, so that the numbers worked out below
 # stay fixed when the configuration changes.
-SHIFT = {"nmos": {"not_per_cm2": 5.0e11, "eta_ref_mv": 4.0}, "ref_nfin": 1, "ref_l_nm": 20.0}
+SHIFT = {"nmos": {"not_per_cm2": 5.0e11, "eta_ref_mv": 4.0}, "ref_nfin": 1, "ref_l_nm": 20.0,
+         "area_power": 1.0}
 
 # shifts of the six one-fin devices about their mean (mV)
 OFFSETS_MV = (-10, -5, -2, 2, 5, 10)
@@ -77,6 +78,28 @@ def test_six_fins_by_numbers():
     assert defect.sigma_shift(8.46e-15, inputs) == pytest.approx(6.1319e-3, rel=1e-4)
 
 
+def test_six_fins_under_the_paper_area_law():
+    inputs = shift_inputs(dict(SHIFT, area_power=0.5))
+
+    # eta = 4 mV / sqrt(6) = 4 mV / 2.44949 = 1.63299 mV, against 4 mV / 6 = 0.66667 mV under p = 1
+    assert defect.eta(8.46e-15, inputs) == pytest.approx(1.63299e-3, rel=1e-5)
+    assert defect.eta(8.46e-15, shift_inputs()) == pytest.approx(0.66667e-3, rel=1e-5)
+
+    # mean = 1.63299 mV * 42.3 = 69.0756 mV
+    assert defect.mean_shift(8.46e-15, inputs) == pytest.approx(69.0756e-3, rel=1e-5)
+
+    # sigma = 1.63299 mV * 9.1978 = 15.020 mV, the one-fin sigma
+    assert defect.sigma_shift(8.46e-15, inputs) == pytest.approx(15.020e-3, rel=1e-4)
+
+    # the reference area gives eta_ref under either law
+    assert defect.eta(1.41e-15, inputs) == pytest.approx(4.0e-3, rel=1e-12)
+
+
+def test_area_power_zero_keeps_eta_ref():
+    inputs = shift_inputs(dict(SHIFT, area_power=0))
+    assert defect.eta(8.46e-15, inputs) == pytest.approx(4.0e-3, rel=1e-12)
+
+
 # AREA LIMIT
 
 @pytest.mark.parametrize("function", [defect.eta, defect.mean_shift, defect.sigma_shift])
@@ -102,6 +125,25 @@ def test_input_just_below_zero_fails(key):
 @pytest.mark.parametrize("key", ["not_per_cm2", "eta_ref_mv"])
 def test_input_at_zero_passes(key):
     assert defect.mean_shift(1.41e-15, shift_inputs(with_nmos(key, 0.0))) == 0.0
+
+
+@pytest.mark.parametrize("power", [-1e-9, -0.5, True, "1.0", None, float("nan"), float("inf")],
+                         ids=["just-below-zero", "negative", "boolean", "text", "none", "nan",
+                              "inf"])
+def test_bad_area_power_fails(power):
+    with pytest.raises(kit.KitError, match=r"shift\.area_power"):
+        shift_inputs(dict(SHIFT, area_power=power))
+
+
+def test_missing_area_power_fails():
+    shift = {key: value for key, value in SHIFT.items() if key != "area_power"}
+    with pytest.raises(kit.KitError, match=r"shift\.area_power"):
+        shift_inputs(shift)
+
+
+def test_shift_inputs_refuse_a_negative_area_power():
+    with pytest.raises(kit.KitError, match="area_power"):
+        defect.ShiftInputs(5.0e11, 4.0e-3, 1.41e-15, -1e-9)
 
 
 @pytest.mark.parametrize("key, value", [

@@ -270,6 +270,103 @@ def check_device(scope: str) -> int:
     return 1 if failed else 0
 
 
+SHIFT_FOLDER = ROOT / "build" / "shift"
+LISTED_CASE = "brief:m2:check-shift:seed-{seed}"
+
+
+def check_shift(scope: str) -> int:
+    """The shift model against worked numbers and its sampler against the closed form. A sampler
+    case that fails and stands on signoff/pending by its seed is a listed miss, shown as FAIL but not
+    failing the check; a listed case that passes is an error, so its row must go."""
+    from .check import shift
+
+    cfg = kit.load_config()
+    start, before = time.time(), dict(spice.COUNTS)
+    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+
+    # numbers
+    numbers = shift.numbers(cfg)
+    worst = numbers["worst"]
+    print(f"check shift numbers {numbers['cell']}: {'PASS' if numbers['pass'] else 'FAIL'}: "
+          f"{sum(r['passed'] for r in numbers['rows'])} of {len(numbers['rows'])} transistor figures "
+          f"within {numbers['relative']:g} of the worked numbers; worst {worst['transistor']} at "
+          f"p = {worst['area_power']:g}, {worst['error']:.2g}")
+
+    # sampler cases
+    sampler = shift.sampler(cfg)
+    failed = 0 if numbers["pass"] else 1
+    for case in sampler["cases"]:
+        key = LISTED_CASE.format(seed=case["seed"])
+        if case["passed"] and key in listed:
+            raise CheckError(f"{key} stands on signoff/pending, but the case passes: remove the row")
+        state = "PASS" if case["passed"] else ("FAIL, listed on signoff/pending" if key in listed
+                                               else "FAIL")
+        print(f"check shift sampler seed {case['seed']} {case['polarity']} {case['nfin']} fins "
+              f"p = {case['area_power']:g}, NT {case['traps']:.3g}: {state}: KS p-value "
+              f"{case['ks_p']:.3g}, zero count p-value {case['zero_p']:.3g}, mean "
+              f"{case['mean_error_se']:+.2f} standard errors")
+        failed += not case["passed"] and key not in listed
+
+    record = _record(before, start, pool.size())
+    SHIFT_FOLDER.mkdir(parents=True, exist_ok=True)
+    (SHIFT_FOLDER / "check.json").write_text(json.dumps(
+        {"run": record, "numbers": numbers, "sampler": sampler}, indent=1, default=str) + "\n")
+    print(f"check shift: {'PASS' if not failed else 'FAIL'}")
+    return 1 if failed else 0
+
+
+def report_shift() -> int:
+    from .check import shift
+    from .report import shift as shift_report
+
+    cfg = kit.load_config()
+    gate = DEVICE_FOLDER / "gate_source.json"
+    if not gate.is_file():
+        raise CheckError(f"{gate} is missing: run udalshift check gate-source first")
+    try:
+        gate_rows = json.loads(gate.read_text())["devices"]
+        run = json.loads((SHIFT_FOLDER / "check.json").read_text())["run"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise CheckError(f"the records of the shift checks do not read: {e}") from None
+
+    # figures again from the product, so that the report carries the numbers' own structures
+    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+    sampler = shift.sampler(cfg)
+    seeds = tuple(case["seed"] for case in sampler["cases"]
+                  if LISTED_CASE.format(seed=case["seed"]) in listed)
+    text = shift_report.report(shift.numbers(cfg), sampler, gate_rows, SHIFT_FOLDER, run["date"],
+                               run["commit"], listed=seeds)
+    (SHIFT_FOLDER / "shift.md").write_text(text)
+    print(f"udalshift report shift: wrote {SHIFT_FOLDER / 'shift.md'}")
+    return 0
+
+
+def check_gate_source(scope: str) -> int:
+    """The gate-series source of a threshold shift against the device tables, one NMOS and one PMOS
+    of each flavour."""
+    from .check import gate_source
+
+    cfg = kit.load_config()
+    jobs = pool.size()
+    start, before = time.time(), dict(spice.COUNTS)
+    found, failed = [], 0
+    for r in gate_source.run(cfg, DEVICE_FOLDER):
+        w = r["worst"]
+        print(f"check gate-source {r['model']} nfin {r['nfin']} {r['temp']:g} C, shift "
+              f"{r['shift_v'] * 1e3:g} mV: {'PASS' if r['pass'] else 'FAIL'}: {r['within']} of "
+              f"{r['points']} points within, worst at Vgs {w.vgs:.3f} V, Vds {w.vds:.3f} V "
+              f"{r['worst_ratio']:.3f} of its bound; Vth moved {r['vth_moved_v'] * 1e3:+.3f} mV")
+        failed += not r["pass"]
+        found.append({key: value for key, value in r.items() if key != "worst"}
+                     | {"worst_vgs": w.vgs, "worst_vds": w.vds})
+    record = _record(before, start, jobs)
+    (DEVICE_FOLDER / "gate_source.json").write_text(
+        json.dumps({"run": record, "devices": found}, indent=1) + "\n")
+    print(f"check gate-source: {'PASS' if not failed else 'FAIL'}: {len(found) - failed} of {len(found)} "
+          f"devices")
+    return 1 if failed else 0
+
+
 def report_device() -> int:
     from .report import device as device_report
 
@@ -302,7 +399,8 @@ def show_pending(path: Path) -> int:
 
 
 CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constraints,
-          "paths": check_paths, "map": check_map, "device": check_device}
+          "paths": check_paths, "map": check_map, "device": check_device,
+          "gate-source": check_gate_source, "shift": check_shift}
 
 
 def _scopes() -> str:
@@ -349,7 +447,7 @@ def main(argv: list[str] | None = None) -> int:
     check_parser.add_argument("what", choices=list(CHECKS))
     check_parser.add_argument("--scope", default="sample")
     report_parser = sub.add_parser("report", help="write the report of the own checks from their figures")
-    report_parser.add_argument("what", choices=["checks", "device"])
+    report_parser.add_argument("what", choices=["checks", "device", "shift"])
     report_parser.add_argument("--scope", default="sample")
     args = parser.parse_args(argv)
 
@@ -363,7 +461,11 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "check":
             return CHECKS[args.what](args.scope)
         if args.command == "report":
-            return report_device() if args.what == "device" else report_checks(args.scope)
+            if args.what == "device":
+                return report_device()
+            if args.what == "shift":
+                return report_shift()
+            return report_checks(args.scope)
     except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError, LibertyError,
             VerilogError) as e:
         print(f"udalshift: {e}", file=sys.stderr)

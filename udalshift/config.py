@@ -84,6 +84,11 @@ def counts(least: int):
     return kind
 
 
+def tables(value) -> str | None:
+    return None if isinstance(value, list) and all(isinstance(v, dict) for v in value) else \
+        "must be a list of tables"
+
+
 def names(value) -> str | None:
     ok = (isinstance(value, list) and value and all(isinstance(v, str) for v in value)
           and len(set(value)) == len(value))
@@ -102,7 +107,7 @@ CORNER = {"temp": number(above=ABSOLUTE_ZERO_C), "shifted": boolean}
 SCOPE = {"cells": names, "corners": names}
 POLARITY = {"not_per_cm2": number(least=0), "eta_ref_mv": number(least=0)}
 SHIFT = {"assumed": boolean, "nmos": POLARITY, "pmos": POLARITY, "ref_nfin": count(1),
-         "ref_l_nm": number(above=0)}
+         "ref_l_nm": number(above=0), "area_power": number(least=0)}
 CHARACTERISE = {"constraint_slews_ps": numbers(above=0, rising=True), "pushout": number(above=0),
                 "long_offset_ps": number(above=0), "resolution_ps": number(above=0),
                 "max_widenings": count(0), "max_trials": count(1), "tmax_ps": number(above=0),
@@ -113,7 +118,12 @@ CHECKS = {
               "wire_ff": numbers(least=0)},
     "map": {"design": text, "period_ps": number(above=0)},
     "device": {"bound_pct": number(above=0), "bound_na": number(above=0), "split_ua": number(above=0)},
+    "shift": {"cell": text, "samples": count(2000), "p_min": number(above=0), "mean_se": number(above=0),
+              "cases": tables},
+    "gate_source": {"nfin": count(1), "temp": number(above=ABSOLUTE_ZERO_C), "shift_mv": number(above=0)},
 }
+CASE = {"polarity": text, "nfin": count(1), "area_power": number(least=0), "seed": count(0)}
+CASE_OPTIONAL = {"not_per_cm2": number(above=0)}
 DEVICE = {"models": names, "nfins": counts(1), "temps": numbers(above=ABSOLUTE_ZERO_C, rising=True),
           "length_nm": number(above=0), "vmax": number(above=0), "step": number(above=0),
           "vth_vds": number(above=0), "vth_step": number(above=0),
@@ -191,6 +201,28 @@ def check(cfg: dict, path) -> dict:
             if corner not in cfg["corners"]:
                 raise kit.KitError(f"{path}: scopes.{name}.corners names {corner!r}, which is not "
                                    f"in [corners] ({', '.join(cfg['corners'])})")
+
+    # sampler cases
+    cases = cfg["checks"]["shift"]["cases"]
+    if not cases or len(cases) > 6:
+        fail("checks.shift.cases", "must hold one to six cases", cases)
+    for number, case in enumerate(cases):
+        key = f"checks.shift.cases[{number}]"
+        if not isinstance(case, dict):
+            fail(key, "must be a table", case)
+        for name in case:
+            if name not in CASE and name not in CASE_OPTIONAL:
+                raise kit.KitError(f"{path}: {key}.{name} is not a key of a case, which holds "
+                                   f"{', '.join(list(CASE) + list(CASE_OPTIONAL))}")
+        for name, kind in list(CASE.items()) + list(CASE_OPTIONAL.items()):
+            if name not in case:
+                if name in CASE:
+                    raise kit.KitError(f"{path}: {key}.{name} is missing")
+                continue
+            if reason := kind(case[name]):
+                fail(f"{key}.{name}", reason, case[name])
+        if case["polarity"] not in ("nmos", "pmos"):
+            fail(f"{key}.polarity", "must be nmos or pmos", case["polarity"])
 
     # device models
     for model in cfg["device"]["models"]:

@@ -5,7 +5,8 @@
 * drain and gate, at the polarity's sign (@sign@) of the swept magnitudes
 vd d 0 0
 vg g 0 0
-N1 d g 0 0 @model@ L=@length@ nfin=@nfin@
+vsh g g_sh DC @gate_shift@
+N1 d g_sh 0 0 @model@ L=@length@ nfin=@nfin@
 
 .control
 set num_threads=1

@@ -5,7 +5,8 @@
 * drain at |Vds| = @vds@ V, gate swept, at the polarity's sign (@sign@)
 vd d 0 {@sign@ * @vds@}
 vg g 0 0
-N1 d g 0 0 @model@ L=@length@ nfin=@nfin@
+vsh g g_sh DC @gate_shift@
+N1 d g_sh 0 0 @model@ L=@length@ nfin=@nfin@
 
 .control
 set num_threads=1

@@ -48,9 +48,13 @@ class Sweep:
         return [round(self.start + n * self.step, 9) for n in range(count)]
 
 
-def _common(device: Device, models: Path) -> dict:
+def _common(device: Device, models: Path, gate_shift_v: float) -> dict:
+    finite = isinstance(gate_shift_v, (int, float)) and math.isfinite(gate_shift_v)
+    if isinstance(gate_shift_v, bool) or not finite:
+        raise kit.KitError(f"gate shift must be a finite number of V, not {gate_shift_v!r}")
     return {"model": device.model, "nfin": device.nfin, "length": f"{device.length_nm}n",
-            "temp": device.temp, "sign": device.sign, "models": models}
+            "temp": device.temp, "sign": device.sign, "models": models,
+            "gate_shift": repr(float(gate_shift_v))}
 
 
 def _close(got: float, want: float, what: str, device: Device) -> None:
@@ -60,12 +64,13 @@ def _close(got: float, want: float, what: str, device: Device) -> None:
 
 
 def currents(device: Device, vgs: Sweep, vds: Sweep, models: Path, osdi: Path,
-             small_signal: bool = True) -> dict[str, np.ndarray]:
+             small_signal: bool = True, gate_shift_v: float = 0.0) -> dict[str, np.ndarray]:
     """|Id| (A), and the model's own gm and gds (S) with small_signal, at every point of the grid,
-    as arrays [vgs][vds]."""
+    as arrays [vgs][vds]. The grid is the drive's, and gate_shift_v is the series gate source's
+    value as gate_source.gate_voltage gives it (0 for the plain tables)."""
     gate, drain = vgs.values, vds.values
     sign = device.sign
-    values = _common(device, models)
+    values = _common(device, models, gate_shift_v)
     values.update(vds_start=sign * vds.start, vds_stop=sign * vds.stop, vds_step=sign * vds.step,
                   vgs_start=sign * vgs.start, vgs_stop=sign * vgs.stop, vgs_step=sign * vgs.step,
                   with_small_signal=int(small_signal))
@@ -96,12 +101,13 @@ def criterion(device: Device, hfin: float, tfin: float, na_per_square: float) ->
 
 
 def vth(device: Device, vds: float, stop: float, step: float, current: float, models: Path,
-        osdi: Path) -> float:
-    """The |Vgs| (V) at which |Id| reaches current, at |Vds| = vds, between the two points of a fine
-    sweep that bracket it, interpolated in log(Id)."""
+        osdi: Path, gate_shift_v: float = 0.0) -> float:
+    """The drive's |Vgs| (V) at which |Id| reaches current, at |Vds| = vds, between the two points
+    of a fine sweep that bracket it, interpolated in log(Id), with the series gate source at
+    gate_shift_v."""
     gate = Sweep(0.0, stop, step).values
     sign = device.sign
-    values = _common(device, models)
+    values = _common(device, models, gate_shift_v)
     values.update(vds=vds, vgs_stop=sign * stop, vgs_step=sign * step)
     names = ["points", "last_vgs"] + [f"id_{k}" for k in range(len(gate))]
     found = spice.run(spice.fill(spice.template("device_vth"), values), [models], osdi,

@@ -110,7 +110,8 @@ def comment(cfg: dict, corner: str, cells: list[str], generator: str) -> list[st
     if spec["shifted"]:
         shift = cfg["shift"]
         lines += ["End of life: every transistor carries its mean threshold shift eta*NT "
-                  "(defect-centric model), NT = Not*W*L, eta = eta_ref*A_ref/A.",
+                  f"(defect-centric model), NT = Not*W*L, eta = eta_ref*(A_ref/A)^p, "
+                  f"p = {shift['area_power']:g}.",
                   "ASSUMED inputs, not fitted to any kit: "
                   f"NMOS Not = {shift['nmos']['not_per_cm2']:.3g} cm^-2, eta_ref = {shift['nmos']['eta_ref_mv']} mV; "
                   f"PMOS Not = {shift['pmos']['not_per_cm2']:.3g} cm^-2, eta_ref = {shift['pmos']['eta_ref_mv']} mV "

@@ -38,7 +38,7 @@ def report(cfg: dict, scope: str, generator: str, models: dict, records: list[di
     for polarity in ("nmos", "pmos"):
         lines.append(f"- {polarity.upper()}: Not = {inputs[polarity]['not_per_cm2']:.3g} cm^-2, eta_ref = "
                      f"{inputs[polarity]['eta_ref_mv']} mV per trap on {inputs['ref_nfin']} fin at "
-                     f"L = {inputs['ref_l_nm']} nm; eta = eta_ref*A_ref/A.")
+                     f"L = {inputs['ref_l_nm']} nm; eta = eta_ref*(A_ref/A)^p, p = {inputs['area_power']:g}.")
 
     # shifts
     shifted = {m.name: m for cells in models.values() for m in cells if m.shifts}

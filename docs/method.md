@@ -49,22 +49,48 @@ A = W*L holds a Poisson number of traps of mean NT = Not*A, each shifting the th
 exponential amount of mean eta; the mean shift is eta*NT (its eq. (8)), the variance 2*eta^2*NT.
 W = nfin*(2*hfin + tfin) with hfin and tfin read from the model card (32 nm, 6.5 nm in 7nm_TT.pm).
 
-Area scaling of eta. The second paper's eq. (3) writes eta proportional to 1/sqrt(W*L). The project
-takes eta = eta_ref*A_ref/A instead (second review of the plan, case 4): a transistor of n fins on
-one set of nets is n one-fin devices in parallel, so its equivalent shift is the mean of n one-fin
-shifts, with the one-fin mean and 1/sqrt(n) of its sigma. Under 1/sqrt(A) the mean would grow as
-sqrt(n) with sigma unchanged, which no set of parallel fins can give. With eta proportional to 1/A
-the mean shift eta*NT = eta_ref*Not*A_ref does not depend on area, and sigma = eta*sqrt(2*NT) falls
-as 1/sqrt(A).
+Area scaling of eta. We take eta = eta_ref*(A_ref/A)^p with the area power p a stated input
+([shift] area_power). The second paper's eq. (3) is p = 1/2. The project's law is p = 1 (second
+review of the plan, case 4): a transistor of n fins on one set of nets is n one-fin devices in
+parallel, so its equivalent shift is the mean of n one-fin shifts, with the one-fin mean and
+1/sqrt(n) of its sigma. Under p = 1/2 the mean would grow as sqrt(n) with sigma unchanged, which no
+set of parallel fins can give. With p = 1 the mean shift eta*NT = eta_ref*Not*A_ref does not depend
+on area, and sigma = eta*sqrt(2*NT) falls as 1/sqrt(A). Every shifted Liberty header and report
+states p beside Not and eta_ref.
 
 Inputs (config/asap7.toml), ASSUMED, not fitted to any kit: NMOS Not = 5e11 cm^-2, eta_ref = 4 mV;
-PMOS Not = 8e11 cm^-2, eta_ref = 5 mV; A_ref the one-fin device at L = 20 nm. The mean shift is then
-28.2 mV on every NMOS and 56.4 mV on every PMOS (the comment at the head of each shifted netlist lists
-them per transistor).
+PMOS Not = 8e11 cm^-2, eta_ref = 5 mV; A_ref the one-fin device at L = 20 nm; p = 1. The mean shift is
+then 28.2 mV on every NMOS and 56.4 mV on every PMOS (the comment at the head of each shifted netlist
+lists them per transistor).
+
+Sampler and closed form. A sample draws a Poisson number of traps and, for each, an exponential
+shift of mean eta, so that n traps give an Erlang(n, eta) shift and none gives exactly zero. Every
+transistor's draw has its own seed, keyed by the root seed, cell, corner, sample index and
+transistor, so a sample does not depend on the order of work. The closed form is the Poisson
+mixture of Erlang CDFs, F(x) = exp(-NT) + sum over n of Poisson(n; NT)*P(n, x/eta), with its atom
+exp(-NT) at zero, the sum cut where the Poisson tail falls below 1e-12.
 
 The shift is applied as a series source on every finger's gate: Vsh g g_sh DC v with v = +dVth for
 NMOS and -dVth for PMOS, so that a positive shift weakens both. The end-of-life corners use each
-transistor's mean shift; the sampler and the sigma tables are later work (signoff/pending).
+transistor's mean shift; the sigma tables are later work (signoff/pending).
+
+`udalshift check shift` holds the model to numbers and to its own closed form:
+- Every transistor of DFFHQNx2_ASAP7_75t_L (1, 2, 3 and 6 fins) under p = 1 and p = 1/2: NT, eta,
+  mean and sigma against tests/cases/shift_numbers.csv, worked from the geometry and the assumed
+  inputs without the project's functions, within 1e-4. The check first holds config and the model
+  card to the inputs that file states.
+- Five fixed cases (polarity, fins, law, and one of NT = 1.41, where the atom at zero matters), each
+  a sample of 2000 with a fixed seed. The positive draws must pass a Kolmogorov-Smirnov test against
+  the closed form (p-value at least 0.01), the count at zero a binomial test against exp(-NT), and
+  the mean must lie within three standard errors of eta*NT. The cases and seeds were fixed in config
+  before the first run. Each extra test at these bounds raises the chance that a correct sampler
+  fails one (second round of the design review, DR19), so the set stays small.
+
+`udalshift check gate-source` holds the series source to the device tables. One NMOS and one PMOS
+of each flavour, with 2 fins at 25 C, are swept with a source of 28.2 mV, a shift off the tables'
+10 mV grid. Every point must match the table at |Vgs| less the shift within the playback bound, and
+the constant-current Vth must rise by the shift within the 1 mV sweep step, in the weakening
+direction for both polarities. reports/shift.md holds both checks' figures.
 
 ## Decks (udalshift/decks/, udalshift/spice.py)
 
