@@ -25,11 +25,16 @@ reports/device.md is its report. lib/samples/device/ holds one table as a sample
 
 `make test` also runs the project's own checks and prints signoff/pending. The checks are
 `udalshift check device` (every device table against direct ngspice, within 2% above 1 uA and 5 nA
-below), `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
+below), `check gate-source` (the series source of a threshold shift against the device tables),
+`check shift` (the shift model against worked numbers, and its sampler against the closed-form
+CDF), `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
 (every setup, hold and min_pulse_width table against a direct search at points off its grid, within
 2 ps), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
 `check map` (Yosys maps a small design with each written Liberty). `make check` runs them alone and
-writes build/sample/checks.md; `make reports` copies it to reports/checks.md.
+writes build/sample/checks.md, build/device/device.md and build/shift/shift.md; `make reports`
+copies them to reports/. The shifted signoff configuration plants two faults of the brief
+(tests/faults/), an area law scaled the wrong way and a PMOS shift of the wrong sign, and signoff
+requires the shift check and the gate-source check to catch them.
 
 `make lib` prints a line on stderr as each cell, corner and measurement starts and ends, with the
 decks done of those planned. It runs as many ngspice processes at once as the CPUs it may use; set
@@ -54,9 +59,9 @@ file or tool stops the run with a message that names it.
 
 ## Assumed inputs
 
-The kit ships no ageing or variability data. The shift model's inputs, the trap density Not and the
-per-trap shift eta_ref of a one-fin device, are the client's assumed inputs in config/asap7.toml, not
-fitted to any kit; every shifted Liberty header states them. The method is in docs/method.md.
+The kit ships no ageing or variability data. The shift model's inputs, the trap density Not, the
+per-trap shift eta_ref of a one-fin device and the area power p of eta, are the client's assumed
+inputs in config/asap7.toml, not fitted to any kit; every shifted Liberty header states them. The method is in docs/method.md.
 
 ## Cells
 
