@@ -268,3 +268,16 @@ def test_sample_of_the_kit_cell(cfg, cell, models):
 def test_sample_of_bad_inputs_fails(pairs, root, cell, corner, index):
     with pytest.raises(kit.KitError):
         defect.sample_cell(pairs, root, cell, corner, index)
+
+
+def test_cell_sample_becomes_a_netlist(cfg, cell, models):
+    from udalshift.cell import netlist
+    from udalshift.shift import gate_source
+
+    shifts = netlist.transistor_shifts(cfg, cell, models)
+    sample = defect.sample_cell({s.transistor: (s.traps, s.eta_v) for s in shifts}, 20261219,
+                                cell.name, "eol_125c", 0)
+    text = gate_source.shifted_subckts(cell, sample)
+    fingers = sum(len(t.fingers) for t in cell.transistors)
+    assert text.count("\nVsh_") == fingers
+    assert len(set(sample.values())) > 1            # the transistors draw shifts of their own
