@@ -243,3 +243,21 @@ def test_device_value_just_past_its_limit_fails(cfg, key, past, within):
 ])
 def test_garbled_device_list_fails(cfg, key, value):
     fails(changed(cfg, key, value), key)
+
+
+# SAMPLER CASES
+
+@pytest.mark.parametrize("case, words", [
+    ({"polarity": "nokit", "nfin": 1, "area_power": 1.0, "seed": 1}, ["polarity"]),
+    ({"polarity": "nmos", "nfin": 1, "area_power": 1.0}, ["seed is missing"]),
+    ({"polarity": "nmos", "nfin": 1, "area_power": -0.5, "seed": 1}, ["area_power"]),
+    ({"polarity": "nmos", "nfin": 1, "area_power": 1.0, "seed": 1, "sead": 2}, ["sead"]),
+], ids=["polarity", "no-seed", "negative-power", "misspelt"])
+def test_garbled_sampler_case_fails(cfg, case, words):
+    fails(changed(cfg, "checks.shift.cases", [case]), "checks.shift.cases[0]", *words)
+
+
+def test_seven_sampler_cases_fail(cfg):
+    cases = cfg["checks"]["shift"]["cases"]
+    fails(changed(cfg, "checks.shift.cases", (cases * 2)[:7]), "checks.shift.cases")
+    config.check(changed(cfg, "checks.shift.cases", (cases * 2)[:6]), PATH)
