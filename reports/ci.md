@@ -3,10 +3,13 @@
 Each row is one run of `bash .ci/run` with CI=true on a fresh clone of main, timed with `time`. The
 counts are the ones that run printed: the characterisation's from `udalshift lib`, the device
 release's from `udalshift device` and `udalshift check device`, the checks' from build/sample/checks/.
-reports/sample.md, reports/checks.md and reports/device.md are copies of the latest run's reports.
+reports/sample.md, reports/checks.md, reports/device.md and reports/shift.md are copies of the latest
+run's reports.
 
 | date | commit | cores | minutes in all | characterisation | device tables, Vth and playback | constraints check | paths check | result |
 |---|---|---|---|---|---|---|---|---|
 | 2026-12-20 | d10e443 | 8 | 11.3 | 2,977 decks (3,075 analyses), 6.12 min on 8 jobs | not built yet | 378 decks, 0.83 min | 2 decks, 2.14 min | both signoff runs SIGNOFF PASS, every own check PASS, 522 tests passed |
 | 2026-12-20 | 854d5a3 | 2 (taskset -c 0,1) | 31.5 | 2,977 decks (3,075 analyses), 23.76 min on 2 jobs | not built yet | 378 decks, 3.1 min | 2 decks, 2.26 min | both signoff runs SIGNOFF PASS, every own check PASS, 517 tests passed |
 | 2026-12-20 | b4302ec | 8 | 14.2 | 2,977 decks (3,075 analyses), 6.74 min on 8 jobs | 216 decks (216 analyses), 0.64 and 0.34 min | 378 decks, 1.2 min | 2 decks, 2.61 min | both signoff runs SIGNOFF PASS, every own check PASS (72 of 72 device tables), 663 tests passed |
+| 2026-12-20 | f0057aa | 2 (taskset -c 0,1) | 36.1 | 2,977 decks (3,075 analyses), 24.74 min on 2 jobs | 216 decks (216 analyses), 1.48 and 0.92 min | 378 decks, 3.76 min | 2 decks, 2.42 min | both signoff runs SIGNOFF PASS, every own check PASS (72 of 72 device tables), 663 tests passed |
+| 2026-12-20 | 0d2abf2 | 8 | 16.1 | 2,977 decks (3,075 analyses), 7.23 min on 8 jobs | 216 decks (216 analyses), 0.65 and 0.5 min; gate-source 12 decks, shift check none | 378 decks, 1.16 min | 2 decks, 2.06 min | both signoff runs SIGNOFF PASS with both faults caught (48 s), every own check PASS, check shift PASS with seed 1 listed, 870 tests passed |
