@@ -1,5 +1,7 @@
 import copy
+import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -58,9 +60,82 @@ def test_toggle_maps_with_invbuf(libraries, tmp_path):
 
 
 def test_toggle_without_invbuf_fails(libraries, tmp_path):
-    # yosys-abc crashes in &nf when its library has no inverter (status B, signal 11)
-    with pytest.raises(CheckError, match="ABC failed with status B"):
+    # yosys-abc crashes in &nf when its library has no inverter (signal 11, so return code 139)
+    with pytest.raises(CheckError, match="ABC: execution of script .* failed: return code 139"):
         check_map.synthesise(CASES / "map_toggle.v", liberty(), [libraries["SIMPLE"]], tmp_path)
+
+
+# ABC THROUGH THE WRAPPER
+
+def test_written_script_starts_abc_only_through_the_wrapper(libraries, tmp_path):
+    script = check_map.write_scripts(ROOT / "sta" / "designs" / "lfsr4.v", "lfsr4", liberty(),
+                                     list(libraries.values()), tmp_path / "lfsr4_mapped.v", tmp_path)
+    text = script.read_text()
+    assert check_map.abc_outside_wrapper(text, check_map.ABC_WRAPPER) == []
+    calls = [line for line in text.splitlines() if line.startswith("abc ")]
+    assert len(calls) == 1 and f'-exe "{check_map.ABC_WRAPPER}"' in calls[0]
+    assert re.search(r"^synth -top lfsr4 -noabc$", text, re.M)
+
+
+def test_sample_run_used_no_reused_abc(cfg, sample_build):
+    # In its reused mode Yosys 0.69 ends each ABC script with an echo of YOSYS_ABC_DONE, which the
+    # log shows; through the wrapper there is none.
+    check_map.corner(cfg, "sample", "tt_25c", build=sample_build)
+    log = (sample_build / "sample" / "map" / "tt_25c" / "yosys.log").read_text()
+    assert "Executing ABC pass" in log and "YOSYS_ABC_DONE" not in log
+
+
+WRAPPER = Path("/project/sta/abc_wrapper.sh")
+
+
+@pytest.mark.parametrize("script, outside", [
+    ("synth -top t -noabc\nabc -exe /project/sta/abc_wrapper.sh -liberty a.lib\n", []),
+    ('abc -exe "/project/sta/abc_wrapper.sh" -liberty a.lib', []),
+    ("synth -top t\n", ["synth -top t"]),
+    ("synth -top t -noabc -abc9\n", ["synth -top t -noabc -abc9"]),
+    ("abc -liberty a.lib\n", ["abc -liberty a.lib"]),
+    ("abc -exe yosys-abc -liberty a.lib\n", ["abc -exe yosys-abc -liberty a.lib"]),
+    ("abc -liberty a.lib -exe\n", ["abc -liberty a.lib -exe"]),
+    ("abc9 -lut 4\n", ["abc9 -lut 4"]),
+    ("opt; abc -fast; opt_clean\n", ["abc -fast"]),
+    ("# abc -liberty a.lib\nopt # abc\n", []),
+], ids=["wrapped", "quoted", "synth", "synth-abc9", "bare", "yosys-abc", "exe-last", "abc9",
+        "one-line", "comments"])
+def test_abc_outside_the_wrapper_is_found(script, outside):
+    assert check_map.abc_outside_wrapper(script, WRAPPER) == outside
+
+
+def test_garbled_script_line_fails():
+    with pytest.raises(CheckError, match="does not parse"):
+        check_map.abc_outside_wrapper('read_verilog "lfsr4.v\n', WRAPPER)
+
+
+def test_template_with_a_bare_abc_fails(libraries, tmp_path, monkeypatch):
+    scripts = tmp_path / "sta"
+    scripts.mkdir()
+    shutil.copy(ROOT / "sta" / "map.abc", scripts)
+    text = (ROOT / "sta" / "map.ys").read_text().replace('abc -exe "@abc_exe@" ', "abc ")
+    (scripts / "map.ys").write_text(text)
+    monkeypatch.setattr(check_map, "SCRIPTS", scripts)
+    with pytest.raises(CheckError, match="starts ABC outside"):
+        check_map.write_scripts(ROOT / "sta" / "designs" / "lfsr4.v", "lfsr4", liberty(),
+                                list(libraries.values()), tmp_path / "out.v", tmp_path)
+    assert not (tmp_path / "map.ys").exists()
+
+
+def test_missing_wrapper_or_yosys_abc_fails(libraries, tmp_path, monkeypatch):
+    args = (ROOT / "sta" / "designs" / "lfsr4.v", "lfsr4", liberty(), list(libraries.values()),
+            tmp_path / "out.v", tmp_path)
+    not_executable = tmp_path / "abc_wrapper.sh"
+    not_executable.write_text("#!/bin/sh\nexec yosys-abc \"$@\"\n")
+    for wrapper in (tmp_path / "nokit.sh", not_executable):
+        monkeypatch.setattr(check_map, "ABC_WRAPPER", wrapper)
+        with pytest.raises(CheckError, match="missing or not executable"):
+            check_map.write_scripts(*args)
+    monkeypatch.undo()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="'yosys-abc' is not on PATH"):
+        check_map.write_scripts(*args)
 
 
 # MISSING OR GARBLED INPUTS

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from udalshift import spice
-from udalshift.cell import leakage
+from udalshift.cell import leakage, netlist
 from udalshift.cell.netlist import Corner
 
 VDD = 0.7
@@ -133,3 +133,21 @@ def test_state_drawing_no_power_fails(monkeypatch, cfg, corner, currents):
     monkeypatch.setattr(spice, "run", Fake(currents=per_state))
     with pytest.raises(spice.SimulationError, match="state 3 draws no power"):
         leakage.states(corner, cfg)
+
+
+# THE STATE THAT STALLED UNDER SPARSE
+
+def test_stalling_state_finishes_with_klu_at_the_measured_step(cfg, cell, local_build):
+    # CLK=0, D=1, stored 0 at tt_25c: under ngspice's default Sparse solver Newton failed on two
+    # PMOS stack nets held only by leakage, and at a 2 ps step this transient never finished.
+    # spice.run's hung-run guard ends the deck if it stalls again.
+    corner = netlist.prepare(cfg, cell.name, "tt_25c", local_build / "sample")
+    got = leakage.states(corner, cfg)
+    assert (got[2]["clk"], got[2]["d"], got[2]["q"]) == (0, 1, 0) and got[2]["power_pw"] > 0
+
+    decks = [path.read_text() for path in (local_build / "runs").glob("*/deck.sp")]
+    transient = [deck for deck in decks if "wrnodev" in deck]
+    assert len(transient) == 1
+    assert cfg["characterise"]["tmax_ps"] == 2.0
+    assert re.search(r"^\s*tran 1p 3n 0 2\.0e-12$", transient[0], re.M)
+    assert all(re.search(r"^\.option method=gear klu$", deck, re.M) for deck in decks)

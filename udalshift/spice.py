@@ -55,6 +55,10 @@ FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed", re.I)
 MEAS_ERROR = re.compile(r"^\s*Error:\s+measure\s+(\w+)\s", re.I)
 BAD = re.compile(r"error|timestep too small|aborted|fatal|singular|no simulations run|"
                  r"interrupted", re.I)
+ANALYSIS = re.compile(r"Doing analysis at TEMP")
+# ngspice names its linear solver once an analysis. Every deck asks for KLU, because the default
+# Sparse 1.3 stalls on this kit's cells; a deck that fell back to another solver is refused.
+SOLVER = re.compile(r"^Using (.+?) as Direct Linear Solver", re.M)
 
 
 def parse(output: str, may_fail=(), expect=()) -> dict:
@@ -62,7 +66,8 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
     a list of blocks, in order.
 
     ngspice 45 prints a failed .meas and still exits 0, so every line is read: a failed measurement
-    not listed as may-fail, an ngspice error, or a missing or non-finite value raises."""
+    not listed as may-fail, an ngspice error, a missing or non-finite value, or an analysis run
+    without KLU raises."""
     values: dict[str, float] = {}
     failed: list[str] = []
     nodes: list[dict[str, float]] = []
@@ -102,11 +107,25 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
                 raise SimulationError(f"measurement {name} printed twice")
             values[name] = x
 
+    solver(output)
     result = {"values": values, "failed": failed}
     if nodes:
         result["nodes"] = nodes
     accept(result, may_fail, expect)
     return result
+
+
+def solver(output: str) -> None:
+    """Raise unless ngspice named KLU as the linear solver of every analysis it did."""
+    named = SOLVER.findall(output)
+    other = sorted({name for name in named if name != "KLU"})
+    if other:
+        raise SimulationError(f"ngspice used {', '.join(other)} as its linear solver, not KLU "
+                              f"(the deck needs .option klu)")
+    analyses = len(ANALYSIS.findall(output))
+    if not named or len(named) != analyses:
+        raise SimulationError(f"ngspice named KLU as its linear solver for {len(named)} of "
+                              f"{analyses} analyses")
 
 
 def accept(result: dict, may_fail=(), expect=()) -> None:
@@ -175,7 +194,7 @@ def run(deck: str, files: list[Path], osdi: Path, may_fail=(), expect=(),
         raise SimulationError(f"ngspice did not finish within {HUNG_S} s (a hung run)", folder) from None
     out = proc.stdout + "\n" + proc.stderr
     (folder / "ngspice.out").write_text(out)
-    _count(decks=1, analyses=out.count("Doing analysis at TEMP"))
+    _count(decks=1, analyses=len(ANALYSIS.findall(out)))
 
     # read back and keep
     if proc.returncode != 0:

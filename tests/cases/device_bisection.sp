@@ -1,6 +1,7 @@
 * gate voltage of @model@ at which |Id| reaches @current@ A, found by bisection at one drain voltage
 .include @models@
 .temp @temp@
+.option klu
 
 * SUPPLIES
 vd d 0 @drain@

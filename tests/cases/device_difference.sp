@@ -1,6 +1,7 @@
 * one bias point of @model@ and its neighbours 1 mV away on the gate and on the drain
 .include @models@
 .temp @temp@
+.option klu
 
 * SUPPLIES
 vd d 0 @drain@

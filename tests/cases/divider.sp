@@ -3,6 +3,7 @@
 vin in 0 pwl(0 0 10n 1)
 r1 in out 1k
 r2 out 0 1k
+.option klu
 .control
 tran 0.1n 10n
 meas tran half_time when v(out)=0.25 rise=1

@@ -1,6 +1,7 @@
 * one NMOS and one PMOS, each gate behind a series source as udalshift.shift.gate_source writes it
 .include @models@
 .temp 25
+.option klu
 
 * NMOS
 vdn dn 0 0.7

@@ -1,6 +1,7 @@
 * six one-fin NMOS with their own threshold shifts against one six-fin NMOS with the mean shift
 .include @models@
 .temp 25
+.option klu
 
 * SUPPLIES
 vd d 0 0.7

@@ -4,6 +4,7 @@ import gzip
 import json
 import os
 import re
+import shlex
 import shutil
 import signal
 import subprocess
@@ -19,6 +20,9 @@ from . import CheckError
 
 SCRIPTS = ROOT / "sta"
 BUILD = ROOT / "build"
+ABC_WRAPPER = SCRIPTS / "abc_wrapper.sh"
+# Yosys commands that start ABC, and the synth commands that do unless told -noabc
+ABC_COMMANDS = {"abc", "abc9", "abc_new"}
 
 # A guard against a hung Yosys, abc or OpenSTA, far above the second or so that the LFSR takes.
 # A run that reaches it is a failure, never a result.
@@ -196,6 +200,52 @@ def _listing(counts: dict[str, int]) -> str:
     return ", ".join(f"{n} {cell}" for cell, n in sorted(counts.items()))
 
 
+def abc_outside_wrapper(script: str, wrapper: Path) -> list[str]:
+    """Commands of a Yosys script that would start ABC other than through the wrapper: an abc
+    without -exe naming it, or a synth without -noabc."""
+    found = []
+    for line in script.splitlines():
+        lexer = shlex.shlex(line, posix=True, punctuation_chars=";")
+        lexer.whitespace_split = True
+        try:
+            words = list(lexer)
+        except ValueError as e:
+            raise CheckError(f"Yosys script line {line.strip()!r} does not parse: {e}") from None
+
+        # one command at a time
+        while words:
+            end = words.index(";") if ";" in words else len(words)
+            command, words = words[:end], words[end + 1:]
+            if not command:
+                continue
+            if command[0] in ABC_COMMANDS:
+                exe = command.index("-exe") + 1 if "-exe" in command else len(command)
+                if command[exe:exe + 1] != [str(wrapper)]:
+                    found.append(" ".join(command))
+            elif command[0].startswith("synth") and ("-noabc" not in command or "-abc9" in command):
+                found.append(" ".join(command))
+    return found
+
+
+def write_scripts(design: Path, top: str, liberty: Path, libraries: list[Path], netlist: Path,
+                  folder: Path) -> Path:
+    """Write map.abc and map.ys into the folder and return map.ys, which must start ABC only
+    through the wrapper."""
+    if not os.access(ABC_WRAPPER, os.X_OK):
+        raise CheckError(f"ABC wrapper {ABC_WRAPPER} is missing or not executable")
+    tool("yosys-abc")
+    (folder / "map.abc").write_text(fill(SCRIPTS / "map.abc", {
+        "kit_libraries": " ".join(f'"{path}"' for path in libraries)}))
+    script = fill(SCRIPTS / "map.ys", {
+        "design": design, "top": top, "liberty": liberty, "abc_exe": ABC_WRAPPER,
+        "abc_liberty": libraries[0], "abc_script": folder / "map.abc", "netlist": netlist})
+    outside = abc_outside_wrapper(script, ABC_WRAPPER)
+    if outside:
+        raise CheckError(f"the Yosys script starts ABC outside {ABC_WRAPPER}: {'; '.join(outside)}")
+    (folder / "map.ys").write_text(script)
+    return folder / "map.ys"
+
+
 def synthesise(design: Path, liberty: Path, libraries: list[Path], folder: Path) -> dict:
     """Map the design with Yosys to the written flops and the given kit libraries, and judge it."""
     top = top_module(design)
@@ -207,11 +257,7 @@ def synthesise(design: Path, liberty: Path, libraries: list[Path], folder: Path)
     for stale in (folder / "rtl_stat.json", folder / "mapped_stat.json", netlist):
         stale.unlink(missing_ok=True)
 
-    (folder / "map.abc").write_text(fill(SCRIPTS / "map.abc", {
-        "kit_libraries": " ".join(f'"{path}"' for path in libraries)}))
-    (folder / "map.ys").write_text(fill(SCRIPTS / "map.ys", {
-        "design": design, "top": top, "liberty": liberty, "abc_liberty": libraries[0],
-        "abc_script": folder / "map.abc", "netlist": netlist}))
+    write_scripts(design, top, liberty, libraries, netlist, folder)
     with short_tmpdir(folder) as tmp:
         output = run_tool([yosys, "-s", "map.ys"], folder, "yosys.log", dict(os.environ, TMPDIR=str(tmp)))
 

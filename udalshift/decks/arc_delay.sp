@@ -5,7 +5,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option method=gear
+.option method=gear klu
 
 .param vdd=@vdd@ slew=10p cload=1f
 .param tr='slew/0.8'

@@ -7,7 +7,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option method=gear
+.option method=gear klu
 
 .param vdd=@vdd@
 .param trc='@clk_slew@/0.8'

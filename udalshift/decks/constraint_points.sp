@@ -6,7 +6,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option method=gear
+.option method=gear klu
 
 .param vdd=@vdd@ trc=10p trd=10p tc0=300p td50=250p d_init=0 d_before=0
 

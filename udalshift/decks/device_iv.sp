@@ -1,6 +1,7 @@
 * udal-shift device sweep of @model@, @nfin@ fins, L = @length@, at @temp@ C
 .include @models@
 .temp @temp@
+.option method=gear klu
 
 * drain and gate, at the polarity's sign (@sign@) of the swept magnitudes
 vd d 0 0

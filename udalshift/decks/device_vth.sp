@@ -1,6 +1,7 @@
 * udal-shift constant-current Vth of @model@, @nfin@ fins, L = @length@, at @temp@ C
 .include @models@
 .temp @temp@
+.option method=gear klu
 
 * drain at |Vds| = @vds@ V, gate swept, at the polarity's sign (@sign@)
 vd d 0 {@sign@ * @vds@}

@@ -4,7 +4,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option method=gear
+.option method=gear klu
 
 .param vdd=@vdd@ clk=0 d=0 q=0
 
@@ -27,9 +27,7 @@ foreach s 0 1 2 3 4 5 6 7
   alterparam d = $&d
   alterparam q = $&q
   reset
-  * A largest step of 5 ps, not the 2 ps of the measured transients: only the final node voltages
-  * are used, and at 2 ps the state CLK=0 D=1 stored 0 at 25 C ran for minutes without finishing.
-  tran 1p 3n 0 5p
+  tran 1p 3n 0 @tmax@
   meas tran out_$s find v(@out@) at=2.9n
   wrnodev state_{$s}.ns
 end

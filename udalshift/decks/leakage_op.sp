@@ -4,6 +4,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
+.option method=gear klu
 
 vdd VDD 0 @vdd@
 vss VSS 0 0

@@ -6,7 +6,7 @@
 .include @models@
 .include @netlist@
 .temp @temp@
-.option method=gear
+.option method=gear klu
 
 .param vdd=@vdd@
 

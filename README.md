@@ -34,7 +34,8 @@ CDF), `udalshift check kit-constraints` (setup and hold against the kit's tables
 (every setup, hold and min_pulse_width table against a direct search at points off its grid, within
 2 ps), `check sigma` (every written LVF table against the standard deviation of 50 Monte Carlo samples
 of every transistor's shift at points off its grid, within 2 ps and 3 standard errors), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
-`check map` (Yosys maps a small design with each written Liberty). `make check` runs them alone and
+`check map` (Yosys maps a small design with each written Liberty, every ABC call through
+sta/abc_wrapper.sh). `make check` runs them alone and
 writes build/sample/checks.md, build/device/device.md, build/shift/shift.md and
 build/sample/sigma/sigma.md (the sensitivity vectors, with a plot); `make reports` copies them to
 reports/. The shifted signoff configuration plants two faults of the brief
@@ -50,7 +51,8 @@ characterisation's decks are in reports/sample.md.
 
 ## Tools it needs
 
-- ngspice 45, with the kit's BSIM-CMG OSDI library;
+- ngspice 45, with the kit's BSIM-CMG OSDI library and its KLU solver (every deck asks for KLU, and
+  a deck that ran with another solver fails);
 - OpenSTA (`sta`) and Yosys, which read the written Liberty, and Icarus Verilog (`iverilog`), which
   signoff runs on the Verilog models;
 - `signoff`, the project's sign-off: `signoff run signoff/sample_nominal.toml` and

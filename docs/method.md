@@ -96,14 +96,20 @@ direction for both polarities. reports/shift.md holds both checks' figures.
 ## Decks (udalshift/decks/, udalshift/spice.py)
 
 Deck templates with @name@ placeholders; each run in its own folder under build/runs/, ngspice in
-batch with one thread, the kit's 7nm_TT.pm and bsimcmg.osdi, `.option method=gear` with ngspice's own
-tolerances (reltol 1e-3, abstol 1 pA, vntol 1 uV), and a largest time step of 2 ps (tmax_ps in
-config/asap7.toml) in every transient that is measured. The leakage deck's transients, which only set
-each state for an operating point, take 5 ps, because at 2 ps one of them did not finish within
-minutes. Every input starts low at t = 0 (the flop's operating point does not
-converge with D high and CLK low at t = 0) and moves to its level before the first edge. Inputs are
-straight ramps of full swing slew/0.8 (the kit header's 10% and 90% slew thresholds, derate 1);
-delays are taken between 50% points.
+batch with one thread, the kit's 7nm_TT.pm and bsimcmg.osdi, `.option method=gear klu` with ngspice's
+own tolerances (reltol 1e-3, abstol 1 pA, vntol 1 uV), and a largest time step of 2 ps (tmax_ps in
+config/asap7.toml) in every transient, the leakage deck's included. Every input starts low at
+t = 0 (the flop's operating point does not converge with D high and CLK low at t = 0) and moves to
+its level before the first edge. Inputs are straight ramps of full swing slew/0.8 (the kit
+header's 10% and 90% slew thresholds, derate 1); delays are taken between 50% points.
+
+Every deck asks for KLU as its linear solver, not ngspice's default Sparse 1.3. In the flop's state
+CLK=0, D=1, stored 0 at tt_25c, Sparse fails Newton on two PMOS stack nets that only leakage holds
+(N_M15_d/N_M16_s and N_M17_d/N_M18_s, beside the kit's 1e-5 ohm extracted resistors), and the step
+falls to fractions of a femtosecond, so the leakage deck at a 2 ps step never finished. ngspice
+names its solver once for every analysis, and a deck whose output does not name KLU for each of
+them fails, so a deck that fell back to Sparse is never read.
+tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step runs that state.
 
 Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
 its caller, any ngspice error, a non-zero exit, a missing or non-finite value raises SimulationError
@@ -308,7 +314,13 @@ passes when no generic cell is left and every flop of the mapped netlist is the 
 DFFHQNx2_ASAP7_75t_L, as many as the RTL has. OpenSTA then reads the mapped netlist with the written
 and the kit's Liberty and reports its worst path with no warning.
 
-Yosys 0.69 hands abc a merged SCL of its -liberty files, and yosys-abc crashes on it (status B). The
+Yosys 0.69 runs ABC as one yosys-abc process that it keeps behind a pipe, and the two can wait on
+each other for good: a clean-clone CI run of commit 443b1ab hung for 600 s in this check's synth.
+Every ABC call therefore goes through sta/abc_wrapper.sh (`abc -exe`), which makes Yosys start one
+ABC process a call and wait for it to exit, and synth runs with -noabc. The check refuses a script
+that would start ABC any other way, before Yosys runs.
+
+Yosys 0.69 hands abc a merged SCL of its -liberty files, and yosys-abc crashes on it. The
 abc step is therefore given the INVBUF file alone, and its script (sta/map.abc) reads both kit files
 with one read_lib, which ABC merges. OpenSTA warns (1212) on ten timing groups of the kit's SIMPLE
 file that name an output as related pin (FAx1 and HAxp5); that one message is held off while that
