@@ -55,6 +55,11 @@ FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed", re.I)
 MEAS_ERROR = re.compile(r"^\s*Error:\s+measure\s+(\w+)\s", re.I)
 BAD = re.compile(r"error|timestep too small|aborted|fatal|singular|no simulations run|"
                  r"interrupted", re.I)
+# A singular matrix met while ngspice steps gmin or the sources toward an operating point is a step
+# it takes back; only a stepping that then completes makes it harmless.
+STEPPING_STARTED = re.compile(r"^Note: Starting (.+) stepping\s*$", re.I)
+STEPPING_COMPLETED = re.compile(r"^Note: (.+) stepping completed\s*$", re.I)
+SINGULAR = re.compile(r"^Warning: singular matrix", re.I)
 ANALYSIS = re.compile(r"Doing analysis at TEMP")
 # ngspice names its linear solver once an analysis. Every deck asks for KLU, because the default
 # Sparse 1.3 stalls on this kit's cells; a deck that fell back to another solver is refused.
@@ -71,6 +76,7 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
     values: dict[str, float] = {}
     failed: list[str] = []
     nodes: list[dict[str, float]] = []
+    stepping, recovering = None, []
     for line in output.splitlines():
         # node voltages
         if line.startswith(NODE_BLOCK):
@@ -81,6 +87,18 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
             if not nodes:
                 raise SimulationError(f"node voltage outside a block: {line.strip()}")
             nodes[-1][n.group(1)] = float(n.group(2))
+            continue
+
+        # a singular matrix inside a stepping toward the operating point
+        started, completed = STEPPING_STARTED.match(line), STEPPING_COMPLETED.match(line)
+        if started:
+            stepping = started.group(1).lower()
+            continue
+        if completed and completed.group(1).lower() == stepping:
+            stepping, recovering = None, []
+            continue
+        if SINGULAR.match(line) and stepping:
+            recovering.append(line.strip())
             continue
 
         # failed measurements and errors
@@ -107,6 +125,8 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
                 raise SimulationError(f"measurement {name} printed twice")
             values[name] = x
 
+    if recovering:
+        raise SimulationError(f"ngspice: {recovering[0]}, in a stepping that did not complete")
     solver(output)
     result = {"values": values, "failed": failed}
     if nodes:

@@ -108,7 +108,10 @@ CLK=0, D=1, stored 0 at tt_25c, Sparse fails Newton on two PMOS stack nets that 
 (N_M15_d/N_M16_s and N_M17_d/N_M18_s, beside the kit's 1e-5 ohm extracted resistors), and the step
 falls to fractions of a femtosecond, so the leakage deck at a 2 ps step never finished. ngspice
 names its solver once for every analysis, and a deck whose output does not name KLU for each of
-them fails, so a deck that fell back to Sparse is never read.
+them fails, so a deck that fell back to Sparse is never read. Under KLU some operating points of
+the eol_125c constraint trials meet a singular matrix while ngspice steps gmin toward the solution
+(at an internal node of a BSIM-CMG device), and the stepping then completes. Such a warning is
+accepted only inside a stepping that completes; any other singular matrix fails the deck.
 tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step runs that state.
 
 Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
