@@ -93,32 +93,35 @@ def test_node_voltage_outside_a_block_fails():
         spice.parse(KLU + ".ic v(qn) = 0.7\n")
 
 
-# SINGULAR MATRIX WHILE STEPPING TOWARD THE OPERATING POINT
+# SINGULAR MATRIX ON THE WAY TO AN OPERATING POINT
 
 STARTED = "Note: Starting dynamic gmin stepping\n"
 SINGULAR = "Warning: singular matrix:  check node n.xdut.nm9#t\n\n"
 COMPLETED = "Note: Dynamic gmin stepping completed\n"
+FAILED_STEPPING = "Warning: Dynamic gmin stepping failed\n"
+SOURCE_STEPPING = "Note: Starting source stepping\nNote: Source stepping completed\n"
 
 
 @pytest.mark.parametrize("stderr", [
     STARTED + SINGULAR + COMPLETED,
-    STARTED + SINGULAR + SINGULAR + COMPLETED,
-    STARTED + SINGULAR + "Warning: Dynamic gmin stepping failed\n" + "Note: Starting source stepping\n"
-    + "Note: Source stepping completed\n",
-], ids=["completed", "twice", "then-source-stepping"])
-def test_singular_matrix_in_a_completed_stepping_passes(stderr):
+    SINGULAR + STARTED + SINGULAR + COMPLETED,
+    SINGULAR + STARTED + SINGULAR + FAILED_STEPPING + SOURCE_STEPPING,
+    (SINGULAR + STARTED + COMPLETED) * 2,
+], ids=["inside", "before-and-inside", "then-source-stepping", "two-analyses"])
+def test_singular_matrix_before_a_completed_stepping_passes(stderr):
     assert spice.parse(KLU + "delay = 1.2e-11\n" + stderr, expect=["delay"])["values"] == {"delay": 1.2e-11}
 
 
-@pytest.mark.parametrize("stderr, message", [
-    (SINGULAR, "ngspice: Warning: singular matrix"),
-    (STARTED + SINGULAR, "in a stepping that did not complete"),
-    (STARTED + SINGULAR + "Warning: Dynamic gmin stepping failed\n", "in a stepping that did not complete"),
-    (STARTED + SINGULAR + "Note: Source stepping completed\n", "in a stepping that did not complete"),
-    (STARTED + COMPLETED + SINGULAR, "ngspice: Warning: singular matrix"),
-], ids=["outside", "open", "failed", "other-completed", "after"])
-def test_singular_matrix_otherwise_fails(stderr, message):
-    with pytest.raises(spice.SimulationError, match=message):
+@pytest.mark.parametrize("stderr", [
+    SINGULAR,
+    STARTED + SINGULAR,
+    STARTED + SINGULAR + FAILED_STEPPING,
+    STARTED + COMPLETED + SINGULAR,
+    SOURCE_STEPPING + SINGULAR + STARTED + FAILED_STEPPING,
+], ids=["alone", "open", "failed", "after", "failed-after-completed"])
+def test_singular_matrix_without_a_completed_stepping_after_it_fails(stderr):
+    with pytest.raises(spice.SimulationError, match="singular matrix.*no stepping toward an operating "
+                                                    "point completed after it"):
         spice.parse(KLU + "delay = 1.2e-11\n" + stderr, expect=["delay"])
 
 

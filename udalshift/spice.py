@@ -55,10 +55,9 @@ FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed", re.I)
 MEAS_ERROR = re.compile(r"^\s*Error:\s+measure\s+(\w+)\s", re.I)
 BAD = re.compile(r"error|timestep too small|aborted|fatal|singular|no simulations run|"
                  r"interrupted", re.I)
-# A singular matrix met while ngspice steps gmin or the sources toward an operating point is a step
-# it takes back; only a stepping that then completes makes it harmless.
-STEPPING_STARTED = re.compile(r"^Note: Starting (.+) stepping\s*$", re.I)
-STEPPING_COMPLETED = re.compile(r"^Note: (.+) stepping completed\s*$", re.I)
+# Under KLU a Newton step toward an operating point can meet a singular matrix, and ngspice then
+# steps gmin or the sources instead. The warning is harmless only when such a stepping completes.
+STEPPING_COMPLETED = re.compile(r"^Note: .*stepping completed\s*$", re.I)
 SINGULAR = re.compile(r"^Warning: singular matrix", re.I)
 ANALYSIS = re.compile(r"Doing analysis at TEMP")
 # ngspice names its linear solver once an analysis. Every deck asks for KLU, because the default
@@ -76,7 +75,7 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
     values: dict[str, float] = {}
     failed: list[str] = []
     nodes: list[dict[str, float]] = []
-    stepping, recovering = None, []
+    recovering: list[str] = []
     for line in output.splitlines():
         # node voltages
         if line.startswith(NODE_BLOCK):
@@ -89,16 +88,12 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
             nodes[-1][n.group(1)] = float(n.group(2))
             continue
 
-        # a singular matrix inside a stepping toward the operating point
-        started, completed = STEPPING_STARTED.match(line), STEPPING_COMPLETED.match(line)
-        if started:
-            stepping = started.group(1).lower()
-            continue
-        if completed and completed.group(1).lower() == stepping:
-            stepping, recovering = None, []
-            continue
-        if SINGULAR.match(line) and stepping:
+        # a singular matrix on the way to an operating point
+        if SINGULAR.match(line):
             recovering.append(line.strip())
+            continue
+        if STEPPING_COMPLETED.match(line):
+            recovering = []
             continue
 
         # failed measurements and errors
@@ -126,7 +121,8 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
             values[name] = x
 
     if recovering:
-        raise SimulationError(f"ngspice: {recovering[0]}, in a stepping that did not complete")
+        raise SimulationError(f"ngspice: {recovering[0]}, and no stepping toward an operating point "
+                              f"completed after it")
     solver(output)
     result = {"values": values, "failed": failed}
     if nodes:

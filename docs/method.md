@@ -108,10 +108,16 @@ CLK=0, D=1, stored 0 at tt_25c, Sparse fails Newton on two PMOS stack nets that 
 (N_M15_d/N_M16_s and N_M17_d/N_M18_s, beside the kit's 1e-5 ohm extracted resistors), and the step
 falls to fractions of a femtosecond, so the leakage deck at a 2 ps step never finished. ngspice
 names its solver once for every analysis, and a deck whose output does not name KLU for each of
-them fails, so a deck that fell back to Sparse is never read. Under KLU some operating points of
-the eol_125c constraint trials meet a singular matrix while ngspice steps gmin toward the solution
-(at an internal node of a BSIM-CMG device), and the stepping then completes. Such a warning is
-accepted only inside a stepping that completes; any other singular matrix fails the deck.
+them fails, so a deck that fell back to Sparse is never read.
+
+Under KLU the operating point of some eol_125c decks meets a singular matrix, at the internal
+thermal node of a BSIM-CMG device (the kit's cards set shmod = 0) or at a stack net, and ngspice
+then steps gmin or the sources until it converges. The warning is accepted only when a stepping
+completes after it; one with no completed stepping after it fails the deck. On the sensitivity deck
+of transistor M2 at eol_125c every one of the 9 operating points took that path under KLU (Newton
+singular, both gmin steppings failed, source stepping completed), where Sparse had needed only the
+dynamic gmin stepping; its 36 delays and transitions agree within 0.001 ps between the two solvers
+(the clean-clone CI runs of commits 443b1ab and feac87d, one deck each).
 tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step runs that state.
 
 Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
