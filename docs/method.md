@@ -117,7 +117,8 @@ completes after it; one with no completed stepping after it fails the deck. On t
 of transistor M2 at eol_125c every one of the 9 operating points took that path under KLU (Newton
 singular, both gmin steppings failed, source stepping completed), where Sparse had needed only the
 dynamic gmin stepping; its 36 delays and transitions agree within 0.001 ps between the two solvers
-(the clean-clone CI runs of commits 443b1ab and feac87d, one deck each).
+(the deck of the clean-clone CI run of commit 443b1ab against the same deck with KLU in a `make lib`
+run of commit 5fa04f6).
 tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step runs that state.
 
 Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
