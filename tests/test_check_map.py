@@ -96,11 +96,13 @@ WRAPPER = Path("/project/sta/abc_wrapper.sh")
     ("abc -liberty a.lib\n", ["abc -liberty a.lib"]),
     ("abc -exe yosys-abc -liberty a.lib\n", ["abc -exe yosys-abc -liberty a.lib"]),
     ("abc -liberty a.lib -exe\n", ["abc -liberty a.lib -exe"]),
+    ("abc -exe /project/sta/abc_wrapper.sh -exe yosys-abc\n",
+     ["abc -exe /project/sta/abc_wrapper.sh -exe yosys-abc"]),
     ("abc9 -lut 4\n", ["abc9 -lut 4"]),
     ("opt; abc -fast; opt_clean\n", ["abc -fast"]),
     ("# abc -liberty a.lib\nopt # abc\n", []),
-], ids=["wrapped", "quoted", "synth", "synth-abc9", "bare", "yosys-abc", "exe-last", "abc9",
-        "one-line", "comments"])
+], ids=["wrapped", "quoted", "synth", "synth-abc9", "bare", "yosys-abc", "exe-last", "exe-twice",
+        "abc9", "one-line", "comments"])
 def test_abc_outside_the_wrapper_is_found(script, outside):
     assert check_map.abc_outside_wrapper(script, WRAPPER) == outside
 

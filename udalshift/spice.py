@@ -70,8 +70,8 @@ def parse(output: str, may_fail=(), expect=()) -> dict:
     a list of blocks, in order.
 
     ngspice 45 prints a failed .meas and still exits 0, so every line is read: a failed measurement
-    not listed as may-fail, an ngspice error, a missing or non-finite value, or an analysis run
-    without KLU raises."""
+    not listed as may-fail, an ngspice error, a missing or non-finite value, an analysis run
+    without KLU, or a singular matrix with no completed stepping after it raises."""
     values: dict[str, float] = {}
     failed: list[str] = []
     nodes: list[dict[str, float]] = []

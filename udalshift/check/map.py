@@ -21,7 +21,7 @@ from . import CheckError
 SCRIPTS = ROOT / "sta"
 BUILD = ROOT / "build"
 ABC_WRAPPER = SCRIPTS / "abc_wrapper.sh"
-# Yosys commands that start ABC, and the synth commands that do unless told -noabc
+# Yosys commands that start ABC themselves; synth does too unless given -noabc
 ABC_COMMANDS = {"abc", "abc9", "abc_new"}
 
 # A guard against a hung Yosys, abc or OpenSTA, far above the second or so that the LFSR takes.
@@ -219,8 +219,8 @@ def abc_outside_wrapper(script: str, wrapper: Path) -> list[str]:
             if not command:
                 continue
             if command[0] in ABC_COMMANDS:
-                exe = command.index("-exe") + 1 if "-exe" in command else len(command)
-                if command[exe:exe + 1] != [str(wrapper)]:
+                exe = [command[k + 1] for k in range(len(command) - 1) if command[k] == "-exe"]
+                if exe != [str(wrapper)]:
                     found.append(" ".join(command))
             elif command[0].startswith("synth") and ("-noabc" not in command or "-abc9" in command):
                 found.append(" ".join(command))
@@ -233,7 +233,7 @@ def write_scripts(design: Path, top: str, liberty: Path, libraries: list[Path], 
     through the wrapper."""
     if not os.access(ABC_WRAPPER, os.X_OK):
         raise CheckError(f"ABC wrapper {ABC_WRAPPER} is missing or not executable")
-    tool("yosys-abc")
+    tool("yosys-abc")                            # the wrapper runs it from PATH
     (folder / "map.abc").write_text(fill(SCRIPTS / "map.abc", {
         "kit_libraries": " ".join(f'"{path}"' for path in libraries)}))
     script = fill(SCRIPTS / "map.ys", {
