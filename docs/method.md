@@ -105,21 +105,29 @@ header's 10% and 90% slew thresholds, derate 1); delays are taken between 50% po
 
 Every deck asks for KLU as its linear solver, not ngspice's default Sparse 1.3. In the flop's state
 CLK=0, D=1, stored 0 at tt_25c, Sparse fails Newton on two PMOS stack nets that only leakage holds
-(N_M15_d/N_M16_s and N_M17_d/N_M18_s, beside the kit's 1e-5 ohm extracted resistors), and the step
-falls to fractions of a femtosecond, so the leakage deck at a 2 ps step never finished. ngspice
-names its solver once for every analysis, and a deck whose output does not name KLU for each of
-them fails, so a deck that fell back to Sparse is never read.
+(N_M15_d/N_M16_s and N_M17_d/N_M18_s, beside the kit's 1e-5 ohm extracted resistors, as a probe of
+the design review found), and its time step falls to tens of femtoseconds. The leakage deck at a
+2 ps step took 390 s under Sparse and 15 s under KLU, with the same output in all 8 states
+(reports/solver.md, made by studies/solver.py). ngspice names its solver once for every analysis,
+and a deck whose output does not name KLU for each of them fails, so a deck that fell back to Sparse
+is never read.
+tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step runs that state
+at 2 ps under the hung-run guard.
 
-Under KLU the operating point of some eol_125c decks meets a singular matrix, at the internal
+Under KLU the operating point of most eol_125c decks meets a singular matrix, at the internal
 thermal node of a BSIM-CMG device (the kit's cards set shmod = 0) or at a stack net, and ngspice
 then steps gmin or the sources until it converges. The warning is accepted only when a stepping
-completes after it; one with no completed stepping after it fails the deck. On the sensitivity deck
-of transistor M2 at eol_125c every one of the 9 operating points took that path under KLU (Newton
-singular, both gmin steppings failed, source stepping completed), where Sparse had needed only the
-dynamic gmin stepping; its 36 delays and transitions agree within 0.001 ps between the two solvers
-(the deck of the clean-clone CI run of commit 443b1ab against the same deck with KLU in a `make lib`
-run of commit 5fa04f6).
-tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step runs that state.
+completes after it; one with no completed stepping after it fails the deck. In the clean-clone CI
+run of commit 4901c9d, 2,408 of the 4,191 decks met one (every one at eol_125c), and 79 of them
+needed source stepping. On the sensitivity deck of transistor M2, for example, every one of the 9
+operating points went that way (Newton singular, both gmin steppings failed, source stepping
+completed), where Sparse had needed only the dynamic gmin stepping; its 36 delays and transitions
+agree within 0.001 ps between the two solvers (the deck of the clean-clone CI run of commit 443b1ab
+against the same deck with KLU in a `make lib` run of commit 5fa04f6). Over the whole sample the
+Liberty of the first KLU build agrees with the last Sparse build within 0.015 ps on every delay and
+transition, within 0.08 ps (under the search's 0.1 ps) on every constraint and pulse width, within
+0.001 ps on every sigma and within 1% on leakage (reports/solver_libraries.md, made by
+studies/compare_libraries.py).
 
 Output is read from "name = value" lines. A measurement that fails and is not listed as may-fail in
 its caller, any ngspice error, a non-zero exit, a missing or non-finite value raises SimulationError

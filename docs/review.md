@@ -69,3 +69,12 @@ Each numbered finding of the read of the whole tree after issue 2, and what mend
 | 15 | results, header text and shifts living in the wrong modules | CellModel in udalshift/cell/model.py; each transistor's shift (netlist.Shift) made once in cell/netlist.py and carried by the model to the report; the library comment in liberty/header.py; the writer takes the threshold and unit keys from header.py |
 | 16 | make lib silent for 15 minutes on 2 cores | udalshift/progress.py prints a line on stderr as each cell, corner and measurement starts and ends, with the decks done of those planned and the cache hits (tests/test_progress.py) |
 | 17 | test shapes missing | cases just past each level of constraint.judge (both branches), the delay rail check, the leakage band, the search's widening and trial limits; failing references of constraint and pulse points; port mismatch, missing nfin or L, a LEF without SIZE; header unit mismatch; defect inputs just below 0 and area 0; a missing gate-source shift; pool sizes "1" and garbled; non-finite and refused cache entries; the writer's capacitance max in both orders; tests/test_verilog.py; the report's least and greatest (tests/test_report_build.py) |
+
+## Third round of the design review (DR20 to DR25)
+
+Rows are added as each finding is fixed; DR20, DR21, DR23 and DR24 are not fixed yet.
+
+| id | finding, in short | shown fixed by, or pending as |
+|---|---|---|
+| DR22 | KLU tried only on the nominal netlist, a sampled eol_125c deck stalling under Sparse, and nothing showing that a deck ran with KLU | every deck template holds `.option method=gear klu` (tests/test_spice.py::test_every_deck_template_asks_for_klu), and spice.parse requires ngspice's "Using KLU as Direct Linear Solver" for every analysis: tests/test_spice.py::test_analysis_without_klu_fails, and ::test_deck_without_klu_fails_and_is_not_cached, which runs the divider deck in ngspice without the option. The stalling state (CLK=0, D=1, stored 0, tt_25c) runs at the 2 ps step: tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step. The hung-run guard stays a failure. A singular matrix on the way to an operating point passes only with a completed gmin or source stepping after it (tests/test_spice.py::test_singular_matrix_without_a_completed_stepping_after_it_fails). Sampled eol_125c decks: studies/solver.py (reports/solver.md, commit 006bcfd) ran check sigma's delay deck on samples 80 to 95 of its sampler (the held-back probe's sample 87 among them) under both solvers. Every run finished, in 13 to 22 s under KLU and 15 to 28 s under Sparse (sample 87: 16 s and 16 s), so none stalled under Sparse with today's decks, and their delays and transitions agree within 0.024 ps. Under KLU each of them met 9 to 54 singular matrices on the way to its 9 operating points, every one followed by a completed stepping. In CI (commit 4901c9d) check sigma's 50 sampled decks ran with KLU, and the sample Liberty agrees with the last Sparse build's within 0.015 ps on delays and transitions and 0.08 ps on constraints (reports/solver_libraries.md). The write test's lowest supply waits for the write test (brief:m3:write-test) |
+| DR25 | Yosys 0.69's reused yosys-abc deadlocking in check map | sta/map.ys runs synth -noabc and `abc -exe` with sta/abc_wrapper.sh; udalshift check map refuses a script that would start ABC any other way before Yosys runs (udalshift/check/map.py, abc_outside_wrapper): tests/test_check_map.py::test_written_script_starts_abc_only_through_the_wrapper, ::test_abc_outside_the_wrapper_is_found, ::test_template_with_a_bare_abc_fails and ::test_sample_run_used_no_reused_abc. check map ran 100 times in a row (two sets of 50) on the sample build of the clean-clone CI run of 4901c9d, beside `make lib` on 8 jobs, the solver study and four Sparse leakage decks that had stalled (load average 3.5 to 13.7 on 8 cores, 65 runs at 8 or more): 100 of 100 passed, each in 4.6 to 10.4 s, against the 600 s guard |

@@ -16,3 +16,13 @@ copies of the latest run's reports.
 | 2026-12-20 | 10878f0 | 2 (taskset -c 0,1) | 39.7 | 2,977 decks (3,075 analyses), 26.94 min on 2 jobs | 216 decks (216 analyses), 1.93 and 0.93 min | 378 decks, 3.22 min | not built yet | 2 decks, 2.14 min | both signoff runs SIGNOFF PASS with both faults caught, every own check PASS, check shift PASS with seed 1 listed, 870 tests passed |
 | 2026-12-20 | 8b9368a | 2 (taskset -c 0,1) | 49.1 | 3,073 decks (3,515 analyses, 440 of them the sensitivities), 30.24 min on 2 jobs | 216 decks (216 analyses), 1.93 and 0.93 min | 378 decks, 3.57 min | 510 decks (663 analyses), 5.38 min | 2 decks, 2.07 min | both signoff runs SIGNOFF PASS with both faults caught (68 s), every own check PASS (check sigma 7 of 7 points of written tables), 944 tests passed |
 | 2026-12-20 | 8b9368a | 8 | 16.7 | 3,073 decks (3,515 analyses, 440 of them the sensitivities), 6.89 min on 8 jobs | 216 decks (216 analyses), 0.55 and 0.31 min | 378 decks, 0.92 min | 510 decks (663 analyses), 1.54 min | 2 decks, 1.75 min | both signoff runs SIGNOFF PASS with both faults caught (45 s), every own check PASS (check sigma 7 of 7 points of written tables, the same figures as on 2 cores), 944 tests passed |
+| 2026-12-20 | 443b1ab | 8 | 20.9 | 3,073 decks (3,515 analyses), 9.14 min on 8 jobs, 385 analyses a minute | 216 decks (216 analyses), 0.72 and 0.44 min | 378 decks, 1.25 min | 510 decks (663 analyses), 1.83 min | 2 decks, 2.16 min | the last run with ngspice's Sparse solver: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS, 944 tests passed; 4,786 analyses in all, 229 a minute of the whole run; check map did not hang this time; about 1.5 min of single-thread test runs shared the machine |
+| 2026-12-20 | 4901c9d | 8 | 16.6 | 3,073 decks (3,515 analyses), 6.97 min on 8 jobs, 504 analyses a minute | 216 decks (216 analyses), 0.78 and 0.43 min | 378 decks, 0.70 min | 510 decks (663 analyses), 1.50 min | 2 decks, 0.22 min | KLU in every deck: both signoff runs SIGNOFF PASS with both faults caught (56 s), every own check PASS, 988 tests passed; 4,786 analyses in all, 288 a minute of the whole run |
+
+With KLU in every deck (the last two runs), `make lib` ran the same 3,515 analyses in 6.97 min
+instead of 9.14, and the path check's two decks in 0.22 min instead of 2.16. The Sparse run of
+8b9368a on 8 cores took 6.89 min for the same count, so on `make lib` the gain is within the spread
+between runs; on the path check, whose two decks took 1.75 to 2.61 min in every Sparse run, it is
+tenfold. At 504 analyses a minute on 8 jobs, the plan's 25,000 analyses for six cells would take
+about 50 minutes of ngspice alone, over the 45-minute target, so the cost per cell must still fall as
+cells join the sample.
