@@ -18,11 +18,12 @@ copies of the latest run's reports.
 | 2026-12-20 | 8b9368a | 8 | 16.7 | 3,073 decks (3,515 analyses, 440 of them the sensitivities), 6.89 min on 8 jobs | 216 decks (216 analyses), 0.55 and 0.31 min | 378 decks, 0.92 min | 510 decks (663 analyses), 1.54 min | 2 decks, 1.75 min | both signoff runs SIGNOFF PASS with both faults caught (45 s), every own check PASS (check sigma 7 of 7 points of written tables, the same figures as on 2 cores), 944 tests passed |
 | 2026-12-20 | 443b1ab | 8 | 20.9 | 3,073 decks (3,515 analyses), 9.14 min on 8 jobs, 385 analyses a minute | 216 decks (216 analyses), 0.72 and 0.44 min | 378 decks, 1.25 min | 510 decks (663 analyses), 1.83 min | 2 decks, 2.16 min | the last run with ngspice's Sparse solver: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS, 944 tests passed; 4,786 analyses in all, 229 a minute of the whole run; check map did not hang this time; about 1.5 min of single-thread test runs shared the machine |
 | 2026-12-20 | 4901c9d | 8 | 16.6 | 3,073 decks (3,515 analyses), 6.97 min on 8 jobs, 504 analyses a minute | 216 decks (216 analyses), 0.78 and 0.43 min | 378 decks, 0.70 min | 510 decks (663 analyses), 1.50 min | 2 decks, 0.22 min | KLU in every deck: both signoff runs SIGNOFF PASS with both faults caught (56 s), every own check PASS, 988 tests passed; 4,786 analyses in all, 288 a minute of the whole run |
+| 2026-12-20 | 7529d23 | 8 | 20.1 | 3,073 decks (3,515 analyses), 9.26 min on 8 jobs, 380 analyses a minute | 216 decks (216 analyses), 1.23 and 0.58 min | 378 decks, 1.0 min | 510 decks (663 analyses), 1.74 min | 2 decks, 0.19 min | KLU: both signoff runs SIGNOFF PASS with both faults caught (59 s), every own check PASS, 989 tests passed; 4,786 analyses in all, 238 a minute of the whole run |
 
-With KLU in every deck (the last two runs), `make lib` ran the same 3,515 analyses in 6.97 min
-instead of 9.14, and the path check's two decks in 0.22 min instead of 2.16. The Sparse run of
-8b9368a on 8 cores took 6.89 min for the same count, so on `make lib` the gain is within the spread
-between runs; on the path check, whose two decks took 1.75 to 2.61 min in every Sparse run, it is
-tenfold. At 504 analyses a minute on 8 jobs, the plan's 25,000 analyses for six cells would take
-about 50 minutes of ngspice alone, over the 45-minute target, so the cost per cell must still fall as
-cells join the sample.
+With KLU in every deck (the runs of 4901c9d and 7529d23), `make lib` ran the same 3,515 analyses in
+6.97 and 9.26 min, against 9.14 and 6.89 min for the last two Sparse runs on 8 cores (443b1ab and
+8b9368a): on `make lib` the solver makes no difference that the spread between runs does not hide.
+The path check's two decks took 0.19 to 0.22 min with KLU and 1.75 to 2.61 min in every Sparse run.
+At 380 to 504 analyses a minute on 8 jobs, the plan's 25,000 analyses for six cells would take 50 to
+66 minutes of ngspice alone, over the 45-minute target, so the cost per cell must still fall as cells
+join the sample.
