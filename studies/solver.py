@@ -4,7 +4,6 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
@@ -100,8 +99,7 @@ def main() -> None:
                   file=sys.stderr, flush=True)
         return job[0], result
 
-    with ThreadPoolExecutor(pool.size()) as executor:
-        results = dict(executor.map(one, jobs))
+    results = dict(pool.run(one, jobs))
     write(results, pool.size())
 
 
