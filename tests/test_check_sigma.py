@@ -6,10 +6,11 @@ import numpy as np
 import pytest
 
 from udalshift import kit, spice
-from udalshift.cell import sensitivity
+from udalshift.cell import netlist, sensitivity
 from udalshift.check import CheckError
 from udalshift.check import sigma as cs
 from udalshift.liberty import tables
+from udalshift.shift import defect
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 SAMPLES = kit.ROOT / "lib" / "samples"
@@ -22,6 +23,12 @@ def point(spread: float, written_above: float, count: int = 50) -> cs.Point:
     return cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), sigma + written_above, samples, 0.0)
 
 
+def at_ratio(ratio: float, count: int) -> cs.Point:
+    """A point whose written sigma is ratio times its Monte Carlo sigma of 1 ps."""
+    spread = math.sqrt((count - 1) / count)
+    return point(spread, ratio - 1.0, count)
+
+
 # FIGURES
 
 def test_sample_sigma_and_its_standard_error():
@@ -29,6 +36,13 @@ def test_sample_sigma_and_its_standard_error():
     assert p.sigma == pytest.approx(math.sqrt(50 / 49))
     assert p.standard_error == pytest.approx(p.sigma / math.sqrt(98))
     assert p.error == pytest.approx(0.0, abs=1e-12)
+    assert p.ratio == pytest.approx(1.0)
+
+
+def test_standard_error_at_the_smaller_sigma_in_both_orders():
+    low, high = at_ratio(0.5, 50), at_ratio(2.0, 50)
+    assert low.standard_error == pytest.approx(0.5 / math.sqrt(98))
+    assert high.standard_error == pytest.approx(1.0 / math.sqrt(98))
 
 
 def test_mean_shift_is_the_mean_less_the_base():
@@ -45,10 +59,26 @@ def test_one_sample_is_no_sigma():
 # VERDICT
 
 def test_within_and_past_three_standard_errors():
-    # sigma 1.0102 ps has a standard error of 0.1021 ps: 3 of them are 0.3062 ps
+    # sigma 1.0102 ps has a standard error of 0.1021 ps: 3 of them are 0.3062 ps above it
     assert cs.verdict([point(1.0, 0.300)], 2.0, 3.0)["pass"]
     assert not cs.verdict([point(1.0, 0.312)], 2.0, 3.0)["pass"]
-    assert not cs.verdict([point(1.0, -0.312)], 2.0, 3.0)["pass"]
+    # below it the standard error is the written sigma's, so 0.2349 ps is the edge
+    assert cs.verdict([point(1.0, -0.233)], 2.0, 3.0)["pass"]
+    assert not cs.verdict([point(1.0, -0.237)], 2.0, 3.0)["pass"]
+
+
+@pytest.mark.parametrize("count, low, high", [(50, 0.76745, 1.30305), (100, 0.82425, 1.21320),
+                                              (200, 0.86929, 1.15038)])
+def test_both_edges_of_the_ratio(count, low, high):
+    # w/s >= 1/(1 + 3/sqrt(2(N - 1))) below and <= 1 + 3/sqrt(2(N - 1)) above, 1 ps of Monte Carlo
+    # sigma, so the 2 ps bound does not decide
+    for ratio, ok in ((low + 0.001, True), (low - 0.001, False), (high - 0.001, True), (high + 0.001, False)):
+        assert cs.verdict([at_ratio(ratio, count)], 2.0, 3.0)["pass"] is ok, (count, ratio)
+
+
+def test_a_table_thirty_percent_low_fails():
+    # today's rule, with the standard error at the Monte Carlo sigma, passed w/s = 0.70 at N = 50
+    assert not cs.verdict([at_ratio(0.70, 50)], 2.0, 3.0)["pass"]
 
 
 def test_within_and_past_two_picoseconds():
@@ -68,20 +98,24 @@ def test_a_factor_of_two_fails():
 def test_worst_in_both_orders():
     near, far = point(1.0, 0.1), point(1.0, 0.25)
     for found in ([near, far], [far, near]):
-        assert cs.verdict(found, 2.0, 3.0)["worst"] is far
+        v = cs.verdict(found, 2.0, 3.0)
+        assert v["worst"] is far
+        assert v["tables"]["QN ocv_sigma_cell_rise"][0] is far
+
+
+def test_worst_per_table_in_both_orders():
+    rise, fall = point(1.0, 0.1), point(1.0, -0.2)
+    fall.table = "QN ocv_sigma_cell_fall"
+    worse = point(1.0, 0.2)
+    for found in ([rise, worse, fall], [fall, worse, rise]):
+        tables_ = cs.verdict(found, 2.0, 3.0)["tables"]
+        assert tables_["QN ocv_sigma_cell_rise"][0] is worse
+        assert tables_["QN ocv_sigma_cell_fall"][0] is fall
 
 
 def test_no_points_fails():
     with pytest.raises(CheckError):
         cs.verdict([], 2.0, 3.0)
-
-
-def test_largest_in_both_orders():
-    small, large = ("a", (40.0, 40.0), 0.8), ("b", (40.0, 40.0), 1.3)
-    for candidates in ([small, large], [large, small]):
-        assert cs.largest(candidates) is large
-    with pytest.raises(CheckError):
-        cs.largest([])
 
 
 # TABLES
@@ -112,14 +146,29 @@ def test_a_table_left_out_must_not_be_written(cfg):
 def test_points_of_the_sample_lie_off_the_sigma_grid(cfg):
     library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
     found = cs.written(library, CELL, "eol_125c", sensitivity.left_out(cfg))
-    check_points, searches = cs.planned(found)
-    assert {p.table for p in check_points if not p.table.startswith("QN")} == \
-        {"D hold_rising ocv_sigma_rise_constraint"}
+    check_points, (slews, loads), searches = cs.planned(found)
     for p in check_points:
         key = next(k for k in found if cs._name(k) == p.table)
         for axis, x in zip(found[key].index, p.at):
             assert min(abs(x - v) for v in axis) > 1.0
-    assert set(searches) == {"hold_rising"}
+
+    # every delay table at every slew and load of the deck, every constraint table once
+    delays = [p for p in check_points if p.table.startswith("QN")]
+    assert len(delays) == len({p.table for p in delays}) * len(slews) * len(loads)
+    constraints = [p for p in check_points if not p.table.startswith("QN")]
+    assert sorted(p.table for p in constraints) == sorted(searches)
+    assert len(constraints) == len([k for k in found if k[2] != "rising_edge"])
+
+
+def test_a_constraint_table_is_checked_in_the_last_interval_of_both_axes():
+    table = tables.Table(cs.CONSTRAINT_VARIABLES, ((5.0, 40.0, 320.0), (5.0, 40.0, 320.0)),
+                         np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.5]]))
+    found = {("D", "CLK", "hold_rising", "ocv_sigma_fall_constraint"): table}
+    check_points, _, searches = cs.planned(found)
+    assert check_points[0].at == pytest.approx((math.sqrt(40 * 320),) * 2)
+    assert check_points[0].written == pytest.approx(table.at(113.137, 113.137), rel=1e-5)
+    kind, d_slew, clk_slew = searches["D hold_rising ocv_sigma_fall_constraint"]
+    assert (kind.timing_type, kind.constraint) == ("hold_rising", "fall_constraint")
 
 
 def test_a_table_left_out_is_not_judged_but_told_when_within():
@@ -134,19 +183,43 @@ def test_a_table_left_out_is_not_judged_but_told_when_within():
 
 # MONTE CARLO
 
+def fake_record(cfg, tmp_path) -> dict:
+    """A sensitivity record with every figure on the committed library's sigma grid (the delay
+    index, and each constraint table's own), slopes and curvatures whose entries all differ."""
+    c = netlist.prepare(cfg, CELL, "eol_125c", tmp_path / "netlists")
+    names = [s.transistor for s in c.shifts]
+    library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
+    slews, loads = (tuple(x) for x in next(iter(
+        t.index for k, t in tables.sigma(library, CELL, "eol").items() if k[2] == "rising_edge")))
+    rng = np.random.default_rng(7)
+
+    def entry(shape, base_name):
+        slopes = rng.uniform(-1, 1, (len(names),) + shape)
+        curvatures = 0.1 * rng.uniform(-1, 1, (len(names),) + shape)
+        return {"slopes": slopes.tolist(), "curvatures": curvatures.tolist(),
+                "sigma": (1.0 + rng.uniform(0, 1, shape)).tolist(),
+                "first_order": np.sqrt(np.sum(slopes ** 2, axis=0)).tolist(),
+                "mean_shift": np.sum(curvatures, axis=0).tolist(), base_name: np.zeros(shape).tolist()}
+
+    axis = [5.0, 40.0, 320.0]
+    return {"transistors": [{"netlist_name": n} for n in names],
+            "grid": {"slews_ps": list(slews), "loads_ff": list(loads),
+                     "constraint_slews_ps": {f"{t} {w}": axis for t in cs.TIMING_TYPES
+                                             for w in ("rise_constraint", "fall_constraint")}},
+            "delay": {f: entry((len(slews), len(loads)), "base") for f in cs.DELAY.values()},
+            "constraints": {f"{t} {w}": entry((3, 3), "boundary") for t in cs.TIMING_TYPES
+                            for w in ("rise_constraint", "fall_constraint")}}
+
+
 @pytest.fixture
-def sample_scope(tmp_path, monkeypatch):
+def sample_scope(cfg, tmp_path, monkeypatch):
     """The committed end-of-life sample as the scope's written library, under a build of its own."""
     lib = tmp_path / "build" / "sample" / "lib"
     lib.mkdir(parents=True)
     shutil.copy(SAMPLES / "udalshift_asap7_seq_eol_125c.lib", lib)
-
-    # the delay sigma tables left out, as make lib records them
     record = tmp_path / "build" / "sample" / "sensitivity" / "eol_125c" / f"{CELL}.json"
     record.parent.mkdir(parents=True)
-    table = [[1.0, 1.5, 4.0], [1.2, 1.7, 4.2], [3.0, 3.5, 6.0]]
-    record.write_text(json.dumps({"grid": {"slews_ps": [5.0, 40.0, 320.0], "loads_ff": [1.44, 11.52, 92.16]},
-                                  "delay": {f: {"sigma": table} for f in ("cell_fall", "fall_transition")}}))
+    record.write_text(json.dumps(fake_record(cfg, tmp_path)))
     monkeypatch.setattr(kit, "ROOT", tmp_path)
     return tmp_path
 
@@ -165,22 +238,61 @@ def fake_runs(monkeypatch, fail_sample=None):
     monkeypatch.setattr(cs.constraint, "point", search)
 
 
-def small(cfg, count=5):
-    return {**cfg, "checks": {**cfg["checks"], "sigma": {**cfg["checks"]["sigma"], "samples": count}}}
+def small(cfg, delays=6, constraints=4):
+    return {**cfg, "checks": {**cfg["checks"], "sigma": {**cfg["checks"]["sigma"], "delay_samples": delays,
+                                                         "constraint_samples": constraints}}}
 
 
 def test_every_sample_reaches_every_point(cfg, sample_scope, monkeypatch):
     fake_runs(monkeypatch)
     found = cs.corner(small(cfg), "sample", "eol_125c", CELL)
     delays = [p for p in found if p.table.startswith("QN")]
-    assert delays and all(p.samples == pytest.approx([p.base + k for k in range(5)]) for p in delays)
-    assert {p.table for p in delays if p.left_out} == {"QN ocv_sigma_cell_fall", "QN ocv_sigma_fall_transition"}
-    falls = [p for p in delays if p.table == "QN ocv_sigma_cell_fall"]
-    assert falls[0].written == pytest.approx(tables.Table(
-        ("input_net_transition", "total_output_net_capacitance"), ((5.0, 40.0, 320.0), (1.44, 11.52, 92.16)),
-        np.array([[1.0, 1.5, 4.0], [1.2, 1.7, 4.2], [3.0, 3.5, 6.0]])).at(*falls[0].at))
-    holds = [p for p in found if "hold_rising" in p.table]
-    assert len(holds) == 1 and holds[0].samples == pytest.approx([holds[0].base + 0.1 * k for k in range(5)])
+    assert delays and all(p.samples == pytest.approx([p.base + k for k in range(6)]) for p in delays)
+    constraints = [p for p in found if not p.table.startswith("QN")]
+    assert len(constraints) == 4
+    for p in constraints:
+        assert p.samples == pytest.approx([p.base + 0.1 * k for k in range(4)])
+    assert all(p.first_order is not None and p.projection is not None for p in found)
+
+
+def test_projection_and_first_order_against_a_hand_calculation(cfg, sample_scope, monkeypatch):
+    fake_runs(monkeypatch)
+    found = cs.corner(small(cfg), "sample", "eol_125c", CELL)
+    record = json.loads((sample_scope / "build" / "sample" / "sensitivity" / "eol_125c" / f"{CELL}.json").read_text())
+    c = netlist.prepare(cfg, CELL, "eol_125c", sample_scope / "again")
+    p = next(q for q in found if q.table == "D setup_rising ocv_sigma_rise_constraint")
+    axis = (5.0, 40.0, 320.0)
+    entry = record["constraints"]["setup_rising rise_constraint"]
+    ds, cs_ = p.at[p.variables.index(cs.DATA_SLEW)], p.at[p.variables.index(cs.CLOCK_SLEW)]
+
+    def at(values):
+        return tables.Table(("a", "b"), (axis, axis), np.asarray(values)).at(ds, cs_)
+
+    slopes = np.array([at(a) for a in entry["slopes"]])
+    draws = []
+    for k in range(4):
+        sample = defect.sample_cell({s.transistor: (s.traps, s.eta_v) for s in c.shifts}, cfg["seeds"]["root"],
+                                    CELL, "eol_125c", k)
+        draws.append([(sample[s.transistor] - s.mean_v) / s.sigma_v for s in c.shifts])
+    assert p.projection == pytest.approx(np.std(np.array(draws) @ slopes, ddof=1))
+    assert p.first_order == pytest.approx(at(entry["first_order"]))
+    assert p.closed_form_mean_shift == pytest.approx(at(entry["mean_shift"]))
+
+
+@pytest.mark.parametrize("garble", ["no transistors", "short slopes", "text"])
+def test_a_garbled_record_fails(cfg, sample_scope, monkeypatch, garble):
+    fake_runs(monkeypatch)
+    path = sample_scope / "build" / "sample" / "sensitivity" / "eol_125c" / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    if garble == "no transistors":
+        del record["transistors"]
+    elif garble == "short slopes":
+        record["delay"]["cell_fall"]["slopes"] = record["delay"]["cell_fall"]["slopes"][1:]
+    else:
+        record["constraints"]["hold_rising rise_constraint"]["first_order"][0][0] = "one"
+    path.write_text(json.dumps(record))
+    with pytest.raises(CheckError, match="sensitivity record"):
+        cs.corner(small(cfg), "sample", "eol_125c", CELL)
 
 
 def test_a_failed_sample_stops_the_check(cfg, sample_scope, monkeypatch):

@@ -122,3 +122,24 @@ def test_cell_index_with_two_tables_fails(tmp_path):
                                          'related_pin : "CLK";\n        timing_type : rising_edge;')
     with pytest.raises(kit.KitError, match="2 cell_rise tables from CLK to QN"):
         header.cell_index(write(tmp_path, text), "SCAN", output="QN", clock="CLK")
+
+
+# OPENING COMMENT
+
+def test_comment_names_the_edges_without_variation(cfg):
+    missed = {**cfg, "characterise": {**cfg["characterise"], "sigma": {
+        **cfg["characterise"]["sigma"], "left_out": ["ocv_sigma_cell_fall", "hold_rising ocv_sigma_fall_constraint"]}}}
+    lines = header.comment(missed, "eol_125c", ["DFFHQNx2_ASAP7_75t_L"], "a test")
+    edges = [line for line in lines if line.startswith("No variation in STA")]
+    assert len(edges) == 1
+    assert "hold_rising ocv_sigma_fall_constraint, ocv_sigma_cell_fall." in edges[0]
+    assert any("second order" in line for line in lines)
+
+
+def test_comment_says_every_edge_carries_sigma(cfg):
+    clean = {**cfg, "characterise": {**cfg["characterise"], "sigma": {
+        key: value for key, value in cfg["characterise"]["sigma"].items() if key != "left_out"}}}
+    lines = header.comment(clean, "eol_125c", ["DFFHQNx2_ASAP7_75t_L"], "a test")
+    assert any("every delay, transition and constraint edge carries sigma" in line for line in lines)
+    assert not any("sigma" in line for line in header.comment(clean, "tt_25c", ["DFFHQNx2_ASAP7_75t_L"], "a test")
+                   if "No LVF sigma" not in line)

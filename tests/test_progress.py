@@ -46,3 +46,24 @@ def test_planned_decks_of_a_search_row():
     assert characterise._search_decks(1, 20.0, 4.0, 0.1) == 12
     assert characterise._search_decks(4, 20.0, 4.0, 0.1) == 12 + 3 * 10
     assert characterise._search_decks(0, 20.0, 4.0, 0.1) == 0
+
+
+def test_a_long_group_prints_each_tenth():
+    stream = io.StringIO()
+    progress = Progress("lib", {"g": (20, 40)}, stream)
+    for _ in range(20):
+        with progress.job("g"):
+            pass
+    lines = stream.getvalue().splitlines()
+    assert lines[0] == "lib: g started; 0 of about 40 decks done, 0 from the cache"
+    assert lines[1] == "lib: g: 2 of 20 jobs done; 0 of about 40 decks done, 0 from the cache"
+    assert len(lines) == 1 + 9 + 1 and lines[-2].startswith("lib: g: 18 of 20 jobs done")
+
+
+def test_a_short_group_prints_only_its_start_and_end():
+    stream = io.StringIO()
+    progress = Progress("lib", {"g": (9, 9)}, stream)
+    for _ in range(9):
+        with progress.job("g"):
+            pass
+    assert len(stream.getvalue().splitlines()) == 2

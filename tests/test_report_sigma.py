@@ -1,4 +1,5 @@
 import copy
+import math
 import struct
 
 import numpy as np
@@ -8,46 +9,84 @@ from udalshift.check import CheckError
 from udalshift.report import sigma
 
 GENERATOR = "make check (python -m udalshift report sigma)"
+CELL, CORNER = "DFFHQNx2_ASAP7_75t_L", "eol_125c"
 LIB_RUNS = [
     {"date": "2026-12-19", "commit": "0000001", "decks": 1, "analyses": 1, "cached": 0, "minutes": 0.1, "jobs": 1},
     {"date": "2026-12-20", "commit": "abc1234", "decks": 9, "analyses": 9, "cached": 0, "minutes": 1.5, "jobs": 2},
 ]
+
+
+def transistor(name, model, nfin, gate, channel, sigma_mv, mean_mv, traps) -> dict:
+    return {"name": name, "netlist_name": f"X1.{name}", "model": model, "nfin": nfin, "gate": gate,
+            "channel": channel, "sigma_mv": sigma_mv, "mean_mv": mean_mv, "traps": traps,
+            "skew": 3.0 / math.sqrt(2.0 * traps), "excess_kurtosis": 6.0 / traps}
+
+
+# skews 1, 0.75 and 1.5
 TRANSISTORS = [
-    {"name": "M1", "model": "nmos_lvt", "nfin": 2, "gate": "CLK", "channel": ["VSS", "5"], "sigma_mv": 10.5,
-     "mean_mv": 28.2},
-    {"name": "M19", "model": "pmos_lvt", "nfin": 3, "gate": "8", "channel": ["VDD", "9"], "sigma_mv": 7.7,
-     "mean_mv": 56.4},
-    {"name": "M7", "model": "nmos_lvt", "nfin": 1, "gate": "D", "channel": ["VSS", "12"], "sigma_mv": 14.9,
-     "mean_mv": 28.2},
+    transistor("M1", "nmos_lvt", 2, "CLK", ["VSS", "5"], 10.5, 28.2, 4.5),
+    transistor("M19", "pmos_lvt", 3, "8", ["VDD", "9"], 7.7, 56.4, 8.0),
+    transistor("M7", "nmos_lvt", 1, "D", ["VSS", "12"], 14.9, 28.2, 2.0),
 ]
 
-# sigma patterns whose entries all differ, largest at (slew 40, load 92.16) and (D slew 160, CLK slew 10)
-DELAY_PATTERN = np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 9.0], [6.0, 7.0, 8.0]]) / 9.0
-CONSTRAINT_PATTERN = np.array([[1.0, 3.0], [4.0, 2.0]]) / 4.0
-# s_i of M1, M19, M7 at the largest point
-DELAY_S = (0.5, -0.3, 0.1)
-CONSTRAINT_S = (0.3, -0.4, 0.35)
+# slope and curvature patterns whose entries all differ, each table scaled by its own factor
+SLOPE_3 = np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 9.0], [6.0, 7.0, 8.0]]) / 9.0
+CURVE_3 = np.array([[0.9, 0.3, 0.6], [0.2, 0.8, 0.4], [0.7, 0.1, 0.5]])
+SLOPE_2 = np.array([[1.0, 3.0], [4.0, 2.0]]) / 4.0
+CURVE_2 = np.array([[0.4, 0.9], [0.7, 0.2]])
+# a_i and c_i of M1, M19, M7 where the slope pattern is 1
+DELAY_A, DELAY_C = (0.5, -0.3, 0.1), (0.05, 0.02, -0.04)
+CONSTRAINT_A, CONSTRAINT_C = (0.3, -0.4, 0.35), (-0.03, 0.06, 0.01)
+SCALE = {"cell_rise": 1.0, "cell_fall": 1.1, "rise_transition": 1.2, "fall_transition": 1.3,
+         "setup_rising rise_constraint": 1.0, "setup_rising fall_constraint": 0.9,
+         "hold_rising rise_constraint": 0.8, "hold_rising fall_constraint": 0.7}
+CONSTRAINT_SLEWS = {"setup_rising rise_constraint": [10.0, 160.0], "setup_rising fall_constraint": [20.0, 80.0],
+                    "hold_rising rise_constraint": [10.0, 40.0, 160.0], "hold_rising fall_constraint": [5.0, 160.0]}
+LEFT_OUT = ["ocv_sigma_cell_fall", "setup_rising ocv_sigma_rise_constraint"]
 
 
-def figure(s: tuple, pattern: np.ndarray, base_name: str) -> dict:
-    vectors = np.array(s)[:, None, None] * pattern[None]
-    return {"vectors": vectors.tolist(), "sigma": np.sqrt(np.sum(vectors ** 2, axis=0)).tolist(),
-            base_name: (50.0 + 10.0 * pattern).tolist()}
+def second_order(slopes, curvatures, transistors) -> list:
+    """The variance of sum a_i x_i + c_i x_i^2, term by term."""
+    rows, columns = len(slopes[0]), len(slopes[0][0])
+    out = [[0.0] * columns for _ in range(rows)]
+    for r in range(rows):
+        for c in range(columns):
+            total = 0.0
+            for i, t in enumerate(transistors):
+                a, k = slopes[i][r][c], curvatures[i][r][c]
+                total += a * a + 2 * a * k * t["skew"] + k * k * (t["excess_kurtosis"] + 2)
+            out[r][c] = math.sqrt(total)
+    return out
 
 
-def record() -> dict:
-    return {"cell": "DFFHQNx2_ASAP7_75t_L", "corner": "eol_125c", "left_out": ["ocv_sigma_cell_fall"],
+def figure(name: str, base_name: str) -> dict:
+    delay = name in sigma.DELAY
+    slope, curve = (SLOPE_3, CURVE_3) if delay or len(CONSTRAINT_SLEWS[name]) == 3 else (SLOPE_2, CURVE_2)
+    a, c = (DELAY_A, DELAY_C) if delay else (CONSTRAINT_A, CONSTRAINT_C)
+    slopes = SCALE[name] * np.array(a)[:, None, None] * slope[None]
+    curvatures = SCALE[name] * np.array(c)[:, None, None] * curve[None]
+    return {"up": (curvatures + slopes).tolist(), "down": (curvatures - slopes).tolist(),
+            "slopes": slopes.tolist(), "curvatures": curvatures.tolist(),
+            "sigma": second_order(slopes.tolist(), curvatures.tolist(), TRANSISTORS),
+            "first_order": np.sqrt(np.sum(slopes ** 2, axis=0)).tolist(),
+            "mean_shift": np.sum(curvatures, axis=0).tolist(),
+            base_name: (50.0 + 10.0 * slope + SCALE[name]).tolist()}
+
+
+def record(left_out=LEFT_OUT) -> dict:
+    return {"cell": CELL, "corner": CORNER, "left_out": list(left_out),
             "grid": {"slews_ps": [5.0, 40.0, 320.0], "loads_ff": [1.44, 11.52, 92.16],
-                     "constraint_slews_ps": [10.0, 160.0]},
+                     "constraint_slews_ps": copy.deepcopy(CONSTRAINT_SLEWS)},
             "transistors": copy.deepcopy(TRANSISTORS),
-            "delay": {f: figure(DELAY_S, DELAY_PATTERN, "base") for f in sigma.DELAY},
-            "constraints": {k: figure(CONSTRAINT_S, CONSTRAINT_PATTERN, "boundary") for k in sigma.CONSTRAINTS}}
+            "delay": {f: figure(f, "base") for f in sigma.DELAY},
+            "constraints": {k: figure(k, "boundary") for k in sigma.CONSTRAINTS}}
 
 
 def flipped(found: dict) -> dict:
     """The same record with every axis in falling order."""
     out = copy.deepcopy(found)
-    for axis in out["grid"].values():
+    grid = out["grid"]
+    for axis in [grid["slews_ps"], grid["loads_ff"]] + list(grid["constraint_slews_ps"].values()):
         axis.reverse()
     for group in ("delay", "constraints"):
         for tables in out[group].values():
@@ -56,16 +95,39 @@ def flipped(found: dict) -> dict:
     return out
 
 
-def point(table: str, error: float, standard_error: float) -> dict:
-    return {"cell": "DFFHQNx2_ASAP7_75t_L", "corner": "eol_125c", "table": table, "at": [20.0, 5.76],
-            "written": 3.0 + error, "sigma": 3.0, "standard_error": standard_error, "error": error,
-            "base": 40.0, "mean_shift": 0.12, "mean_standard_error": 0.4, "samples": 50}
+def table_name(lvf: str) -> str:
+    return f"{'D' if 'constraint' in lvf else 'QN'} {lvf}"
 
 
-def check(points=None) -> dict:
-    # the smaller error has the larger share: 0.9 / min(2, 3 * 0.25) against 1.5 / min(2, 3 * 2)
-    found = points or [point("QN ocv_sigma_cell_rise", 1.5, 2.0), point("QN ocv_sigma_cell_fall", 0.9, 0.25)]
-    return {"bound_ps": 2.0, "standard_errors": 3.0, "samples": 50, "seed_root": 20261219, "points": found,
+def point(lvf: str, written: float, measured: float, samples: int = 201, left_out=None, **changes) -> dict:
+    """A check point whose derived figures follow from written, measured and samples."""
+    standard_error = min(written, measured) / math.sqrt(2 * (samples - 1))
+    error = written - measured
+    constraint = "constraint" in lvf
+    out = {"cell": CELL, "corner": CORNER, "table": table_name(lvf),
+           "at": [40.0, 80.0] if constraint else [20.0, 5.76],
+           "written": written, "first_order": written - 0.07, "sigma": measured, "standard_error": standard_error,
+           "error": error, "ratio": written / measured, "projection": written - 0.11, "base": 40.0,
+           "mean_shift": 0.12, "mean_standard_error": 0.04, "closed_form_mean_shift": 0.09, "samples": samples,
+           "left_out": lvf in LEFT_OUT if left_out is None else left_out,
+           "within": abs(error) <= 2.0 and abs(error) <= 3.0 * standard_error}
+    out.update(changes)
+    return out
+
+
+# the largest error is not the worst: 1.5 / min(2, 3 * 1.5) is 0.75, and 1.0 / min(2, 3 * 0.3) is 1.11
+def points(left_out=LEFT_OUT) -> list:
+    special = {"ocv_sigma_cell_rise": (4.5, 3.0, 3), "ocv_sigma_rise_transition": (4.0, 3.0, 51)}
+    out = []
+    for n, lvf in enumerate(sigma.FIGURES):
+        written, measured, samples = special.get(lvf, (2.0 + 0.01 * n, 2.0, 201))
+        out.append(point(lvf, written, measured, samples, left_out=lvf in left_out))
+    return out
+
+
+def check(found=None) -> dict:
+    return {"bound_ps": 2.0, "standard_errors": 3.0, "samples": {"delay": 200, "constraint": 100},
+            "seed_root": 20261219, "lib_run": LIB_RUNS[-1], "points": points() if found is None else found,
             "runs": {"decks": 300, "analyses": 420, "cached": 0, "minutes": 12.5, "jobs": 2, "date": "2026-12-21",
                      "commit": "def5678"}}
 
@@ -86,83 +148,169 @@ def unplotted(monkeypatch):
     monkeypatch.setattr(sigma, "plot", lambda *args: None)
 
 
+# SECTIONS
+
 def test_every_section_and_the_runs(plain):
     folder, found = plain
-    for heading in ("# LVF sigma", "## Method", "## DFFHQNx2_ASAP7_75t_L at eol_125c", "### Sigma tables",
-                    "### Sensitivities", "## Against Monte Carlo"):
+    for heading in ("# LVF sigma", "## Method", f"## {CELL} at {CORNER}", "### Sigma grids", "### Sigma tables",
+                    "### Edges with no variation in STA", "### Sensitivities", "## Against Monte Carlo",
+                    f"### {CELL} at {CORNER}"):
         assert heading + "\n" in found
     assert found.startswith(f"# LVF sigma\n\nGenerated by {GENERATOR} from the sensitivities of the lib run of "
                             f"2026-12-20 at commit abc1234 and the sigma check of 2026-12-21 at commit def5678 "
                             f"(420 ngspice analyses, 12.5 min).")
-    assert "N = 50 samples" in found and "within 2 ps" in found and "3 standard errors" in found
+    for words in ("seed root 20261219", "N = 200 delay samples", "N = 100 constraint searches",
+                  "at most 2 ps and at most 3 standard errors", "skew is 3/sqrt(2 NT)",
+                  "excess kurtosis is 6/NT"):
+        assert words in found
     assert all(f"#### {name}\n" in found for name in sigma.DELAY + sigma.CONSTRAINTS)
-    assert "| M19 | 8 | VDD, 9 | pmos_lvt | 3 | 7.70 | -0.300 | 25.7% |" in found
     assert str(folder) not in found
 
 
-def test_range_is_least_and_greatest(tmp_path, unplotted):
-    largest = np.sqrt(np.sum(np.square(DELAY_S)))
-    row = f"| cell_rise | {largest / 9:.3f} | {largest:.3f} |"
+def test_grids_are_listed(tmp_path, unplotted):
+    found = text(tmp_path)
+    assert ("| cell_rise, cell_fall, rise_transition, fall_transition | clock slew 5, 40, 320 ps | "
+            "load 1.44, 11.52, 92.16 fF |") in found
+    assert "| setup_rising fall_constraint | D slew 20, 80 ps | CLK slew 20, 80 ps |" in found
+    assert "| hold_rising rise_constraint | D slew 10, 40, 160 ps | CLK slew 10, 40, 160 ps |" in found
+
+
+def expected_range(name: str) -> str:
+    table = record()["delay" if name in sigma.DELAY else "constraints"][name]
+    values, first, shift = (np.array(table[key]) for key in ("sigma", "first_order", "mean_shift"))
+    largest_shift = shift.flat[int(np.argmax(np.abs(shift)))]
+    return (f"| {sigma.lvf_name(name)} | {values.min():.3f} | {values.max():.3f} | {first.max():.3f} | "
+            f"{largest_shift:+.3f} |")
+
+
+@pytest.mark.parametrize("name, written", [("cell_rise", "written"), ("cell_fall", "left out"),
+                                           ("setup_rising rise_constraint", "left out"),
+                                           ("hold_rising rise_constraint", "written")])
+def test_range_in_both_orders(tmp_path, unplotted, name, written):
+    row = f"{expected_range(name)} {written} |"
     assert row in text(tmp_path) and row in text(tmp_path, [flipped(record())])
+
+
+def test_left_out_tables_are_named(plain):
+    _, found = plain
+    assert ("The library leaves out ocv_sigma_cell_fall and setup_rising ocv_sigma_rise_constraint. An STA tool "
+            "reads a missing LVF table as no variation") in found
+
+
+def test_every_edge_carries_sigma(tmp_path, unplotted):
+    found = text(tmp_path, [record([])], check(points([])))
+    assert f"The library writes all 8 LVF tables of {CELL} at {CORNER}, so every edge carries sigma." in found
+    assert "leaves out" not in found and "(left out)" not in found
 
 
 def test_plot_is_written(plain):
     folder, found = plain
-    name = "sensitivity_DFFHQNx2_ASAP7_75t_L_eol_125c.png"
+    name = f"sensitivity_{CELL}_{CORNER}.png"
     assert f"]({name})" in found
     data = (folder / name).read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and struct.unpack(">II", data[16:24]) == (1600, 800)
     assert b"udalshift report sigma" in data and b"abc1234" in data
 
 
+# SENSITIVITIES
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_largest_point_in_both_orders(tmp_path, unplotted, reverse):
-    assert sigma.largest(DELAY_PATTERN[::-1, ::-1] if reverse else DELAY_PATTERN) == ((1, 0) if reverse else (1, 2))
+    cell_rise = np.array(record()["delay"]["cell_rise"]["sigma"])
+    setup = np.array(record()["constraints"]["setup_rising rise_constraint"]["sigma"])
+    assert sigma.largest(cell_rise) == (1, 2) and sigma.largest(setup) == (1, 0)
     found = text(tmp_path, [flipped(record()) if reverse else record()])
-    assert "Sigma is largest at clock slew 40 ps and load 92.16 fF, where" in found
+    assert (f"Sigma is largest at clock slew 40 ps and load 92.16 fF, where the second-order sigma is "
+            f"{cell_rise[1, 2]:.3f} ps and the first-order sigma {math.sqrt(0.35):.3f} ps") in found
     assert "Sigma is largest at D slew 160 ps and CLK slew 10 ps, where" in found
 
 
-def expected_dominant(s: tuple) -> list[str]:
+def test_sensitivity_row(plain):
+    _, found = plain
+    # M19 in cell_rise at the largest point: a = -0.3, c = 0.02 * 0.4, share 0.09 / 0.35
+    assert "| M19 | 8 | VDD, 9 | pmos_lvt | 3 | 7.70 | 8 | -0.300 | +0.008 | 25.7% |" in found
+
+
+def expected_dominant(a: tuple) -> list[str]:
     names = [t["name"] for t in TRANSISTORS]
-    order = sorted(range(len(s)), key=lambda i: -abs(s[i]))
-    total, taken = sum(x * x for x in s), 0.0
+    order = sorted(range(len(a)), key=lambda i: -abs(a[i]))
+    total, taken = sum(x * x for x in a), 0.0
     for n, i in enumerate(order):
-        taken += s[i] ** 2
+        taken += a[i] ** 2
         if taken >= total / 2:
             return [names[i] for i in order[:n + 1]]
 
 
 def test_dominate_sentence(plain):
     _, found = plain
-    assert expected_dominant(DELAY_S) == ["M1"]
-    assert expected_dominant(CONSTRAINT_S) == ["M19", "M7"]
-    assert "M1 dominates, with 71% of sigma^2 at this point." in found
-    assert "M19 and M7 dominate, with 76% of sigma^2 between them at this point." in found
+    assert expected_dominant(DELAY_A) == ["M1"]
+    assert expected_dominant(CONSTRAINT_A) == ["M19", "M7"]
+    assert "M1 dominates, with 71% of sum a_i^2 at this point." in found
+    assert "M19 and M7 dominate, with 76% of sum a_i^2 between them at this point." in found
 
 
-@pytest.mark.parametrize("s, count", [((2.0, 1.0, 1.0, 1.0, 1.0), 1), ((2.0, 1.0, 1.0, 1.0, 1.01), 2),
+@pytest.mark.parametrize("a, count", [((2.0, 1.0, 1.0, 1.0, 1.0), 1), ((2.0, 1.0, 1.0, 1.0, 1.01), 2),
                                       ((1.0, 1.0, 1.0, 1.0, 2.0), 1), ((0.0, 0.0), 0)])
-def test_half_of_sigma_squared_is_enough(s, count):
-    found = sigma.dominant(np.array(s))
-    assert len(found) == count and (not found or found[0] == int(np.argmax(np.abs(s))))
+def test_half_of_the_sum_is_enough(a, count):
+    found = sigma.dominant(np.array(a))
+    assert len(found) == count and (not found or found[0] == int(np.argmax(np.abs(a))))
+
+
+# CHECK POINTS
+
+def test_point_row(plain):
+    _, found = plain
+    assert ("| QN ocv_sigma_cell_rise | 20, 5.76 | 4.500 | 4.430 | 3.000 +- 1.500 | 1.500 | 4.390 | "
+            "+0.120 +- 0.040 | +0.090 | yes |") in found
+    assert ("| QN ocv_sigma_rise_transition | 20, 5.76 | 4.000 | 3.930 | 3.000 +- 0.300 | 1.333 | 3.890 | "
+            "+0.120 +- 0.040 | +0.090 | no |") in found
+    assert "| D setup_rising ocv_sigma_rise_constraint (left out) | 40, 80 |" in found
+
+
+def test_verdict_by_table(plain):
+    _, found = plain
+    assert "| ocv_sigma_rise_transition | 1 | 0 | 20, 5.76 | 1.333 | +1.000 | 0.300 | 1.11 | fail |" in found
+    assert "| ocv_sigma_cell_rise | 1 | 1 | 20, 5.76 | 1.500 | +1.500 | 1.500 | 0.75 | pass |" in found
+    assert "| ocv_sigma_cell_fall | 1 | 1 | 20, 5.76 | 1.005 | +0.010 | 0.100 | 0.03 | left out, not judged |" \
+        in found
+    assert "| hold_rising ocv_sigma_fall_constraint | 1 | 1 | 40, 80 | 1.035 | +0.070 | 0.100 | 0.23 | pass |" \
+        in found
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_worst_point_in_both_orders(tmp_path, unplotted, reverse):
-    points = check()["points"]
-    found = text(tmp_path, found=check(points[::-1] if reverse else points))
-    assert "The worst point is QN ocv_sigma_cell_fall of DFFHQNx2_ASAP7_75t_L at eol_125c, at 20, 5.76, with an " \
-           "error of +0.900 ps, 1.20 of the tighter of its two bounds." in found
-    assert "1 of 2 points of written tables are within both bounds (2 ps and 3 standard errors), so the check " \
+    found = points()
+    found = text(tmp_path, found=check(found[::-1] if reverse else found))
+    assert (f"The worst point of a written table is QN ocv_sigma_rise_transition of {CELL} at {CORNER}, at "
+            f"20, 5.76, with w/s 1.333 and an error of +1.000 ps, 1.11 of the tighter of its two bounds.") in found
+    assert "5 of 6 points of written tables are within both bounds (2 ps and 3 standard errors), so the check " \
            "fails." in found
 
 
-@pytest.mark.parametrize("error, passed", [(2.0, True), (2.001, False)])
-def test_bound_edge(tmp_path, unplotted, error, passed):
-    found = text(tmp_path, found=check([point("QN ocv_sigma_cell_rise", error, 1.0)]))
-    assert ("Every point of a written table is within both bounds" in found) is passed
+def passing(lvf: str, written: float, measured: float, samples: int) -> list:
+    found = [point(name, 2.05, 2.0) for name in sigma.FIGURES if name != lvf]
+    return found + [point(lvf, written, measured, samples)]
 
+
+# 3 standard errors of 4/sqrt(2 * 288) is exactly 0.5 ps
+@pytest.mark.parametrize("written, measured, samples, passed", [
+    (5.0, 3.0, 2, True), (5.001, 3.0, 2, False), (4.5, 4.0, 289, True), (4.501, 4.0, 289, False)])
+def test_bound_edges(tmp_path, unplotted, written, measured, samples, passed):
+    found = text(tmp_path, found=check(passing("ocv_sigma_cell_rise", written, measured, samples)))
+    assert ("Every point of a written table is within both bounds" in found) is passed
+    assert ("| ocv_sigma_cell_rise | 1 | 1 |" in found) is passed
+
+
+def test_a_left_out_table_is_marked_and_not_judged(tmp_path, unplotted):
+    found = passing("ocv_sigma_cell_fall", 4.0, 3.0, 51)
+    found = text(tmp_path, found=check(found))
+    assert "| QN ocv_sigma_cell_fall (left out) | 20, 5.76 | 4.000 |" in found
+    assert "| ocv_sigma_cell_fall | 1 | 0 | 20, 5.76 | 1.333 | +1.000 | 0.300 | 1.11 | left out, not judged |" \
+        in found
+    assert "Every point of a written table is within both bounds" in found
+
+
+# GARBLED INPUT
 
 def without(found: dict, *path) -> dict:
     out = copy.deepcopy(found)
@@ -184,47 +332,108 @@ def replaced(found: dict, value, *path) -> dict:
 
 @pytest.mark.parametrize("records, found, message", [
     ([without(record(), "delay", "cell_fall", "sigma")], None, "delay cell_fall lacks sigma"),
+    ([without(record(), "delay", "rise_transition", "down")], None, "rise_transition lacks down"),
     ([without(record(), "constraints", "hold_rising fall_constraint")], None, "lacks hold_rising fall_constraint"),
+    ([without(record(), "constraints", "setup_rising fall_constraint", "curvatures")], None,
+     "setup_rising fall_constraint lacks curvatures"),
+    ([without(record(), "grid", "constraint_slews_ps", "hold_rising rise_constraint")], None,
+     "constraint_slews_ps lacks hold_rising rise_constraint"),
     ([without(record(), "transistors", 1, "gate")], None, "transistor 1 lacks gate"),
+    ([without(record(), "transistors", 2, "traps")], None, "transistor 2 lacks traps"),
+    ([without(record(), "left_out")], None, "lacks left_out"),
     (None, without(check(), "runs", "commit"), "runs lacks commit"),
+    (None, without(check(), "samples", "constraint"), "samples lacks constraint"),
     (None, without(check(), "points", 0, "mean_shift"), "point 0 lacks mean_shift"),
+    (None, without(check(), "points", 3, "projection"), "point 3 lacks projection"),
+    (None, without(check(), "points", 2, "within"), "point 2 lacks within"),
 ])
-def test_missing_key_fails(tmp_path, records, found, message):
+def test_missing_key_fails(tmp_path, unplotted, records, found, message):
     with pytest.raises(CheckError, match=message):
         text(tmp_path, records, found)
 
 
 @pytest.mark.parametrize("records, found, message", [
-    ([replaced(record(), "1.5", "delay", "cell_rise", "vectors", 0, 0, 0)], None, "cell_rise vectors"),
+    ([replaced(record(), "1.5", "delay", "cell_rise", "up", 0, 0, 0)], None, "cell_rise up"),
     ([replaced(record(), [[1.0, 2.0, 3.0]] * 2, "delay", "rise_transition", "base")], None, "rise_transition base"),
     ([replaced(record(), float("nan"), "constraints", "setup_rising rise_constraint", "sigma", 0, 0)], None,
      "setup_rising rise_constraint sigma"),
+    ([replaced(record(), [[0.1, 0.2], [0.3, 0.4]], "constraints", "hold_rising rise_constraint", "mean_shift")],
+     None, "hold_rising rise_constraint mean_shift is not a 3 x 3 table"),
     ([replaced(record(), "two", "transistors", 0, "nfin")], None, "transistor 0 nfin"),
+    ([replaced(record(), 0.0, "transistors", 1, "traps")], None, "transistor 1 traps is not above zero"),
+    ([replaced(record(), 1.0, "transistors", 1, "skew")], None, r"transistor 1 skew 1.0 is not 3/sqrt\(2 NT\)"),
+    ([replaced(record(), 0.8, "transistors", 2, "excess_kurtosis")], None, "transistor 2 excess_kurtosis"),
+    ([replaced(record(), [40.0, "x"], "grid", "constraint_slews_ps", "setup_rising fall_constraint")], None,
+     "constraint_slews_ps setup_rising fall_constraint"),
+    ([replaced(record(), ["ocv_sigma_cell_fall", "ocv_sigma_hold"], "left_out")], None, "names no LVF table"),
     (None, replaced(check(), "n/a", "points", 1, "error"), "point 1 error"),
+    (None, replaced(check(), float("nan"), "points", 4, "projection"), "point 4 projection"),
     (None, replaced(check(), [20.0], "points", 0, "at"), "point 0 at"),
+    (None, replaced(check(), "yes", "points", 0, "within"), "point 0 within is not true or false"),
+    (None, replaced(check(), 1, "points", 5, "left_out"), "point 5 left_out is not true or false"),
+    (None, replaced(check(), "QN ocv_sigma_cell_sideways", "points", 0, "table"), "names no LVF table"),
+    (None, replaced(check(), 200, "samples"), "samples lacks delay"),
 ])
-def test_garbled_value_fails(tmp_path, records, found, message):
+def test_garbled_value_fails(tmp_path, unplotted, records, found, message):
     with pytest.raises(CheckError, match=message):
         text(tmp_path, records, found)
 
 
+@pytest.mark.parametrize("group, name, key, index", [
+    ("delay", "cell_fall", "slopes", (1, 2, 1)), ("delay", "cell_fall", "curvatures", (0, 0, 2)),
+    ("delay", "fall_transition", "sigma", (2, 1)), ("delay", "cell_rise", "first_order", (0, 1)),
+    ("constraints", "hold_rising rise_constraint", "mean_shift", (2, 0)),
+    ("constraints", "hold_rising fall_constraint", "sigma", (1, 1))])
 @pytest.mark.parametrize("gap, fails", [(0.5e-6, False), (2e-6, True)])
-def test_sigma_against_its_vectors(tmp_path, unplotted, gap, fails):
+def test_derived_tables_against_their_formulas(tmp_path, unplotted, group, name, key, index, gap, fails):
     found = record()
-    found["delay"]["cell_fall"]["sigma"][2][1] += gap
+    place = found[group][name][key]
+    for n in index[:-1]:
+        place = place[n]
+    place[index[-1]] += gap
     if fails:
-        with pytest.raises(CheckError, match="cell_fall sigma departs"):
+        with pytest.raises(CheckError, match=f"{name} {key} departs"):
             text(tmp_path, [found])
     else:
         text(tmp_path, [found])
 
 
-def test_a_left_out_table_is_marked_and_not_judged(tmp_path, monkeypatch):
-    monkeypatch.setattr(sigma, "plot", lambda *args: None)
-    out = point("QN ocv_sigma_cell_fall", 1.9, 0.25)
-    out["left_out"] = True
-    found = text(tmp_path, found=check([point("QN ocv_sigma_cell_rise", 0.1, 0.25), out]))
-    assert "| cell_fall | " in found and "| left out |" in found
-    assert "ocv_sigma_cell_fall (left out)" in found
-    assert "The worst point is QN ocv_sigma_cell_rise" in found
-    assert "Every point of a written table is within both bounds" in found
+def test_a_first_order_sigma_is_not_written(tmp_path, unplotted):
+    found = record()
+    found["delay"]["cell_rise"]["sigma"] = found["delay"]["cell_rise"]["first_order"]
+    with pytest.raises(CheckError, match="cell_rise sigma departs from the second-order sigma"):
+        text(tmp_path, [found])
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("error", 1.6, r"error departs from written - sigma"),
+    ("ratio", 1.4, r"ratio 1.4 is not written/sigma"),
+    ("standard_error", 1.0, r"standard_error departs from min\(written, sigma\)"),
+])
+def test_point_figures_against_their_formulas(tmp_path, unplotted, key, value, message):
+    with pytest.raises(CheckError, match=f"point 0 {message}"):
+        text(tmp_path, found=replaced(check(), value, "points", 0, key))
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_within_must_follow_the_rule(tmp_path, unplotted, index):
+    found = check()
+    found["points"][index]["within"] = not found["points"][index]["within"]
+    with pytest.raises(CheckError, match=f"point {index} .* says within is"):
+        text(tmp_path, found=found)
+
+
+def test_points_must_match_the_records(tmp_path, unplotted):
+    with pytest.raises(CheckError, match="DFFHQNx1_ASAP7_75t_L at eol_125c, which has no sensitivity record"):
+        text(tmp_path, found=check(points() + [point("ocv_sigma_cell_rise", 2.05, 2.0, cell="DFFHQNx1_ASAP7_75t_L")]))
+    with pytest.raises(CheckError, match="ocv_sigma_cell_fall of .* is marked written"):
+        text(tmp_path, found=replaced(check(), False, "points", 1, "left_out"))
+    missing = [p for p in points() if p["table"] != "D hold_rising ocv_sigma_fall_constraint"]
+    with pytest.raises(CheckError, match="no point of hold_rising ocv_sigma_fall_constraint .* which the library "
+                                         "writes"):
+        text(tmp_path, found=check(missing))
+
+
+def test_a_left_out_table_needs_no_point(tmp_path, unplotted):
+    found = text(tmp_path, found=check([p for p in points() if p["table"] != "QN ocv_sigma_cell_fall"]))
+    assert "| ocv_sigma_cell_fall | 0 | - | - | - | - | - | - | left out, no check point |" in found

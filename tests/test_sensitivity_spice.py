@@ -18,13 +18,15 @@ def record() -> dict:
     return json.loads(RECORD.read_text())
 
 
-def moved(cfg, name: str):
-    """The mean-shift corner, and the same with one transistor one sigma above its mean shift."""
+def moved(cfg, name: str, sign: float = 1.0):
+    """The mean-shift corner, and the same with one transistor one sigma above (or below) its mean
+    shift."""
     c = netlist.prepare(cfg, CELL, "eol_125c", kit.ROOT / "build" / "sample")
     shifts = {s.transistor: s.mean_v for s in c.shifts}
     one = next(s for s in c.shifts if s.transistor == name)
-    return c, netlist.variant(c, shifts | {name: one.mean_v + one.sigma_v}, f"test_{name}",
-                              f"{name} one sigma up, for tests/test_sensitivity_spice.py")
+    where = "up" if sign > 0 else "down"
+    return c, netlist.variant(c, shifts | {name: one.mean_v + sign * one.sigma_v}, f"test_{name}_{where}",
+                              f"{name} one sigma {where}, for tests/test_sensitivity_spice.py")
 
 
 def test_output_pull_up_slows_the_rising_output(cfg, record, local_build):
@@ -38,7 +40,7 @@ def test_output_pull_up_slows_the_rising_output(cfg, record, local_build):
     base, up = moved(cfg, "M24")
     direct = {f: delay.row(up, cfg, slew, [load])[f][0] - delay.row(base, cfg, slew, [load])[f][0]
               for f in ("cell_rise", "cell_fall")}
-    product = {f: record["delay"][f]["vectors"][at][0][1] for f in ("cell_rise", "cell_fall")}
+    product = {f: record["delay"][f]["up"][at][0][1] for f in ("cell_rise", "cell_fall")}
 
     assert direct["cell_rise"] > 0.2 and product["cell_rise"] > 0.2
     assert product["cell_rise"] == pytest.approx(direct["cell_rise"], rel=0.1)
@@ -48,19 +50,25 @@ def test_output_pull_up_slows_the_rising_output(cfg, record, local_build):
 
 def test_constraint_shift_against_a_direct_search(cfg, record, local_build):
     # hold_rising rise_constraint at D slew 5 ps and CLK slew 320 ps, for the transistor with the
-    # largest sensitivity there; the direct searches go to 0.01 ps
+    # largest slope there, one sigma up and one down; the direct searches go to 0.01 ps
     table = record["constraints"]["hold_rising rise_constraint"]
-    vectors = np.array(table["vectors"])[:, 0, 1]
-    at = int(np.argmax(np.abs(vectors)))
+    axis = record["grid"]["constraint_slews_ps"]["hold_rising rise_constraint"]
+    slopes = np.array(table["slopes"])[:, 0, -1]
+    at = int(np.argmax(np.abs(slopes)))
     name = record["transistors"][at]["netlist_name"]
-    d_slew, clk_slew = record["grid"]["constraint_slews_ps"][0], record["grid"]["constraint_slews_ps"][1]
+    d_slew, clk_slew = axis[0], axis[-1]
     kind = next(k for k in constraint.KINDS if (k.timing_type, k.constraint) == ("hold_rising", "rise_constraint"))
     fine = {**cfg, "characterise": {**cfg["characterise"], "resolution_ps": 0.01}}
+    start, load = table["boundary"][0][-1], min(record["grid"]["loads_ff"])
     base, up = moved(cfg, name)
-    start, load = table["boundary"][0][1], min(record["grid"]["loads_ff"])
+    _, down = moved(cfg, name, -1.0)
     x0 = constraint.point(base, fine, kind, d_slew, clk_slew, start, 1.0, load)
-    x1 = constraint.point(up, fine, kind, d_slew, clk_slew, start + vectors[at], 1.0, load)
+    changes = {"up": table["up"][at][0][-1], "down": table["down"][at][0][-1]}
+    x_up = constraint.point(up, fine, kind, d_slew, clk_slew, start + changes["up"], 1.0, load)
+    x_down = constraint.point(down, fine, kind, d_slew, clk_slew, start + changes["down"], 1.0, load)
 
-    assert abs(x1 - x0) > 0.5
-    assert np.sign(vectors[at]) == np.sign(x1 - x0)
-    assert vectors[at] == pytest.approx(x1 - x0, rel=0.2)
+    assert abs(x_up - x0) > 0.5 and abs(x_down - x0) > 0.5
+    assert np.sign(changes["up"]) == np.sign(x_up - x0) == -np.sign(x_down - x0)
+    assert changes["up"] == pytest.approx(x_up - x0, rel=0.2)
+    assert changes["down"] == pytest.approx(x_down - x0, rel=0.2)
+    assert slopes[at] == pytest.approx((x_up - x_down) / 2, rel=0.2)

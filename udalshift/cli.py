@@ -214,10 +214,16 @@ def check_sigma(scope: str) -> int:
             for p in points:
                 mark = " (left out of the library)" if p.left_out else ""
                 print(f"check sigma {cell} {corner} {p.table}{mark} at {tuple(round(x, 2) for x in p.at)}: "
-                      f"written {p.written:.3f} ps, Monte Carlo {p.sigma:.3f} +- {p.standard_error:.3f} ps "
-                      f"({len(p.samples)} samples), error {p.error:+.3f} ps; mean shift "
-                      f"{p.mean_shift:+.3f} +- {p.mean_standard_error:.3f} ps")
+                      f"written {p.written:.3f} ps (first order {p.first_order:.3f}), Monte Carlo "
+                      f"{p.sigma:.3f} ps ({len(p.samples)} samples), w/s {p.ratio:.3f}, error {p.error:+.3f} "
+                      f"+- {p.standard_error:.3f} ps; projection {p.projection:.3f} ps; mean shift "
+                      f"{p.mean_shift:+.3f} +- {p.mean_standard_error:.3f} ps, closed form "
+                      f"{p.closed_form_mean_shift:+.3f} ps")
             v = sigma.verdict(points, bound, errors)
+            for table, (w, worst_share, ok) in v["tables"].items():
+                print(f"check sigma {cell} {corner} {table}: {'within' if ok else 'MISSED'}; worst w/s "
+                      f"{w.ratio:.3f} at {tuple(round(x, 2) for x in w.at)}, error {w.error:+.3f} ps, "
+                      f"standard error {w.standard_error:.3f} ps, {worst_share:.2f} of its bound")
             if v["left_out_within"]:
                 raise CheckError(f"{', '.join(v['left_out_within'])} of {cell} {corner} is within at every "
                                  f"point: take it off characterise.sigma.left_out and signoff/pending")
@@ -228,16 +234,21 @@ def check_sigma(scope: str) -> int:
                   f"{v['worst_share']:.2f} of its bound")
             failed += not v["pass"]
             found += [dict(cell=cell, corner=corner, table=p.table, at=list(p.at), written=p.written,
-                           sigma=p.sigma, standard_error=p.standard_error, error=p.error,
-                           base=p.base, mean_shift=p.mean_shift, mean_standard_error=p.mean_standard_error,
-                           samples=len(p.samples), left_out=p.left_out) for p in points]
+                           first_order=p.first_order, sigma=p.sigma, standard_error=p.standard_error,
+                           error=p.error, ratio=p.ratio, projection=p.projection, base=p.base,
+                           mean_shift=p.mean_shift, mean_standard_error=p.mean_standard_error,
+                           closed_form_mean_shift=p.closed_form_mean_shift, samples=len(p.samples),
+                           left_out=p.left_out,
+                           within=sigma.within(p.error, p.standard_error, bound, errors)) for p in points]
     if not checked:
         raise CheckError(f"scope {scope} has no shifted corner: no sigma to check")
     from .report import build as build_report
 
     lib_runs = build_report.runs(ROOT / "build" / scope / "run.json")
     write_result(scope, "sigma", {"bound_ps": bound, "standard_errors": errors,
-                                  "samples": settings["samples"], "seed_root": cfg["seeds"]["root"],
+                                  "samples": {"delay": settings["delay_samples"],
+                                              "constraint": settings["constraint_samples"]},
+                                  "seed_root": cfg["seeds"]["root"],
                                   "lib_run": lib_runs[-1] if lib_runs else None,
                                   "points": found}, start)
     return 1 if failed else 0

@@ -111,9 +111,8 @@ CHARACTERISE = {"constraint_slews_ps": numbers(above=0, rising=True), "pushout":
                 "long_offset_ps": number(above=0), "resolution_ps": number(above=0),
                 "max_widenings": count(0), "max_trials": count(1), "tmax_ps": number(above=0),
                 "grown": dict,
-                "sigma": {"delay_slews_ps": numbers(above=0, rising=True),
-                          "delay_loads_ff": numbers(above=0, rising=True),
-                          "constraint_slews_ps": numbers(above=0, rising=True), "left_out": names}}
+                "sigma": {"constraint_slews_ps": numbers(above=0, rising=True), "grown": dict,
+                          "left_out": names}}
 CHECKS = {
     "constraints": {"bound_ps": number(above=0)},
     "paths": {"bound_pct": number(above=0), "design": text, "clock_slew_ps": number(above=0),
@@ -123,8 +122,8 @@ CHECKS = {
     "shift": {"cell": text, "samples": count(2000), "p_min": number(above=0), "mean_se": number(above=0),
               "cases": tables},
     "gate_source": {"nfin": count(1), "temp": number(above=ABSOLUTE_ZERO_C), "shift_mv": number(above=0)},
-    "sigma": {"samples": count(2), "bound_ps": number(above=0), "standard_errors": number(above=0),
-              "step_ps": number(above=0)},
+    "sigma": {"delay_samples": count(2), "constraint_samples": count(2), "bound_ps": number(above=0),
+              "standard_errors": number(above=0), "step_ps": number(above=0)},
 }
 CASE = {"polarity": text, "nfin": count(1), "area_power": number(least=0), "seed": count(0)}
 CASE_OPTIONAL = {"not_per_cm2": number(above=0)}
@@ -135,7 +134,7 @@ DEVICE = {"models": names, "nfins": counts(1), "temps": numbers(above=ABSOLUTE_Z
 TOP = {"kit": KIT, "supply": {"vdd": number(above=0)}, "corners": dict, "scopes": dict,
        "shift": SHIFT, "characterise": CHARACTERISE, "device": DEVICE, "seeds": {"root": count(0)},
        "checks": CHECKS}
-OPTIONAL = {"characterise.grown", "characterise.sigma.left_out"}
+OPTIONAL = {"characterise.grown", "characterise.sigma.left_out", "characterise.sigma.grown"}
 FLAVOURS = ("L", "R", "SL")
 
 

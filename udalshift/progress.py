@@ -6,6 +6,10 @@ import threading
 
 from . import spice
 
+# A group of at least this many jobs also prints a line at each tenth of them, so that a long group
+# is not silent for minutes.
+STEPS = 10
+
 
 class Progress:
     """Lines on stderr as each group of jobs (a cell, corner and measurement) starts and ends, with
@@ -15,6 +19,7 @@ class Progress:
     def __init__(self, title: str, groups: dict[str, tuple[int, int]], stream=None):
         self.title = title
         self.left = {group: jobs for group, (jobs, _) in groups.items()}
+        self.jobs = dict(self.left)
         self.planned = sum(decks for _, decks in groups.values())
         self.counts = {group: {} for group in groups}
         self.stream = stream or sys.stderr
@@ -39,6 +44,9 @@ class Progress:
             yield
         with self._lock:
             self.left[group] -= 1
+            jobs, done = self.jobs[group], self.jobs[group] - self.left[group]
+            if jobs >= STEPS and 0 < self.left[group] and done * STEPS // jobs > (done - 1) * STEPS // jobs:
+                self._print(f"{group}: {done} of {jobs} jobs done; {self._done()}")
             if self.left[group] == 0:
                 own = self.counts[group]
                 self._print(f"{group} done, {own.get('decks', 0)} decks run and "

@@ -145,13 +145,14 @@ def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
             continue
         g = sensitivity.grid(cfg, p.slews, p.loads, m.constraint_index)
         group = f"{p.cell} {name} sensitivity"
-        kinds = sensitivity.measured_kinds(cfg)
-        jobs = 1 + len(sensitivity.constraint_points(g, kinds)) + 3 * len(c.shifts)
+        moves = 2 * len(c.shifts)
+        searched = len(sensitivity.searched_points(m, g))
+        jobs = moves + 1 + searched + len(sensitivity.constraint_points(g)) + 1 + 2 * moves
         found = sensitivity.run(cfg, c, m, g, p.cload, Progress(
-            "udalshift lib", {group: (jobs, sensitivity.planned_decks(len(c.shifts), g, kinds))}))
+            "udalshift lib", {group: (jobs, sensitivity.planned_decks(len(c.shifts), g, searched))}))
         sigma, missed = found.sigma(), sensitivity.left_out(cfg)
         m.sigma = {key: sigma[key] for key in sigma if sensitivity.lvf_name(key) not in missed}
         m.sigma_index = {key: ((g.slews, g.loads) if key in delay.FIGURES
-                               else (g.constraint_slews, g.constraint_slews)) for key in m.sigma}
+                               else (g.constraint_slews[" ".join(key)],) * 2) for key in m.sigma}
         m.sensitivity = found.record(missed)
     return models

@@ -24,7 +24,7 @@ class CellModel:
     pin_power: dict = field(default_factory=dict)     # pin -> {rise_power, fall_power} (fJ)
     shifts: list = field(default_factory=list)        # netlist.Shift per transistor; empty at a kit corner
     # LVF at a shifted corner: cell_rise, cell_fall, rise_transition, fall_transition and
-    # (timing_type, rise|fall_constraint) -> first-order sigma (ps), on sigma_index's axes
+    # (timing_type, rise|fall_constraint) -> second-order sigma (ps), on sigma_index's axes
     sigma: dict = field(default_factory=dict)
     sigma_index: dict = field(default_factory=dict)   # the same keys -> (index_1, index_2)
     sensitivity: dict = field(default_factory=dict)   # udalshift.cell.sensitivity's record

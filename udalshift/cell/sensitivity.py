@@ -8,6 +8,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import kit, pool, spice
+from ..liberty.tables import Table
+from ..shift import defect
 from ..progress import Progress
 from . import constraint, delay, netlist
 from .model import CellModel
@@ -20,11 +22,14 @@ LADDER_PS = (0.0, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 # one moves sigma by under 0.5% even if it is 40% off.
 MARGIN_PS = 0.5
 REFINE_SHARE = 0.1
-# A trial whose output stays is run again further from the clock, at most this many times.
-STEPS = 4
+# A trial that cannot be read back runs again at most this many times.
+STEPS = 6
 # The curve is extended above its top (x below the boundary) by its first interval's slope for at
 # most this far.
 EXTEND_PS = 1.0
+# A reading on the last quarter of the curve's fall is too flat to read back: a transistor that
+# moves the boundary nearer the clock puts its trial there, and it runs again nearer the clock.
+FLAT_SHARE = 0.25
 
 
 class SensitivityError(spice.SimulationError):
@@ -34,10 +39,10 @@ class SensitivityError(spice.SimulationError):
 
 @dataclass(frozen=True)
 class Grid:
-    """The sigma grid of a cell: a sub-grid of its delay index, and of every constraint index."""
+    """The sigma grid of a cell: the delay index itself, and a grid per constraint table."""
     slews: tuple                # delay index_1, clock slew (ps)
     loads: tuple                # delay index_2 (fF)
-    constraint_slews: tuple     # both axes of every constraint sigma table (ps)
+    constraint_slews: dict      # constraint table ("setup_rising rise_constraint") -> both axes (ps)
 
 
 def lvf_name(key) -> str:
@@ -61,19 +66,31 @@ def left_out(cfg: dict) -> set:
 
 
 def grid(cfg: dict, slews: list, loads: list, constraint_index: dict) -> Grid:
+    """Delay sigma on the delay index; constraint sigma on [characterise.sigma] constraint_slews_ps,
+    with the slews that [characterise.sigma.grown] adds to a table on both axes. A constraint grid
+    must lie inside the range of its table's own index."""
     settings = cfg["characterise"]["sigma"]
-    wanted = {"delay_slews_ps": (settings["delay_slews_ps"], slews, "the delay slew index"),
-              "delay_loads_ff": (settings["delay_loads_ff"], loads, "the delay load index")}
-    for key, index in constraint_index.items():
-        wanted[f"constraint_slews_ps ({' '.join(key)})"] = (settings["constraint_slews_ps"], index,
-                                                             f"the {' '.join(key)} index")
-    for name, (sub, index, what) in wanted.items():
-        if not set(float(x) for x in sub) <= set(float(x) for x in index):
-            raise kit.KitError(f"characterise.sigma {name} {list(sub)} is not a sub-grid of {what} "
-                               f"{list(index)}")
-    return Grid(tuple(float(x) for x in settings["delay_slews_ps"]),
-                tuple(float(x) for x in settings["delay_loads_ff"]),
-                tuple(float(x) for x in settings["constraint_slews_ps"]))
+    base = sorted(float(x) for x in settings["constraint_slews_ps"])
+    grown = settings.get("grown", {})
+    tables = {" ".join(key): list(index) for key, index in constraint_index.items()}
+    unknown = sorted(set(grown) - set(tables))
+    if unknown:
+        raise kit.KitError(f"[characterise.sigma.grown] names no constraint table: {unknown}")
+
+    for table, extra in grown.items():
+        if not (isinstance(extra, list) and extra and all(defect.number(x) and x > 0 for x in extra)):
+            raise kit.KitError(f"[characterise.sigma.grown] {table} must be a list of positive numbers, "
+                               f"not {extra!r}")
+
+    out = {}
+    for table, index in tables.items():
+        axis = sorted(set(base) | {float(x) for x in grown.get(table, [])})
+        if len(axis) < 2:
+            raise kit.KitError(f"the {table} sigma grid {axis} has fewer than two slews")
+        if axis[0] < min(index) or axis[-1] > max(index):
+            raise kit.KitError(f"the {table} sigma grid {axis} leaves its index {index}")
+        out[table] = tuple(axis)
+    return Grid(tuple(float(x) for x in slews), tuple(float(x) for x in loads), out)
 
 
 # PUSH-OUT CURVE
@@ -105,12 +122,16 @@ class Curve:
             raise SensitivityError(f"clock-to-output {tuple(t)} falls over fewer than three offsets")
         return cls(tuple(offsets[:end]), tuple(t[:end]))
 
-    def reads(self, t_ps: float) -> bool:
-        """Whether offset_at can read t_ps back."""
+    def side(self, t_ps: float) -> int:
+        """Where a clock-to-output t_ps lies for reading back: 0 on the steep part, +1 above the
+        curve's top and its extension (the trial sits too near the clock), -1 on the last quarter of
+        its fall, where the curve is too flat to read back well (the trial sits too far out)."""
         x, t = np.asarray(self.offsets), np.asarray(self.clock_to_out)
-        if t_ps < t[-1]:
-            return False
-        return t_ps <= t[0] or (t_ps - t[0]) / ((t[0] - t[1]) / (x[1] - x[0])) <= EXTEND_PS
+        if t_ps < t[-1] + FLAT_SHARE * (t[0] - t[-1]):
+            return -1
+        if t_ps <= t[0] or (t_ps - t[0]) / ((t[0] - t[1]) / (x[1] - x[0])) <= EXTEND_PS:
+            return 0
+        return 1
 
     def offset_at(self, t_ps: float) -> float:
         """The offset at which the curve reaches clock-to-output t_ps."""
@@ -142,67 +163,105 @@ def boundary_shift(curve: Curve, long_ps: float, pushout: float, change_long: fl
     return s + curve.offset_at(threshold + pushout * change_long) - curve.offset_at(threshold)
 
 
-def sigma(vectors: np.ndarray) -> np.ndarray:
-    """sqrt(sum over transistors of s_i^2); vectors is [transistor][...]."""
-    v = np.asarray(vectors, dtype=float)
+# SECOND-ORDER SIGMA
+
+def _finite(values, what: str) -> np.ndarray:
+    v = np.asarray(values, dtype=float)
     if v.ndim < 1 or v.shape[0] == 0 or not np.all(np.isfinite(v)):
-        raise SensitivityError("sigma needs a finite sensitivity of at least one transistor")
-    return np.sqrt(np.sum(v * v, axis=0))
+        raise SensitivityError(f"{what} needs a finite value of at least one transistor")
+    return v
+
+
+def first_order(slopes) -> np.ndarray:
+    """sqrt(sum over transistors of a_i^2); slopes is [transistor][...]."""
+    a = _finite(slopes, "first-order sigma")
+    return np.sqrt(np.sum(a * a, axis=0))
+
+
+def second_order(slopes, curvatures, skews, kurtoses) -> np.ndarray:
+    """The standard deviation of m(mu) + sum_i (a_i x_i + c_i x_i^2) over independent x_i of zero
+    mean, unit variance, skew g_i and excess kurtosis k_i: sqrt(sum_i a_i^2 + 2 a_i c_i g_i +
+    c_i^2 (k_i + 2)). Slopes and curvatures are [transistor][...], skews and kurtoses one a
+    transistor."""
+    a = _finite(slopes, "second-order sigma")
+    c = _finite(curvatures, "second-order sigma")
+    if a.shape != c.shape:
+        raise SensitivityError(f"slopes {a.shape} and curvatures {c.shape} differ in shape")
+    shape = (a.shape[0],) + (1,) * (a.ndim - 1)
+    g = _finite(skews, "the skew of each transistor")
+    k = _finite(kurtoses, "the excess kurtosis of each transistor")
+    if g.shape != (a.shape[0],) or k.shape != (a.shape[0],):
+        raise SensitivityError(f"{a.shape[0]} transistors need a skew and a kurtosis each")
+    g, k = g.reshape(shape), k.reshape(shape)
+    return np.sqrt(np.sum(a * a + 2 * a * c * g + c * c * (k + 2), axis=0))
+
+
+def mean_shift(curvatures) -> np.ndarray:
+    """E[m] - m(mu) of the same quadratic, sum of c_i."""
+    return np.sum(_finite(curvatures, "the mean shift"), axis=0)
 
 
 # RUN
 
+DIRECTIONS = (("up", 1.0), ("down", -1.0))
+
+
 @dataclass
 class Sensitivity:
-    """Sensitivities (ps per sigma) of one cell at one shifted corner, and their sigma."""
+    """Changes of every figure (ps) of one cell at one shifted corner, with each transistor alone
+    one sigma above (up) and below (down) its mean shift."""
     cell: str
     corner: str
     grid: Grid
-    transistors: list           # {name, gate, channel (the .cdl's), netlist_name, model, nfin, sigma_mv, mean_mv}
-    delay: dict                 # figure -> [transistor][slew][load]
-    constraints: dict           # (timing_type, constraint) -> [transistor][d slew][clk slew]
-    base_delay: dict            # figure -> [slew][load] on the mean-shift netlist
-    boundaries: dict            # (timing_type, constraint) -> [d slew][clk slew]
+    transistors: list           # {name, gate, channel (the .cdl's), netlist_name, model, nfin, sigma_mv, mean_mv, traps, skew, excess_kurtosis}
+    up: dict                    # figure or (timing_type, constraint) -> [transistor][row][column]
+    down: dict
+    base: dict                  # figure -> [slew][load] on the mean-shift netlist, constraint -> boundary
+
+    def slopes(self, key) -> np.ndarray:
+        return (np.asarray(self.up[key]) - np.asarray(self.down[key])) / 2
+
+    def curvatures(self, key) -> np.ndarray:
+        return (np.asarray(self.up[key]) + np.asarray(self.down[key])) / 2
 
     def sigma(self) -> dict:
-        out = {figure: sigma(v) for figure, v in self.delay.items()}
-        out.update({key: sigma(v) for key, v in self.constraints.items()})
-        return out
+        """The second-order sigma of every figure, which the library writes."""
+        skews = [t["skew"] for t in self.transistors]
+        kurtoses = [t["excess_kurtosis"] for t in self.transistors]
+        return {key: second_order(self.slopes(key), self.curvatures(key), skews, kurtoses) for key in self.up}
 
     def record(self, left_out: set = frozenset()) -> dict:
         """Everything, as JSON-ready lists, for the report and the check."""
-        def table(v):
-            return np.asarray(v).tolist()
         sig = self.sigma()
+
+        def entry(key) -> dict:
+            return {"up": np.asarray(self.up[key]).tolist(), "down": np.asarray(self.down[key]).tolist(),
+                    "slopes": self.slopes(key).tolist(), "curvatures": self.curvatures(key).tolist(),
+                    "sigma": sig[key].tolist(), "first_order": first_order(self.slopes(key)).tolist(),
+                    "mean_shift": mean_shift(self.curvatures(key)).tolist()}
+
+        delays = {f: entry(f) | {"base": np.asarray(self.base[f]).tolist()} for f in delay.FIGURES}
+        constraints = {" ".join(k): entry(k) | {"boundary": np.asarray(self.base[k]).tolist()}
+                       for k in self.up if isinstance(k, tuple)}
         return {
             "cell": self.cell, "corner": self.corner, "left_out": sorted(left_out),
             "grid": {"slews_ps": list(self.grid.slews), "loads_ff": list(self.grid.loads),
-                     "constraint_slews_ps": list(self.grid.constraint_slews)},
-            "transistors": self.transistors,
-            "delay": {f: {"vectors": table(v), "sigma": table(sig[f]), "base": table(self.base_delay[f])}
-                      for f, v in self.delay.items()},
-            "constraints": {" ".join(k): {"vectors": table(v), "sigma": table(sig[k]),
-                                          "boundary": table(self.boundaries[k])}
-                            for k, v in self.constraints.items()},
+                     "constraint_slews_ps": {t: list(v) for t, v in self.grid.constraint_slews.items()}},
+            "transistors": self.transistors, "delay": delays, "constraints": constraints,
         }
 
 
-def measured_kinds(cfg: dict) -> list:
-    """The constraint tables whose sensitivities a run measures: those the library writes. A table
-    left out waits for a finer grid (signoff/pending), so CI spends no time on it."""
-    missed = left_out(cfg)
-    return [k for k in constraint.KINDS if lvf_name((k.timing_type, k.constraint)) not in missed]
+def constraint_points(g: Grid, kinds=constraint.KINDS) -> list:
+    return [(kind, ds, cs) for kind in kinds for ds in g.constraint_slews[kind.table]
+            for cs in g.constraint_slews[kind.table]]
 
 
-def constraint_points(g: Grid, kinds: list = constraint.KINDS):
-    return [(kind, ds, cs) for kind in kinds for ds in g.constraint_slews for cs in g.constraint_slews]
-
-
-def planned_decks(transistors: int, g: Grid, kinds: list = constraint.KINDS) -> int:
-    """Decks of one cell's sensitivity with no trial run again: the base's delay deck and a curve
-    deck per constraint point, then a delay deck and two constraint decks per transistor (the
-    second only for a transistor with a first estimate to refine)."""
-    return 1 + len(constraint_points(g, kinds)) + 3 * transistors
+def planned_decks(transistors: int, g: Grid, searched: int = 0) -> int:
+    """Decks of one cell's sensitivity with no trial run again: the base's delay deck, a search per
+    constraint point off its table's index (about 9 decks each), a curve deck per constraint point,
+    then per transistor and direction a delay deck and two constraint decks (the second only for a
+    move with a first estimate to refine)."""
+    return 1 + 9 * searched + len(constraint_points(g)) + 2 * 3 * transistors
 
 
 def reach(curve: Curve) -> float:
@@ -213,71 +272,107 @@ def reach(curve: Curve) -> float:
 
 
 def stepped(c: netlist.Corner, cfg: dict, wanted: list[tuple[constraint.Offset, float]],
-            cload_ff: float, readable=lambda n, value: True) -> list[tuple[float, float]]:
-    """(offset, clock-to-output) of each (Offset, step): where the output stays at its first rail,
-    or its clock-to-output is too slow for readable(n, value) to read back, the trial runs again
-    further from the clock, by the step and then twice the last move each time, at most STEPS times,
-    a deck a round."""
+            cload_ff: float, side=lambda n, value: 0) -> list[tuple[float, float]]:
+    """(offset, clock-to-output) of each (Offset, step), a deck a round. A trial whose output stays
+    at its first rail, or whose clock-to-output side(n, value) finds too slow to read back, runs
+    again further from the clock; one that side finds on the flat tail runs again nearer to it. It
+    moves by the step and then twice the last move until a trial on the other side is known, and
+    then half way between the two, at most STEPS times."""
     found: list = [None] * len(wanted)
     todo = list(range(len(wanted)))
     offsets = [o for o, _ in wanted]
-    for round_ in range(STEPS + 1):
+    steps = [step for _, step in wanted]
+    nearer: list = [None] * len(wanted)     # the largest offset found too near the clock
+    farther: list = [None] * len(wanted)    # the least offset found too far from it
+    for _ in range(STEPS + 1):
         values = constraint.clock_to_out(c, cfg, [offsets[n] for n in todo], cload_ff, may_stay=True)
         left = []
         for n, value in zip(todo, values):
-            if value is None or not readable(n, value):
-                o, step = offsets[n], wanted[n][1] * 2 ** round_
-                offsets[n] = constraint.Offset(o.kind, o.d_slew, o.clk_slew, o.x_ps + step)
-                left.append(n)
-            else:
+            where = 1 if value is None else side(n, value)
+            if where == 0:
                 found[n] = (offsets[n].x_ps, value)
+                continue
+
+            # next offset
+            o = offsets[n]
+            if where > 0:
+                nearer[n] = o.x_ps if nearer[n] is None else max(nearer[n], o.x_ps)
+            else:
+                farther[n] = o.x_ps if farther[n] is None else min(farther[n], o.x_ps)
+            if nearer[n] is not None and farther[n] is not None:
+                x = 0.5 * (nearer[n] + farther[n])
+            else:
+                x = o.x_ps + where * steps[n]
+                steps[n] *= 2
+            offsets[n] = constraint.Offset(o.kind, o.d_slew, o.clk_slew, x)
+            left.append(n)
         todo = left
         if not todo:
             return found
     o = offsets[todo[0]]
     raise SensitivityError(f"{c.cell.name} {c.name} {o.kind.table} at slews {o.d_slew}, {o.clk_slew} ps: "
-                           f"the output stays, or switches too late to read back, up to offset "
-                           f"{o.x_ps:.3f} ps")
+                           f"no offset up to the last tried, {o.x_ps:.3f} ps, where the output switches "
+                           f"on the steep part of the push-out curve")
+
+
+def searched_points(model: CellModel, g: Grid) -> list:
+    """The constraint points of the sigma grid that their table's own index does not hold."""
+    def on_index(kind, ds, cs) -> bool:
+        index = model.constraint_index[(kind.timing_type, kind.constraint)]
+        return ds in index and cs in index
+    return [p for p in constraint_points(g) if not on_index(*p)]
 
 
 def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float,
         progress: Progress | None = None) -> Sensitivity:
-    """s_i = m(mu + sigma_i e_i) - m(mu) of every figure at every point of the grid: the change
-    when transistor i alone moves one sigma above its mean shift. A delay is the difference of two
-    decks. A constraint's boundary is read from the transistor's clock-to-output near it against
-    the mean-shift netlist's push-out curve (boundary_shift), with no search per transistor."""
+    """m(mu + sigma_i e_i) - m(mu) and m(mu - sigma_i e_i) - m(mu) of every figure at every point of
+    the grid: the change when transistor i alone moves one sigma above or below its mean shift. A
+    delay is the difference of two decks. A constraint's boundary is read from the transistor's
+    clock-to-output near it against the mean-shift netlist's push-out curve (boundary_shift), with
+    no search per transistor."""
     if not c.shifted or not c.shifts:
         raise kit.KitError(f"{c.cell.name} {c.name}: sensitivities need a shifted corner")
     pushout = float(cfg["characterise"]["pushout"])
     long_offset = float(cfg["characterise"]["long_offset_ps"])
-    kinds = measured_kinds(cfg)
-    points = constraint_points(g, kinds)
+    points = constraint_points(g)
     names = [s.transistor for s in c.shifts]
+    moves = [(t, d) for t in names for d, _ in DIRECTIONS]
     group = f"{c.cell.name} {c.name} sensitivity"
-    # the long-offset trial of the first measured table of each output edge stands for every table
-    # of that edge at a clock slew
+
+    # the long-offset trial of the first table of each output edge stands for every table of that
+    # edge at a clock slew
     long_kind = {}
-    for kind in kinds:
+    for kind in constraint.KINDS:
         long_kind.setdefault(kind.out_edge, kind)
-    edges = [(edge, cs) for edge in long_kind for cs in g.constraint_slews]
+    long_slews = sorted({cs for _, _, cs in points})
+    long_d_slew = min(ds for _, ds, _ in points)
+    edges = [(edge, cs) for edge in long_kind for cs in long_slews]
+    longs_at = [constraint.Offset(long_kind[e], long_d_slew, cs, long_offset) for e, cs in edges]
 
     def counted():
         return progress.job(group) if progress else contextlib.nullcontext()
 
-    # the boundary of each point, from the characterised table
-    def boundary(kind, ds, cs) -> float:
-        key = (kind.timing_type, kind.constraint)
-        index = list(model.constraint_index[key])
-        return float(model.constraints[key][index.index(ds)][index.index(cs)])
-
-    # one netlist per transistor, moved one sigma above its mean shift
+    # one netlist per transistor and direction
     means = {s.transistor: s.mean_v for s in c.shifts}
-    moved = {s.transistor: netlist.variant(c, means | {s.transistor: s.mean_v + s.sigma_v}, s.transistor,
-                                           f"{s.transistor} one sigma ({s.sigma_v * 1e3:.3f} mV) above "
-                                           f"its mean shift, the others at theirs")
-             for s in c.shifts}
+    moved = {}
+    for s in c.shifts:
+        for d, sign in DIRECTIONS:
+            where = "above" if sign > 0 else "below"
+            moved[(s.transistor, d)] = netlist.variant(
+                c, means | {s.transistor: s.mean_v + sign * s.sigma_v}, f"{s.transistor}_{d}",
+                f"{s.transistor} one sigma ({s.sigma_v * 1e3:.3f} mV) {where} its mean shift, the others "
+                f"at theirs")
 
-    # base and delays
+    # boundaries: the table's own entry, or a search on the mean-shift netlist from its interpolation
+    searched = searched_points(model, g)
+
+    def table_value(kind, ds, cs) -> float:
+        key = (kind.timing_type, kind.constraint)
+        index = tuple(float(x) for x in model.constraint_index[key])
+        return Table(("constrained_pin_transition", "related_pin_transition"), (index, index),
+                     np.asarray(model.constraints[key], dtype=float)).at(ds, cs)
+
+    # delays of the whole index and the searches, the delay decks first because they are longest
     def first(work):
         what, arg = work
         with counted():
@@ -286,84 +381,94 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
             if what == "delay":
                 return delay.points(moved[arg], cfg, list(g.slews), list(g.loads))
             kind, ds, cs = arg
+            return constraint.point(c, cfg, kind, ds, cs, table_value(kind, ds, cs), constraint.NEXT_STEP_PS,
+                                    cload_ff)
+
+    jobs = [("delay", m) for m in moves] + [("base delay", None)] + [("search", p) for p in searched]
+    done = dict(zip(jobs, pool.run(first, jobs)))
+    boundaries = {p: done[("search", p)] if p in searched else table_value(*p) for p in points}
+
+    # push-out curves on the mean-shift netlist, and its long offsets that the moves' are taken from
+    def curve_deck(p):
+        with counted():
+            if p is None:
+                return constraint.clock_to_out(c, cfg, longs_at, cload_ff)
+            kind, ds, cs = p
             offsets = [constraint.Offset(kind, ds, cs, long_offset)]
-            offsets += [constraint.Offset(kind, ds, cs, boundary(kind, ds, cs) + h) for h in LADDER_PS]
+            offsets += [constraint.Offset(kind, ds, cs, boundaries[p] + h) for h in LADDER_PS]
             return constraint.clock_to_out(c, cfg, offsets, cload_ff)
 
-    jobs = [("base delay", None)] + [("curve", p) for p in points] + [("delay", t) for t in names]
-    done = dict(zip(jobs, pool.run(first, jobs)))
-    curves = {p: Curve.falling_part(tuple(boundary(*p) + h for h in LADDER_PS), tuple(done[("curve", p)][1:]))
+    found = dict(zip(points + [None], pool.run(curve_deck, points + [None])))
+    base_longs = found[None]
+    curves = {p: Curve.falling_part(tuple(boundaries[p] + h for h in LADDER_PS), tuple(found[p][1:]))
               for p in points}
-    long_base = {p: done[("curve", p)][0] for p in points}
+    long_base = {p: found[p][0] for p in points}
 
     def long_change(t_long: list, kind, cs) -> float:
-        """The transistor's change of long-offset clock-to-output for this kind's output edge."""
+        """The move's change of long-offset clock-to-output for this kind's output edge."""
         n = edges.index((kind.out_edge, cs))
-        return t_long[n] - long_base[(long_kind[kind.out_edge], g.constraint_slews[0], cs)]
+        return t_long[n] - base_longs[n]
 
     # first trials: the long offset per output edge and clock slew, then each point half way down
-    def trials_one(t):
+    def trials_one(m):
         with counted():
-            longs = constraint.clock_to_out(
-                moved[t], cfg, [constraint.Offset(long_kind[e], g.constraint_slews[0], cs, long_offset)
-                                for e, cs in edges], cload_ff)
-            wanted = [(constraint.Offset(kind, ds, cs, boundary(kind, ds, cs) + reach(curves[(kind, ds, cs)])),
+            longs = constraint.clock_to_out(moved[m], cfg, longs_at, cload_ff)
+            wanted = [(constraint.Offset(kind, ds, cs, boundaries[(kind, ds, cs)] + reach(curves[(kind, ds, cs)])),
                        reach(curves[(kind, ds, cs)])) for kind, ds, cs in points]
-            return longs, stepped(moved[t], cfg, wanted, cload_ff,
-                                  lambda n, value: curves[points[n]].reads(
+            return longs, stepped(moved[m], cfg, wanted, cload_ff,
+                                  lambda n, value: curves[points[n]].side(
                                       value - long_change(longs, points[n][0], points[n][2])))
 
-    ones = dict(zip(names, pool.run(trials_one, names)))
+    ones = dict(zip(moves, pool.run(trials_one, moves)))
 
     # first estimates, and which of them a second trial refines
-    def shift_of(t, n, offset, value) -> float:
+    def shift_of(m, n, offset, value) -> float:
         kind, ds, cs = points[n]
         try:
             return boundary_shift(curves[points[n]], long_base[points[n]], pushout,
-                                  long_change(ones[t][0], kind, cs), offset, value)
+                                  long_change(ones[m][0], kind, cs), offset, value)
         except SensitivityError as e:
             raise SensitivityError(f"{c.cell.name} {c.name} {kind.table} at slews {ds}, {cs} ps, "
-                                   f"{t} one sigma up: {e}") from None
+                                   f"{m[0]} one sigma {m[1]}: {e}") from None
 
-    shifts = {(t, n): shift_of(t, n, *ones[t][1][n]) for t in names for n in range(len(points))}
-    refined = {t: [n for n in range(len(points)) if abs(shifts[(t, n)]) >= REFINE_SHARE * math.sqrt(
-               sum(shifts[(u, n)] ** 2 for u in names))] for t in names}
+    shifts = {(m, n): shift_of(m, n, *ones[m][1][n]) for m in moves for n in range(len(points))}
+    refined = {m: [n for n in range(len(points)) if abs(shifts[(m, n)]) >= REFINE_SHARE * math.sqrt(
+               sum(shifts[(u, n)] ** 2 for u in moves if u[1] == m[1]))] for m in moves}
 
-    # second trials: just above each transistor's own boundary as the first trial places it
-    def trials_two(t):
+    # second trials: just above each move's own boundary as the first trial places it
+    def trials_two(m):
         with counted():
-            if not refined[t]:
+            if not refined[m]:
                 return []
             wanted = []
-            for n in refined[t]:
+            for n in refined[m]:
+                x = boundaries[points[n]] + shifts[(m, n)] + MARGIN_PS
                 kind, ds, cs = points[n]
-                x = boundary(kind, ds, cs) + shifts[(t, n)] + MARGIN_PS
                 wanted.append((constraint.Offset(kind, ds, cs, x), MARGIN_PS))
-            return stepped(moved[t], cfg, wanted, cload_ff,
-                           lambda m, value: curves[points[refined[t][m]]].reads(
-                               value - long_change(ones[t][0], points[refined[t][m]][0],
-                                                   points[refined[t][m]][2])))
+            return stepped(moved[m], cfg, wanted, cload_ff,
+                           lambda k, value: curves[points[refined[m][k]]].side(
+                               value - long_change(ones[m][0], points[refined[m][k]][0],
+                                                   points[refined[m][k]][2])))
 
-    for t, found in zip(names, pool.run(trials_two, names)):
-        for n, (offset, value) in zip(refined[t], found):
-            shifts[(t, n)] = shift_of(t, n, offset, value)
+    for m, trials in zip(moves, pool.run(trials_two, moves)):
+        for n, (offset, value) in zip(refined[m], trials):
+            shifts[(m, n)] = shift_of(m, n, offset, value)
 
-    # vectors
+    # changes a direction, as [transistor][row][column]
     base_rows = done[("base delay", None)]
-    delay_vectors = {f: np.array([[row[f] for row in done[("delay", t)]] for t in names])
-                     - np.array([row[f] for row in base_rows])[np.newaxis] for f in delay.FIGURES}
-    constraint_vectors, boundaries = {}, {}
-    size = len(g.constraint_slews)
-    for kind in kinds:
-        key = (kind.timing_type, kind.constraint)
-        v = np.zeros((len(names), size, size))
-        for i, t in enumerate(names):
-            for a, ds in enumerate(g.constraint_slews):
-                for b, cs in enumerate(g.constraint_slews):
-                    v[i, a, b] = shifts[(t, points.index((kind, ds, cs)))]
-        constraint_vectors[key] = v
-        boundaries[key] = np.array([[boundary(kind, ds, cs) for cs in g.constraint_slews]
-                                    for ds in g.constraint_slews])
+    base = {f: np.array([row[f] for row in base_rows]) for f in delay.FIGURES}
+    changes = {}
+    for d, _ in DIRECTIONS:
+        changes[d] = {f: np.array([[row[f] for row in done[("delay", (t, d))]] for t in names]) - base[f][np.newaxis]
+                      for f in delay.FIGURES}
+        for kind in constraint.KINDS:
+            axis = g.constraint_slews[kind.table]
+            changes[d][(kind.timing_type, kind.constraint)] = np.array(
+                [[[shifts[((t, d), points.index((kind, ds, cs)))] for cs in axis] for ds in axis] for t in names])
+    for kind in constraint.KINDS:
+        axis = g.constraint_slews[kind.table]
+        base[(kind.timing_type, kind.constraint)] = np.array([[boundaries[(kind, ds, cs)] for cs in axis]
+                                                              for ds in axis])
 
     # transistors by their .cdl names and nets, with the .sp name the netlists use
     transistors = []
@@ -371,6 +476,6 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
         t = c.cell.schematic[s.transistor]
         transistors.append({"name": t.name, "gate": t.gate, "channel": list(t.channel),
                             "netlist_name": s.transistor, "model": s.model, "nfin": s.nfin,
-                            "sigma_mv": s.sigma_v * 1e3, "mean_mv": s.mean_v * 1e3})
-    return Sensitivity(c.cell.name, c.name, g, transistors, delay_vectors, constraint_vectors,
-                       {f: np.array([row[f] for row in base_rows]) for f in delay.FIGURES}, boundaries)
+                            "sigma_mv": s.sigma_v * 1e3, "mean_mv": s.mean_v * 1e3, "traps": s.traps,
+                            "skew": defect.skewness(s.traps), "excess_kurtosis": defect.excess_kurtosis(s.traps)})
+    return Sensitivity(c.cell.name, c.name, g, transistors, changes["up"], changes["down"], base)

@@ -18,6 +18,8 @@ from .constraints import CLOCK_SLEW, DATA_SLEW, points
 DELAY = {"ocv_sigma_cell_rise": "cell_rise", "ocv_sigma_cell_fall": "cell_fall",
          "ocv_sigma_rise_transition": "rise_transition", "ocv_sigma_fall_transition": "fall_transition"}
 TIMING_TYPES = ("setup_rising", "hold_rising")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = (DATA_SLEW, CLOCK_SLEW)
 
 
 @dataclass
@@ -28,6 +30,10 @@ class Point:
     samples: list | None = None     # the figure in each Monte Carlo sample (ps)
     base: float | None = None       # the figure on the mean-shift netlist (ps)
     left_out: bool = False  # a table of the sensitivity record that the library leaves out
+    first_order: float | None = None        # sqrt(sum a_i^2) at the point (ps)
+    closed_form_mean_shift: float | None = None     # sum c_i at the point (ps)
+    projection: float | None = None         # spread of sum a_i x_ik over the samples' own draws (ps)
+    variables: tuple = DELAY_VARIABLES      # the written table's own variables, in order
 
     def _values(self) -> np.ndarray:
         if self.samples is None or len(self.samples) < 2:
@@ -41,16 +47,24 @@ class Point:
 
     @property
     def standard_error(self) -> float:
-        """The standard error of the sample standard deviation, sigma/sqrt(2(N - 1))."""
-        return self.sigma / math.sqrt(2 * (len(self._values()) - 1))
+        """The standard error of a sample standard deviation, s/sqrt(2(N - 1)), taken at the
+        smaller of the written and the Monte Carlo sigma, so that a table below Monte Carlo meets
+        the tighter side."""
+        return min(self.written, self.sigma) / math.sqrt(2 * (len(self._values()) - 1))
 
     @property
     def error(self) -> float:
         return self.written - self.sigma
 
     @property
+    def ratio(self) -> float:
+        if self.sigma == 0:
+            raise CheckError(f"{self.table} at {self.at}: the samples do not spread")
+        return self.written / self.sigma
+
+    @property
     def mean_shift(self) -> float:
-        """E[m] - m(mu), what the first-order sigma leaves out."""
+        """E[m] - m(mu), measured."""
         if self.base is None:
             raise CheckError(f"{self.table} at {self.at}: no mean-shift value")
         return float(np.mean(self._values())) - self.base
@@ -66,19 +80,25 @@ def _delay_key(kind: str) -> tuple:
     return ("QN", "CLK", "rising_edge", kind)
 
 
+def _constraint_key(timing_type: str, which: str) -> tuple:
+    return ("D", "CLK", timing_type, f"ocv_sigma_{which}")
+
+
 def lvf_name(key: tuple) -> str:
     """A table's name as udalshift.cell.sensitivity.lvf_name gives it."""
     return key[3] if key[2] == "rising_edge" else f"{key[2]} {key[3]}"
 
 
+def wanted_keys() -> list:
+    return ([_delay_key(kind) for kind in DELAY]
+            + [_constraint_key(t, c) for t in TIMING_TYPES for c in ("rise_constraint", "fall_constraint")])
+
+
 def written(library, cell: str, source: str, left_out: set = frozenset()) -> dict:
-    """Every sigma table the check needs, or CheckError naming the first missing one; a table
-    left out must not be there."""
+    """Every sigma table the library must carry, or CheckError naming the first missing one; a
+    table left out must not be there."""
     found = tables.sigma(library, cell, source)
-    wanted = [_delay_key(kind) for kind in DELAY]
-    wanted += [("D", "CLK", t, f"ocv_sigma_{c}") for t in TIMING_TYPES
-               for c in ("rise_constraint", "fall_constraint")]
-    for key in wanted:
+    for key in wanted_keys():
         if lvf_name(key) in left_out:
             if key in found:
                 raise CheckError(f"{source}: {cell} has {lvf_name(key)}, which the configuration "
@@ -86,32 +106,81 @@ def written(library, cell: str, source: str, left_out: set = frozenset()) -> dic
         elif key not in found:
             raise CheckError(f"{source}: {cell} has no {key[3]} on pin {key[0]} ({key[2]} from "
                              f"{key[1]})")
-    for key in wanted:
+    for key in wanted_keys():
         if key not in found:
             continue
-        if key[2] == "rising_edge" and found[key].variables != ("input_net_transition",
-                                                                 "total_output_net_capacitance"):
-            raise CheckError(f"{source}: {key[3]} is not on input_net_transition and "
-                             f"total_output_net_capacitance")
-        if key[2] != "rising_edge" and set(found[key].variables) != {DATA_SLEW, CLOCK_SLEW}:
+        if key[2] == "rising_edge" and found[key].variables != DELAY_VARIABLES:
+            raise CheckError(f"{source}: {key[3]} is not on {' and '.join(DELAY_VARIABLES)}")
+        if key[2] != "rising_edge" and set(found[key].variables) != set(CONSTRAINT_VARIABLES):
             raise CheckError(f"{source}: {key[2]} {key[3]} is not on {DATA_SLEW} and {CLOCK_SLEW}")
-    return {key: found[key] for key in wanted if key in found}
+    return {key: found[key] for key in wanted_keys() if key in found}
 
 
-def recorded(record: dict, left_out: set) -> dict:
-    """The delay sigma tables that the library leaves out, from the sensitivity record."""
+# SENSITIVITY RECORD
+
+@dataclass
+class Figure:
+    """One figure's record on its sigma grid: slopes and curvatures [transistor][row][column]."""
+    index: tuple            # (rows, columns): (slews, loads) or (D slews, CLK slews)
+    slopes: np.ndarray
+    curvatures: np.ndarray
+    sigma: np.ndarray
+    first_order: np.ndarray
+    mean_shift: np.ndarray
+
+    def table(self, values: np.ndarray, variables: tuple) -> tables.Table:
+        return tables.Table(variables, self.index, np.asarray(values, dtype=float))
+
+
+def _array(value, shape: tuple, what: str) -> np.ndarray:
     try:
-        grid, delays = record["grid"], record["delay"]
+        out = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise CheckError(f"the sensitivity record's {what} is not a table of numbers") from None
+    if out.shape != shape or not np.all(np.isfinite(out)):
+        raise CheckError(f"the sensitivity record's {what} has shape {out.shape}, not {shape}, or a "
+                         f"value that is not finite")
+    return out
+
+
+def figures(record: dict) -> tuple[list[str], dict]:
+    """The transistors' netlist names and every figure of the record, by lvf_name."""
+    try:
+        names = [t["netlist_name"] for t in record["transistors"]]
+        grid = record["grid"]
         out = {}
         for kind, figure in DELAY.items():
-            key = _delay_key(kind)
-            if lvf_name(key) in left_out:
-                out[key] = tables.Table(("input_net_transition", "total_output_net_capacitance"),
-                                        (tuple(grid["slews_ps"]), tuple(grid["loads_ff"])),
-                                        np.array(delays[figure]["sigma"], dtype=float))
-        return out
+            entry = record["delay"][figure]
+            index = (tuple(float(x) for x in grid["slews_ps"]), tuple(float(x) for x in grid["loads_ff"]))
+            out[lvf_name(_delay_key(kind))] = _figure(entry, index, len(names), figure)
+        for timing_type in TIMING_TYPES:
+            for which in ("rise_constraint", "fall_constraint"):
+                table = f"{timing_type} {which}"
+                axis = tuple(float(x) for x in grid["constraint_slews_ps"][table])
+                out[lvf_name(_constraint_key(timing_type, which))] = _figure(
+                    record["constraints"][table], (axis, axis), len(names), table)
+        return names, out
     except (KeyError, TypeError, ValueError) as e:
-        raise CheckError(f"the sensitivity record lacks a delay sigma table ({e})") from None
+        raise CheckError(f"the sensitivity record lacks {e}") from None
+
+
+def _figure(entry: dict, index: tuple, transistors: int, what: str) -> Figure:
+    shape = tuple(len(axis) for axis in index)
+    return Figure(index, _array(entry["slopes"], (transistors,) + shape, f"{what} slopes"),
+                  _array(entry["curvatures"], (transistors,) + shape, f"{what} curvatures"),
+                  _array(entry["sigma"], shape, f"{what} sigma"),
+                  _array(entry["first_order"], shape, f"{what} first_order"),
+                  _array(entry["mean_shift"], shape, f"{what} mean_shift"))
+
+
+def recorded(found: dict, left_out: set) -> dict:
+    """The sigma tables that the library leaves out, from the sensitivity record's figures."""
+    out = {}
+    for key in wanted_keys():
+        if lvf_name(key) in left_out:
+            variables = DELAY_VARIABLES if key[2] == "rising_edge" else CONSTRAINT_VARIABLES
+            out[key] = found[lvf_name(key)].table(found[lvf_name(key)].sigma, variables)
+    return out
 
 
 def _name(key: tuple) -> str:
@@ -119,34 +188,46 @@ def _name(key: tuple) -> str:
     return f"{pin} {kind}" if timing_type == "rising_edge" else f"{pin} {timing_type} {kind}"
 
 
-def largest(candidates: list) -> tuple:
-    """The (key, point, sigma) of largest written sigma; the first of equals."""
-    if not candidates:
-        raise CheckError("no constraint table to check")
-    return max(candidates, key=lambda c: c[2])
+def last_interval(axis: tuple) -> float:
+    return tables.log_midpoint(axis[-2], axis[-1])
 
 
-def planned(found: dict, dropped: dict = {}) -> tuple[list[Point], dict]:
-    """The check points: every derived point of each delay sigma table, written or left out
-    (dropped), and for setup and for hold the derived point of the written constraint table whose
-    sigma there is largest. Returns the points and, for setup and hold, (kind, d slew, clock slew)
-    of its search."""
-    out, searches = [], {}
-    for key, table in list(found.items()) + list(dropped.items()):
+def planned(found: dict, dropped: dict = {}) -> tuple[list[Point], list, dict]:
+    """The check points. Delay tables: the derived points of every delay table give the slews and
+    loads of one deck, and every table is judged at every slew and load of it. Constraint tables:
+    each at the point of the last interval of both axes. Returns the points, the delay deck's
+    (slews, loads) and, per constraint table, (kind, d slew, clock slew) of its search."""
+    every = list(found.items()) + list(dropped.items())
+    delays = [(key, table) for key, table in every if key[2] == "rising_edge"]
+    slews = sorted({at[0] for _, table in delays for at in points(table)})
+    loads = sorted({at[1] for _, table in delays for at in points(table)})
+    out = [Point(_name(key), (s, c), table.at(s, c), left_out=key in dropped)
+           for key, table in delays for s in slews for c in loads]
+
+    searches = {}
+    for key, table in every:
         if key[2] == "rising_edge":
-            out += [Point(_name(key), at, table.at(*at), left_out=key in dropped) for at in points(table)]
-    for timing_type in TIMING_TYPES:
-        candidates = [(key, at, table.at(*at)) for key, table in found.items() if key[2] == timing_type
-                      for at in points(table)]
-        if not candidates:
             continue
-        key, at, value = largest(candidates)
-        out.append(Point(_name(key), at, value))
-        order = found[key].variables
+        at = tuple(last_interval(axis) for axis in table.index)
+        out.append(Point(_name(key), at, table.at(*at), left_out=key in dropped, variables=table.variables))
+        order = table.variables
         which = key[3].removeprefix("ocv_sigma_")
-        kind = next(k for k in constraint.KINDS if (k.timing_type, k.constraint) == (timing_type, which))
-        searches[timing_type] = (kind, at[order.index(DATA_SLEW)], at[order.index(CLOCK_SLEW)])
-    return out, searches
+        kind = next(k for k in constraint.KINDS if (k.timing_type, k.constraint) == (key[2], which))
+        searches[_name(key)] = (kind, at[order.index(DATA_SLEW)], at[order.index(CLOCK_SLEW)])
+    return out, (slews, loads), searches
+
+
+def annotate(p: Point, figure: Figure, draws: np.ndarray) -> None:
+    """First-order sigma, closed-form mean shift and the projection of the draws (x_ik, [sample]
+    [transistor] in sigma units) on the slopes, at the point."""
+    if p.variables == DELAY_VARIABLES:
+        at = p.at
+    else:
+        at = (p.at[p.variables.index(DATA_SLEW)], p.at[p.variables.index(CLOCK_SLEW)])
+    p.first_order = figure.table(figure.first_order, ("row", "column")).at(*at)
+    p.closed_form_mean_shift = figure.table(figure.mean_shift, ("row", "column")).at(*at)
+    slopes = np.array([figure.table(a, ("row", "column")).at(*at) for a in figure.slopes])
+    p.projection = float(np.std(draws[:len(p.samples)] @ slopes, ddof=1))
 
 
 # VERDICT
@@ -166,8 +247,8 @@ def within(error: float, standard_error: float, bound_ps: float, standard_errors
 
 def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict:
     """Every point of a written table within bound_ps and within standard_errors of its Monte Carlo
-    sigma; the worst is the point whose error is the largest share of the tighter of its two
-    bounds."""
+    sigma; per table and overall, the worst is the point whose error is the largest share of the
+    tighter of its two bounds."""
     def share_of(p: Point) -> float:
         return share(p.error, p.standard_error, bound_ps, standard_errors)
 
@@ -179,13 +260,19 @@ def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict
     for p in found:
         if p.left_out:
             dropped[p.table] = dropped.get(p.table, True) and within_of(p)
-    found = [p for p in found if not p.left_out]
-    if not found:
+    kept = [p for p in found if not p.left_out]
+    if not kept:
         raise CheckError("no check points of a written table")
 
-    worst = max(found, key=share_of)
-    return {"pass": all(within_of(p) for p in found), "worst": worst, "worst_share": share_of(worst),
-            "points": len(found), "within": sum(within_of(p) for p in found),
+    worst = max(kept, key=share_of)
+    by_table = {}
+    for p in found:
+        if p.table not in by_table or share_of(p) > share_of(by_table[p.table]):
+            by_table[p.table] = p
+    return {"pass": all(within_of(p) for p in kept), "worst": worst, "worst_share": share_of(worst),
+            "points": len(kept), "within": sum(within_of(p) for p in kept),
+            "tables": {t: (p, share_of(p), all(within_of(q) for q in found if q.table == t))
+                       for t, p in by_table.items()},
             "left_out_within": sorted(t for t, ok in dropped.items() if ok)}
 
 
@@ -193,9 +280,11 @@ def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict
 
 def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     """Every check point of the cell's sigma tables at one shifted corner, with the figure in each
-    of N fixed-seed samples of every transistor's shift (the Milestone 2 sampler)."""
+    fixed-seed sample of every transistor's shift (the Milestone 2 sampler): delay_samples decks
+    over the delay points and constraint_samples searches at each constraint point."""
     settings = cfg["checks"]["sigma"]
-    count, step = int(settings["samples"]), float(settings["step_ps"])
+    delay_count, constraint_count = int(settings["delay_samples"]), int(settings["constraint_samples"])
+    step = float(settings["step_ps"])
     library_path = kit.ROOT / "build" / scope / "lib" / f"udalshift_asap7_seq_{corner_name}.lib"
     c = netlist.prepare(cfg, cell, corner_name, kit.ROOT / "build" / scope)
     if not c.shifted:
@@ -203,37 +292,37 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     library = tables.parse(library_path)
     missed = sensitivity.left_out(cfg)
     found = written(library, cell, str(library_path), missed)
-    dropped = {}
-    if any(name.startswith("ocv_sigma_") for name in missed):
-        path = kit.ROOT / "build" / scope / "sensitivity" / corner_name / f"{cell}.json"
-        try:
-            dropped = recorded(json.loads(path.read_text()), missed)
-        except (OSError, json.JSONDecodeError) as e:
-            raise CheckError(f"the sensitivity record {path} does not read: {e}") from None
+    path = kit.ROOT / "build" / scope / "sensitivity" / corner_name / f"{cell}.json"
+    try:
+        names, record = figures(json.loads(path.read_text()))
+    except (OSError, json.JSONDecodeError) as e:
+        raise CheckError(f"the sensitivity record {path} does not read: {e}") from None
+    if names != [s.transistor for s in c.shifts]:
+        raise CheckError(f"the sensitivity record {path} names transistors {names}, not the netlist's")
+    dropped = recorded(record, missed)
     nldm = tables.constraints(library, cell, str(library_path))
     _, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell, output="QN", clock="CLK")
     load = constraint.output_load(loads)
-    check_points, searches = planned(found, dropped)
+    check_points, (slews, loads_ff), searches = planned(found, dropped)
 
-    # delay points as a grid of their slews and loads, one deck measuring all
-    delay_points = [p for p in check_points if p.table.startswith("QN ")]
-    slews = sorted({p.at[0] for p in delay_points})
-    loads_ff = sorted({p.at[1] for p in delay_points})
+    # the draws, in sigma units
+    root = cfg["seeds"]["root"]
+    traps_and_eta = {s.transistor: (s.traps, s.eta_v) for s in c.shifts}
+    count = max(delay_count, constraint_count)
+    shifts = [defect.sample_cell(traps_and_eta, root, cell, corner_name, k) for k in range(count)]
+    draws = np.array([[(sample[s.transistor] - s.mean_v) / s.sigma_v for s in c.shifts] for sample in shifts])
+
+    def start(table: str) -> float:
+        kind, d_slew, clk_slew = searches[table]
+        nldm_table = nldm[("D", "CLK", kind.timing_type, kind.constraint, None)]
+        at = [0.0, 0.0]
+        at[nldm_table.variables.index(DATA_SLEW)], at[nldm_table.variables.index(CLOCK_SLEW)] = d_slew, clk_slew
+        return nldm_table.at(*at)
 
     # the mean-shift values, then every sample
-    def start(timing_type: str) -> float:
-        kind, d_slew, clk_slew = searches[timing_type]
-        table = nldm[("D", "CLK", timing_type, kind.constraint, None)]
-        order = table.variables
-        at = [0.0, 0.0]
-        at[order.index(DATA_SLEW)], at[order.index(CLOCK_SLEW)] = d_slew, clk_slew
-        return table.at(*at)
-
-    traps_and_eta = {s.transistor: (s.traps, s.eta_v) for s in c.shifts}
-    root = cfg["seeds"]["root"]
-    kinds = ("delay",) + tuple(t for t in TIMING_TYPES if t in searches)
-    jobs = [(None, what) for what in kinds]
-    jobs += [(k, what) for k in range(count) for what in kinds]
+    jobs = [(None, "delay")] + [(None, t) for t in searches]
+    jobs += [(k, "delay") for k in range(delay_count)]
+    jobs += [(k, t) for k in range(constraint_count) for t in searches]
     done, lock = [0], threading.Lock()
     base_constraint = {}
 
@@ -242,26 +331,25 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
         if k is None:
             on = c
         else:
-            shifts = defect.sample_cell(traps_and_eta, root, cell, corner_name, k)
-            on = netlist.variant(c, shifts, f"sample{k}", f"Monte Carlo sample {k} of udalshift check "
+            on = netlist.variant(c, shifts[k], f"sample{k}", f"Monte Carlo sample {k} of udalshift check "
                                  f"sigma (seed root {root})")
         if what == "delay":
             value = delay.points(on, cfg, slews, loads_ff)
         else:
             kind, d_slew, clk_slew = searches[what]
-            from_ = base_constraint.get(what, start(what)) if k is not None else start(what)
+            from_ = base_constraint[what] if k is not None else start(what)
             value = constraint.point(on, cfg, kind, d_slew, clk_slew, from_, step, load)
         with lock:
             done[0] += 1
-            print(f"check sigma {cell} {corner_name}: {done[0]} of {len(jobs)} runs of samples and "
-                  f"searches done", file=sys.stderr, flush=True)
+            print(f"check sigma {cell} {corner_name}: {done[0]} of {len(jobs)} decks and searches done",
+                  file=sys.stderr, flush=True)
         return value
 
     # the mean-shift searches first, so that every sample's search starts at their value
-    first = pool.run(run, jobs[:len(kinds)])
-    base_constraint.update(dict(zip(kinds[1:], first[1:])))
-    rest = pool.run(run, jobs[len(kinds):])
-    results = {job: value for job, value in zip(jobs, first + rest)}
+    first = 1 + len(searches)
+    results = dict(zip(jobs[:first], pool.run(run, jobs[:first])))
+    base_constraint.update({t: results[(None, t)] for t in searches})
+    results.update(zip(jobs[first:], pool.run(run, jobs[first:])))
 
     # each point's samples
     def figure(rows, p: Point) -> float:
@@ -269,11 +357,12 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
         return rows[slews.index(p.at[0])][f][loads_ff.index(p.at[1])]
 
     for p in check_points:
+        lvf = p.table.split(" ", 1)[1]
         if p.table.startswith("QN "):
             p.base = figure(results[(None, "delay")], p)
-            p.samples = [figure(results[(k, "delay")], p) for k in range(count)]
+            p.samples = [figure(results[(k, "delay")], p) for k in range(delay_count)]
         else:
-            timing_type = p.table.split()[1]
-            p.base = results[(None, timing_type)]
-            p.samples = [results[(k, timing_type)] for k in range(count)]
+            p.base = results[(None, p.table)]
+            p.samples = [results[(k, p.table)] for k in range(constraint_count)]
+        annotate(p, record[lvf], draws)
     return check_points

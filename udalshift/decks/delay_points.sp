@@ -4,6 +4,8 @@
 * 10 ps and stays low 190 ps while D falls, long enough for the master. Each edge's window (tw) is
 * 100 ps plus the ramp plus 5 ps per fF of load, which holds the output's whole edge; no supply
 * energy is measured here (decks/arc_delay.sp does that for the power tables).
+* Edge 1 waits 300 ps plus 8 ps per fF after the first edge, because a shifted netlist whose
+* operating point needs source stepping loses its .nodeset and can start with the output low.
 .include @models@
 .include @netlist@
 .temp @temp@
@@ -12,7 +14,7 @@
 .param vdd=@vdd@ slew=10p cload=1f
 .param tr='slew/0.8'
 .param tw='100p + tr + cload*5e3'
-.param ta=300p
+.param ta='300p + cload*8e3'
 .param tb='ta + tr + tw + 200p'
 .param tstop='tb + tr + tw'
 
@@ -37,7 +39,7 @@ foreach s @slews@
     reset
     let tr = $s/0.8
     let tw = 100e-12 + tr + $c*5e3
-    let ta = 300e-12
+    let ta = 300e-12 + $c*8e3
     let ta_end = ta + tr + tw
     let tb = ta_end + 200e-12
     let te = tb + tr + tw

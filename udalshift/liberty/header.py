@@ -119,9 +119,15 @@ def comment(cfg: dict, corner: str, cells: list[str], generator: str) -> list[st
                   f"PMOS Not = {shift['pmos']['not_per_cm2']:.3g} cm^-2, eta_ref = {shift['pmos']['eta_ref_mv']} mV "
                   f"(A_ref: {shift['ref_nfin']} fin, L = {shift['ref_l_nm']} nm)."]
         missed = sorted(sensitivity.left_out(cfg))
-        lines += ["LVF sigma (sigma_type early_and_late) is first order, sqrt(sum of s_i^2), with s_i the "
-                  "change of the figure when transistor i alone moves one sigma eta*sqrt(2*NT) above its "
-                  "mean shift, on a stated sub-grid of each table's index.",
-                  "Left out, because udalshift check sigma missed them (signoff/pending gives each "
-                  f"error): {', '.join(missed)}." if missed else "No LVF table is left out."]
+        lines += ["LVF sigma (sigma_type early_and_late) is second order: with a_i and c_i the slope and "
+                  "curvature of the figure when transistor i alone moves one sigma eta*sqrt(2*NT) above "
+                  "and below its mean shift, sigma^2 = sum of a_i^2 + 2 a_i c_i g_i + c_i^2 (k_i + 2), g_i "
+                  "and k_i the skew and excess kurtosis of the shift. Delay and transition sigma are on "
+                  "the delay index, constraint sigma on its own grid."]
+        if missed:
+            lines.append("No variation in STA on these edges: their LVF tables are left out, because "
+                         "udalshift check sigma missed them (signoff/pending gives each error): "
+                         f"{', '.join(missed)}.")
+        else:
+            lines.append("No LVF table is left out: every delay, transition and constraint edge carries sigma.")
     return lines

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +10,6 @@ from matplotlib.figure import Figure
 from matplotlib.patches import Patch
 
 from ..check import CheckError
-from ..check import sigma as check_sigma
 from ..check.shift import is_number
 
 DELAY = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -17,21 +17,32 @@ CONSTRAINTS = ("setup_rising rise_constraint", "setup_rising fall_constraint",
                "hold_rising rise_constraint", "hold_rising fall_constraint")
 PAPER = '"Joint Impact of Random Variations and RTN on Dynamic Writeability in 28nm Bulk and FDSOI SRAM"'
 POINT_NAMES = ("cell", "corner", "table")
-POINT_FIGURES = ("written", "sigma", "standard_error", "error", "base", "mean_shift", "mean_standard_error")
+POINT_FIGURES = ("written", "first_order", "sigma", "standard_error", "error", "ratio", "projection", "base",
+                 "mean_shift", "mean_standard_error", "closed_form_mean_shift")
+FIGURE_FIELDS = ("up", "down", "slopes", "curvatures")
+GRID_FIELDS = ("sigma", "first_order", "mean_shift")
 COLOURS = {"nmos": "tab:blue", "pmos": "tab:orange"}
 
-# A written sigma must equal sqrt(sum s_i^2) of the record's own vectors to float rounding. A larger
-# gap means the vectors and the tables came from different runs, and every share below would be wrong.
+# Every derived table of a record must equal its formula over the record's own up and down tables
+# to float rounding. A larger gap means the tables came from different runs, and every figure below
+# would be wrong.
 TOLERANCE_PS = 1e-6
+# The moments and the check's ratios are recomputed from the same floats, so only rounding is allowed.
+RELATIVE = 1e-9
 
 
 @dataclass
 class Table:
-    """One figure's sensitivities and sigma on its sigma grid."""
+    """One figure's central differences and sigma on its sigma grid."""
     name: str                   # cell_rise, setup_rising rise_constraint, ...
     axes: tuple                 # ((name, values, unit), (name, values, unit)) of rows and columns
-    vectors: np.ndarray         # [transistor][row][column] (ps per sigma)
-    sigma: np.ndarray           # [row][column] (ps)
+    up: np.ndarray              # [transistor][row][column] (ps)
+    down: np.ndarray
+    slopes: np.ndarray          # a_i
+    curvatures: np.ndarray      # c_i
+    sigma: np.ndarray           # [row][column], second order, as written (ps)
+    first_order: np.ndarray
+    mean_shift: np.ndarray      # sum of c_i
     base: np.ndarray            # the figure on the mean-shift netlist (ps)
     base_name: str              # what base is called in the record
 
@@ -43,6 +54,15 @@ class Record:
     transistors: list
     tables: list
     left_out: list              # LVF tables the library leaves out, by udalshift.cell.sensitivity.lvf_name
+
+
+def lvf_name(name: str) -> str:
+    """udalshift.cell.sensitivity.lvf_name of a figure named as in the record."""
+    words = name.split()
+    return f"{words[0]} ocv_sigma_{words[1]}" if len(words) == 2 else f"ocv_sigma_{name}"
+
+
+FIGURES = {lvf_name(name): name for name in DELAY + CONSTRAINTS}
 
 
 # READING
@@ -74,6 +94,13 @@ def _number(mapping, key: str, where: str) -> float:
     return float(value)
 
 
+def _flag(mapping, key: str, where: str) -> bool:
+    value = _field(mapping, key, where)
+    if not isinstance(value, bool):
+        raise CheckError(f"{where} {key} is not true or false: {value!r}")
+    return value
+
+
 def _numbers(value, shape: tuple, what: str) -> np.ndarray:
     """value as an array of exactly this shape, every entry a finite number."""
     def fits(item, depth: int) -> bool:
@@ -87,22 +114,42 @@ def _numbers(value, shape: tuple, what: str) -> np.ndarray:
     return np.asarray(value, dtype=float)
 
 
-def _axis(grid, key: str, where: str) -> np.ndarray:
-    values = _field(grid, key, f"{where} grid")
+def _axis(values, what: str) -> np.ndarray:
     if not isinstance(values, list) or not values:
-        raise CheckError(f"{where} grid {key} is not a list of index values")
-    return _numbers(values, (len(values),), f"{where} grid {key}")
+        raise CheckError(f"{what} is not a list of index values")
+    return _numbers(values, (len(values),), what)
+
+
+def _agrees(found: np.ndarray, wanted: np.ndarray, what: str, formula: str) -> None:
+    gap = float(np.max(np.abs(found - wanted)))
+    # written as a negation, so that a NaN from a garbled record fails too
+    if not gap <= TOLERANCE_PS:
+        raise CheckError(f"{what} departs from {formula} by {gap:.3g} ps (at most {TOLERANCE_PS:g})")
+
+
+def _moment(found: dict, key: str, wanted: float, formula: str, where: str) -> float:
+    value = _number(found, key, where)
+    if not math.isclose(value, wanted, rel_tol=RELATIVE):
+        raise CheckError(f"{where} {key} {value!r} is not {formula} = {wanted!r}")
+    return value
 
 
 def _transistor(found, where: str) -> dict:
-    for key in ("name", "model", "gate"):
+    for key in ("name", "netlist_name", "model", "gate"):
         _name(found, key, where)
     _count(found, "nfin", where, 1)
     _number(found, "sigma_mv", where)
+    _number(found, "mean_mv", where)
     channel = _field(found, "channel", where)
     if not (isinstance(channel, (list, tuple)) and len(channel) == 2
             and all(isinstance(net, str) for net in channel)):
         raise CheckError(f"{where} channel is not a pair of net names: {channel!r}")
+
+    traps = _number(found, "traps", where)
+    if traps <= 0:
+        raise CheckError(f"{where} traps is not above zero: {traps!r}")
+    _moment(found, "skew", 3.0 / math.sqrt(2.0 * traps), "3/sqrt(2 NT)", where)
+    _moment(found, "excess_kurtosis", 6.0 / traps, "6/NT", where)
     return found
 
 
@@ -113,34 +160,58 @@ def _transistors(record, where: str) -> list[dict]:
     return [_transistor(t, f"{where} transistor {n}") for n, t in enumerate(found)]
 
 
-def _consistent(table: Table, where: str) -> None:
-    gap = float(np.max(np.abs(np.sqrt(np.sum(table.vectors ** 2, axis=0)) - table.sigma)))
-    if gap > TOLERANCE_PS:
-        raise CheckError(f"{where} {table.name} sigma departs from sqrt(sum s_i^2) of its vectors by "
-                         f"{gap:.3g} ps (at most {TOLERANCE_PS:g})")
+def second_order(slopes: np.ndarray, curvatures: np.ndarray, skew: np.ndarray,
+                 excess_kurtosis: np.ndarray) -> np.ndarray:
+    """sqrt(sum_i a_i^2 + 2 a_i c_i skew_i + c_i^2 (excess_kurtosis_i + 2)) over [transistor][...]."""
+    skew = skew.reshape((-1,) + (1,) * (slopes.ndim - 1))
+    excess_kurtosis = excess_kurtosis.reshape(skew.shape)
+    variance = np.sum(slopes ** 2 + 2 * slopes * curvatures * skew + curvatures ** 2 * (excess_kurtosis + 2),
+                      axis=0)
+    with np.errstate(invalid="ignore"):
+        return np.sqrt(variance)
 
 
-def _tables(record, where: str, transistors: int, left_out: list) -> list[Table]:
+def _consistent(table: Table, transistors: list[dict], what: str) -> None:
+    skew = np.array([t["skew"] for t in transistors], dtype=float)
+    excess_kurtosis = np.array([t["excess_kurtosis"] for t in transistors], dtype=float)
+    _agrees(table.slopes, (table.up - table.down) / 2, f"{what} slopes", "(up - down)/2")
+    _agrees(table.curvatures, (table.up + table.down) / 2, f"{what} curvatures", "(up + down)/2")
+    _agrees(table.sigma, second_order(table.slopes, table.curvatures, skew, excess_kurtosis), f"{what} sigma",
+            "the second-order sigma of its slopes and curvatures")
+    _agrees(table.first_order, np.sqrt(np.sum(table.slopes ** 2, axis=0)), f"{what} first_order",
+            "sqrt(sum a_i^2)")
+    _agrees(table.mean_shift, np.sum(table.curvatures, axis=0), f"{what} mean_shift", "sum c_i")
+
+
+def _grid(record, where: str) -> dict:
     grid = _field(record, "grid", where)
-    delay_axes = (("clock slew", _axis(grid, "slews_ps", where), "ps"),
-                  ("load", _axis(grid, "loads_ff", where), "fF"))
-    constraint_slews = _axis(grid, "constraint_slews_ps", where)
-    constraint_axes = (("D slew", constraint_slews, "ps"), ("CLK slew", constraint_slews, "ps"))
+    delay = (("clock slew", _axis(_field(grid, "slews_ps", f"{where} grid"), f"{where} grid slews_ps"), "ps"),
+             ("load", _axis(_field(grid, "loads_ff", f"{where} grid"), f"{where} grid loads_ff"), "fF"))
+    constraint_slews = _field(grid, "constraint_slews_ps", f"{where} grid")
+    out = {name: delay for name in DELAY}
+    for name in CONSTRAINTS:
+        slews = _axis(_field(constraint_slews, name, f"{where} grid constraint_slews_ps"),
+                      f"{where} grid constraint_slews_ps {name}")
+        out[name] = (("D slew", slews, "ps"), ("CLK slew", slews, "ps"))
+    return out
 
+
+def _tables(record, where: str, transistors: list[dict]) -> list[Table]:
+    grid = _grid(record, where)
     out = []
-    for group, names, axes, base_name in (("delay", DELAY, delay_axes, "base"),
-                                          ("constraints", CONSTRAINTS, constraint_axes, "boundary")):
+    for group, names, base_name in (("delay", DELAY, "base"), ("constraints", CONSTRAINTS, "boundary")):
         figures = _field(record, group, where)
-        shape = (len(axes[0][1]), len(axes[1][1]))
         for name in names:
-            if group == "constraints" and name not in figures and lvf_name(name) in left_out:
-                continue
             figure = _field(figures, name, f"{where} {group}")
             what = f"{where} {group} {name}"
-            vectors = _numbers(_field(figure, "vectors", what), (transistors,) + shape, f"{what} vectors")
-            table = Table(name, axes, vectors, _numbers(_field(figure, "sigma", what), shape, f"{what} sigma"),
-                          _numbers(_field(figure, base_name, what), shape, f"{what} {base_name}"), base_name)
-            _consistent(table, where)
+            axes = grid[name]
+            shape = (len(axes[0][1]), len(axes[1][1]))
+            per_transistor = [_numbers(_field(figure, key, what), (len(transistors),) + shape, f"{what} {key}")
+                              for key in FIGURE_FIELDS]
+            per_point = [_numbers(_field(figure, key, what), shape, f"{what} {key}")
+                         for key in GRID_FIELDS + (base_name,)]
+            table = Table(name, axes, *per_transistor, *per_point, base_name)
+            _consistent(table, transistors, what)
             out.append(table)
     return out
 
@@ -154,7 +225,10 @@ def read_record(record) -> Record:
     left_out = _field(record, "left_out", where)
     if not isinstance(left_out, list) or not all(isinstance(name, str) for name in left_out):
         raise CheckError(f"{where} left_out is not a list of table names: {left_out!r}")
-    return Record(cell, corner, transistors, _tables(record, where, len(transistors), left_out), left_out)
+    unknown = sorted(set(left_out) - set(FIGURES))
+    if unknown:
+        raise CheckError(f"{where} left_out names no LVF table: {unknown}")
+    return Record(cell, corner, transistors, _tables(record, where, transistors), left_out)
 
 
 def _run(runs, where: str) -> dict:
@@ -163,13 +237,64 @@ def _run(runs, where: str) -> dict:
     return runs
 
 
+def point_lvf_name(point: dict, where: str = "the sigma check record") -> str:
+    """The LVF table of a check point ("QN ocv_sigma_cell_fall" gives ocv_sigma_cell_fall)."""
+    name = " ".join(point["table"].split()[1:])
+    if name not in FIGURES:
+        raise CheckError(f"{where} table {point['table']!r} names no LVF table")
+    return name
+
+
+def share(point: dict, bound_ps: float, standard_errors: float) -> float:
+    """|error| as a share of the tighter of the point's two bounds."""
+    # a zero standard error gives no spread to judge by, so only an exact table is within
+    allowed = min(bound_ps, standard_errors * point["standard_error"])
+    if allowed <= 0:
+        return 0.0 if point["error"] == 0 else math.inf
+    return abs(point["error"]) / allowed
+
+
+def within(point: dict, bound_ps: float, standard_errors: float) -> bool:
+    error = abs(point["error"])
+    return error <= bound_ps and error <= standard_errors * point["standard_error"]
+
+
+def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
+    for key in POINT_NAMES:
+        _name(point, key, at)
+    for key in POINT_FIGURES:
+        _number(point, key, at)
+    _numbers(_field(point, "at", at), (2,), f"{at} at")
+    count = _count(point, "samples", at, 2)
+    _flag(point, "left_out", at)
+    claimed = _flag(point, "within", at)
+    point_lvf_name(point, at)
+
+    # the derived figures, from the point's own numbers
+    written, sigma = point["written"], point["sigma"]
+    _agrees(np.array(point["error"]), np.array(written - sigma), f"{at} error", "written - sigma")
+    if sigma == 0:
+        raise CheckError(f"{at} has a Monte Carlo sigma of zero, so no ratio")
+    if not math.isclose(point["ratio"], written / sigma, rel_tol=RELATIVE):
+        raise CheckError(f"{at} ratio {point['ratio']!r} is not written/sigma = {written / sigma!r}")
+    _agrees(np.array(point["standard_error"]), np.array(min(written, sigma) / math.sqrt(2 * (count - 1))),
+            f"{at} standard_error", "min(written, sigma)/sqrt(2(N - 1))")
+    if claimed != within(point, bound_ps, standard_errors):
+        raise CheckError(f"{at} ({point['table']} of {point['cell']} at {point['corner']}) says within is "
+                         f"{claimed}, but its error of {point['error']:+.3f} ps against {bound_ps:g} ps and "
+                         f"{standard_errors:g} standard errors of {point['standard_error']:.3f} ps says "
+                         f"{not claimed}")
+
+
 def read_check(check) -> None:
     """The check record, or CheckError naming its first missing or garbled part."""
     where = "the sigma check record"
-    for key in ("bound_ps", "standard_errors"):
-        _number(check, key, where)
-    _count(check, "samples", where, 2)
-    _field(check, "seed_root", where)
+    bound_ps = _number(check, "bound_ps", where)
+    standard_errors = _number(check, "standard_errors", where)
+    samples = _field(check, "samples", where)
+    for key in ("delay", "constraint"):
+        _count(samples, key, f"{where} samples", 2)
+    _count(check, "seed_root", where, 0)
     runs = _run(_field(check, "runs", where), f"{where} runs")
     _count(runs, "analyses", f"{where} runs", 0)
     _number(runs, "minutes", f"{where} runs")
@@ -178,19 +303,40 @@ def read_check(check) -> None:
     if not isinstance(points, list) or not points:
         raise CheckError(f"{where} points is not a list of at least one point")
     for n, point in enumerate(points):
-        at = f"{where} point {n}"
-        for key in POINT_NAMES:
-            _name(point, key, at)
-        for key in POINT_FIGURES:
-            _number(point, key, at)
-        _numbers(_field(point, "at", at), (2,), f"{at} at")
-        _count(point, "samples", at, 2)
+        _point(point, f"{where} point {n}", bound_ps, standard_errors)
 
 
 def read_lib_runs(lib_runs) -> dict:
     if not isinstance(lib_runs, list) or not lib_runs:
         raise CheckError("the characterisation's runs are not a list of at least one run")
     return _run(lib_runs[-1], "the last characterisation run")
+
+
+def matched(records: list[Record], points: list[dict]) -> dict:
+    """The check's points by (cell, corner) of the records. Every point must belong to a record and
+    agree with it on whether its table is left out, and every written table must have a point."""
+    out = {(r.cell, r.corner): [] for r in records}
+    for point in points:
+        key = (point["cell"], point["corner"])
+        if key not in out:
+            raise CheckError(f"the sigma check has a point of {point['cell']} at {point['corner']}, which "
+                             f"has no sensitivity record")
+        out[key].append(point)
+
+    for record in records:
+        found = out[(record.cell, record.corner)]
+        for point in found:
+            if point["left_out"] != (point_lvf_name(point) in record.left_out):
+                raise CheckError(f"the sigma check's {point['table']} of {record.cell} at {record.corner} "
+                                 f"is marked {'left out' if point['left_out'] else 'written'}, but the "
+                                 f"sensitivity record says otherwise")
+        checked = {point_lvf_name(point) for point in found}
+        for table in record.tables:
+            name = lvf_name(table.name)
+            if name not in record.left_out and name not in checked:
+                raise CheckError(f"the sigma check has no point of {name} of {record.cell} at "
+                                 f"{record.corner}, which the library writes")
+    return out
 
 
 # PICKING
@@ -202,12 +348,12 @@ def largest(sigma: np.ndarray) -> tuple[int, int]:
 
 
 def ranked(vector: np.ndarray) -> list[int]:
-    """Transistor indices by |s_i|, largest first, ties in the record's order."""
+    """Transistor indices by |a_i|, largest first, ties in the record's order."""
     return [int(i) for i in np.argsort(-np.abs(vector), kind="stable")]
 
 
 def dominant(vector: np.ndarray) -> list[int]:
-    """The fewest transistors, largest |s_i| first, whose s_i^2 make up at least half of sigma^2."""
+    """The fewest transistors, largest |a_i| first, whose a_i^2 make up at least half of their sum."""
     order = ranked(vector)
     cumulative = np.cumsum(np.asarray(vector, dtype=float)[order] ** 2)
     if cumulative[-1] == 0:
@@ -215,18 +361,14 @@ def dominant(vector: np.ndarray) -> list[int]:
     return order[:int(np.searchsorted(cumulative, cumulative[-1] / 2)) + 1]
 
 
-def share(point: dict, bound_ps: float, standard_errors: float) -> float:
-    """|error| as a share of the tighter of the point's two bounds, as the check judges it."""
-    return check_sigma.share(point["error"], point["standard_error"], bound_ps, standard_errors)
-
-
-def within(point: dict, bound_ps: float, standard_errors: float) -> bool:
-    return check_sigma.within(point["error"], point["standard_error"], bound_ps, standard_errors)
-
-
 def worst(points: list[dict], bound_ps: float, standard_errors: float) -> dict:
     """The point of largest share of its tighter bound, the first of equals."""
     return max(points, key=lambda p: share(p, bound_ps, standard_errors))
+
+
+def farthest(values: np.ndarray) -> float:
+    """The entry of largest magnitude, with its sign."""
+    return float(values.flat[int(np.argmax(np.abs(values)))])
 
 
 # WORDING
@@ -236,6 +378,11 @@ def point_words(table: Table, row: int, column: int) -> str:
     return f"{row_name} {rows[row]:g} {row_unit} and {column_name} {columns[column]:g} {column_unit}"
 
 
+def axis_words(axis: tuple) -> str:
+    name, values, unit = axis
+    return f"{name} {', '.join(f'{v:g}' for v in values)} {unit}"
+
+
 def listed(names: list[str]) -> str:
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
@@ -243,12 +390,12 @@ def listed(names: list[str]) -> str:
 def dominance(transistors: list[dict], vector: np.ndarray) -> str:
     chosen = dominant(vector)
     if not chosen:
-        return "Every s_i is zero here, so no transistor dominates."
+        return "Every a_i is zero here, so no transistor dominates."
     part = float(np.sum(vector[chosen] ** 2) / np.sum(vector ** 2))
     names = listed([transistors[i]["name"] for i in chosen])
     if len(chosen) == 1:
-        return f"{names} dominates, with {part:.0%} of sigma^2 at this point."
-    return f"{names} dominate, with {part:.0%} of sigma^2 between them at this point."
+        return f"{names} dominates, with {part:.0%} of sum a_i^2 at this point."
+    return f"{names} dominate, with {part:.0%} of sum a_i^2 between them at this point."
 
 
 def plot_label(transistor: dict) -> str:
@@ -262,7 +409,8 @@ def plot_name(record: Record) -> str:
 # PLOT
 
 def plot(record: Record, path: Path, generator: str, run: str) -> None:
-    """A bar per transistor for each figure at its largest sigma, in the form of the paper's Fig. 9."""
+    """A bar of a_i per transistor for each figure at its largest sigma, in the form of the paper's
+    Fig. 9."""
     labels = [plot_label(t) for t in record.transistors]
     colours = [COLOURS.get(t["model"].split("_")[0], "tab:gray") for t in record.transistors]
     positions = np.arange(len(labels))
@@ -272,16 +420,16 @@ def plot(record: Record, path: Path, generator: str, run: str) -> None:
     for n, table in enumerate(record.tables):
         row, column = largest(table.sigma)
         axes = figure.add_subplot(2, 4, n + 1)
-        axes.bar(positions, table.vectors[:, row, column], color=colours)
+        axes.bar(positions, table.slopes[:, row, column], color=colours)
         axes.axhline(0.0, color="black", linewidth=0.5)
         axes.set_xticks(positions, labels, rotation=90, fontsize=6)
-        axes.set_ylabel("ps per sigma", fontsize=8)
+        axes.set_ylabel("a_i (ps per sigma)", fontsize=8)
         axes.tick_params(axis="y", labelsize=7)
         axes.set_title(f"{table.name}\n{point_words(table, row, column)}", fontsize=8)
         axes.grid(axis="y", alpha=0.3)
 
-    figure.suptitle(f"{record.cell} at {record.corner}: one-sigma sensitivity of each transistor",
-                    fontsize=10)
+    figure.suptitle(f"{record.cell} at {record.corner}: slope a_i of each transistor at the point of largest "
+                    f"sigma", fontsize=10)
     figure.legend(handles=[Patch(color=colour, label=polarity) for polarity, colour in COLOURS.items()],
                   loc="upper right", fontsize=8)
     figure.tight_layout()
@@ -291,98 +439,172 @@ def plot(record: Record, path: Path, generator: str, run: str) -> None:
 # SECTIONS
 
 def method_section(check: dict) -> list[str]:
-    count = check["samples"]
+    samples = check["samples"]
     return ["## Method", "",
-            "Each transistor's threshold is moved one sigma above its mean shift, with every other "
-            "transistor at its own mean shift, and the change of a figure from its value on the "
-            "mean-shift netlist is that transistor's sensitivity s_i (ps per sigma). A positive s_i is a "
-            "later output, a slower edge or a larger setup or hold value. The LVF sigma at each point of the "
-            "sigma grid is sqrt(sum of s_i^2), first order in every shift, with the shifts taken as "
-            "independent.", "",
-            f"`udalshift check sigma` draws N = {count} samples of every transistor's shift (seed root "
-            f"{check['seed_root']}) and takes the sample standard deviation of each figure at points off "
-            f"the sigma grid. A point passes when the written sigma is within {check['bound_ps']:g} ps of "
-            f"it and within {check['standard_errors']:g} standard errors of the sample standard "
-            f"deviation, sigma/sqrt(2(N - 1)). The mean shift E[m] - m(mu) is listed beside it, because "
-            f"a first-order sigma leaves it out.", ""]
+            "Each transistor's threshold is moved one sigma above its mean shift and then one sigma below "
+            "it, with every other transistor at its own mean shift. The changes of a figure from its value "
+            "on the mean-shift netlist are up_i and down_i, and the transistor's slope and curvature are "
+            "a_i = (up_i - down_i)/2 and c_i = (up_i + down_i)/2 (ps). A positive a_i is a later output, a "
+            "slower edge or a larger setup or hold value for a higher threshold.", "",
+            "A figure is taken as its mean-shift value plus sum_i (a_i x_i + c_i x_i^2), with x_i the shift "
+            "of transistor i in sigma units about its mean and the shifts independent. "
+            "Each shift is a compound Poisson sum of exponential steps with NT traps on average, so its "
+            "skew is 3/sqrt(2 NT) and its excess kurtosis is 6/NT. The second-order sigma is then "
+            "sqrt(sum_i (a_i^2 + 2 a_i c_i skew_i + c_i^2 (excess kurtosis_i + 2))), and the figure's mean "
+            "moves from its mean-shift value by the closed-form sum_i c_i. The library carries the "
+            "second-order sigma. The first-order sigma, sqrt(sum_i a_i^2), is listed beside it to show "
+            "what the curvature adds.", "",
+            "Delay and transition sigma are found at every point of the NLDM delay index itself. Each "
+            "constraint table has a sigma grid of its own, with D slew and CLK slew on the same values, "
+            "and each cell's grids are listed with its tables below.", "",
+            f"`udalshift check sigma` draws every transistor's shift from its own compound "
+            f"Poisson-exponential distribution (seed root {check['seed_root']}). It runs "
+            f"N = {samples['delay']} delay samples, one deck a sample, and "
+            f"N = {samples['constraint']} constraint searches at one point of each constraint table. The "
+            f"Monte Carlo sigma s at a point is the sample standard deviation, and its standard error is "
+            f"taken at the smaller of the written sigma w and s, min(w, s)/sqrt(2(N - 1)). A point passes "
+            f"when |w - s| is at most {check['bound_ps']:g} ps and at most {check['standard_errors']:g} "
+            f"standard errors.", "",
+            "The projection is the sample standard deviation of sum_i a_i x_i over the check's own draws, "
+            "with a_i interpolated at the point. It is what the first-order sigma reads on those draws, "
+            "so its gap from the first-order column shows the sampling error of the draws alone. The measured "
+            "mean shift, the sample mean less the mean-shift value, is listed with its standard error "
+            "beside the closed-form sum of c_i.", ""]
 
 
-def lvf_name(name: str) -> str:
-    """udalshift.cell.sensitivity.lvf_name of a figure named as in the record."""
-    words = name.split()
-    return f"{words[0]} ocv_sigma_{words[1]}" if len(words) == 2 else f"ocv_sigma_{name}"
+def grid_section(record: Record) -> list[str]:
+    lines = ["### Sigma grids", "", "| tables | rows | columns |", "|---|---|---|"]
+    rows, columns = record.tables[0].axes
+    lines.append(f"| {', '.join(DELAY)} | {axis_words(rows)} | {axis_words(columns)} |")
+    for table in record.tables[len(DELAY):]:
+        rows, columns = table.axes
+        lines.append(f"| {table.name} | {axis_words(rows)} | {axis_words(columns)} |")
+    return lines + [""]
 
 
 def range_section(record: Record) -> list[str]:
     lines = ["### Sigma tables", "",
-             "A table that the check missed is left out of the library and listed on signoff/pending.", "",
-             "| table | least sigma (ps) | greatest sigma (ps) | in the library |", "|---|---|---|---|"]
+             "| table | least sigma (ps) | greatest sigma (ps) | greatest first order (ps) | "
+             "largest closed-form mean shift (ps) | in the library |",
+             "|---|---|---|---|---|---|"]
     for table in record.tables:
-        written = "left out" if lvf_name(table.name) in record.left_out else "written"
-        lines.append(f"| {table.name} | {table.sigma.min():.3f} | {table.sigma.max():.3f} | {written} |")
-    measured = {table.name for table in record.tables}
-    for name in CONSTRAINTS:
-        if name not in measured:
-            lines.append(f"| {name} | not measured | not measured | left out, not measured in this run |")
+        name = lvf_name(table.name)
+        written = "left out" if name in record.left_out else "written"
+        lines.append(f"| {name} | {table.sigma.min():.3f} | {table.sigma.max():.3f} | "
+                     f"{table.first_order.max():.3f} | {farthest(table.mean_shift):+.3f} | {written} |")
     return lines + [""]
+
+
+def missing_section(record: Record) -> list[str]:
+    names = [lvf_name(t.name) for t in record.tables if lvf_name(t.name) in record.left_out]
+    if not names:
+        text = (f"The library writes all {len(record.tables)} LVF tables of {record.cell} at {record.corner}, so "
+                f"every edge carries sigma.")
+    else:
+        text = (f"The library leaves out {listed(names)}. An STA tool reads a missing LVF table as no "
+                f"variation, so these edges are timed with no sigma. Each is listed on signoff/pending, and "
+                f"its sensitivities and check points are still shown here.")
+    return ["### Edges with no variation in STA", "", text, ""]
 
 
 def vector_section(record: Record, table: Table) -> list[str]:
     row, column = largest(table.sigma)
-    vector = table.vectors[:, row, column]
-    squares = float(np.sum(vector ** 2))
+    slopes, curvatures = table.slopes[:, row, column], table.curvatures[:, row, column]
+    squares = float(np.sum(slopes ** 2))
     base = "mean-shift value" if table.base_name == "base" else "mean-shift constraint"
     lines = [f"#### {table.name}", "",
-             f"Sigma is largest at {point_words(table, row, column)}, where it is "
-             f"{table.sigma[row, column]:.3f} ps on a {base} of {table.base[row, column]:.3f} ps.", "",
-             "| transistor | gate | channel | model | fins | shift sigma (mV) | s_i (ps) | "
-             "share of sigma^2 |",
-             "|---|---|---|---|---|---|---|---|"]
-    for i in ranked(vector):
+             f"Sigma is largest at {point_words(table, row, column)}, where the second-order sigma is "
+             f"{table.sigma[row, column]:.3f} ps and the first-order sigma {table.first_order[row, column]:.3f} "
+             f"ps, on a {base} of {table.base[row, column]:.3f} ps. The closed-form mean shift there is "
+             f"{table.mean_shift[row, column]:+.3f} ps.", "",
+             "| transistor | gate | channel | model | fins | shift sigma (mV) | NT | a_i (ps) | c_i (ps) | "
+             "share of sum a_i^2 |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for i in ranked(slopes):
         t = record.transistors[i]
-        part = f"{vector[i] ** 2 / squares:.1%}" if squares > 0 else "-"
-        lines.append(f"| {t['name']} | {t['gate']} | {', '.join(t['channel'])} | {t['model']} | "
-                     f"{t['nfin']} | {t['sigma_mv']:.2f} | {vector[i]:+.3f} | {part} |")
-    return lines + ["", dominance(record.transistors, vector), ""]
+        part = f"{slopes[i] ** 2 / squares:.1%}" if squares > 0 else "-"
+        lines.append(f"| {t['name']} | {t['gate']} | {', '.join(t['channel'])} | {t['model']} | {t['nfin']} | "
+                     f"{t['sigma_mv']:.2f} | {t['traps']:.3g} | {slopes[i]:+.3f} | {curvatures[i]:+.3f} | "
+                     f"{part} |")
+    return lines + ["", dominance(record.transistors, slopes), ""]
 
 
 def record_section(record: Record) -> list[str]:
     lines = [f"## {record.cell} at {record.corner}", ""]
+    lines += grid_section(record)
     lines += range_section(record)
+    lines += missing_section(record)
     lines += ["### Sensitivities", "",
-              f"Each figure is shown at the point of its grid where sigma is largest, with the "
-              f"transistors in order of |s_i|. The plot follows Fig. 9 of {PAPER} (Sec. VI), with a bar "
-              f"per transistor labelled with its .cdl name and its gate net.", "",
-              f"![Sensitivity of each transistor]({plot_name(record)})", ""]
+              f"Each figure is shown at the point of its grid where the second-order sigma is largest, with "
+              f"the transistors in order of |a_i|. The plot follows Fig. 9 of {PAPER} (Sec. VI), with a bar "
+              f"of a_i per transistor labelled with its .cdl name and its gate net.", "",
+              f"![Slope of each transistor]({plot_name(record)})", ""]
     for table in record.tables:
         lines += vector_section(record, table)
     return lines
 
 
-def check_section(check: dict) -> list[str]:
+def at_words(point: dict) -> str:
+    return f"{point['at'][0]:g}, {point['at'][1]:g}"
+
+
+def points_table(points: list[dict]) -> list[str]:
+    lines = ["| table | point | written (ps) | first order (ps) | Monte Carlo (ps) | w/s | projection (ps) | "
+             "mean shift (ps) | closed-form mean shift (ps) | within |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for p in points:
+        mark = " (left out)" if p["left_out"] else ""
+        lines.append(f"| {p['table']}{mark} | {at_words(p)} | {p['written']:.3f} | {p['first_order']:.3f} | "
+                     f"{p['sigma']:.3f} +- {p['standard_error']:.3f} | {p['ratio']:.3f} | "
+                     f"{p['projection']:.3f} | {p['mean_shift']:+.3f} +- {p['mean_standard_error']:.3f} | "
+                     f"{p['closed_form_mean_shift']:+.3f} | {'yes' if p['within'] else 'no'} |")
+    return lines + [""]
+
+
+def verdict_table(record: Record, points: list[dict], bound: float, errors: float) -> list[str]:
+    lines = ["| table | points | within | worst point | w/s | error (ps) | standard error (ps) | "
+             "share of tighter bound | verdict |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for table in record.tables:
+        name = lvf_name(table.name)
+        found = [p for p in points if point_lvf_name(p) == name]
+        left_out = name in record.left_out
+        if not found:
+            lines.append(f"| {name} | 0 | - | - | - | - | - | - | left out, no check point |")
+            continue
+        w = worst(found, bound, errors)
+        passed = sum(p["within"] for p in found)
+        verdict = "left out, not judged" if left_out else ("pass" if passed == len(found) else "fail")
+        lines.append(f"| {name} | {len(found)} | {passed} | {at_words(w)} | {w['ratio']:.3f} | "
+                     f"{w['error']:+.3f} | {w['standard_error']:.3f} | {share(w, bound, errors):.2f} | {verdict} |")
+    return lines + [""]
+
+
+def check_section(records: list[Record], check: dict, by_record: dict) -> list[str]:
     bound, errors = check["bound_ps"], check["standard_errors"]
     lines = ["## Against Monte Carlo", "",
-             "A delay point is (clock slew in ps, load in fF) and a constraint point is (D slew, CLK "
-             "slew) in ps, in the order of the written table's index.", "",
-             "A table left out of the library is still run where the same decks measure it, and is "
-             "not judged.", "",
-             "| cell | corner | table | point | table value (ps) | Monte Carlo (ps) | standard error (ps) | "
-             "error (ps) | share of tighter bound | mean shift (ps) | its standard error (ps) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for p in check["points"]:
-        mark = " (left out)" if p.get("left_out") else ""
-        lines.append(f"| {p['cell']} | {p['corner']} | {p['table']}{mark} | {p['at'][0]:g}, {p['at'][1]:g} | "
-                     f"{p['written']:.3f} | {p['sigma']:.3f} | {p['standard_error']:.3f} | "
-                     f"{p['error']:+.3f} | {share(p, bound, errors):.2f} | {p['mean_shift']:+.3f} | "
-                     f"{p['mean_standard_error']:.3f} |")
+             "A delay point is (clock slew in ps, load in fF) and a constraint point is (D slew, CLK slew) in "
+             "ps, in the order of the written table's index. Monte Carlo sigma and the measured mean shift "
+             "are given with their standard errors.", "",
+             "A table left out of the library is run where the same decks measure it, and is not judged. The "
+             "worst point of a table is the one whose error is the largest share of the tighter of its two "
+             "bounds.", ""]
+    for record in records:
+        found = by_record[(record.cell, record.corner)]
+        lines += [f"### {record.cell} at {record.corner}", ""]
+        if not found:
+            lines += ["The check has no point of this cell at this corner.", ""]
+            continue
+        lines += points_table(found)
+        lines += verdict_table(record, found, bound, errors)
 
-    judged = [p for p in check["points"] if not p.get("left_out")]
+    judged = [p for p in check["points"] if not p["left_out"]]
     if not judged:
         raise CheckError("the check record has no point of a written table")
     w = worst(judged, bound, errors)
-    passed = sum(within(p, bound, errors) for p in judged)
-    lines += ["", f"The worst point is {w['table']} of {w['cell']} at {w['corner']}, at "
-              f"{w['at'][0]:g}, {w['at'][1]:g}, with an error of {w['error']:+.3f} ps, "
+    passed = sum(p["within"] for p in judged)
+    lines += [f"The worst point of a written table is {w['table']} of {w['cell']} at {w['corner']}, at "
+              f"{at_words(w)}, with w/s {w['ratio']:.3f} and an error of {w['error']:+.3f} ps, "
               f"{share(w, bound, errors):.2f} of the tighter of its two bounds."]
     if passed == len(judged):
         lines.append(f"Every point of a written table is within both bounds ({bound:g} ps and {errors:g} "
@@ -401,6 +623,7 @@ def report(records: list[dict], check: dict, lib_runs: list[dict], generator: st
     if len({(r.cell, r.corner) for r in found}) < len(found):
         raise CheckError("two sensitivity records of one cell and corner")
     read_check(check)
+    by_record = matched(found, check["points"])
     lib_run, check_run = read_lib_runs(lib_runs), check["runs"]
 
     # plots
@@ -418,5 +641,5 @@ def report(records: list[dict], check: dict, lib_runs: list[dict], generator: st
     lines += method_section(check)
     for record in found:
         lines += record_section(record)
-    lines += check_section(check)
+    lines += check_section(found, check, by_record)
     return "\n".join(lines).rstrip() + "\n"

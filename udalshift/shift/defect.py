@@ -180,3 +180,21 @@ def sample_cell(traps_and_eta: dict[str, tuple[float, float]], root: int, cell: 
         seed = pool.seed(root, cell, corner, index, transistor)
         shifts[transistor] = float(draw(pair[0], pair[1], 1, seed)[0])
     return shifts
+
+
+# STANDARDISED MOMENTS OF ONE TRANSISTOR'S SHIFT
+
+def skewness(traps: float) -> float:
+    """Skew of the compound Poisson-exponential shift, kappa3 / kappa2^1.5 = 3 / sqrt(2 NT)."""
+    check_traps(traps)
+    if traps == 0:
+        raise KitError("a transistor with NT = 0 has no spread, so no skew")
+    return 3.0 / math.sqrt(2.0 * traps)
+
+
+def excess_kurtosis(traps: float) -> float:
+    """Excess kurtosis of the same shift, kappa4 / kappa2^2 = 6 / NT."""
+    check_traps(traps)
+    if traps == 0:
+        raise KitError("a transistor with NT = 0 has no spread, so no kurtosis")
+    return 6.0 / traps

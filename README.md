@@ -13,10 +13,13 @@ shipped library is copied.
 
 `make lib` writes build/sample/lib/udalshift_asap7_seq_{tt_25c,eol_125c}.lib (DFFHQNx2_ASAP7_75t_L
 at 25 C on the kit's netlist and at 125 C with the end-of-life shift), the netlists it simulated and a
-Verilog model per cell. At the end-of-life corner it also measures each transistor's sensitivity in
-sigma units (build/sample/sensitivity/) and writes the first-order sigma as LVF tables
-(ocv_sigma_cell_rise and the others, sigma_type early_and_late); a table that the sigma check
-misses is left out and listed on signoff/pending with its error. `make samples` copies the two libraries to lib/samples/, where they are
+Verilog model per cell. At the end-of-life corner it also moves each transistor one sigma above and
+below its mean shift (build/sample/sensitivity/) and writes the second-order sigma as LVF tables
+(ocv_sigma_cell_rise, ocv_sigma_cell_fall, the two transition tables, and rise and fall constraint
+sigma on setup_rising and hold_rising, sigma_type early_and_late). A table that the sigma check
+misses is left out alone and listed on signoff/pending with its error. An STA tool reads a missing
+LVF table as no variation on that edge, so the Liberty's opening comment and reports/sigma.md name
+the edges that carry none. `make samples` copies the two libraries to lib/samples/, where they are
 committed and held to a fresh build by signoff's [[rebuilt]]. `make samples` also copies the build's
 short report to reports/sample.md (its runs, the assumed inputs, each transistor's shift, the range of
 each table).
@@ -32,8 +35,9 @@ below), `check gate-source` (the series source of a threshold shift against the 
 `check shift` (the shift model against worked numbers, and its sampler against the closed-form
 CDF), `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
 (every setup, hold and min_pulse_width table against a direct search at points off its grid, within
-2 ps), `check sigma` (every written LVF table against the standard deviation of 50 Monte Carlo samples
-of every transistor's shift at points off its grid, within 2 ps and 3 standard errors), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
+2 ps), `check sigma` (every written LVF table against the standard deviation of Monte Carlo samples of
+every transistor's shift at points off its grid, 200 delay decks and 100 searches a constraint
+table, within 2 ps and 3 standard errors taken at the smaller of the two sigmas), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
 `check map` (Yosys maps a small design with each written Liberty, every ABC call through
 sta/abc_wrapper.sh). `make check` runs them alone and
 writes build/sample/checks.md, build/device/device.md, build/shift/shift.md and

@@ -209,70 +209,80 @@ the mean over the other input's two states.
 
 ## Sensitivity and sigma (udalshift/cell/sensitivity.py, decks/constraint_points.sp)
 
-At a shifted corner we measure, for each transistor i, s_i = m(mu + sigma_i e_i) - m(mu): the change
-of a figure m when transistor i alone moves one sigma (eta*sqrt(2*NT)) above its mean shift, the
-others staying at theirs. Each transistor gets its own netlist. Transistors are named as in the kit's .cdl, with its nets
-(the .sp's extracted devices are paired with them when the cell is read, udalshift/kit.py). The first-order sigma of a figure is
-sqrt(sum of s_i^2), written as LVF (ocv_sigma_cell_rise, ocv_sigma_rise_transition and the fall
-pair on the CLK to QN arc, ocv_sigma_rise_constraint and ocv_sigma_fall_constraint on setup_rising
-and hold_rising, sigma_type early_and_late), each on its own lu_table_template. The grid is stated in
-config/asap7.toml, [characterise.sigma]: 5, 40 and 320 ps by 1.44, 11.52 and 92.16 fF for delays, 5
-and 320 ps on both axes for constraints.
+At a shifted corner we move each transistor i alone one sigma (eta*sqrt(2*NT)) above and one sigma
+below its mean shift, the others staying at theirs, and measure every figure m on the two netlists.
+With x_i the transistor's shift from its mean in sigma units, the central differences give its slope
+and curvature in units of one sigma:
 
-Delay and transition: one deck per transistor (decks/delay_points.sp) runs the nine points, and s_i
-is its difference from the same deck on the mean-shift netlist. It is the NLDM deck without the
-supply energy: the clock falls in 10 ps between the measured edges, and each window is 100 ps plus
-the ramp plus 5 ps per fF, which halves its time. Its clock-to-QN on the mean-shift netlist is
-within 0.9 ps of the NLDM deck's (at 5 ps and 92.16 fF, the largest difference on the grid).
+    a_i = (m(mu + sigma_i) - m(mu - sigma_i)) / 2
+    c_i = (m(mu + sigma_i) + m(mu - sigma_i)) / 2 - m(mu)
 
-Every netlist with its own shifts (a transistor one sigma up, or a Monte Carlo sample) starts its
-operating point with a .nodeset on both nodes of the latch that drives QN (netlist.start_state).
-With every input low that latch is closed, and without it some samples settled half way and took
-some 15,000 femtosecond steps before the first clock edge, up to 10 minutes a deck; the delays
-measured after that edge are the same to 0.01 fs.
+The figure is taken as m(mu) + sum of (a_i x_i + c_i x_i^2) over independent transistors. Its
+variance then follows from the shift's own moments. The shift is compound Poisson with exponential
+steps, whose cumulants are k2 = 2 NT eta^2, k3 = 6 NT eta^3 and k4 = 24 NT eta^4, so x_i has skew
+g_i = 3/sqrt(2 NT) and excess kurtosis k_i = 6/NT, and
 
-Constraints are read from clock-to-QN near the boundary, not searched per transistor. The plan
-was to linearise at the boundary with the base's slope, one trial at the long offset and one at the
-boundary. A run of that on 2026-12-20 (a one-off script, not in the tree, against direct searches to
-0.01 ps) showed two faults. At 8 of the 16 grid points some transistor one sigma up no longer
-switched at the mean-shift boundary, so the trial gave no clock-to-QN. Where it did, the push-out
-curve bends too much near the boundary for one slope, and the estimate was up to 3 times the direct
-shift:
+    sigma^2 = sum of a_i^2 + 2 a_i c_i g_i + c_i^2 (k_i + 2)
+    E[m] - m(mu) = sum of c_i
 
-| table | slews (ps) | transistor (.cdl) | linearised (ps) | direct (ps) |
-|---|---|---|---|---|
-| setup_rising rise_constraint | 5, 5 | MM7 | 1.41 | 1.02 |
-| setup_rising rise_constraint | 320, 5 | MM5 | 7.16 | 3.09 |
-| setup_rising fall_constraint | 320, 5 | MM3 | 13.75 | 4.64 |
-| setup_rising fall_constraint | 320, 320 | MM3 | 13.18 | 5.16 |
-| hold_rising fall_constraint | 320, 320 | MM20 | 6.37 | 3.80 |
+The library writes this second-order sigma as LVF (ocv_sigma_cell_rise, ocv_sigma_rise_transition
+and the fall pair on the CLK to QN arc, ocv_sigma_rise_constraint and ocv_sigma_fall_constraint on
+setup_rising and hold_rising, sigma_type early_and_late), each on its own lu_table_template. The
+first-order sigma sqrt(sum of a_i^2) is kept in the sensitivity record and reported beside it.
+tests/test_sensitivity.py holds the formula against a Monte Carlo of a made-up quadratic figure
+whose shifts come from the project's sampler (200,000 draws of three transistors with NT = 2, 7 and
+40, within 1.5%).
 
-We read the shift off the whole push-out curve instead. On the mean-shift netlist one deck per point
-runs the long offset and the boundary plus 0, 0.25, 0.5, 1, 2, 4, 8 and 16 ps, and keeps the part
-where clock-to-QN falls (far from a hold boundary the output comes a little early and then slows
-again). A transistor is taken to move that curve along the offset by s and up by its change c of
-long-offset clock-to-QN, so its trial at offset x reads back s = x - T^-1(T_i(x) - c). Its own
-boundary, where its clock-to-QN reaches 1.1 times its own long value, then lies
-s + T^-1(1.1 T_long + 0.1 c) - T^-1(1.1 T_long) from the mean-shift one (boundary_shift, with a worked
-case in tests/test_sensitivity.py). T^-1 is a monotone cubic through the curve, extended at most 1 ps
-above its top by the first interval's slope.
+Delay and transition sigma lie on the NLDM delay index itself (7 x 7). One deck a transistor and
+direction (decks/delay_points.sp) runs all 49 points, and the change is its difference from the same
+deck on the mean-shift netlist. It is the NLDM deck without the supply energy: the clock falls in
+10 ps between the measured edges, and each window is 100 ps plus the ramp plus 5 ps per fF.
+Constraint sigma lies on a 3 x 3 grid of 5, 40 and 320 ps on both axes (config/asap7.toml,
+[characterise.sigma]); a table that misses its check can gain slews on both axes under
+[characterise.sigma.grown]. A grid point that the table's own index lacks gets its boundary from a
+search on the mean-shift netlist, started at the table's interpolated value.
 
-Each transistor runs two trials a point, a deck a round:
-- first, the long offset once per output edge and clock slew (the first table of that edge, at 5 ps
-  D slew, standing for every table of the edge), and each point where the base curve is half way
-  down, on its steep part;
-- second, each point at its first estimate plus 0.5 ps, for the transistors whose first estimate is
-  at least a tenth of the point's root sum of squares (a smaller one moves sigma by under 0.5% even
-  if 40% off). Screening changed no sigma of the sample by more than 1.5% against refining all.
+Every netlist with its own shifts (a transistor moved, or a Monte Carlo sample) starts its operating
+point with a .nodeset on both nodes of the latch that drives QN (netlist.start_state). With every
+input low that latch is closed, and without it some samples settled half way and took some 15,000
+femtosecond steps before the first clock edge.
+
+Constraints are read from clock-to-QN near the boundary, not searched per transistor. On the
+mean-shift netlist one deck per point runs the long offset and the boundary plus 0, 0.25, 0.5, 1, 2,
+4, 8 and 16 ps, and keeps the part where clock-to-QN falls (far from a hold boundary the output comes
+a little early and then slows again). A moved transistor is taken to shift that curve along the
+offset by s and up by its change c of long-offset clock-to-QN, so its trial at offset x reads back
+s = x - T^-1(T_i(x) - c). Its own boundary, where its clock-to-QN reaches 1.1 times its own long
+value, then lies s + T^-1(1.1 T_long + 0.1 c) - T^-1(1.1 T_long) from the mean-shift one
+(boundary_shift, with worked cases in tests/test_sensitivity.py). T^-1 is a monotone cubic through
+the curve, extended at most 1 ps above its top by the first interval's slope.
+
+Each transistor and direction runs two trials a point, a deck a round:
+- first, the long offset once per output edge and clock slew, and each point where the base curve is
+  half way down, on its steep part;
+- second, each point at its first estimate plus 0.5 ps, for the moves whose first estimate is at
+  least a tenth of the point's root sum of squares over the moves of that direction.
 A trial whose output stays, or switches too late to read back, runs again further out, by its step
 and then twice the last move, at most 4 times; then the run fails.
 
-Against the same direct searches, the transistor with the largest sensitivity at each of the 16
-points read back within -4.5% and +11% (most within 3%). CI measures the constraint tables that the
-library writes; a table left out waits for a finer grid in the release (signoff/pending) and costs
-CI nothing. CI repeats the comparison at one point
-(tests/test_sensitivity_spice.py, hold_rising rise_constraint at 5 ps D slew and 320 ps CLK slew,
-within 20%), and the sign of the output pull-up's effect on cell_rise against the NLDM deck.
+The one-sided first-order sigma of commit 9ca2215 (a 3 x 3 delay grid, 50 samples in the check)
+wrote cell_fall and fall_transition 1.2 to 1.46 times the Monte Carlo sigma. studies/sigma_fall.py
+(reports/sigma_fall.md, run at that commit) took the excess apart at the falling check points:
+- the sensitivity and sample decks shift every finger of the output pull-down alike, and the
+  mean-shift netlist gives the same figures with and without the start state;
+- curvature accounts for 4 to 5% of the cell_fall excess and -5 to 5% of the fall_transition excess;
+- interpolation between the 3 x 3 grid points accounts for 45 to 53% of the fall_transition excess
+  and up to 37% of the cell_fall excess;
+- the rest matches the spread of the check's own 50 draws projected on the slopes measured at the
+  point, 0.70 to 0.90 of its expected value, which 0 to 148 of 1000 further sets of 50 draws of the
+  same sampler matched. The samples follow that projection with a slope of 1.00 to 1.12.
+Delay sigma now lies on the delay index itself, and the check draws 200 samples, so that a set of
+draws that happens to spread little along the slopes weighs less.
+
+CI compares one point with direct searches to 0.01 ps (tests/test_sensitivity_spice.py,
+hold_rising rise_constraint at 5 ps D slew and 320 ps CLK slew, the transistor of largest slope, up
+and down, within 20%), and the sign and size of the output pull-up's effect on cell_rise against
+the NLDM deck.
 
 ## Setup, hold and pulse width at unseen points (udalshift/check/constraints.py)
 
@@ -346,51 +356,30 @@ one file is read, and our Liberty, the INVBUF file and the netlist are read with
 
 ## Sigma at unseen points (udalshift/check/sigma.py)
 
-`udalshift check sigma` reads every LVF table back from the written Liberty of each shifted corner
-and derives its points as the constraint check does (log-midpoints of the first, last and most curved
-interval of the written index). Every derived point of the delay tables is checked, and of setup and
-of hold the one point whose written sigma is largest. It draws 50 samples of every transistor's
-shift with the Milestone 2 sampler (seed root 20261219 with the cell, corner and sample), writes one
-netlist a sample, and runs in each sample one arc_delay deck over the delay points and a search of
-each chosen constraint point, from the mean-shift value (a search on the mean-shift netlist) with a
-bracket of 3 ps either side, both ends confirmed. A sample that fails in ngspice stops the check.
+`udalshift check sigma` reads every LVF table back from the written Liberty of each shifted corner,
+and takes a table left out from the sensitivity record, so that every table is judged. Its points
+come from the written index at check time. The delay tables' points are derived as the constraint
+check derives them (log-midpoints of the first, last and most curved interval), and their slews and
+loads make one deck; every delay table is judged at every slew and load of that deck. Each
+constraint table is judged at the log-midpoint of its last interval on both axes.
 
-Each written value must lie within 2 ps and within 3 standard errors, sigma/sqrt(2(N - 1)), of the
-samples' standard deviation: about 30% at N = 50, because one-sigma clock-to-QN and hold are near 1 ps
-here and 2 ps alone would pass an all-zero table or a factor of 2. The same runs give the mean shift
-E[m] - m(mu) that the first-order sigma leaves out (reports/sigma.md).
+The Monte Carlo samples come from the Milestone 2 sampler (seed root 20261219 with the cell, corner
+and sample), one netlist a sample. Sample k runs the delay deck for k below 200, and a search of each
+constraint point for k below 100, from the mean-shift value (a search on the mean-shift netlist)
+with a bracket of 3 ps either side, both ends confirmed. A sample that fails in ngspice stops the
+check.
 
-A table that misses is left out of the library ([characterise.sigma] left_out) and listed on
-signoff/pending by name with its error. Its delay points are still run (the same decks measure
-them), and the check fails if a left-out table comes back within at every point, so that its row is
-taken off. The left-out setup and hold tables are neither measured nor searched again in CI.
+Each written value must lie within 2 ps and within 3 standard errors of the samples' standard
+deviation s, where the standard error s/sqrt(2(N - 1)) is taken at the smaller of the written and
+the Monte Carlo sigma. A table below Monte Carlo thus meets the tighter side. The ratio w/s passes
+between 1/(1 + 3/sqrt(2(N - 1))) and 1 + 3/sqrt(2(N - 1)): 0.869 to 1.150 at N = 200 and 0.824 to
+1.213 at N = 100 (tests/test_check_sigma.py::test_both_edges_of_the_ratio). Over the sample's eight
+tables a correct library misses somewhere by chance about 5% of the time; such a table is listed like
+any miss.
 
-The check passed cell_rise, rise_transition and hold_rising rise_constraint, and missed these, which
-are left out. The delay rows are from the clean-clone CI run of commit 8b9368a (reports/sigma.md),
-the constraint rows from the first runs of 2026-12-20, before that commit, which searched them:
-
-| table | point | written (ps) | Monte Carlo (ps) | error (ps) | standard errors |
-|---|---|---|---|---|---|
-| ocv_sigma_cell_fall | 14.14 ps, 4.07 fF | 2.029 | 1.460 | +0.569 | 3.9 |
-| ocv_sigma_cell_fall | 14.14 ps, 32.58 fF | 2.703 | 2.052 | +0.651 | 3.1 |
-| ocv_sigma_fall_transition | 14.14 ps, 4.07 fF | 1.097 | 0.830 | +0.267 | 3.2 |
-| ocv_sigma_fall_transition | 113.14 ps, 32.58 fF | 1.713 | 1.178 | +0.535 | 4.5 |
-| ocv_sigma_fall_transition | 14.14 ps, 32.58 fF | 1.721 | 1.179 | +0.542 | 4.6 |
-| setup_rising ocv_sigma_rise_constraint | 40, 40 ps | 2.063 | 1.466 | +0.597 | 4.0 |
-| setup_rising ocv_sigma_fall_constraint | 40, 40 ps | 2.086 | 1.358 | +0.728 | 5.3 |
-| hold_rising ocv_sigma_fall_constraint | 40, 40 ps | 2.213 | 1.608 | +0.605 | 3.7 |
-
-The constraint misses come from the 2 x 2 grid. Sigma stays near its 5 ps value up to 40 ps of slew
-and climbs to 4.7 to 9.8 ps at 320 ps, which bilinear interpolation from the corners cannot follow; a
-3 x 3 grid (5, 40 and 320 ps) would need 36 points a transistor instead of 16, more than CI's time
-holds, and stands in the release (signoff/pending).
-
-The falling-output misses come from the draw, as far as we could tell. A one-off analysis of the
-same samples (not in the tree) found the following:
-- Projected on the cell_fall sensitivities at 5 ps and 1.44 fF, the 50 samples spread 1.27 ps,
-  against the first-order 1.87 ps.
-- Over 2,000 draws of the same sampler (40 blocks of 50), that spread is 1.85 ps, and the check's
-  block is the least of the 40.
-- The samples' cell_fall is reproduced by their sensitivities with a correlation of 0.98.
-The seed root was fixed before the run, so it stays, and the tables stay out until a check passes
-them.
+At every point the check also gives the first-order sigma, the spread of its own draws projected on
+the slopes (sum of a_i x_ik, with a_i interpolated at the point), and the measured mean shift
+E[m] - m(mu) against the closed form sum of c_i (reports/sigma.md). A table that misses is left out
+of the library ([characterise.sigma] left_out) and listed on signoff/pending by name with its
+error. The check fails if a left-out table comes back within at every point, so that its row is
+taken off.

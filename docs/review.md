@@ -29,7 +29,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 | DR15 | a sigma check at 2 ps alone passes an all-zero table or a factor of 2 | udalshift check sigma holds every written LVF value within 2 ps and within 3 standard errors of the Monte Carlo sigma, and checks transition sigma from the same runs: tests/test_check_sigma.py::test_an_all_zero_table_fails, ::test_a_factor_of_two_fails, ::test_within_and_past_three_standard_errors and ::test_within_and_past_two_picoseconds. The constraint shift is held to a direct search relatively, same sign and within 20%: tests/test_sensitivity_spice.py::test_constraint_shift_against_a_direct_search |
 | DR16 | check points fixed in config become grid points once a table grows | udalshift check constraints derives its points from the written index at check time (log-midpoints of the first, last and most curved interval) and fails on a point that equals an index value: tests/test_check_constraints.py::test_a_point_on_the_grid_fails, and ::test_points_of_a_grown_table_lie_off_its_index (on the kit's 7-point index the sub-grid's check points 10 and 160 ps are index values and are not chosen). CI runs the check on the written tables, of which four at tt_25c and five at eol_125c are grown to the 7-point index (reports/checks.md). udalshift check sigma derives its points the same way from each written LVF table: tests/test_check_sigma.py::test_points_of_the_sample_lie_off_the_sigma_grid |
 | DR17 | the next items together exceed the CI allowance | each issue's note gives the analyses and minutes it adds. The checks at unseen points, paths and map ran 380 analyses (allowance 700). The tables they grew to the kit's 7-point index raised the sample characterisation from 1,895 to 3,075 analyses, 1,175 over its allowance of 1,900 (pending brief:ci:allowance:sample). The device tables, Vth and playback add 216 analyses against their 200 (pending brief:ci:allowance:device). The sensitivities at eol_125c ran 440 analyses (allowance 1,200) and check sigma 663 (allowance 1,100) in the clean-clone CI runs of 8b9368a, which took 49.1 min on 2 cores (39.7 min before them) and 16.7 min on 8. The CI minutes on 8 and 2 cores are in reports/ci.md |
-| DR18 | pending's accuracy rule matched no row, and brief rows stood for the checks of written tables | the project's own accuracy checks are keyed check:NAME and udalshift pending fails on any such row (udalshift/pending.py; tests/test_pending.py::test_accuracy_gate_fails with check:constraints); the rows brief:m3:check-constraints, brief:m3:check-paths and brief:m3:check-map are removed, because the three checks are built and gate CI (make test runs them through make check) |
+| DR18 | pending's accuracy rule matched no row, and brief rows stood for the checks of written tables | the project's own accuracy checks are keyed check:NAME and udalshift pending fails on any such row (udalshift/pending.py; tests/test_pending.py::test_own_check_row_fails, with check:constraints among its rows, and ::test_every_own_check_row_is_named); the rows brief:m3:check-constraints, brief:m3:check-paths and brief:m3:check-map are removed, because the three checks are built and gate CI (make test runs them through make check) |
 | DR19 | many KS and mean tests at single-test bounds fail a correct sampler | `udalshift check shift` runs five fixed cases (config/asap7.toml, [checks.shift], fixed before the first run): a KS test and a zero-count test at p-value 0.01 and the mean within 3 standard errors, 15 tests in all, not one per transistor. The per-transistor figures are held to worked numbers (tests/cases/shift_numbers.csv), which is deterministic and adds no chance of a false failure; reports/shift.md gives each case's p-values |
 
 ## Second review (cases from reading the plan)
@@ -72,9 +72,12 @@ Each numbered finding of the read of the whole tree after issue 2, and what mend
 
 ## Third round of the design review (DR20 to DR25)
 
-Rows are added as each finding is fixed; DR20, DR21, DR23 and DR24 are not fixed yet.
+Rows are added as each finding is fixed; DR24 is not fixed yet.
 
 | id | finding, in short | shown fixed by, or pending as |
 |---|---|---|
+| DR20 | the per-cell allowance of analyses could not hold the sigma work | sigma and its Monte Carlo check run in CI for the sample flop only, at eol_125c; the sensitivities are counted as transistors x directions x decks (udalshift/cell/sensitivity.py, planned_decks) and the check as decks and searches (udalshift check sigma prints both). The analyses and minutes of both against the plan's allowance are in reports/ci.md with the run that measured them, and brief:ci:allowance:sigma on signoff/pending holds what is over |
+| DR21 | withholding a whole arc when one LVF table misses, a missing table read as no variation, and the falling-output excess unexplained | a table that misses is left out alone: check sigma judges each table on its own points (tests/test_check_sigma.py::test_worst_per_table_in_both_orders) and the writer leaves out only the tables named in [characterise.sigma] left_out. The Liberty's opening comment names the edges with no variation (tests/test_header.py::test_comment_names_the_edges_without_variation and ::test_comment_says_every_edge_carries_sigma), as do the README and reports/sigma.md. The falling excess was taken apart by studies/sigma_fall.py (reports/sigma_fall.md, commit 9ca2215): interpolation on the 3 x 3 grid and a set of 50 draws that spread 0.70 to 0.90 along the slopes, not curvature or the decks |
 | DR22 | KLU tried only on the nominal netlist, a sampled eol_125c deck stalling under Sparse, and nothing showing that a deck ran with KLU | every deck template holds `.option method=gear klu` (tests/test_spice.py::test_every_deck_template_asks_for_klu), and spice.parse requires ngspice's "Using KLU as Direct Linear Solver" for every analysis: tests/test_spice.py::test_analysis_without_klu_fails, and ::test_deck_without_klu_fails_and_is_not_cached, which runs the divider deck in ngspice without the option. The stalling state (CLK=0, D=1, stored 0, tt_25c) runs at the 2 ps step: tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step. The hung-run guard stays a failure. A singular matrix on the way to an operating point passes only with a completed gmin or source stepping after it (tests/test_spice.py::test_singular_matrix_without_a_completed_stepping_after_it_fails). Sampled eol_125c decks: studies/solver.py (reports/solver.md, commit 006bcfd) ran check sigma's delay deck on samples 80 to 95 of its sampler (the held-back probe's sample 87 among them) under both solvers. Every run finished, in 13 to 22 s under KLU and 15 to 28 s under Sparse (sample 87: 16 s and 16 s), so none stalled under Sparse with today's decks, and their delays and transitions agree within 0.024 ps. Under KLU each of them met 9 to 54 singular matrices on the way to its 9 operating points, every one followed by a completed stepping. In CI (commit 4901c9d) check sigma's 50 sampled decks ran with KLU, and the sample Liberty agrees with the last Sparse build's within 0.015 ps on delays and transitions and 0.08 ps on constraints (reports/solver_libraries.md). The write test's lowest supply waits for the write test (brief:m3:write-test) |
+| DR23 | the standard error at the smaller sigma rejects a correct table now and then | kept: check sigma takes s/sqrt(2(N - 1)) at the smaller of the written and Monte Carlo sigma (udalshift/check/sigma.py, Point.standard_error), with cases just either side of both edges at N = 50, 100 and 200 (tests/test_check_sigma.py::test_both_edges_of_the_ratio) and a table 30% below Monte Carlo that fails (::test_a_table_thirty_percent_low_fails). A chance miss is listed like any other. The new-seed score is each review's own and was not run here |
 | DR25 | Yosys 0.69's reused yosys-abc deadlocking in check map | sta/map.ys runs synth -noabc and `abc -exe` with sta/abc_wrapper.sh; udalshift check map refuses a script that would start ABC any other way before Yosys runs (udalshift/check/map.py, abc_outside_wrapper): tests/test_check_map.py::test_written_script_starts_abc_only_through_the_wrapper, ::test_abc_outside_the_wrapper_is_found, ::test_template_with_a_bare_abc_fails and ::test_sample_run_used_no_reused_abc. check map ran 100 times in a row (two sets of 50) on the sample build of the clean-clone CI run of 4901c9d, beside `make lib` on 8 jobs, the solver study and four Sparse leakage decks that had stalled (load average 3.5 to 13.7 on 8 cores, 65 runs at 8 or more): 100 of 100 passed, each in 4.6 to 10.4 s, against the 600 s guard |
