@@ -149,8 +149,9 @@ def test_points_of_the_sample_lie_off_the_sigma_grid(cfg):
     check_points, (slews, loads), searches = cs.planned(found)
     for p in check_points:
         key = next(k for k in found if cs._name(k) == p.table)
+        # a log-midpoint lies a factor sqrt(2) or more from its neighbours on the kit's index
         for axis, x in zip(found[key].index, p.at):
-            assert min(abs(x - v) for v in axis) > 1.0
+            assert min(abs(math.log(x / v)) for v in axis) > 0.3
 
     # every delay table at every slew and load of the deck, every constraint table once
     delays = [p for p in check_points if p.table.startswith("QN")]

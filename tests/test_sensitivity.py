@@ -145,7 +145,14 @@ SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 LOADS = [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
 
 
+def ungrown(cfg) -> dict:
+    cfg = copy.deepcopy(cfg)
+    cfg["characterise"]["sigma"].pop("grown", None)
+    return cfg
+
+
 def test_grid_is_the_delay_index_and_a_constraint_grid(cfg):
+    cfg = ungrown(cfg)
     index = {("setup_rising", "rise_constraint"): [5.0, 20.0, 80.0, 320.0],
              ("hold_rising", "fall_constraint"): SLEWS}
     g = sensitivity.grid(cfg, SLEWS, LOADS, index)
@@ -155,7 +162,7 @@ def test_grid_is_the_delay_index_and_a_constraint_grid(cfg):
 
 
 def test_grid_grows_a_table_by_its_stated_slews(cfg):
-    cfg = copy.deepcopy(cfg)
+    cfg = ungrown(cfg)
     cfg["characterise"]["sigma"]["grown"] = {"hold_rising fall_constraint": [113.14]}
     index = {("setup_rising", "rise_constraint"): SLEWS, ("hold_rising", "fall_constraint"): SLEWS}
     g = sensitivity.grid(cfg, SLEWS, LOADS, index)
@@ -177,6 +184,7 @@ def test_a_garbled_growth_fails(cfg, grown, match):
 
 
 def test_grid_beyond_the_index_fails(cfg):
+    cfg = ungrown(cfg)
     with pytest.raises(kit.KitError, match="setup_rising rise_constraint"):
         sensitivity.grid(cfg, SLEWS, LOADS, {("setup_rising", "rise_constraint"): [5.0, 20.0, 80.0]})
 

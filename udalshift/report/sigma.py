@@ -466,8 +466,9 @@ def method_section(check: dict) -> list[str]:
             f"when |w - s| is at most {check['bound_ps']:g} ps and at most {check['standard_errors']:g} "
             f"standard errors.", "",
             "The projection is the sample standard deviation of sum_i a_i x_i over the check's own draws, "
-            "with a_i interpolated at the point. It is what the first-order sigma reads on those draws, "
-            "so its gap from the first-order column shows the sampling error of the draws alone. The measured "
+            "with a_i interpolated at the point. Its gap from the Monte Carlo sigma shows what the slopes "
+            "leave out on those draws. Its gap from the first-order column comes from the draws' own spread "
+            "and, off the grid, from interpolating sigma where the slopes change between grid points. The measured "
             "mean shift, the sample mean less the mean-shift value, is listed with its standard error "
             "beside the closed-form sum of c_i.", ""]
 

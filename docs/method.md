@@ -383,3 +383,27 @@ E[m] - m(mu) against the closed form sum of c_i (reports/sigma.md). A table that
 of the library ([characterise.sigma] left_out) and listed on signoff/pending by name with its
 error. The check fails if a left-out table comes back within at every point, so that its row is
 taken off.
+
+The first run of this check on the 3 x 3 constraint grid (2026-12-20, the code of commit 7d40bbe
+without its [characterise.sigma.grown] entries) passed every delay and transition table at all 36 of
+their points, and judged the constraint tables at 113.14 ps on both axes:
+
+| table | written (ps) | Monte Carlo (ps) | w/s | standard error (ps) | projection (ps) | verdict |
+|---|---|---|---|---|---|---|
+| setup_rising ocv_sigma_rise_constraint | 3.155 | 2.784 | 1.133 | 0.198 | 2.824 | within |
+| setup_rising ocv_sigma_fall_constraint | 3.640 | 2.862 | 1.272 | 0.203 | 2.793 | missed |
+| hold_rising ocv_sigma_rise_constraint | 2.882 | 2.530 | 1.139 | 0.180 | 2.528 | within |
+| hold_rising ocv_sigma_fall_constraint | 4.383 | 3.372 | 1.300 | 0.240 | 3.423 | missed |
+
+The draws projected on the slopes interpolated at the point spread as the samples did, so the
+transistors' slopes were right and the interpolation of sigma itself was not: sigma climbs steeply
+towards 320 ps, and the norm of interpolated slopes lies below the interpolated norm where the
+slopes change between grid points. The two fall tables therefore grow on both axes by the kit's
+point 160 ps ([characterise.sigma.grown]), the upper of the two kit points in the missed interval
+(both lie equally far from its log-midpoint).
+
+With the two tables grown, the check passed all 40 points (reports/sigma.md). The delay and
+transition tables lie within 0.915 and 1.036 of Monte Carlo. The four constraint tables lie 1.133 to
+1.172 times Monte Carlo at their points, within the bound, while the draws projected on the
+interpolated slopes come within 1.5% of Monte Carlo, so the written constraint sigma stays
+pessimistic by the interpolation of sigma in its last interval.
