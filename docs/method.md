@@ -402,8 +402,8 @@ slopes change between grid points. The two fall tables therefore grow on both ax
 point 160 ps ([characterise.sigma.grown]), the upper of the two kit points in the missed interval
 (both lie equally far from its log-midpoint).
 
-With the two tables grown, the check passed all 40 points (reports/sigma.md). The delay and
-transition tables lie within 0.915 and 1.036 of Monte Carlo. The four constraint tables lie 1.133 to
-1.172 times Monte Carlo at their points, within the bound, while the draws projected on the
-interpolated slopes come within 1.5% of Monte Carlo, so the written constraint sigma stays
-pessimistic by the interpolation of sigma in its last interval.
+With the two tables grown, the check passed all 40 points (reports/sigma.md, from the clean-clone
+CI run of commit c0a2d2c). The delay and transition tables lie 0.915 to 1.066 times Monte Carlo. The
+four constraint tables lie 1.133 to 1.172 times Monte Carlo at their points, within the bound, while
+the draws projected on the interpolated slopes come within 1.5% of Monte Carlo, so the written
+constraint sigma stays pessimistic by the interpolation of sigma in its last interval.

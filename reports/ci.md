@@ -19,6 +19,7 @@ copies of the latest run's reports.
 | 2026-12-20 | 443b1ab | 8 | 20.9 | 3,073 decks (3,515 analyses), 9.14 min on 8 jobs, 385 analyses a minute | 216 decks (216 analyses), 0.72 and 0.44 min | 378 decks, 1.25 min | 510 decks (663 analyses), 1.83 min | 2 decks, 2.16 min | the last run with ngspice's Sparse solver: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS, 944 tests passed; 4,786 analyses in all, 229 a minute of the whole run; check map did not hang this time; about 1.5 min of single-thread test runs shared the machine |
 | 2026-12-20 | 4901c9d | 8 | 16.6 | 3,073 decks (3,515 analyses), 6.97 min on 8 jobs, 504 analyses a minute | 216 decks (216 analyses), 0.78 and 0.43 min | 378 decks, 0.70 min | 510 decks (663 analyses), 1.50 min | 2 decks, 0.22 min | KLU in every deck: both signoff runs SIGNOFF PASS with both faults caught (56 s), every own check PASS, 988 tests passed; 4,786 analyses in all, 288 a minute of the whole run |
 | 2026-12-20 | 7529d23 | 8 | 20.1 | 3,073 decks (3,515 analyses), 9.26 min on 8 jobs, 380 analyses a minute | 216 decks (216 analyses), 1.23 and 0.58 min | 378 decks, 1.0 min | 510 decks (663 analyses), 1.74 min | 2 decks, 0.19 min | KLU: both signoff runs SIGNOFF PASS with both faults caught (59 s), every own check PASS, 989 tests passed; 4,786 analyses in all, 238 a minute of the whole run |
+| 2026-12-20 | c0a2d2c | 8 | 39.9 | 3,339 decks (9,613 analyses, 6,538 of them the sensitivities), 20.52 min on 8 jobs, 469 analyses a minute | 216 decks (216 analyses), 0.65 and 0.38 min | 378 decks, 0.69 min | 3,952 decks (5,560 analyses), 11.35 min | 2 decks, 0.21 min | second-order LVF sigma on every delay and constraint edge: both signoff runs SIGNOFF PASS with both faults caught (51 s), every own check PASS (check sigma 40 of 40 points, 200 delay samples and 100 searches a constraint table), 1,066 tests passed; 15,781 analyses in all, 396 a minute of the whole run |
 
 With KLU in every deck (the runs of 4901c9d and 7529d23), `make lib` ran the same 3,515 analyses in
 6.97 and 9.26 min, against 9.14 and 6.89 min for the last two Sparse runs on 8 cores (443b1ab and
@@ -27,3 +28,13 @@ The path check's two decks took 0.19 to 0.22 min with KLU and 1.75 to 2.61 min i
 At 380 to 504 analyses a minute on 8 jobs, the plan's 25,000 analyses for six cells would take 50 to
 66 minutes of ngspice alone, over the 45-minute target, so the cost per cell must still fall as cells
 join the sample.
+
+The sigma work of the run of c0a2d2c, against the plan's CI allowance for the sample flop (section
+10): the central differences ran 6,538 analyses against 4,000 (the make lib total less the 3,075 of
+the characterisation, which is unchanged: 48 decks of the 49-point delay index and the constraint
+trials of 24 transistors in both directions at 50 grid points), and check sigma 5,560 against 4,000
+(200 delay decks of 9 points, and 400 constraint searches at about 9 trials each). make lib took
+20.52 min against 6.97 and 9.26 min without them (4901c9d and 7529d23), and check sigma 11.35 min,
+so the whole run of one cell took 39.9 minutes against the 45-minute target for six. Both overruns
+stand on signoff/pending. Fewer runs a constraint point (at most 6, by a search from the
+neighbour's value) is the cost-per-cell repair's.
