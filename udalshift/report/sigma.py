@@ -9,8 +9,11 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.patches import Patch
 
+from ..cell import sensitivity
 from ..check import CheckError
+from ..check import sigma as check_sigma
 from ..check.shift import is_number
+from ..shift import defect
 
 DELAY = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINTS = ("setup_rising rise_constraint", "setup_rising fall_constraint",
@@ -148,8 +151,8 @@ def _transistor(found, where: str) -> dict:
     traps = _number(found, "traps", where)
     if traps <= 0:
         raise CheckError(f"{where} traps is not above zero: {traps!r}")
-    _moment(found, "skew", 3.0 / math.sqrt(2.0 * traps), "3/sqrt(2 NT)", where)
-    _moment(found, "excess_kurtosis", 6.0 / traps, "6/NT", where)
+    _moment(found, "skew", defect.skewness(traps), "3/sqrt(2 NT)", where)
+    _moment(found, "excess_kurtosis", defect.excess_kurtosis(traps), "6/NT", where)
     return found
 
 
@@ -160,27 +163,19 @@ def _transistors(record, where: str) -> list[dict]:
     return [_transistor(t, f"{where} transistor {n}") for n, t in enumerate(found)]
 
 
-def second_order(slopes: np.ndarray, curvatures: np.ndarray, skew: np.ndarray,
-                 excess_kurtosis: np.ndarray) -> np.ndarray:
-    """sqrt(sum_i a_i^2 + 2 a_i c_i skew_i + c_i^2 (excess_kurtosis_i + 2)) over [transistor][...]."""
-    skew = skew.reshape((-1,) + (1,) * (slopes.ndim - 1))
-    excess_kurtosis = excess_kurtosis.reshape(skew.shape)
-    variance = np.sum(slopes ** 2 + 2 * slopes * curvatures * skew + curvatures ** 2 * (excess_kurtosis + 2),
-                      axis=0)
-    with np.errstate(invalid="ignore"):
-        return np.sqrt(variance)
-
-
 def _consistent(table: Table, transistors: list[dict], what: str) -> None:
-    skew = np.array([t["skew"] for t in transistors], dtype=float)
-    excess_kurtosis = np.array([t["excess_kurtosis"] for t in transistors], dtype=float)
+    skew = [t["skew"] for t in transistors]
+    excess_kurtosis = [t["excess_kurtosis"] for t in transistors]
     _agrees(table.slopes, (table.up - table.down) / 2, f"{what} slopes", "(up - down)/2")
     _agrees(table.curvatures, (table.up + table.down) / 2, f"{what} curvatures", "(up + down)/2")
-    _agrees(table.sigma, second_order(table.slopes, table.curvatures, skew, excess_kurtosis), f"{what} sigma",
-            "the second-order sigma of its slopes and curvatures")
-    _agrees(table.first_order, np.sqrt(np.sum(table.slopes ** 2, axis=0)), f"{what} first_order",
-            "sqrt(sum a_i^2)")
-    _agrees(table.mean_shift, np.sum(table.curvatures, axis=0), f"{what} mean_shift", "sum c_i")
+    try:
+        second = sensitivity.second_order(table.slopes, table.curvatures, skew, excess_kurtosis)
+        first, mean = sensitivity.first_order(table.slopes), sensitivity.mean_shift(table.curvatures)
+    except sensitivity.SensitivityError as e:
+        raise CheckError(f"{what}: {e}") from None
+    _agrees(table.sigma, second, f"{what} sigma", "the second-order sigma of its slopes and curvatures")
+    _agrees(table.first_order, first, f"{what} first_order", "sqrt(sum a_i^2)")
+    _agrees(table.mean_shift, mean, f"{what} mean_shift", "sum c_i")
 
 
 def _grid(record, where: str) -> dict:
@@ -246,17 +241,11 @@ def point_lvf_name(point: dict, where: str = "the sigma check record") -> str:
 
 
 def share(point: dict, bound_ps: float, standard_errors: float) -> float:
-    """|error| as a share of the tighter of the point's two bounds."""
-    # a zero standard error gives no spread to judge by, so only an exact table is within
-    allowed = min(bound_ps, standard_errors * point["standard_error"])
-    if allowed <= 0:
-        return 0.0 if point["error"] == 0 else math.inf
-    return abs(point["error"]) / allowed
+    return check_sigma.share(point["error"], point["standard_error"], bound_ps, standard_errors)
 
 
 def within(point: dict, bound_ps: float, standard_errors: float) -> bool:
-    error = abs(point["error"])
-    return error <= bound_ps and error <= standard_errors * point["standard_error"]
+    return check_sigma.within(point["error"], point["standard_error"], bound_ps, standard_errors)
 
 
 def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
