@@ -29,7 +29,7 @@ def test_garbled_entry_is_removed_and_run_again(tmp_path, osdi, garble):
     decks = spice.COUNTS["decks"]
     assert run(tmp_path, osdi) == first
     assert spice.COUNTS["decks"] == decks + 1
-    assert json.loads(entry.read_text()) == first
+    assert cache.load(entry.parent, entry.stem) == first
 
 
 def test_entry_that_is_not_a_result_is_removed_and_run_again(tmp_path, osdi):
@@ -64,7 +64,7 @@ def test_entry_that_a_fresh_run_would_refuse_is_run_again(tmp_path, osdi, entry)
     decks = spice.COUNTS["decks"]
     assert run(tmp_path, osdi) == first
     assert spice.COUNTS["decks"] == decks + 1
-    assert json.loads(path.read_text()) == first
+    assert cache.load(path.parent, path.stem) == first
 
 
 @pytest.mark.parametrize("value", ["NaN", "Infinity", "-Infinity", "1"], ids=["nan", "inf", "-inf", "integer"])
@@ -83,3 +83,64 @@ def test_good_entry_is_answered_without_a_run(tmp_path, osdi):
     decks, cached = spice.COUNTS["decks"], spice.COUNTS["cached"]
     assert run(tmp_path, osdi) == first
     assert (spice.COUNTS["decks"], spice.COUNTS["cached"]) == (decks, cached + 1)
+
+
+# A CACHE THAT TRAVELS
+
+def test_a_deck_in_two_clones_gets_one_key(tmp_path):
+    keys = []
+    for clone in ("first", "second"):
+        netlist = tmp_path / clone / "build" / "sample" / "netlists" / "cell.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text("* a netlist\n")
+        deck = f"* title\n.include {netlist}\n.end\n"
+        keys.append(cache.key(deck, [netlist], {"@project@": tmp_path / clone}))
+    assert keys[0] == keys[1]
+
+
+def test_a_changed_file_in_the_other_clone_changes_the_key(tmp_path):
+    keys = []
+    for clone, text in (("first", "* a netlist\n"), ("second", "* another netlist\n")):
+        netlist = tmp_path / clone / "cell.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text(text)
+        keys.append(cache.key(f".include {netlist}\n", [netlist], {"@project@": tmp_path / clone}))
+    assert keys[0] != keys[1]
+
+
+def test_a_file_outside_every_root_keeps_its_path(tmp_path):
+    netlist = tmp_path / "elsewhere" / "cell.sp"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* a netlist\n")
+    assert cache.portable(netlist, {"@project@": tmp_path / "clone"}) == str(netlist.resolve())
+    assert cache.portable(netlist, {"@project@": tmp_path}) == "@project@/elsewhere/cell.sp"
+
+
+def test_entry_changed_by_hand_is_run_again(tmp_path, osdi):
+    first = run(tmp_path, osdi)
+    (path,) = (tmp_path / "cache").glob("*.json")
+    data = json.loads(path.read_text())
+    data["values"]["half_time"] *= 1.01                 # still a finite float
+    path.write_text(json.dumps(data))
+    assert cache.load(path.parent, path.stem) is None
+    path.write_text(json.dumps(data))
+    decks = spice.COUNTS["decks"]
+    assert run(tmp_path, osdi) == first
+    assert spice.COUNTS["decks"] == decks + 1
+
+
+def test_entry_without_its_checksum_is_run_again(tmp_path, osdi):
+    run(tmp_path, osdi)
+    (path,) = (tmp_path / "cache").glob("*.json")
+    data = json.loads(path.read_text())
+    del data["checksum"]
+    path.write_text(json.dumps(data))
+    assert cache.load(path.parent, path.stem) is None
+
+
+def test_run_folder_is_kept_only_for_a_deck_that_failed(tmp_path, osdi):
+    run(tmp_path, osdi)
+    assert not any((tmp_path / "runs").iterdir())
+    with pytest.raises(spice.SimulationError) as failed:
+        spice.run(DIVIDER, [], osdi, expect=["half_time"], build=tmp_path)
+    assert failed.value.folder.is_dir() and (failed.value.folder / "ngspice.out").is_file()

@@ -137,15 +137,22 @@ def test_state_drawing_no_power_fails(monkeypatch, cfg, corner, currents):
 
 # THE STATE THAT STALLED UNDER SPARSE
 
-def test_stalling_state_finishes_with_klu_at_the_measured_step(cfg, cell, local_build):
+def test_stalling_state_finishes_with_klu_at_the_measured_step(cfg, cell, local_build, monkeypatch):
     # CLK=0, D=1, stored 0 at tt_25c: under ngspice's default Sparse solver Newton failed on two
     # PMOS stack nets held only by leakage, and at a 2 ps step this transient never finished.
     # spice.run's hung-run guard ends the deck if it stalls again.
+    decks = []
+    run = spice.run
+
+    def kept(deck, *args, **kwargs):
+        decks.append(deck)
+        return run(deck, *args, **kwargs)
+
+    monkeypatch.setattr(spice, "run", kept)
     corner = netlist.prepare(cfg, cell.name, "tt_25c", local_build / "sample")
     got = leakage.states(corner, cfg)
     assert (got[2]["clk"], got[2]["d"], got[2]["q"]) == (0, 1, 0) and got[2]["power_pw"] > 0
 
-    decks = [path.read_text() for path in (local_build / "runs").glob("*/deck.sp")]
     transient = [deck for deck in decks if "wrnodev" in deck]
     assert len(transient) == 1
     assert cfg["characterise"]["tmax_ps"] == 2.0

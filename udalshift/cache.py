@@ -8,17 +8,47 @@ import tempfile
 from pathlib import Path
 
 
-def key(deck: str, files: list[Path]) -> str:
+def portable(path: Path, roots: dict[str, Path]) -> str:
+    """A file's name under the first root that holds it (@name@/relative/path), else its absolute
+    path."""
+    full = Path(path).resolve()
+    for name, root in roots.items():
+        try:
+            return f"{name}/{full.relative_to(Path(root).resolve()).as_posix()}"
+        except ValueError:
+            continue
+    return str(full)
+
+
+def key(deck: str, files: list[Path], roots: dict[str, Path] | None = None) -> str:
     """The deck's text and the bytes of every file it reads, so a changed model or netlist runs
-    again."""
-    h = hashlib.sha256(deck.encode())
-    for f in sorted(str(p) for p in files):
-        h.update(f.encode())
+    again. Each file is named by its path under one of roots, and that name stands for its path in
+    the deck, so that a clone in another folder or on another machine gets the same key."""
+    roots = roots or {}
+    names = {}
+    for f in files:
+        name = portable(f, roots)
+        for spelling in {str(f), str(Path(f).resolve())}:
+            names[spelling] = name
+    text = deck
+    for spelling in sorted(names, key=len, reverse=True):
+        text = text.replace(spelling, names[spelling])
+
+    h = hashlib.sha256(text.encode())
+    for name, f in sorted({portable(f, roots): f for f in files}.items()):
+        h.update(name.encode())
         h.update(Path(f).read_bytes())
     return h.hexdigest()[:32]
 
 
+def checksum(data: dict) -> str:
+    body = {k: v for k, v in data.items() if k != "checksum"}
+    return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()
+
+
 def load(folder: Path, k: str) -> dict | None:
+    """The entry, or None (and the entry removed) when it is not a whole result whose checksum
+    matches its content: an entry changed by hand or by a bad disk runs again."""
     path = folder / f"{k}.json"
     if not path.exists():
         return None
@@ -30,7 +60,9 @@ def load(folder: Path, k: str) -> dict | None:
                 and all(isinstance(n, str) for n in failed)
                 and all(isinstance(b, dict) for b in data.get("nodes", []))):
             raise ValueError("not a result")
-        return data
+        if data.get("checksum") != checksum(data):
+            raise ValueError("checksum")
+        return {k: v for k, v in data.items() if k != "checksum"}
     except (ValueError, OSError, KeyError, TypeError):
         remove(folder, k)
         return None
@@ -44,5 +76,5 @@ def store(folder: Path, k: str, data: dict) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=folder, suffix=".tmp")
     with os.fdopen(fd, "w") as f:
-        json.dump(data, f)
+        json.dump(data | {"checksum": checksum(data)}, f)
     os.replace(tmp, folder / f"{k}.json")

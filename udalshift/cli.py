@@ -529,7 +529,12 @@ writes, under build/SCOPE/:
   netlists/CORNER/CELL.sp              the netlists simulated (shifted at an end-of-life corner)
   verilog/CORNER/CELL.v                a Verilog model per cell
   report.md, run.json                  the short report, and the record of every run
-  cache/, runs/                        ngspice results by deck, and each deck's run folder
+
+and, under build/ for every scope:
+  cache/     ngspice results by deck, keyed on the deck's text and the contents of its files with
+             their paths under the project, $PDK_ROOT or $FLOW_HOME, so that a copy of this folder
+             serves another clone; a rerun of the same command resumes from it
+  runs/      the run folder (deck, ngspice's output) of each deck that failed
 
 environment:
   PDK_ROOT         the kit's models, OSDI library and cell netlists (required)

@@ -5,11 +5,12 @@ import fnmatch
 import math
 import os
 import re
+import shutil
 import subprocess
 import threading
 from pathlib import Path
 
-from . import cache
+from . import cache, kit
 from .kit import ROOT, tool
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -174,6 +175,15 @@ def _count(**added) -> None:
                     bucket[name] = bucket.get(name, 0) + n
 
 
+def roots() -> dict[str, Path]:
+    """The folders a cache key names files under: the project and the kit's two roots."""
+    found = {"@project@": kit.ROOT}
+    for name, variable in (("@pdk@", "PDK_ROOT"), ("@flow@", "FLOW_HOME")):
+        if os.environ.get(variable):
+            found[name] = Path(os.environ[variable])
+    return found
+
+
 def spiceinit(osdi: Path) -> str:
     return f"osdi {osdi}\nset num_threads=1\n"
 
@@ -187,7 +197,7 @@ def run(deck: str, files: list[Path], osdi: Path, may_fail=(), expect=(),
             raise SimulationError(f"file {f} read by the deck is missing")
 
     # answer from the cache
-    k = cache.key(deck + spiceinit(osdi) + repr(sorted(may_fail)), files)
+    k = cache.key(deck + spiceinit(osdi) + repr(sorted(may_fail)), files, roots())
     hit = cache.load(build / "cache", k)
     if hit is not None:
         try:
@@ -220,4 +230,7 @@ def run(deck: str, files: list[Path], osdi: Path, may_fail=(), expect=(),
     except SimulationError as e:
         raise SimulationError(str(e), folder) from None
     cache.store(build / "cache", k, result)
+
+    # keep the run folder only of a deck that failed
+    shutil.rmtree(folder, ignore_errors=True)
     return result
