@@ -116,7 +116,7 @@ def test_table_on_other_variables_fails():
     wrong = tables.Table(("input_net_transition", "total_output_net_capacitance"), (SUB, SUB),
                          np.zeros((4, 4)))
     with pytest.raises(CheckError, match="not a D-to-CLK table"):
-        cc._searches(("D", "CLK", "setup_rising", "rise_constraint", None), wrong)
+        cc.searches(("D", "CLK", "setup_rising", "rise_constraint", None), wrong)
 
 
 def test_sample_tables_are_all_planned():
@@ -138,7 +138,7 @@ def test_searched_point_against_two_trials(cfg, tmp_path, local_build):
     at = (10.0, 160.0)
     c = netlist.prepare(cfg, CELL, "tt_25c", tmp_path)
     load = 1.44
-    searched = cc._searches(key, written[key])(c, cfg, at, written[key].at(*at), 2.0, load)
+    searched = cc.searches(key, written[key])(c, cfg, at, written[key].at(*at), 2.0, load).x
     kind = constraint.KINDS[1]
     assert (kind.timing_type, kind.constraint) == key[2:4]
     reference = constraint.trial(c, cfg, kind, 10.0, 160.0, cfg["characterise"]["long_offset_ps"],

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from udalshift import kit, spice
-from udalshift.cell import netlist, sensitivity
+from udalshift.cell import boundary, netlist, sensitivity
 from udalshift.check import CheckError
 from udalshift.check import sigma as cs
 from udalshift.liberty import tables
@@ -233,7 +233,8 @@ def fake_runs(monkeypatch, fail_sample=None):
         return [{f: [s + l + shift for l in loads] for f in cs.DELAY.values()} for s in slews]
 
     def search(c, cfg, kind, d_slew, clk_slew, start, step, load):
-        return start + (0.0 if "sample" not in c.netlist.name else 0.1 * float(c.netlist.stem.split("sample")[1]))
+        shift = 0.0 if "sample" not in c.netlist.name else 0.1 * float(c.netlist.stem.split("sample")[1])
+        return boundary.Found(start + shift, 1)
 
     monkeypatch.setattr(cs.delay, "points", grid)
     monkeypatch.setattr(cs.constraint, "point", search)

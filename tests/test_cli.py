@@ -97,3 +97,40 @@ def test_listed_case_that_passes_is_an_error(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(cli, "SHIFT_FOLDER", tmp_path)
     assert cli.main(["check", "shift"]) == 1
     assert "remove the row" in capsys.readouterr().err
+
+
+# TABLES LEFT OUT BY make lib AND signoff/pending
+
+def searches_at(root, record: dict) -> None:
+    for corner in ("tt_25c", "eol_125c"):
+        path = root / "build" / "sample" / "searches" / corner / "DFFHQNx2_ASAP7_75t_L.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(__import__("json").dumps(record.get(corner, {})))
+
+
+LEFT = {"eol_125c": {"hold_rising fall_constraint": {"missed": [[[10.0, 113.1], 2.4]]},
+                     "setup_rising fall_constraint": {"missed": []}}}
+ROW = "brief:m3:constraint:DFFHQNx2_ASAP7_75t_L/eol_125c/hold_rising_fall_constraint"
+
+
+@pytest.mark.parametrize("record, rows, message", [
+    (LEFT, [], "not listed ['" + ROW + "']"),
+    ({}, [(ROW, "left out")], "listed but written ['" + ROW + "']"),
+])
+def test_a_table_left_out_and_pending_must_agree(monkeypatch, capsys, tmp_path, no_decks, record, rows,
+                                                 message):
+    searches_at(tmp_path, record)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli.pending, "read", lambda path: rows)
+    assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_missing_or_garbled_record_of_searches_fails(monkeypatch, capsys, tmp_path, no_decks):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli.pending, "read", lambda path: [])
+    assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
+    assert "run make lib first" in capsys.readouterr().err
+    searches_at(tmp_path, {"tt_25c": {"setup_rising rise_constraint": {"runs": [4]}}})
+    assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
+    assert "not a record of searches" in capsys.readouterr().err

@@ -161,18 +161,18 @@ def test_no_corners_fails(cfg):
     fails(changed(cfg, "corners", {}), "[corners]")
 
 
-def test_grown_list_naming_an_unknown_corner_fails(cfg):
-    fails(changed(cfg, "characterise.grown.tt_99c", ["hold_rising fall_constraint"]),
-          "characterise.grown.tt_99c")
+@pytest.mark.parametrize("value", [-1, 1.5, True, "3"])
+def test_growth_rounds_that_are_no_whole_number_of_at_least_0_fail(cfg, value):
+    fails(changed(cfg, "characterise.growth_rounds", value), "characterise.growth_rounds")
 
 
-def test_grown_list_naming_an_unknown_table_fails(cfg):
-    fails(changed(cfg, "characterise.grown.tt_25c", ["hold_rising fall"]),
-          "characterise.grown.tt_25c", "'hold_rising fall'")
+def test_growth_rounds_of_0_pass(cfg):
+    config.check(changed(cfg, "characterise.growth_rounds", 0), PATH)
 
 
-def test_without_grown_tables_passes(cfg):
-    config.check(changed(cfg, "characterise.grown", MISSING), PATH)
+def test_the_whole_index_list_of_before_is_refused(cfg):
+    fails(changed(cfg, "characterise.grown", {"tt_25c": ["hold_rising fall_constraint"]}),
+          "characterise.grown")
 
 
 # MISSING AND MISSPELT KEYS
@@ -187,8 +187,8 @@ def test_misspelt_key_beside_the_right_one_fails(cfg):
 
 def test_misspelt_optional_table_fails(cfg):
     data = copy.deepcopy(cfg)
-    data["characterise"]["grow"] = data["characterise"].pop("grown")
-    fails(data, "characterise.grow ")
+    data["characterise"]["sigma"]["grow"] = data["characterise"]["sigma"].pop("grown")
+    fails(data, "characterise.sigma.grow ")
 
 
 def test_misspelt_corner_key_fails(cfg):

@@ -46,10 +46,24 @@ def test_entries_pair_the_same_index():
         ((5.0, 5.0), 1.0, 10.0), ((5.0, 20.0), 2.0, 20.0), ((20.0, 5.0), 3.0, 30.0), ((20.0, 20.0), 4.0, 40.0)]
 
 
-def test_index_off_the_kit_grid_fails():
-    ours = grid({k: [[1, 2], [3, 4]] for k in KINDS}, index=(5.0, 15.0))
+def test_only_the_entries_the_kit_has_are_compared():
+    # a table grown by the midpoint 226.27 between the kit's 160 and 320: its row and column there
+    # have no kit entry
+    middle = 226.27417
+    index = [5.0, 160.0, middle, 320.0]
+    values = np.arange(16, dtype=float).reshape(4, 4)
+    ours = {k: (index, index, values) for k in KINDS}
+    kit_index = [5.0, 160.0, 320.0]
+    kit = {k: (kit_index, kit_index, 100 + np.arange(9, dtype=float).reshape(3, 3)) for k in KINDS}
+    e = [x for x in kc.entries(ours, kit) if x.table == " ".join(KINDS[0])]
+    assert len(e) == 9 and all(middle not in x.index for x in e)
+    assert [(x.index, x.ours, x.kit) for x in e if x.index == (320.0, 160.0)] == [((320.0, 160.0), 13.0, 107.0)]
+
+
+def test_index_wholly_off_the_kit_grid_fails():
+    ours = grid({k: [[1, 2], [3, 4]] for k in KINDS}, index=(6.0, 15.0))
     kit = grid({k: [[1, 2], [3, 4]] for k in KINDS}, index=(5.0, 20.0))
-    with pytest.raises(kc.CheckError, match="not on the kit's grid"):
+    with pytest.raises(kc.CheckError, match="no entry lies on the kit's grid"):
         kc.entries(ours, kit)
 
 

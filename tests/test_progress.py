@@ -2,7 +2,6 @@ import io
 from pathlib import Path
 
 from udalshift import spice
-from udalshift.cell import characterise
 from udalshift.progress import Progress
 
 DIVIDER = (Path(__file__).resolve().parent / "cases" / "divider.sp").read_text()
@@ -38,14 +37,6 @@ def test_decks_outside_a_job_are_not_counted_in_a_group(tmp_path, osdi):
         pass
     assert stream.getvalue().splitlines()[-1] == \
         "lib: g done, 0 decks run and 0 from the cache; 0 of about 1 decks done, 0 from the cache"
-
-
-def test_planned_decks_of_a_search_row():
-    # first point: reference, two ends, then 40 ps bisected to 0.1 ps in 9 steps (2**9 = 512 > 400)
-    # next points: reference, two ends, then 8 ps to 0.1 ps in 7 steps (2**7 = 128 > 80)
-    assert characterise._search_decks(1, 20.0, 4.0, 0.1) == 12
-    assert characterise._search_decks(4, 20.0, 4.0, 0.1) == 12 + 3 * 10
-    assert characterise._search_decks(0, 20.0, 4.0, 0.1) == 0
 
 
 def test_a_long_group_prints_each_tenth():

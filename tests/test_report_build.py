@@ -56,6 +56,21 @@ def test_shift_rows_and_runs():
     assert "| 2026-12-20 | def5678 | 0 | 0 | 15 | 0.5 | 2 |" in text
 
 
+def test_runs_a_point_per_table_with_its_grown_index():
+    m = model()
+    m.searches = {
+        "setup_rising rise_constraint": {"index": [[5.0, 20.0], [5.0, 10.0, 20.0]], "rounds": 1,
+                                         "runs": [4, 9, 5, 6, 3, 3], "missed": []},
+        "min_pulse_width rise_constraint when D": {"index": [[5.0, 20.0]], "rounds": 3, "runs": [8, 6],
+                                                    "missed": [[[7.0], -2.5]]}}
+    text = build.report(CFG, "sample", "make lib", {"tt_25c": [m]}, [RUN])
+    assert ("| tt_25c | CELL | setup_rising rise_constraint | [5, 20] x [5, 10, 20] | 1 | 6 | 5.00 | 9 |"
+            in text)
+    assert ("| tt_25c | CELL | min_pulse_width rise_constraint when D (left out: -2.50 ps at (7.0,)) | "
+            "[5, 20] | 3 | 2 | 7.00 | 8 |" in text)
+    assert "All searched points: 8, 5.50 runs a point on average, 9 at most." in text
+
+
 def test_runs_are_read_back_and_a_missing_record_is_none(tmp_path):
     assert build.runs(tmp_path / "run.json") == []
     (tmp_path / "run.json").write_text(json.dumps({"runs": [RUN]}))

@@ -1,38 +1,100 @@
+import math
+
 import pytest
 
 from udalshift import spice
-from udalshift.cell.constraint import search
+from udalshift.cell.boundary import search
 
-# The first bracket is start -/+ step = [-20, 20], and four widenings reach 620 above and -620 below.
+# The first trial is at start; the steps out are 20, 40, 80, 160 and 320 ps, so that the search
+# reaches 620 above and -620 below.
 ARGS = dict(start=0.0, step=20.0, resolution=0.1, max_widenings=4, max_trials=24)
 
 
 class Judge:
-    """x >= true, counting its calls."""
+    """x >= true, with no margin: the trial is pass or fail only. Counts its calls."""
 
     def __init__(self, true: float):
         self.true, self.calls = true, 0
 
-    def __call__(self, x: float) -> bool:
+    def __call__(self, x: float) -> tuple:
         self.calls += 1
-        return x >= self.true
+        return x >= self.true, None
+
+
+class PushOut:
+    """A push-out curve with a known boundary: the margin -tau*ln((d + pole)/pole) at d = x - true,
+    0 at the boundary, flat at -floor far above it; a trial more than pole below it has no output
+    edge and no margin."""
+
+    def __init__(self, true: float, pole: float = 1.5, tau: float = 2.6, floor: float = 4.6):
+        self.true, self.pole, self.tau, self.floor, self.calls = true, pole, tau, floor, 0
+
+    def __call__(self, x: float) -> tuple:
+        self.calls += 1
+        d = x - self.true
+        if d <= -self.pole:
+            return False, None
+        return d >= 0, max(-self.floor, -self.tau * math.log((d + self.pole) / self.pole))
 
 
 @pytest.mark.parametrize("true", [75.0, -75.0, 3.3, 401.7, -555.5])
 def test_finds_least_passing_value_within_resolution(true):
-    x = search(Judge(true), **ARGS)
-    assert true <= x < true + ARGS["resolution"]
+    found = search(Judge(true), **ARGS)
+    assert true <= found.x < true + ARGS["resolution"]
 
 
-def test_trial_count_above_first_bracket():
-    # 20 fails, 60 fails and 140 passes, so three trials give [60, 140]; 80 ps halved ten times is
+@pytest.mark.parametrize("true", [75.0, -75.0, 3.3, 0.04, -12.345])
+def test_finds_the_boundary_of_a_push_out_curve_within_resolution(true):
+    found = search(PushOut(true), **ARGS)
+    assert true <= found.x < true + ARGS["resolution"]
+
+
+def test_trial_count_of_a_pass_or_fail_search():
+    # 0 fails, 20 fails, 60 fails and 140 passes: [60, 140], then 80 ps halved ten times is
     # 0.078 ps, so ten more trials
     judge = Judge(75.0)
-    search(judge, **ARGS)
-    assert judge.calls == 13
+    found = search(judge, **ARGS)
+    assert judge.calls == found.runs == 14
 
 
-@pytest.mark.parametrize("judge", [lambda x: False, lambda x: True], ids=["never", "always"])
+def test_trial_count_on_a_push_out_curve_near_its_start():
+    # a start 0.5 ps above the boundary: the secant and the curve's bend close the bracket in
+    # four trials where bisection from the same start would take nine
+    curve = PushOut(10.0)
+    found = search(curve, **dict(ARGS, start=10.5, step=1.0))
+    assert 10.0 <= found.x < 10.1
+    assert curve.calls == found.runs == 4
+
+
+def test_a_neighbours_curve_places_the_first_step():
+    # the neighbour met the same curve: its trials at offsets from its answer and their margins
+    shape = PushOut(0.0)
+    neighbour = tuple((d, shape(d)[1]) for d in (0.0, -0.1, 0.5, 2.0))
+    curve = PushOut(10.0)
+    found = search(curve, **dict(ARGS, start=12.0, step=4.0), curve=neighbour)
+    assert 10.0 <= found.x < 10.1
+    assert curve.calls == found.runs <= 3
+
+
+def test_the_answer_carries_the_curve_it_met():
+    found = search(PushOut(10.0), **dict(ARGS, start=10.5, step=1.0))
+    assert found.curve and all(m is not None for _, m in found.curve)
+    assert min(abs(d) for d, _ in found.curve) == 0.0
+
+
+def test_a_failing_margin_below_0_is_not_read_as_on_the_curve():
+    # a failure for another reason (the state, not the delay) gives a margin below 0
+    calls = []
+
+    def judge(x):
+        calls.append(x)
+        return (x >= 30.0, -5.0)
+
+    found = search(judge, **dict(ARGS, start=31.0, step=5.0))
+    assert 30.0 <= found.x < 30.1
+
+
+@pytest.mark.parametrize("judge", [lambda x: (False, None), lambda x: (True, -1.0)], ids=["never", "always"])
 def test_no_bracket_raises(judge):
     with pytest.raises(spice.SimulationError, match="no bracket"):
         search(judge, **ARGS)
@@ -42,8 +104,8 @@ def test_no_bracket_raises(judge):
 
 @pytest.mark.parametrize("true", [620.0, -619.9])
 def test_answer_at_the_last_widening_is_found(true):
-    x = search(Judge(true), **ARGS)
-    assert true <= x < true + ARGS["resolution"]
+    found = search(Judge(true), **ARGS)
+    assert true <= found.x < true + ARGS["resolution"]
 
 
 @pytest.mark.parametrize("true, message", [(620.1, "no passing offset up to 620.000"),
@@ -55,13 +117,13 @@ def test_answer_past_the_last_widening_raises(true, message):
 
 def test_trial_limit_met_exactly_passes():
     judge = Judge(75.0)
-    search(judge, **dict(ARGS, max_trials=13))
-    assert judge.calls == 13
+    search(judge, **dict(ARGS, max_trials=14))
+    assert judge.calls == 14
 
 
 def test_trial_limit_raises():
-    with pytest.raises(spice.SimulationError, match="more than 12 trials"):
-        search(Judge(75.0), **dict(ARGS, max_trials=12))
+    with pytest.raises(spice.SimulationError, match="more than 13 trials"):
+        search(Judge(75.0), **dict(ARGS, max_trials=13))
 
 
 @pytest.mark.parametrize("step, resolution", [(0.0, 0.1), (20.0, 0.0), (-1.0, 0.1)])

@@ -153,8 +153,8 @@ def ungrown(cfg) -> dict:
 
 def test_grid_is_the_delay_index_and_a_constraint_grid(cfg):
     cfg = ungrown(cfg)
-    index = {("setup_rising", "rise_constraint"): [5.0, 20.0, 80.0, 320.0],
-             ("hold_rising", "fall_constraint"): SLEWS}
+    index = {("setup_rising", "rise_constraint"): ([5.0, 20.0, 80.0, 320.0], [5.0, 20.0, 80.0, 320.0]),
+             ("hold_rising", "fall_constraint"): (SLEWS, SLEWS)}
     g = sensitivity.grid(cfg, SLEWS, LOADS, index)
     assert g.slews == tuple(SLEWS) and g.loads == tuple(LOADS)
     assert g.constraint_slews == {"setup_rising rise_constraint": (5.0, 40.0, 320.0),
@@ -164,7 +164,8 @@ def test_grid_is_the_delay_index_and_a_constraint_grid(cfg):
 def test_grid_grows_a_table_by_its_stated_slews(cfg):
     cfg = ungrown(cfg)
     cfg["characterise"]["sigma"]["grown"] = {"hold_rising fall_constraint": [113.14]}
-    index = {("setup_rising", "rise_constraint"): SLEWS, ("hold_rising", "fall_constraint"): SLEWS}
+    index = {("setup_rising", "rise_constraint"): (SLEWS, SLEWS),
+             ("hold_rising", "fall_constraint"): (SLEWS, SLEWS)}
     g = sensitivity.grid(cfg, SLEWS, LOADS, index)
     assert g.constraint_slews["hold_rising fall_constraint"] == (5.0, 40.0, 113.14, 320.0)
     assert g.constraint_slews["setup_rising rise_constraint"] == (5.0, 40.0, 320.0)
@@ -180,13 +181,13 @@ def test_a_garbled_growth_fails(cfg, grown, match):
     cfg = copy.deepcopy(cfg)
     cfg["characterise"]["sigma"]["grown"] = grown
     with pytest.raises(kit.KitError, match=match):
-        sensitivity.grid(cfg, SLEWS, LOADS, {("hold_rising", "fall_constraint"): SLEWS})
+        sensitivity.grid(cfg, SLEWS, LOADS, {("hold_rising", "fall_constraint"): (SLEWS, SLEWS)})
 
 
 def test_grid_beyond_the_index_fails(cfg):
     cfg = ungrown(cfg)
     with pytest.raises(kit.KitError, match="setup_rising rise_constraint"):
-        sensitivity.grid(cfg, SLEWS, LOADS, {("setup_rising", "rise_constraint"): [5.0, 20.0, 80.0]})
+        sensitivity.grid(cfg, SLEWS, LOADS, {("setup_rising", "rise_constraint"): ([5.0, 20.0, 80.0], SLEWS)})
 
 
 def test_curve_side_of_a_reading():

@@ -26,7 +26,7 @@ MODEL = CellModel(
                  ("setup_rising", "fall_constraint"): table(41, 3),
                  ("hold_rising", "rise_constraint"): table(-30, 3),
                  ("hold_rising", "fall_constraint"): table(-70, 3)},
-    constraint_index={(t, k): CSLEWS for t in ("setup_rising", "hold_rising")
+    constraint_index={(t, k): (CSLEWS, CSLEWS) for t in ("setup_rising", "hold_rising")
                       for k in ("rise_constraint", "fall_constraint")},
     pulse_width={("rise_constraint", "D"): np.array([30.0, 31.0, 32.0]),
                  ("rise_constraint", "!D"): np.array([34.0, 35.0, 36.0]),

@@ -33,7 +33,7 @@ MODEL = CellModel(
                  ("setup_rising", "fall_constraint"): table(21.5),
                  ("hold_rising", "rise_constraint"): table(-30.5),
                  ("hold_rising", "fall_constraint"): table(-50.5)},
-    constraint_index={(t, k): CSLEWS for t in ("setup_rising", "hold_rising")
+    constraint_index={(t, k): (CSLEWS, CSLEWS) for t in ("setup_rising", "hold_rising")
                       for k in ("rise_constraint", "fall_constraint")},
     caps={"CLK": {"rise_capacitance": 0.51, "fall_capacitance": 0.52},
           "D": {"rise_capacitance": 0.61, "fall_capacitance": 0.63}},
@@ -105,7 +105,7 @@ def test_pulse_width_leakage_and_power_read_back_in_place(text):
 
 def test_grown_table_takes_its_own_template():
     grown = dict(MODEL.constraint_index)
-    grown[("hold_rising", "fall_constraint")] = [5.0, 20.0, 80.0]
+    grown[("hold_rising", "fall_constraint")] = ([5.0, 20.0, 80.0], [5.0, 20.0, 80.0])
     values = dict(MODEL.constraints)
     values[("hold_rising", "fall_constraint")] = np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0],
                                                            [7.0, 8.0, 9.5]])
@@ -120,6 +120,34 @@ def test_grown_table_takes_its_own_template():
     template = lib.get_group("lu_table_template", fall.args[0])
     assert template.get_array("index_1").ravel().tolist() == [5.0, 20.0, 80.0]
     assert rise.get_array("index_1").ravel().tolist() == CSLEWS
+
+
+def test_table_grown_on_one_axis_keeps_each_axis_its_own_index():
+    index = ([5.0, 10.0, 80.0], [5.0, 80.0])
+    key = ("setup_rising", "rise_constraint")
+    model = changed(constraint_index={**MODEL.constraint_index, key: index},
+                    constraints={**MODEL.constraints, key: np.array([[1.0, 2.0], [3.0, 4.0], [5.0, 6.5]])})
+    lib = parse_liberty(written(model))
+    setup = [t for t in lib.get_group("cell", CELL).get_group("pin", "D").get_groups("timing")
+             if str(t["timing_type"]) == "setup_rising"][0]
+    rise = setup.get_group("rise_constraint")
+    assert rise.get_array("index_1").ravel().tolist() == index[0]
+    assert rise.get_array("index_2").ravel().tolist() == index[1]
+    assert rise.get_array("values")[2].tolist() == [5.0, 6.5]
+
+
+def test_a_table_left_out_is_not_written_and_its_group_keeps_the_other():
+    gone = ("hold_rising", "fall_constraint")
+    model = changed(constraints={k: v for k, v in MODEL.constraints.items() if k != gone},
+                    constraint_index={k: v for k, v in MODEL.constraint_index.items() if k != gone},
+                    pulse_width={k: v for k, v in MODEL.pulse_width.items() if k != ("rise_constraint", "D")},
+                    pulse_index={k: v for k, v in MODEL.pulse_index.items() if k != ("rise_constraint", "D")})
+    cell = parse_liberty(written(model)).get_group("cell", CELL)
+    hold = [t for t in cell.get_group("pin", "D").get_groups("timing") if str(t["timing_type"]) == "hold_rising"]
+    assert len(hold) == 1 and not hold[0].get_groups("fall_constraint") and hold[0].get_groups("rise_constraint")
+    pulses = [t for t in cell.get_group("pin", "CLK").get_groups("timing")
+              if str(t["timing_type"]) == "min_pulse_width" and str(t["when"]).strip('"') == "D"]
+    assert len(pulses) == 1 and not pulses[0].get_groups("rise_constraint")
 
 
 def changed(**fields) -> CellModel:
@@ -170,7 +198,7 @@ def bad_delay_index(value):
 
 def bad_constraint_index(value):
     key = ("setup_rising", "fall_constraint")
-    return changed(constraint_index={**MODEL.constraint_index, key: [5.0, value]})
+    return changed(constraint_index={**MODEL.constraint_index, key: ([5.0, value], [5.0, value])})
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])

@@ -16,6 +16,8 @@ from .kit import ROOT
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"
 DEVICE_FOLDER = ROOT / "build" / "device"
+# the pending row of a constraint or pulse-width table whose check still missed after its growth
+CONSTRAINT_LEFT_OUT = "brief:m3:constraint:{cell}/{corner}/{table}"
 
 
 def lib(scope: str) -> int:
@@ -54,6 +56,9 @@ def lib(scope: str) -> int:
             path = scope_dir / "verilog" / corner / f"{c.name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(verilog.flop(c, generator))
+            path = scope_dir / "searches" / corner / f"{c.name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(c.searches, indent=1) + "\n")
             if c.sensitivity:
                 path = scope_dir / "sensitivity" / corner / f"{c.name}.json"
                 path.parent.mkdir(parents=True, exist_ok=True)
@@ -121,6 +126,25 @@ def check_constraints(scope: str) -> int:
     start = time.time()
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
     found, failed = [], 0
+
+    # every table that make lib left out stands on signoff/pending by name, and only those
+    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending")
+              if key.startswith(CONSTRAINT_LEFT_OUT.split("{")[0])}
+    wanted = set()
+    for cell in config.scope(cfg, scope)["cells"]:
+        for corner in config.scope(cfg, scope)["corners"]:
+            path = ROOT / "build" / scope / "searches" / corner / f"{cell}.json"
+            if not path.is_file():
+                raise CheckError(f"{path} is missing: run make lib first")
+            try:
+                searches = json.loads(path.read_text())
+                wanted |= {CONSTRAINT_LEFT_OUT.format(cell=cell, corner=corner, table=table.replace(" ", "_"))
+                           for table, s in searches.items() if s["missed"]}
+            except (ValueError, KeyError, TypeError, AttributeError):
+                raise CheckError(f"{path} is not a record of searches") from None
+    if listed != wanted:
+        raise CheckError(f"signoff/pending and the tables make lib left out differ: not listed "
+                         f"{sorted(wanted - listed)}, listed but written {sorted(listed - wanted)}")
     for cell in config.scope(cfg, scope)["cells"]:
         for corner in config.scope(cfg, scope)["corners"]:
             points = cc.corner(cfg, scope, corner, cell)
@@ -528,6 +552,9 @@ writes, under build/SCOPE/:
   lib/udalshift_asap7_seq_CORNER.lib   the Liberty of each corner
   netlists/CORNER/CELL.sp              the netlists simulated (shifted at an end-of-life corner)
   verilog/CORNER/CELL.v                a Verilog model per cell
+  searches/CORNER/CELL.json            each constraint and pulse-width table's index as grown,
+                                       its runs a point and, for a table left out, its misses
+  sensitivity/CORNER/CELL.json         the sensitivities at a shifted corner
   report.md, run.json                  the short report, and the record of every run
 
 and, under build/ for every scope:

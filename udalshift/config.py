@@ -110,7 +110,7 @@ SHIFT = {"assumed": boolean, "nmos": POLARITY, "pmos": POLARITY, "ref_nfin": cou
 CHARACTERISE = {"constraint_slews_ps": numbers(above=0, rising=True), "pushout": number(above=0),
                 "long_offset_ps": number(above=0), "resolution_ps": number(above=0),
                 "max_widenings": count(0), "max_trials": count(1), "tmax_ps": number(above=0),
-                "grown": dict,
+                "growth_rounds": count(0),
                 "sigma": {"constraint_slews_ps": numbers(above=0, rising=True), "grown": dict,
                           "left_out": names}}
 CHECKS = {
@@ -134,7 +134,7 @@ DEVICE = {"models": names, "nfins": counts(1), "temps": numbers(above=ABSOLUTE_Z
 TOP = {"kit": KIT, "supply": {"vdd": number(above=0)}, "corners": dict, "scopes": dict,
        "shift": SHIFT, "characterise": CHARACTERISE, "device": DEVICE, "seeds": {"root": count(0)},
        "checks": CHECKS}
-OPTIONAL = {"characterise.grown", "characterise.sigma.left_out", "characterise.sigma.grown"}
+OPTIONAL = {"characterise.sigma.left_out", "characterise.sigma.grown"}
 FLAVOURS = ("L", "R", "SL")
 
 
@@ -232,22 +232,6 @@ def check(cfg: dict, path) -> dict:
         if not re.fullmatch(r"(nmos|pmos)_\w+", model):
             fail("device.models", "must name nmos_ or pmos_ models", model)
 
-    # tables grown to the kit's whole index
-    # Imported here, not at the top, because cell.netlist imports kit, and kit calls check.
-    from .cell import constraint, pulse
-
-    tables = [k.table for k in constraint.KINDS] + [p.table for p in pulse.PULSES]
-    for corner, grown in cfg["characterise"].get("grown", {}).items():
-        key = f"characterise.grown.{corner}"
-        if corner not in cfg["corners"]:
-            raise kit.KitError(f"{path}: {key} is not a corner of [corners] "
-                               f"({', '.join(cfg['corners'])})")
-        if reason := names(grown):
-            fail(key, reason, grown)
-        for name in grown:
-            if name not in tables:
-                raise kit.KitError(f"{path}: {key} names {name!r}, which is no table of the cell "
-                                   f"({', '.join(tables)})")
     # LVF tables left out of the library
     from .cell import sensitivity
 

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,26 +9,22 @@ import numpy as np
 
 from .. import kit, pool
 from ..liberty import header
+from ..liberty import tables as tables_module
 from ..progress import Progress
-from . import constraint, delay, leakage, netlist, pincap, power, pulse, sensitivity
+from . import constraint, delay, growth, leakage, netlist, pincap, power, pulse, sensitivity
 from .model import CellModel
 
 PIN_SLEW_PS = 20.0
 PINS = ("CLK", "D")
 
 
-def constraint_grids(cfg: dict, corner: str, kit_slews: list[float]) -> dict[str, list[float]]:
-    """The slew index of every constraint and pulse-width table at a corner: the configured
-    sub-grid of the kit's index, or the kit's whole index for a table listed as grown there."""
-    tables = [k.table for k in constraint.KINDS] + [p.table for p in pulse.PULSES]
-    sub = [float(x) for x in cfg["characterise"]["constraint_slews_ps"]]
+def first_index(cfg: dict, kit_slews: list[float], what) -> tuple:
+    """A constraint or pulse-width table's index before any growth: the configured sub-grid of the
+    kit's index on each of its axes."""
+    sub = tuple(float(x) for x in cfg["characterise"]["constraint_slews_ps"])
     if not set(sub) <= set(kit_slews):
-        raise kit.KitError(f"constraint slews {sub} are not a sub-grid of the kit's {kit_slews}")
-    grown = cfg["characterise"].get("grown", {}).get(corner, [])
-    unknown = sorted(set(grown) - set(tables))
-    if unknown:
-        raise kit.KitError(f"[characterise.grown] {corner} names no table of the cell: {unknown}")
-    return {t: list(kit_slews) if t in grown else sub for t in tables}
+        raise kit.KitError(f"constraint slews {list(sub)} are not a sub-grid of the kit's {kit_slews}")
+    return (sub,) if isinstance(what, pulse.Pulse) else (sub, sub)
 
 
 @dataclass
@@ -37,7 +34,6 @@ class Plan:
     slews: list
     loads: list
     area: float
-    grids: dict            # corner -> table -> slews
     corners: dict          # corner -> netlist.Corner
     cload: float
 
@@ -46,18 +42,16 @@ def plan(cfg: dict, cell: str, corners: list[str], scope_dir: Path) -> Plan:
     liberty = kit.seq_liberty_path(cfg, cell)
     header.read(liberty)
     slews, loads = header.cell_index(liberty, cell, output="QN", clock="CLK")
+    for what in constraint.KINDS + pulse.PULSES:
+        first_index(cfg, slews, what)
     return Plan(cell, slews, loads, kit.cell_area(cfg, cell),
-                {name: constraint_grids(cfg, name, slews) for name in corners},
                 {name: netlist.prepare(cfg, cell, name, scope_dir) for name in corners},
                 constraint.output_load(loads))
 
 
-def _search_decks(points: int, first_step: float, next_step: float, resolution: float) -> int:
-    """Decks of a row of searched points that needs no widening: a reference and both bracket ends
-    per point, then bisection to the resolution."""
-    def one(step: float) -> int:
-        return 3 + math.ceil(math.log2(2 * step / resolution))
-    return one(first_step) + (points - 1) * one(next_step) if points else 0
+# runs a searched point is planned at, for the progress line (at most 6 on average is the
+# plan's budget, section 10)
+RUNS_A_POINT = 6
 
 
 def _group(cell: str, corner: str, what) -> str:
@@ -66,77 +60,144 @@ def _group(cell: str, corner: str, what) -> str:
     return f"{cell} {corner} {what}"
 
 
+def _check_key(what) -> tuple:
+    """The check's name of a table: (pin, related pin, timing_type, constraint, when)."""
+    if isinstance(what, pulse.Pulse):
+        return ("CLK", "CLK", "min_pulse_width", what.constraint, what.when)
+    return ("D", "CLK", what.timing_type, what.constraint, None)
+
+
+def written(found: dict, index: tuple) -> np.ndarray:
+    """A table's values as the Liberty holds them (four decimals), over its index."""
+    values = [[float(f"{found[(a, b)].x:.4f}") for b in index[1]] for a in index[0]] if len(index) == 2 \
+        else [float(f"{found[(a,)].x:.4f}") for a in index[0]]
+    return np.array(values, dtype=float)
+
+
 def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
+    from ..check import constraints as check
+
     settings = cfg["characterise"]
     corners = list(p.corners)
+    bound = float(cfg["checks"]["constraints"]["bound_ps"])
+    kit_slews = tuple(float(x) for x in p.slews)
 
-    # the longest jobs first, so that the pool ends together: rows of searched points by their
-    # length, then the delay rows
-    searches = [(name, k, s) for name in corners for k in constraint.KINDS for s in p.grids[name][k.table]]
-    searches += [(name, pw, None) for name in corners for pw in pulse.PULSES]
-    jobs = sorted(searches, key=lambda job: -len(p.grids[job[0]][job[1].table]))
-    for name in corners:
-        jobs += [(name, "delay", s) for s in p.slews]
-        jobs.append((name, "leakage", None))
-        jobs += [(name, "pin capacitance", pin) for pin in PINS]
+    # every constraint and pulse-width table, grown by interval where the check at unseen points
+    # misses (udalshift.cell.growth)
+    tables = [(name, what) for name in corners for what in constraint.KINDS + pulse.PULSES]
+    first = {t: first_index(cfg, p.slews, t[1]) for t in tables}
+    kit_index = {t: (kit_slews,) * len(first[t]) for t in tables}
+    found = {t: {} for t in tables}
+    others = [(name, "delay", s) for name in corners for s in p.slews]
+    others += [(name, "leakage", None) for name in corners]
+    others += [(name, "pin capacitance", pin) for name in corners for pin in PINS]
+    measured = {}
+    rounds = [0]
 
-    # progress by cell, corner and measurement
-    def planned(job) -> int:
-        name, what, _ = job
-        if isinstance(what, constraint.Kind):
-            return _search_decks(len(p.grids[name][what.table]), constraint.FIRST_STEP_PS,
-                                 constraint.NEXT_STEP_PS, settings["resolution_ps"])
-        if isinstance(what, pulse.Pulse):
-            return _search_decks(len(p.grids[name][what.table]), pulse.FIRST_STEP_PS,
-                                 pulse.NEXT_STEP_PS, settings["resolution_ps"])
-        if what == "pin capacitance":
-            return len(pincap.STATES[job[2]])
-        return 1 + 8 if what == "leakage" else 1
+    def fill(todo: dict) -> None:
+        # the tables with most points to find first, then the rest of the first round's work
+        jobs = sorted(((t, index) for t, index in todo.items()),
+                      key=lambda job: -(math.prod(len(a) for a in job[1]) - len(found[job[0]])))
+        jobs += [] if measured else others
 
-    groups: dict[str, tuple[int, int]] = {}
-    for job in jobs:
-        group = _group(p.cell, job[0], job[1])
-        count, decks = groups.get(group, (0, 0))
-        groups[group] = (count + 1, decks + planned(job))
-    progress = Progress("udalshift lib", groups)
+        def planned(job) -> int:
+            if job in others:
+                return len(pincap.STATES[job[2]]) if job[1] == "pin capacitance" else \
+                    1 + 8 if job[1] == "leakage" else 1
+            t, index = job
+            return RUNS_A_POINT * (math.prod(len(a) for a in index) - len(found[t]))
 
-    def run(job):
-        name, what, arg = job
-        c = p.corners[name]
-        with progress.job(_group(p.cell, name, what)):
-            if what == "delay":
-                return delay.row(c, cfg, arg, p.loads)
-            if what == "pin capacitance":
-                return pincap.pin(c, cfg, arg, PIN_SLEW_PS, p.cload)
-            if what == "leakage":
-                return leakage.states(c, cfg)
-            if isinstance(what, pulse.Pulse):
-                return pulse.row(c, cfg, what, p.grids[name][what.table], p.cload)
-            return constraint.row(c, cfg, what, arg, p.grids[name][what.table], p.cload)
+        def group(job) -> str:
+            name, what = (job[0], job[1]) if job in others else job[0]
+            text = _group(p.cell, name, what)
+            return text if rounds[0] == 0 or job in others else f"{text}, grown in round {rounds[0]}"
 
-    results = dict(zip(jobs, pool.run(run, jobs)))
+        groups: dict[str, tuple[int, int]] = {}
+        for job in jobs:
+            count, decks = groups.get(group(job), (0, 0))
+            groups[group(job)] = (count + 1, decks + planned(job))
+        progress = Progress("udalshift lib", groups)
 
-    # one model per corner
+        def run(job):
+            with progress.job(group(job)):
+                if job in others:
+                    name, what, arg = job
+                    c = p.corners[name]
+                    if what == "delay":
+                        return delay.row(c, cfg, arg, p.loads)
+                    if what == "pin capacitance":
+                        return pincap.pin(c, cfg, arg, PIN_SLEW_PS, p.cload)
+                    return leakage.states(c, cfg)
+                (name, what), index = job
+                c = p.corners[name]
+                if isinstance(what, pulse.Pulse):
+                    return pulse.table(c, cfg, what, list(index[0]), p.cload, found[job[0]])
+                return constraint.table(c, cfg, what, list(index[0]), list(index[1]), p.cload, found[job[0]])
+
+        for job, result in zip(jobs, pool.run(run, jobs)):
+            if job in others:
+                measured[job] = result
+            else:
+                found[job[0]] = result
+
+    def judged(todo: dict) -> dict:
+        # every check point of each table as written, searched from its written value
+        work = []
+        for t, index in todo.items():
+            name, what = t
+            key = _check_key(what)
+            variables = (check.DATA_SLEW,) if len(index) == 1 else (check.DATA_SLEW, check.CLOCK_SLEW)
+            table = tables_module.Table(variables, index, written(found[t], index))
+            search = check.searches(key, table)
+            work += [(t, point, search) for _, point in check.planned({key: table})]
+        group = f"{p.cell} check at unseen points" + (f", round {rounds[0]}" if rounds[0] else "")
+        progress = Progress("udalshift lib", {group: (len(work), RUNS_A_POINT * len(work))})
+
+        def run(job):
+            t, point, search = job
+            with progress.job(group):
+                return search(p.corners[t[0]], cfg, point.at, point.written, bound, p.cload).x
+
+        out = {t: [] for t in todo}
+        for (t, point, _), value in zip(work, pool.run(run, work)):
+            point.searched = value
+            out[t].append((point.at, point.error, abs(point.error) <= bound))
+        rounds[0] += 1
+        return out
+
+    grown = growth.run(first, kit_index, fill, judged, settings["growth_rounds"])
+
+    # one model per corner, without the tables left out
     models = {}
     for name in corners:
-        rows = [results[(name, "delay", s)] for s in p.slews]
-        states = results[(name, "leakage", None)]
+        rows = [measured[(name, "delay", s)] for s in p.slews]
+        states = measured[(name, "leakage", None)]
         leak = power.leakage_of(states)
-        pins = {pin: results[(name, "pin capacitance", pin)] for pin in PINS}
-        grid = p.grids[name]
+        pins = {pin: measured[(name, "pin capacitance", pin)] for pin in PINS}
+        kept = {what: grown[(name, what)] for what in constraint.KINDS + pulse.PULSES
+                if not grown[(name, what)].left_out}
+        searches = {}
+        for what in constraint.KINDS + pulse.PULSES:
+            g = grown[(name, what)]
+            searches[what.table] = {
+                "index": [list(a) for a in g.index], "rounds": g.rounds,
+                "runs": [found[(name, what)][at].runs for at in itertools.product(*g.index)],
+                "missed": [[list(at), error] for at, error, _ in g.missed]}
         models[name] = CellModel(
             name=p.cell, area=p.area, clock="CLK", data="D", out="QN", slews=p.slews, loads=p.loads,
             delay={f: np.array([r[f] for r in rows]) for f in delay.FIGURES},
-            constraints={(k.timing_type, k.constraint):
-                         np.array([results[(name, k, s)] for s in grid[k.table]]) for k in constraint.KINDS},
-            constraint_index={(k.timing_type, k.constraint): grid[k.table] for k in constraint.KINDS},
+            constraints={(k.timing_type, k.constraint): written(found[(name, k)], kept[k].index)
+                         for k in constraint.KINDS if k in kept},
+            constraint_index={(k.timing_type, k.constraint): tuple(list(a) for a in kept[k].index)
+                              for k in constraint.KINDS if k in kept},
             caps={pin: {k: pins[pin][k] for k in ("rise_capacitance", "fall_capacitance")} for pin in pins},
-            pulse_width={(pw.constraint, pw.when): np.array(results[(name, pw, None)]) for pw in pulse.PULSES},
-            pulse_index={(pw.constraint, pw.when): grid[pw.table] for pw in pulse.PULSES},
+            pulse_width={(pw.constraint, pw.when): written(found[(name, pw)], kept[pw].index)
+                         for pw in pulse.PULSES if pw in kept},
+            pulse_index={(pw.constraint, pw.when): list(kept[pw].index[0]) for pw in pulse.PULSES if pw in kept},
             leakage=states,
             output_power=power.output(rows, p.loads, leak, p.corners[name].vdd),
             pin_power={pin: power.passive(pins[pin], leak) for pin in pins},
-            shifts=p.corners[name].shifts)
+            shifts=p.corners[name].shifts, searches=searches)
 
     # LVF sigma at each shifted corner, from the boundaries just found
     for name in corners:

@@ -1,8 +1,11 @@
 from __future__ import annotations
 
+import dataclasses
+import itertools
 from dataclasses import dataclass
 
 from .. import spice
+from . import boundary
 from .netlist import Corner, deck_values
 
 
@@ -31,8 +34,8 @@ KINDS = (
 )
 
 
-# half width of a point's first bracket (ps), coarse at a row's first point and then around the
-# neighbour's value
+# half width of a point's first step out: coarse at a table's first point, then around the value
+# its neighbours give
 FIRST_STEP_PS = 20.0
 NEXT_STEP_PS = 4.0
 
@@ -40,58 +43,6 @@ NEXT_STEP_PS = 4.0
 def output_load(loads: list[float]) -> float:
     """QN's load in every constraint and pulse-width trial: the smallest of the delay index (fF)."""
     return min(loads)
-
-
-def search(judge, start: float, step: float, resolution: float, max_widenings: int,
-           max_trials: int) -> float:
-    """Least x for which judge(x) is True, assuming judge is False below it and True above."""
-    if step <= 0 or resolution <= 0:
-        raise ValueError("step and resolution must be above 0")
-    trials = 0
-
-    def ask(x: float) -> bool:
-        nonlocal trials
-        trials += 1
-        if trials > max_trials:
-            raise spice.SimulationError(f"search used more than {max_trials} trials")
-        return bool(judge(x))
-
-    # Both ends of the bracket are confirmed by a trial before any bisection, and each end is
-    # widened a counted number of times, so that the search never settles on the edge of a
-    # bracket that does not hold the answer.
-
-    # upper end
-    lower = None
-    upper, widen = start + step, step
-    for attempt in range(max_widenings + 1):
-        if ask(upper):
-            break
-        if attempt == max_widenings:
-            raise spice.SimulationError(f"no passing offset up to {upper:.3f} ps: no bracket")
-        lower = upper                   # a failing upper end is a confirmed lower end
-        widen *= 2
-        upper += widen
-
-    # lower end
-    if lower is None:
-        lower, widen = start - step, step
-        for attempt in range(max_widenings + 1):
-            if not ask(lower):
-                break
-            if attempt == max_widenings:
-                raise spice.SimulationError(f"no failing offset down to {lower:.3f} ps: no bracket")
-            upper = lower               # a passing lower end is a tighter upper end
-            widen *= 2
-            lower -= widen
-
-    # bisect
-    while upper - lower > resolution:
-        middle = 0.5 * (lower + upper)
-        if ask(middle):
-            upper = middle
-        else:
-            lower = middle
-    return upper
 
 
 def _timing(kind: Kind, x_ps: float, d_slew: float, clk_slew: float):
@@ -148,8 +99,16 @@ def judge(v: dict, vdd: float, out_edge: str, what: str) -> dict:
     return {"pass": ok, "tcq_ps": None if tcq is None else tcq * 1e12}
 
 
+def margin(result: dict, tcq_ps: float, cfg: dict) -> tuple:
+    """A trial's verdict and its clock-to-output less the limit (1 + pushout) x the long-offset
+    clock-to-output (ps), None where the output did not cross."""
+    limit = (1 + cfg["characterise"]["pushout"]) * tcq_ps
+    return result["pass"], None if result["tcq_ps"] is None else result["tcq_ps"] - limit
+
+
 def point(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slew: float, start: float,
-          step: float, cload_ff: float) -> float:
+          step: float, cload_ff: float, curve: tuple = ()) -> boundary.Found:
+    """The boundary at one pair of slews; its runs count the long-offset reference."""
     settings = cfg["characterise"]
 
     # reference at the long offset
@@ -160,21 +119,24 @@ def point(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slew: float, star
             f"at the long offset {settings['long_offset_ps']} ps (slews {d_slew}, {clk_slew} ps)")
 
     tcq = reference["tcq_ps"]
-    return search(lambda x: trial(c, cfg, kind, d_slew, clk_slew, x, tcq, cload_ff)["pass"],
-                  start, step, settings["resolution_ps"], settings["max_widenings"],
-                  settings["max_trials"])
+    found = boundary.search(
+        lambda x: margin(trial(c, cfg, kind, d_slew, clk_slew, x, tcq, cload_ff), tcq, cfg),
+        start, step, settings["resolution_ps"], settings["max_widenings"], settings["max_trials"], curve)
+    return dataclasses.replace(found, runs=found.runs + 1)
 
 
-def row(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slews: list[float],
-        cload_ff: float) -> list[float]:
-    """One row of a table: D's slew fixed, over the clock slews. The first point starts from a
-    coarse bracket and each next point from its neighbour."""
-    out, start, step = [], 0.0, FIRST_STEP_PS
-    for clk_slew in clk_slews:
-        x = point(c, cfg, kind, d_slew, clk_slew, start, step, cload_ff)
-        out.append(x)
-        start, step = x, NEXT_STEP_PS
-    return out
+def table(c: Corner, cfg: dict, kind: Kind, d_slews: list[float], clk_slews: list[float],
+          cload_ff: float, known: dict | None = None) -> dict:
+    """Every point of a table, (D slew, clock slew) -> Found, that known does not hold yet, row by
+    row; each starts where the points found around it put it (boundary.start)."""
+    found = dict(known or {})
+    axes = (tuple(d_slews), tuple(clk_slews))
+    for at in itertools.product(*axes):
+        if at in found:
+            continue
+        s = boundary.start(found, at, axes, 0.0, FIRST_STEP_PS, NEXT_STEP_PS)
+        found[at] = point(c, cfg, kind, at[0], at[1], s.x, s.step, cload_ff, s.curve)
+    return found
 
 
 # CLOCK-TO-OUTPUT AT GIVEN OFFSETS

@@ -15,7 +15,7 @@ class CellModel:
     loads: list             # delay index_2: total_output_net_capacitance
     delay: dict             # cell_rise, cell_fall, rise_transition, fall_transition -> [slew][load]
     constraints: dict       # (timing_type, rise_constraint|fall_constraint) -> [d slew][clk slew]
-    constraint_index: dict  # the same keys -> slews of both axes (constrained pin, related pin)
+    constraint_index: dict  # the same keys -> (constrained pin's slews, related pin's slews)
     caps: dict = field(default_factory=dict)   # pin -> {rise_capacitance, fall_capacitance}
     pulse_width: dict = field(default_factory=dict)   # (rise|fall_constraint, when) -> [clk slew]
     pulse_index: dict = field(default_factory=dict)   # the same keys -> clock slews
@@ -28,3 +28,6 @@ class CellModel:
     sigma: dict = field(default_factory=dict)
     sigma_index: dict = field(default_factory=dict)   # the same keys -> (index_1, index_2)
     sensitivity: dict = field(default_factory=dict)   # udalshift.cell.sensitivity's record
+    # constraint and pulse-width table name -> {index, rounds, runs (a point, in the order found),
+    # missed ([at, error] of a table left out)}
+    searches: dict = field(default_factory=dict)

@@ -2,8 +2,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import dataclasses
+
 from .. import spice
-from .constraint import judge, search
+from . import boundary
+from .constraint import judge, margin
 from .netlist import Corner, deck_values
 
 
@@ -26,7 +29,8 @@ PULSES = tuple(Pulse(constraint, when, d_new) for constraint in ("rise_constrain
                for when, d_new in (("D", 1), ("!D", 0)))
 T_EDGE = 500.0        # the pulse's first 50% point (ps), long after D's edge at 250 ps
 
-# the first point's search from 30 ps -/+ 20 ps, then around the neighbour's value (ps)
+# a table's first point from 30 ps, stepping out by 20 ps; the others around the value their
+# neighbours give, by 5 ps (ps)
 FIRST_WIDTH_PS = 30.0
 FIRST_STEP_PS = 20.0
 NEXT_STEP_PS = 5.0
@@ -82,7 +86,8 @@ def trial(c: Corner, cfg: dict, p: Pulse, slew: float, width: float, tcq_ps: flo
 
 
 def point(c: Corner, cfg: dict, p: Pulse, slew: float, start: float, step: float,
-          cload_ff: float) -> float:
+          cload_ff: float, curve: tuple = ()) -> boundary.Found:
+    """The least width at one clock slew; its runs count the long-pulse reference."""
     settings = cfg["characterise"]
 
     # reference at a long pulse
@@ -93,16 +98,22 @@ def point(c: Corner, cfg: dict, p: Pulse, slew: float, start: float, step: float
             f"{c.cell.name} {c.name} pulse {p.constraint} when {p.when}: the flop does not work "
             f"after a {long} ps pulse at slew {slew} ps")
 
-    return search(lambda width: trial(c, cfg, p, slew, width, reference["tcq_ps"], cload_ff)["pass"],
-                  start, step, settings["resolution_ps"], settings["max_widenings"],
-                  settings["max_trials"])
+    tcq = reference["tcq_ps"]
+    found = boundary.search(
+        lambda width: margin(trial(c, cfg, p, slew, width, tcq, cload_ff), tcq, cfg),
+        start, step, settings["resolution_ps"], settings["max_widenings"], settings["max_trials"], curve)
+    return dataclasses.replace(found, runs=found.runs + 1)
 
 
-def row(c: Corner, cfg: dict, p: Pulse, slews: list[float], cload_ff: float) -> list[float]:
-    """The pulse width at each clock slew; each point starts from its neighbour."""
-    out, start, step = [], FIRST_WIDTH_PS, FIRST_STEP_PS
+def table(c: Corner, cfg: dict, p: Pulse, slews: list[float], cload_ff: float,
+          known: dict | None = None) -> dict:
+    """The width at each clock slew, (slew,) -> Found, that known does not hold yet; each starts
+    where the widths found beside it put it (boundary.start)."""
+    found = dict(known or {})
+    axes = (tuple(slews),)
     for slew in slews:
-        width = point(c, cfg, p, slew, start, step, cload_ff)
-        out.append(width)
-        start, step = width, NEXT_STEP_PS
-    return out
+        if (slew,) in found:
+            continue
+        s = boundary.start(found, (slew,), axes, FIRST_WIDTH_PS, FIRST_STEP_PS, NEXT_STEP_PS)
+        found[(slew,)] = point(c, cfg, p, slew, s.x, s.step, cload_ff, s.curve)
+    return found

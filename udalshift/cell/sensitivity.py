@@ -72,7 +72,7 @@ def grid(cfg: dict, slews: list, loads: list, constraint_index: dict) -> Grid:
     settings = cfg["characterise"]["sigma"]
     base = sorted(float(x) for x in settings["constraint_slews_ps"])
     grown = settings.get("grown", {})
-    tables = {" ".join(key): list(index) for key, index in constraint_index.items()}
+    tables = {" ".join(key): index for key, index in constraint_index.items()}
     unknown = sorted(set(grown) - set(tables))
     if unknown:
         raise kit.KitError(f"[characterise.sigma.grown] names no constraint table: {unknown}")
@@ -87,7 +87,7 @@ def grid(cfg: dict, slews: list, loads: list, constraint_index: dict) -> Grid:
         axis = sorted(set(base) | {float(x) for x in grown.get(table, [])})
         if len(axis) < 2:
             raise kit.KitError(f"the {table} sigma grid {axis} has fewer than two slews")
-        if axis[0] < min(index) or axis[-1] > max(index):
+        if any(axis[0] < min(i) or axis[-1] > max(i) for i in index):
             raise kit.KitError(f"the {table} sigma grid {axis} leaves its index {index}")
         out[table] = tuple(axis)
     return Grid(tuple(float(x) for x in slews), tuple(float(x) for x in loads), out)
@@ -318,8 +318,8 @@ def stepped(c: netlist.Corner, cfg: dict, wanted: list[tuple[constraint.Offset, 
 def searched_points(model: CellModel, g: Grid) -> list:
     """The constraint points of the sigma grid that their table's own index does not hold."""
     def on_index(kind, ds, cs) -> bool:
-        index = model.constraint_index[(kind.timing_type, kind.constraint)]
-        return ds in index and cs in index
+        d_slews, clk_slews = model.constraint_index[(kind.timing_type, kind.constraint)]
+        return ds in d_slews and cs in clk_slews
     return [p for p in constraint_points(g) if not on_index(*p)]
 
 
@@ -368,8 +368,8 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
 
     def table_value(kind, ds, cs) -> float:
         key = (kind.timing_type, kind.constraint)
-        index = tuple(float(x) for x in model.constraint_index[key])
-        return Table(("constrained_pin_transition", "related_pin_transition"), (index, index),
+        index = tuple(tuple(float(x) for x in axis) for axis in model.constraint_index[key])
+        return Table(("constrained_pin_transition", "related_pin_transition"), index,
                      np.asarray(model.constraints[key], dtype=float)).at(ds, cs)
 
     # delays of the whole index and the searches, the delay decks first because they are longest
@@ -382,7 +382,7 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
                 return delay.points(moved[arg], cfg, list(g.slews), list(g.loads))
             kind, ds, cs = arg
             return constraint.point(c, cfg, kind, ds, cs, table_value(kind, ds, cs), constraint.NEXT_STEP_PS,
-                                    cload_ff)
+                                    cload_ff).x
 
     jobs = [("delay", m) for m in moves] + [("base delay", None)] + [("search", p) for p in searched]
     done = dict(zip(jobs, pool.run(first, jobs)))

@@ -101,7 +101,7 @@ def _pulse(which: str, when: str | None) -> pulse.Pulse:
     raise CheckError(f"no trial for min_pulse_width {which} when {when}")
 
 
-def _searches(key: tuple, table: tables.Table):
+def searches(key: tuple, table: tables.Table):
     """A function of a check point that runs the direct search with the table's own trials."""
     pin, related, timing_type, which, when = key
     if timing_type == "min_pulse_width":
@@ -139,12 +139,12 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     _, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell, output="QN", clock="CLK")
     load = constraint.output_load(loads)
     c = netlist.prepare(cfg, cell, corner_name, kit.ROOT / "build" / scope)
-    work = [(key, point, _searches(key, written[key])) for key, point in planned(written)]
+    work = [(key, point, searches(key, written[key])) for key, point in planned(written)]
     done, lock = [0], threading.Lock()
 
     def run(job):
         key, point, search = job
-        value = search(c, cfg, point.at, point.written, bound, load)
+        value = search(c, cfg, point.at, point.written, bound, load).x
         with lock:
             done[0] += 1
             print(f"check constraints {cell} {corner_name}: {done[0]} of {len(work)} points searched",

@@ -98,12 +98,15 @@ def entries(ours: dict, kit: dict) -> list[Entry]:
             raise CheckError(f"{name}: no table on {'our' if key not in ours else 'the kit'} side")
         index_1, index_2, values = ours[key]
         kit_1, kit_2, kit_values = kit[key]
-        for row, x in enumerate(index_1):
-            for column, y in enumerate(index_2):
-                if x not in kit_1 or y not in kit_2:
-                    raise CheckError(f"{name}: index ({x}, {y}) is not on the kit's grid")
-                found.append(Entry(name, (x, y), float(values[row][column]),
-                                   float(kit_values[kit_1.index(x)][kit_2.index(y)])))
+        # only the entries the kit has: a table grown by a logarithmic midpoint holds entries
+        # between the kit's index points
+        compared = [(row, column, x, y) for row, x in enumerate(index_1) for column, y in enumerate(index_2)
+                    if x in kit_1 and y in kit_2]
+        if not compared:
+            raise CheckError(f"{name}: no entry lies on the kit's grid")
+        for row, column, x, y in compared:
+            found.append(Entry(name, (x, y), float(values[row][column]),
+                               float(kit_values[kit_1.index(x)][kit_2.index(y)])))
     return found
 
 

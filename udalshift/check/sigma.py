@@ -338,7 +338,7 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
         else:
             kind, d_slew, clk_slew = searches[what]
             from_ = base_constraint[what] if k is not None else start(what)
-            value = constraint.point(on, cfg, kind, d_slew, clk_slew, from_, step, load)
+            value = constraint.point(on, cfg, kind, d_slew, clk_slew, from_, step, load).x
         with lock:
             done[0] += 1
             print(f"check sigma {cell} {corner_name}: {done[0]} of {len(jobs)} decks and searches done",

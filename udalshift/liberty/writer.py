@@ -81,9 +81,10 @@ def _templates(cells: list[CellModel]) -> tuple[dict, list[str]]:
         add(("delay", tuple(c.slews), tuple(c.loads)), f"delay_template_{len(c.slews)}x{len(c.loads)}",
             ("input_net_transition", "total_output_net_capacitance"), (c.slews, c.loads),
             f"{where}, delay")
-        for key, slews in c.constraint_index.items():
-            add(("constraint", tuple(slews), tuple(slews)), f"constraint_template_{len(slews)}x{len(slews)}",
-                ("constrained_pin_transition", "related_pin_transition"), (slews, slews),
+        for key, (index_1, index_2) in c.constraint_index.items():
+            add(("constraint", tuple(index_1), tuple(index_2)),
+                f"constraint_template_{len(index_1)}x{len(index_2)}",
+                ("constrained_pin_transition", "related_pin_transition"), (index_1, index_2),
                 f"{where}, {' '.join(key)}")
         for key, slews in c.pulse_index.items():
             add(("mpw", tuple(slews), ()), f"mpw_constraint_template_{len(slews)}",
@@ -158,13 +159,16 @@ def _input_pin(c: CellModel, pin: str, templates: dict) -> list[str]:
               f"      fall_capacitance : {fall};",
               f"      max_transition : {_number(max(c.slews), f'{where}, max_transition')};"]
 
-    # minimum pulse width
+    # minimum pulse width, without the tables left out (their check missed after growing)
     if pin == c.clock:
         for when in ("D", "!D"):
+            kept = [k for k in ("rise_constraint", "fall_constraint") if (k, when) in c.pulse_width]
+            if not kept:
+                continue
             lines += ["      timing () {", f'        related_pin : "{c.clock}";',
                       "        timing_type : min_pulse_width;", f'        when : "{when}";',
                       f'        sdf_cond : "{when.replace("!", "~")}";']
-            for constraint in ("rise_constraint", "fall_constraint"):
+            for constraint in kept:
                 slews = c.pulse_index[(constraint, when)]
                 lines += _vector_table(constraint, templates[("mpw", tuple(slews), ())], slews,
                                        c.pulse_width[(constraint, when)], "        ",
@@ -178,15 +182,18 @@ def _input_pin(c: CellModel, pin: str, templates: dict) -> list[str]:
         lines.append(f'        {kind} (scalar) {{ values ("{energy}"); }}')
     lines.append("      }")
 
-    # setup and hold
+    # setup and hold, without the tables left out
     if pin == c.data:
         for timing_type in ("setup_rising", "hold_rising"):
+            kept = [k for k in ("rise_constraint", "fall_constraint") if (timing_type, k) in c.constraints]
+            if not kept:
+                continue
             lines += ["      timing () {", f'        related_pin : "{c.clock}";',
                       f"        timing_type : {timing_type};"]
-            for constraint in ("rise_constraint", "fall_constraint"):
-                slews = c.constraint_index[(timing_type, constraint)]
-                lines += _table(constraint, templates[("constraint", tuple(slews), tuple(slews))],
-                                slews, slews, c.constraints[(timing_type, constraint)], "        ",
+            for constraint in kept:
+                index_1, index_2 = c.constraint_index[(timing_type, constraint)]
+                lines += _table(constraint, templates[("constraint", tuple(index_1), tuple(index_2))],
+                                index_1, index_2, c.constraints[(timing_type, constraint)], "        ",
                                 f"{where}, {timing_type}")
                 lines += _sigma(c, (timing_type, constraint), constraint, templates, "        ",
                                 f"{where}, {timing_type}")

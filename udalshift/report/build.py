@@ -50,6 +50,28 @@ def report(cfg: dict, scope: str, generator: str, models: dict, records: list[di
             lines.append(f"| {s.transistor} | {s.model} | {s.nfin} | {' '.join(s.fingers)} | "
                          f"{s.traps:.2f} | {s.eta_v * 1e3:.3f} | {s.mean_v * 1e3:.2f} | {s.sigma_v * 1e3:.2f} |")
 
+    # constraint and pulse-width searches
+    lines += ["", "## Constraint and pulse-width searches", "",
+              "Each table starts on the sub-grid of the kit's index and grows by interval where the check "
+              "at unseen points misses (udalshift.cell.growth). Runs a point count every ngspice run of "
+              "the point's search, its long-offset reference included, whether it ran here or was read "
+              "from the cache.", "",
+              "| corner | cell | table | index (ps) | growth rounds | points | runs a point, mean | largest |",
+              "|---|---|---|---|---|---|---|---|"]
+    every = []
+    for corner, cells in models.items():
+        for m in cells:
+            for table, s in m.searches.items():
+                index = " x ".join("[" + ", ".join(f"{v:g}" for v in axis) + "]" for axis in s["index"])
+                every += s["runs"]
+                left = " (left out: " + "; ".join(f"{e:+.2f} ps at {tuple(round(v, 2) for v in at)}"
+                                                  for at, e in s["missed"]) + ")" if s["missed"] else ""
+                lines.append(f"| {corner} | {m.name} | {table}{left} | {index} | {s['rounds']} | "
+                             f"{len(s['runs'])} | {sum(s['runs']) / len(s['runs']):.2f} | {max(s['runs'])} |")
+    if every:
+        lines += ["", f"All searched points: {len(every)}, {sum(every) / len(every):.2f} runs a point on "
+                  f"average, {max(every)} at most."]
+
     # tables
     lines += ["", "## Written tables, least and greatest entry", "",
               "| corner | cell | table | least | greatest |", "|---|---|---|---|---|"]

@@ -46,6 +46,15 @@ reports/. The shifted signoff configuration plants two faults of the brief
 (tests/faults/), an area law scaled the wrong way and a PMOS shift of the wrong sign, and signoff
 requires the shift check and the gate-source check to catch them.
 
+Setup, hold and pulse-width tables start on a 4 x 4 sub-grid of the kit's slew index and grow by
+interval where `make lib`'s own run of the constraint check misses (at most three rounds; a table
+that still misses is left out and listed on signoff/pending); reports/sample.md gives each table's
+index and its runs a point. ngspice results are kept in build/cache/, keyed on the deck and the
+contents of the files it reads, with their paths taken under the project, $PDK_ROOT or $FLOW_HOME:
+a rerun of `make lib` resumes from it, and a copy of it serves another clone of the same commit.
+Each entry carries a checksum of its own content and is run again when it does not match.
+build/runs/ keeps the run folder of each deck that failed.
+
 `make lib` prints a line on stderr as each cell, corner and measurement starts and ends, with the
 decks done of those planned. It runs as many ngspice processes at once as the CPUs it may use; set
 UDALSHIFT_JOBS to run fewer (`UDALSHIFT_JOBS=2 make lib`), or start it under `taskset -c 0,1`.

@@ -152,16 +152,41 @@ safer (setup: D before the clock; hold: D after it). A trial passes when QN is p
 expected level no later than 1.1 times its clock-to-QN delay at a long offset (300 ps), stays past 50%
 to 200 ps later and ends within 10% of the rail; the judgement reads node voltages at fixed times, so
 a failing trial completes. The reference delay comes from a trial at the long offset, which must pass.
-The setup or hold is the least passing x, found by a search that confirms a passing upper and a
-failing lower end before it bisects, widens each end at most 4 times, stops at 0.1 ps, and raises
-when no bracket forms or 24 trials are spent. Hold is judged with the flop storing the opposite of
-the old D, so that keeping the old value is an output edge.
+The setup or hold is the least passing x with a failing trial at most 0.1 ps below it
+(udalshift/cell/boundary.py, search). Each trial gives its margin, QN's clock-to-QN less its limit
+(1.1 times the long-offset delay): below 0 on a pass, above 0 on a failure whose QN switched late,
+none where QN did not switch or failed for another reason. The first trial is at the point's start.
+Each next trial goes where the margins put the boundary, half the resolution past it to the side
+that closes the bracket: inverse quadratic interpolation through the three margins nearest 0 once
+both ends of the bracket have one, or one lies within 1 ps of 0 (the push-out curve bends, so a
+straight line through far margins misses); else the neighbour's push-out curve, read at the margin
+nearest 0; else the secant through one side's margins. Where no margin places it, the bracket is
+bisected, and outside a bracket the search steps out by the start's step, doubling, at most 5 times
+each way; a bracket that two trials have not halved is bisected. The search raises when no bracket
+forms or 24 trials are spent.
 
-The constraint tables are a 4 x 4 sub-grid (5, 20, 80, 320 ps) of the kit's 7 x 7 slew index, D
-(constrained pin) by CLK (related pin), with QN loaded by the smallest load of the delay index. A
-table whose check at unseen points misses takes the kit's whole 7-point index at its corner, alone
-(config/asap7.toml, [characterise.grown]; see the checks below). The Liberty then holds one
-template per index in use.
+A table's points are searched row by row in one job (udalshift/cell/constraint.py, table). Each
+starts where the points found around it put it (boundary.start): between the two found beside it
+along an axis (straight in the logarithm of the slew) or, beside one found point, that point moved
+by the difference the neighbouring row or column shows between the same slews, with a first step of
+1 ps; at a table's edge, straight on from the two found along the axis in the square root of the
+slew (of the straight, logarithmic and square-root extrapolations tried on the sample flop's tables,
+the nearest), with a first step of 4 ps; a table's first point starts at 0 ps with a step of 20 ps.
+The push-out curve a point met, its trials' offsets from its answer with their margins, goes to the
+next point's search.
+
+The constraint tables start on a 4 x 4 sub-grid (5, 20, 80, 320 ps) of the kit's 7 x 7 slew index, D
+(constrained pin) by CLK (related pin), with QN loaded by the smallest load of the delay index. They
+grow by interval (udalshift/cell/growth.py; plan section 7, design review DR24): after every table
+is searched, make lib runs the check at unseen points (below) on each table as it would be written;
+a table that misses gains, on each axis, the kit's index point inside the interval that holds the
+missed point, or that interval's logarithmic midpoint where the kit has no point left in it, the new
+points are searched from their neighbours, and the check runs again on the new index. This repeats
+at most growth_rounds = 3 times ([characterise]); a table that still misses is left out of the
+library, named with its misses in the report and in build/SCOPE/searches/, and must stand on
+signoff/pending as brief:m3:constraint:CELL/CORNER/TABLE (udalshift check constraints fails where
+the two differ). The Liberty holds one template per index in use; an index can differ between the
+two axes.
 
 ## Pin capacitance (udalshift/cell/pincap.py, decks/pin_cap.sp)
 
@@ -181,13 +206,16 @@ and checks lie inside the written tables, for signoff's logic and liberty checks
 ## Clock pulse width (udalshift/cell/pulse.py, decks/pulse_width.sp)
 
 min_pulse_width on CLK: the narrowest high pulse (rise_constraint) and low pulse (fall_constraint),
-each with D = 1 (when "D") and D = 0 (when "!D"), at each clock slew of the constraint sub-grid. A
+each with D = 1 (when "D") and D = 0 (when "!D"), at each clock slew of the constraint sub-grid,
+grown by interval as the constraint tables are. A
 high pulse stores D at its rising edge; a low pulse opens the master and its rising edge stores D.
 The pulse has ramps of full swing slew/0.8, cut to a triangle of the same 50% width when it is
 narrower than a ramp. A pulse passes as a constraint trial does: the output reaches the new value no
 later than 1.1 times its clock-to-QN delay after a long pulse, stays there and ends at the rail (so
 a pulse after which the slave only barely regenerates fails; second review of the plan, case 2).
-The width is found by the constraint search.
+The width is found by the constraint search, its first point starting at 30 ps with a step of
+20 ps and the others from their neighbours with a step of 5 ps (1.25 ps between two found). A pulse
+that fails by the state, not by the delay, has no margin, so these searches mostly bisect.
 
 ## Leakage (udalshift/cell/leakage.py, decks/leakage.sp)
 
@@ -297,15 +325,17 @@ coincide the pairs (first, last) and (last, first) are added until there are thr
 thus off the grid in both axes, and one lies in the last interval of both. A point that equals an
 index value fails the check, because a table that grows can make an old midpoint a grid point.
 
-At each point the check runs the same search as the table, from its own bracket (the interpolated
-value plus and minus 2 ps, both ends confirmed by simulation) to 0.1 ps, with the same trial (push-out
-10%, QN at the smallest load). The written table is interpolated linearly in each index between its
-neighbouring entries, as OpenSTA does, and every point must be within 2 ps of the search. One point
-costs about 9 transients.
+At each point the check runs the same search as the table, starting at the interpolated value with a
+step of 2 ps, to 0.1 ps, with the same trial (push-out 10%, QN at the smallest load). The written
+table is interpolated linearly in each index between its neighbouring entries, as OpenSTA does, and
+every point must be within 2 ps of the search. make lib runs this check on every table as it would
+be written (its values at the Liberty's four decimals), so that the grown index is the one that
+passes; `udalshift check constraints` then runs it again from the written Liberty, and its decks are
+those make lib ran last.
 
 The first run of the check, on 2026-12-20 with every table on the 4 x 4 sub-grid (the libraries of
-commit 6547f56), missed at these points; each of these tables now takes the kit's 7-point index at
-its corner and passes (reports/checks.md):
+commit 6547f56), missed at these points; until the growth by interval, each of these tables took the
+kit's 7-point index at its corner:
 
 | corner | table | point (ps) | searched (ps) | written (ps) | error (ps) |
 |---|---|---|---|---|---|
