@@ -134,3 +134,17 @@ def test_the_worst_miss_comes_first_whatever_the_order():
             return {"a": [((9.0,), errors[0], False), ((30.0,), errors[1], False)]}
         done = growth.run({"a": (SUB,)}, {"a": (KIT,)}, lambda todo: None, check, 0)
         assert done["a"].missed[0][1] == -5.0
+
+
+# THE TABLE AS WRITTEN, WHICH THE CHECK IN make lib READS
+
+def test_written_values_follow_the_index_on_each_axis_at_four_decimals():
+    from udalshift.cell import boundary
+    from udalshift.cell.characterise import written
+    index = ((5.0, 20.0, 80.0), (5.0, 320.0))
+    found = {(d, c): boundary.Found(d + c / 1000 + 0.000049, 3) for d in index[0] for c in index[1]}
+    values = written(found, index)
+    assert values.shape == (3, 2)
+    assert values[2].tolist() == [80.005, 80.32]        # D slew down the rows, clock slew across
+    assert written({(s,): boundary.Found(s / 3, 3) for s in (5.0, 20.0)}, ((5.0, 20.0),)).tolist() == [
+        1.6667, 6.6667]
