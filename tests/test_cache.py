@@ -116,7 +116,7 @@ def test_a_file_outside_every_root_keeps_its_path(tmp_path):
     assert cache.portable(netlist, {"@project@": tmp_path}) == "@project@/elsewhere/cell.sp"
 
 
-def test_entry_changed_by_hand_is_run_again(tmp_path, osdi):
+def test_entry_edited_after_it_was_stored_is_run_again(tmp_path, osdi):
     first = run(tmp_path, osdi)
     (path,) = (tmp_path / "cache").glob("*.json")
     data = json.loads(path.read_text())

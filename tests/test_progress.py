@@ -24,8 +24,8 @@ def test_groups_start_and_end_with_their_decks(tmp_path, osdi):
     assert lines == [
         "lib: tt_25c delay started; 0 of about 11 decks done, 0 from the cache",
         "lib: tt_25c leakage started; 1 of about 11 decks done, 0 from the cache",
-        "lib: tt_25c leakage done, 0 decks run and 1 from the cache; 2 of about 11 decks done, 1 from the cache",
-        "lib: tt_25c delay done, 2 decks run and 0 from the cache; 3 of about 11 decks done, 1 from the cache",
+        "lib: tt_25c leakage done, 0 decks run (0 analyses) and 1 from the cache; 2 of about 11 decks done, 1 from the cache",
+        "lib: tt_25c delay done, 2 decks run (2 analyses) and 0 from the cache; 3 of about 11 decks done, 1 from the cache",
     ]
 
 
@@ -36,7 +36,7 @@ def test_decks_outside_a_job_are_not_counted_in_a_group(tmp_path, osdi):
     with progress.job("g"):
         pass
     assert stream.getvalue().splitlines()[-1] == \
-        "lib: g done, 0 decks run and 0 from the cache; 0 of about 1 decks done, 0 from the cache"
+        "lib: g done, 0 decks run (0 analyses) and 0 from the cache; 0 of about 1 decks done, 0 from the cache"
 
 
 def test_a_long_group_prints_each_tenth():

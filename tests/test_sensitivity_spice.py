@@ -62,10 +62,10 @@ def test_constraint_shift_against_a_direct_search(cfg, record, local_build):
     start, load = table["boundary"][0][-1], min(record["grid"]["loads_ff"])
     base, up = moved(cfg, name)
     _, down = moved(cfg, name, -1.0)
-    x0 = constraint.point(base, fine, kind, d_slew, clk_slew, start, 1.0, load)
+    x0 = constraint.point(base, fine, kind, d_slew, clk_slew, start, 1.0, load).x
     changes = {"up": table["up"][at][0][-1], "down": table["down"][at][0][-1]}
-    x_up = constraint.point(up, fine, kind, d_slew, clk_slew, start + changes["up"], 1.0, load)
-    x_down = constraint.point(down, fine, kind, d_slew, clk_slew, start + changes["down"], 1.0, load)
+    x_up = constraint.point(up, fine, kind, d_slew, clk_slew, start + changes["up"], 1.0, load).x
+    x_down = constraint.point(down, fine, kind, d_slew, clk_slew, start + changes["down"], 1.0, load).x
 
     assert abs(x_up - x0) > 0.5 and abs(x_down - x0) > 0.5
     assert np.sign(changes["up"]) == np.sign(x_up - x0) == -np.sign(x_down - x0)

@@ -48,7 +48,7 @@ def checksum(data: dict) -> str:
 
 def load(folder: Path, k: str) -> dict | None:
     """The entry, or None (and the entry removed) when it is not a whole result whose checksum
-    matches its content: an entry changed by hand or by a bad disk runs again."""
+    matches its content: an entry edited after it was stored, or damaged on disk, runs again."""
     path = folder / f"{k}.json"
     if not path.exists():
         return None

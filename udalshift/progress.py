@@ -49,5 +49,6 @@ class Progress:
                 self._print(f"{group}: {done} of {jobs} jobs done; {self._done()}")
             if self.left[group] == 0:
                 own = self.counts[group]
-                self._print(f"{group} done, {own.get('decks', 0)} decks run and "
-                            f"{own.get('cached', 0)} from the cache; {self._done()}")
+                self._print(f"{group} done, {own.get('decks', 0)} decks run "
+                            f"({own.get('analyses', 0)} analyses) and {own.get('cached', 0)} from the "
+                            f"cache; {self._done()}")

@@ -34,7 +34,7 @@ def _root(a: tuple, b: tuple) -> float | None:
 
 def _curve_root(points: list) -> float | None:
     """Where the push-out curve crosses 0, from the (x, margin) pairs on it: x as a parabola in the
-    margin through the three of smallest margin (inverse quadratic interpolation, which follows the
+    margin through the three nearest 0 (inverse quadratic interpolation, which follows the
     curve's bend), or the straight line through two. None where the margins do not fall as x rises."""
     near = sorted((p for p in points if p[1] is not None), key=lambda p: abs(p[1]))[:3]
     near.sort(key=lambda p: p[0])

@@ -350,7 +350,15 @@ kit's 7-point index at its corner:
 | eol_125c | min_pulse_width fall_constraint when !D | 160 | 61.41 | 59.04 | +2.38 |
 
 Every miss lies in the last interval of the clock slew (80 to 320 ps), where the pulse width and the
-hold of a falling D bend most.
+hold of a falling D bend most. Grown by interval, in the clean-clone CI run of commit 3de8e50, the
+same nine tables gain one slew in one round and then pass (reports/sample.md): hold_rising
+fall_constraint at both corners takes 160 ps on both axes; setup_rising fall_constraint at eol_125c
+takes 10 ps on the D axis and 160 ps on the clock axis; the pulse-width tables rise_constraint when
+!D, fall_constraint when D and fall_constraint when !D take 160 ps at both corners. Every other table
+keeps the 4 x 4 or 4-point sub-grid. On the slews both indices hold, every constraint and
+pulse-width entry of both corners' samples at 3de8e50 lies within 0.096 ps of the samples at
+89ffe2f, inside the search's resolution of 0.1 ps (studies/common_entries.py, run on the two
+commits' lib/samples).
 
 ## Timed paths (udalshift/check/paths.py)
 

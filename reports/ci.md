@@ -20,6 +20,7 @@ copies of the latest run's reports.
 | 2026-12-20 | 4901c9d | 8 | 16.6 | 3,073 decks (3,515 analyses), 6.97 min on 8 jobs, 504 analyses a minute | 216 decks (216 analyses), 0.78 and 0.43 min | 378 decks, 0.70 min | 510 decks (663 analyses), 1.50 min | 2 decks, 0.22 min | KLU in every deck: both signoff runs SIGNOFF PASS with both faults caught (56 s), every own check PASS, 988 tests passed; 4,786 analyses in all, 288 a minute of the whole run |
 | 2026-12-20 | 7529d23 | 8 | 20.1 | 3,073 decks (3,515 analyses), 9.26 min on 8 jobs, 380 analyses a minute | 216 decks (216 analyses), 1.23 and 0.58 min | 378 decks, 1.0 min | 510 decks (663 analyses), 1.74 min | 2 decks, 0.19 min | KLU: both signoff runs SIGNOFF PASS with both faults caught (59 s), every own check PASS, 989 tests passed; 4,786 analyses in all, 238 a minute of the whole run |
 | 2026-12-20 | c0a2d2c | 8 | 39.9 | 3,339 decks (9,613 analyses, 6,538 of them the sensitivities), 20.52 min on 8 jobs, 469 analyses a minute | 216 decks (216 analyses), 0.65 and 0.38 min | 378 decks, 0.69 min | 3,952 decks (5,560 analyses), 11.35 min | 2 decks, 0.21 min | second-order LVF sigma on every delay and constraint edge: both signoff runs SIGNOFF PASS with both faults caught (51 s), every own check PASS (check sigma 40 of 40 points, 200 delay samples and 100 searches a constraint table), 1,066 tests passed; 15,781 analyses in all, 396 a minute of the whole run |
+| 2026-12-21 | 3de8e50 | 8 | 33.4 | 2,148 decks (8,414 analyses: 1,806 the characterisation with its check at unseen points and one growth round, 6,608 the sensitivities), 18.88 min on 8 jobs | 216 decks (216 analyses), 0.67 and 0.32 min | 0 decks, all 300 from the cache of make lib, 0.05 min | 3,096 decks (4,704 analyses), 8.58 min | 2 decks, 0.17 min | constraint and pulse-width tables grown by interval and searched from their neighbours: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS (check constraints 22 of 22 points at each corner, check sigma 40 of 40), 1,105 tests passed and one failed (tests/test_sensitivity_spice.py::test_constraint_shift_against_a_direct_search read a search's answer as a number; mended in the next commit) |
 
 With KLU in every deck (the runs of 4901c9d and 7529d23), `make lib` ran the same 3,515 analyses in
 6.97 and 9.26 min, against 9.14 and 6.89 min for the last two Sparse runs on 8 cores (443b1ab and
@@ -38,3 +39,19 @@ trials of 24 transistors in both directions at 50 grid points), and check sigma 
 so the whole run of one cell took 39.9 minutes against the 45-minute target for six. Both overruns
 stand on signoff/pending. Fewer runs a constraint point (at most 6, by a search from the
 neighbour's value) is the cost-per-cell repair's.
+
+The cost-per-cell repair, in the run of 3de8e50 against that of c0a2d2c: the characterisation of the
+sample flop at both corners ran 1,806 analyses where it ran 3,075, and that count now holds the
+check at unseen points (400 searched decks in two rounds, which `udalshift check constraints` then
+reads from the cache) where 378 more decks ran after it. The nine tables that took the kit's whole
+7-point index now grow by interval: in one round, hold_rising fall_constraint at both corners and
+setup_rising fall_constraint at eol_125c gain one slew on each axis, and three pulse-width tables at
+each corner gain 160 ps (reports/sample.md gives every index). The 1,806 come from a cold run of the
+characterisation alone on a fresh clone of 3de8e50, without the sensitivities (1,708 decks, 3.4 min
+on 8 jobs); the 6,608 of the sensitivities are the make lib total less those. The searches took 6.62
+runs a point with the long-offset reference (setup and hold 5.97, pulse width 9.24), against about 9
+before; check sigma's 404 constraint searches (4 on the mean-shift netlist, 400 on samples) took
+2,895 runs, 7.2 a search, where they took 3,751, 9.3 a search, so check sigma fell from 5,560
+analyses in 11.35 min to 4,704 in 8.58 min (its 201 delay decks hold 9 analyses each in both runs). The whole CI run took 33.4 minutes against 39.9.
+A second clone of 3de8e50 with the first one's build/cache copied in ran `make lib` with 0 decks and
+2,214 from the cache in 0.44 min, and wrote both libraries byte for byte as the first clone did.
