@@ -118,6 +118,16 @@ def write_result(scope: str, check: str, data: dict, start: float) -> Path:
     return path
 
 
+def _listed_alone(row: str, wanted: set, what: str) -> None:
+    """signoff/pending holds a row of this form (brief:...:{cell}/{corner}/{table}) for every table
+    in wanted, and for no other."""
+    prefix = row.split("{")[0]
+    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending") if key.startswith(prefix)}
+    if listed != wanted:
+        raise CheckError(f"signoff/pending and {what} differ: not listed {sorted(wanted - listed)}, "
+                         f"listed but written {sorted(listed - wanted)}")
+
+
 def check_constraints(scope: str) -> int:
     """Every written constraint table of the scope at every corner, at points off its grid."""
     from .check import constraints as cc
@@ -128,8 +138,6 @@ def check_constraints(scope: str) -> int:
     found, failed = [], 0
 
     # every table that make lib left out stands on signoff/pending by name, and only those
-    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending")
-              if key.startswith(CONSTRAINT_LEFT_OUT.split("{")[0])}
     wanted = set()
     for cell in config.scope(cfg, scope)["cells"]:
         for corner in config.scope(cfg, scope)["corners"]:
@@ -142,9 +150,7 @@ def check_constraints(scope: str) -> int:
                            for table, s in searches.items() if s["missed"]}
             except (ValueError, KeyError, TypeError, AttributeError):
                 raise CheckError(f"{path} is not a record of searches") from None
-    if listed != wanted:
-        raise CheckError(f"signoff/pending and the tables make lib left out differ: not listed "
-                         f"{sorted(wanted - listed)}, listed but written {sorted(listed - wanted)}")
+    _listed_alone(CONSTRAINT_LEFT_OUT, wanted, "the tables make lib left out")
     for cell in config.scope(cfg, scope)["cells"]:
         for corner in config.scope(cfg, scope)["corners"]:
             points = cc.corner(cfg, scope, corner, cell)
@@ -222,13 +228,10 @@ def check_sigma(scope: str) -> int:
     found, failed, checked = [], 0, 0
 
     # every table left out stands on signoff/pending by name, and only those
-    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending") if key.startswith("brief:m3:sigma:")}
     wanted = {LEFT_OUT.format(cell=cell, corner=corner, table=name.replace(" ", "_"))
               for cell in config.scope(cfg, scope)["cells"] for corner in config.scope(cfg, scope)["corners"]
               if cfg["corners"][corner]["shifted"] for name in sensitivity.left_out(cfg)}
-    if listed != wanted:
-        raise CheckError(f"signoff/pending and characterise.sigma.left_out differ: not listed "
-                         f"{sorted(wanted - listed)}, listed but written {sorted(listed - wanted)}")
+    _listed_alone(LEFT_OUT, wanted, "characterise.sigma.left_out")
     for cell in config.scope(cfg, scope)["cells"]:
         for corner in config.scope(cfg, scope)["corners"]:
             if not cfg["corners"][corner]["shifted"]:

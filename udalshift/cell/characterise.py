@@ -10,6 +10,7 @@ import numpy as np
 from .. import kit, pool
 from ..liberty import header
 from ..liberty import tables as tables_module
+from ..liberty import writer
 from ..progress import Progress
 from . import constraint, delay, growth, leakage, netlist, pincap, power, pulse, sensitivity
 from .model import CellModel
@@ -68,9 +69,12 @@ def _check_key(what) -> tuple:
 
 
 def written(found: dict, index: tuple) -> np.ndarray:
-    """A table's values as the Liberty holds them (four decimals), over its index."""
-    values = [[float(f"{found[(a, b)].x:.4f}") for b in index[1]] for a in index[0]] if len(index) == 2 \
-        else [float(f"{found[(a,)].x:.4f}") for a in index[0]]
+    """A table's values as the Liberty holds them, over its index."""
+    def value(at) -> float:
+        return writer.as_written(found[at].x, f"the search at {at}")
+
+    values = [[value((a, b)) for b in index[1]] for a in index[0]] if len(index) == 2 \
+        else [value((a,)) for a in index[0]]
     return np.array(values, dtype=float)
 
 

@@ -25,6 +25,11 @@ def _number(value, where: str) -> str:
     return f"{number:.4f}".rstrip("0").rstrip(".")
 
 
+def as_written(value, where: str) -> float:
+    """A value as the Liberty holds it, four decimals at most."""
+    return float(_number(value, where))
+
+
 def _index(values, where: str) -> str:
     return '"' + ", ".join(_number(value, where) for value in values) + '"'
 

@@ -21,6 +21,7 @@ copies of the latest run's reports.
 | 2026-12-20 | 7529d23 | 8 | 20.1 | 3,073 decks (3,515 analyses), 9.26 min on 8 jobs, 380 analyses a minute | 216 decks (216 analyses), 1.23 and 0.58 min | 378 decks, 1.0 min | 510 decks (663 analyses), 1.74 min | 2 decks, 0.19 min | KLU: both signoff runs SIGNOFF PASS with both faults caught (59 s), every own check PASS, 989 tests passed; 4,786 analyses in all, 238 a minute of the whole run |
 | 2026-12-20 | c0a2d2c | 8 | 39.9 | 3,339 decks (9,613 analyses, 6,538 of them the sensitivities), 20.52 min on 8 jobs, 469 analyses a minute | 216 decks (216 analyses), 0.65 and 0.38 min | 378 decks, 0.69 min | 3,952 decks (5,560 analyses), 11.35 min | 2 decks, 0.21 min | second-order LVF sigma on every delay and constraint edge: both signoff runs SIGNOFF PASS with both faults caught (51 s), every own check PASS (check sigma 40 of 40 points, 200 delay samples and 100 searches a constraint table), 1,066 tests passed; 15,781 analyses in all, 396 a minute of the whole run |
 | 2026-12-21 | 3de8e50 | 8 | 33.4 | 2,148 decks (8,414 analyses: 1,806 the characterisation with its check at unseen points and one growth round, 6,608 the sensitivities), 18.88 min on 8 jobs | 216 decks (216 analyses), 0.67 and 0.32 min | 0 decks, all 300 from the cache of make lib, 0.05 min | 3,096 decks (4,704 analyses), 8.58 min | 2 decks, 0.17 min | constraint and pulse-width tables grown by interval and searched from their neighbours: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS (check constraints 22 of 22 points at each corner, check sigma 40 of 40), 1,105 tests passed and one failed (tests/test_sensitivity_spice.py::test_constraint_shift_against_a_direct_search read a search's answer as a number; mended in the next commit) |
+| 2026-12-21 | 647ee88 | 8 | 40.1 | 2,148 decks (8,414 analyses), 21.6 min on 8 jobs | 216 decks (216 analyses) | 0 decks, all from the cache of make lib | 3,096 decks (4,704 analyses), 11.8 min | 2 decks | the reports of 3de8e50 committed: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS with the same figures as 3de8e50, 1,114 tests passed; two runs of the test suite (about 4 min of one process each) shared the machine during make lib and check sigma |
 
 With KLU in every deck (the runs of 4901c9d and 7529d23), `make lib` ran the same 3,515 analyses in
 6.97 and 9.26 min, against 9.14 and 6.89 min for the last two Sparse runs on 8 cores (443b1ab and
