@@ -98,6 +98,25 @@ def test_a_deck_in_two_clones_gets_one_key(tmp_path):
     assert keys[0] == keys[1]
 
 
+def test_a_kit_in_another_folder_gives_one_key_for_its_osdi_path_too(tmp_path):
+    # the OSDI library is named in the deck's text only, not among the files it reads
+    keys = []
+    for machine in ("one", "two"):
+        pdk = tmp_path / machine / "pdk"
+        models = pdk / "models" / "7nm_TT.pm"
+        models.parent.mkdir(parents=True)
+        models.write_text("* models\n")
+        deck = f".include {models}\nosdi {pdk}/models/osdi/bsimcmg.osdi\n"
+        keys.append(cache.key(deck, [models], {"@project@": tmp_path / machine / "clone", "@pdk@": pdk}))
+    assert keys[0] == keys[1]
+
+
+def test_a_deck_outside_the_roots_keeps_its_paths_in_the_key(tmp_path):
+    deck = ".include /elsewhere/one.sp\n"
+    assert cache.key(deck, [], {"@pdk@": tmp_path}) != cache.key(".include /elsewhere/two.sp\n", [],
+                                                                  {"@pdk@": tmp_path})
+
+
 def test_a_changed_file_in_the_other_clone_changes_the_key(tmp_path):
     keys = []
     for clone, text in (("first", "* a netlist\n"), ("second", "* another netlist\n")):

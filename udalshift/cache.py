@@ -22,17 +22,17 @@ def portable(path: Path, roots: dict[str, Path]) -> str:
 
 def key(deck: str, files: list[Path], roots: dict[str, Path] | None = None) -> str:
     """The deck's text and the bytes of every file it reads, so a changed model or netlist runs
-    again. Each file is named by its path under one of roots, and that name stands for its path in
-    the deck, so that a clone in another folder or on another machine gets the same key."""
+    again. Every path under one of roots, in the deck's text (the OSDI library's among them) and
+    in the files' names, is taken by its name under that root, so that a clone in another folder
+    or a machine with the kit elsewhere gets the same key."""
     roots = roots or {}
-    names = {}
-    for f in files:
-        name = portable(f, roots)
-        for spelling in {str(f), str(Path(f).resolve())}:
-            names[spelling] = name
+    spellings = {}
+    for name, root in roots.items():
+        for spelling in {str(Path(root)), str(Path(root).resolve())}:
+            spellings[spelling.rstrip("/") + "/"] = f"{name}/"
     text = deck
-    for spelling in sorted(names, key=len, reverse=True):
-        text = text.replace(spelling, names[spelling])
+    for spelling in sorted(spellings, key=len, reverse=True):
+        text = text.replace(spelling, spellings[spelling])
 
     h = hashlib.sha256(text.encode())
     for name, f in sorted({portable(f, roots): f for f in files}.items()):

@@ -10,7 +10,7 @@ import subprocess
 import threading
 from pathlib import Path
 
-from . import cache, kit
+from . import cache
 from .kit import ROOT, tool
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -177,7 +177,7 @@ def _count(**added) -> None:
 
 def roots() -> dict[str, Path]:
     """The folders a cache key names files under: the project and the kit's two roots."""
-    found = {"@project@": kit.ROOT}
+    found = {"@project@": ROOT}
     for name, variable in (("@pdk@", "PDK_ROOT"), ("@flow@", "FLOW_HOME")):
         if os.environ.get(variable):
             found[name] = Path(os.environ[variable])
