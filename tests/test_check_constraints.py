@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from udalshift import kit
-from udalshift.cell import constraint, netlist
+from udalshift.cell import boundary, constraint, netlist, offgrid
 from udalshift.check import CheckError
 from udalshift.check import constraints as cc
 from udalshift.liberty import tables
@@ -22,44 +22,49 @@ def square(rows) -> tables.Table:
 
 # POINTS
 
+# two fifths of the log span of 5 to 20 ps and of 20 to 80 ps, three fifths of 80 to 320 ps
+FIRST, MIDDLE, LAST = 5.0 * 4 ** 0.4, 20.0 * 4 ** 0.4, 80.0 * 4 ** 0.6
+
+
 def test_middle_interval_of_largest_curvature():
     # a knee at 20 ps: only the parabolas through 20 bend, and the middle interval is the longest
     # of the two they span
-    assert cc.axis_picks(SUB, np.array([[0.0, 10.0, 10.0, 10.0]])) == pytest.approx([10.0, 40.0, 160.0])
+    knee = np.array([[0.0, 10.0, 10.0, 10.0]])
+    assert offgrid.axis_picks(SUB, knee) == pytest.approx([10.0, 40.0, 160.0])
+    assert offgrid.axis_picks(SUB, knee, offgrid.GATE) == pytest.approx([FIRST, MIDDLE, LAST])
 
 
 def test_straight_rows_pick_the_first_interval():
     line = np.array([[3.0 + 0.5 * x for x in SUB]])
-    assert cc.departures(SUB, line) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
-    assert cc.axis_picks(SUB, line) == pytest.approx([10.0, 10.0, 160.0])
+    assert offgrid.departures(SUB, line) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+    assert offgrid.axis_picks(SUB, line) == pytest.approx([10.0, 10.0, 160.0])
 
 
 def test_curvature_is_the_largest_over_every_row():
     flat, knee = [1.0, 1.0, 1.0, 1.0], [0.0, 10.0, 10.0, 10.0]
     for rows in ([flat, knee], [knee, flat]):
-        assert cc.axis_picks(SUB, np.array(rows))[1] == pytest.approx(40.0)
+        assert offgrid.axis_picks(SUB, np.array(rows))[1] == pytest.approx(40.0)
 
 
 def test_three_points_off_the_grid_in_both_axes():
     # curved along the first index (rows of the transpose), straight along the second
     knee = [0.0, 10.0, 10.0, 10.0]
     found = cc.points(square([[k + 0.1 * y for y in SUB] for k in knee]))
-    assert found == [pytest.approx((10.0, 10.0)), pytest.approx((40.0, 10.0)),
-                     pytest.approx((160.0, 160.0))]
+    assert found == [pytest.approx((FIRST, FIRST)), pytest.approx((MIDDLE, FIRST)),
+                     pytest.approx((LAST, LAST))]
 
 
 def test_a_plane_still_gets_three_points():
     found = cc.points(square([[x + 2.0 * y for y in SUB] for x in SUB]))
-    assert found == [pytest.approx((10.0, 10.0)), pytest.approx((160.0, 160.0)),
-                     pytest.approx((10.0, 160.0))]
+    assert found == [pytest.approx((FIRST, FIRST)), pytest.approx((LAST, LAST)),
+                     pytest.approx((FIRST, LAST))]
 
 
 def test_points_of_a_grown_table_lie_off_its_index():
-    # the sub-grid's check points 10 and 160 ps are index values of the kit's 7-point index
     grown = tables.Table(VARIABLES, (KIT, KIT), np.add.outer(np.sqrt(KIT), np.log(KIT)))
     found = cc.points(grown)
     assert len(found) >= 3
-    assert (pytest.approx(226.27417, rel=1e-6), pytest.approx(226.27417, rel=1e-6)) in found
+    assert (pytest.approx(160.0 * 2 ** 0.6), pytest.approx(160.0 * 2 ** 0.6)) in found
     for at in found:
         assert not set(at) & set(KIT)
 
@@ -71,19 +76,23 @@ def test_a_point_on_the_grid_fails():
 
 # VERDICT
 
-def point(error: float, table: str = "D setup_rising rise_constraint") -> cc.Point:
-    return cc.Point(table, (10.0, 10.0), 5.0, 5.0 + error)
+def point(passing: float, table: str = "D setup_rising rise_constraint") -> cc.Point:
+    """A point written at 5 ps whose search's bracket is 0.1 ps wide with its passing end at
+    5 + passing ps."""
+    return cc.Point(table, (10.0, 10.0), 5.0, boundary.Found(5.0 + passing, 4, (), 5.0 + passing - 0.1))
 
 
-@pytest.mark.parametrize("error, ok", [(1.999, True), (-1.999, True), (2.001, False), (-2.001, False)])
-def test_just_either_side_of_the_bound(error, ok):
-    assert cc.verdict([point(0.5), point(error)], 2.0)["pass"] is ok
+@pytest.mark.parametrize("passing, ok", [(1.899, True), (2.0, False), (-1.899, True), (-1.9, False)])
+def test_just_either_side_of_the_bound(passing, ok):
+    # the failing end lies 0.1 ps below the passing end, so below the written value it decides
+    assert cc.verdict([point(0.5), point(passing)], 2.0)["pass"] is ok
 
 
 def test_worst_in_both_orders():
     small, large = point(0.7, "a"), point(-1.3, "b")
     assert cc.verdict([small, large], 2.0)["worst"] is large
     assert cc.verdict([large, small], 2.0)["worst"] is large
+    assert large.error == pytest.approx(-1.4)
 
 
 def test_no_points_or_no_search_fails():
@@ -97,7 +106,7 @@ def test_no_points_or_no_search_fails():
 
 def test_missing_liberty_fails(cfg):
     with pytest.raises(CheckError, match="missing"):
-        cc.corner(cfg, "nokit", "tt_25c", CELL)
+        cc.corner(cfg, "nokit", "tt_25c", CELL, {})
 
 
 def test_garbled_liberty_fails(tmp_path):
@@ -123,7 +132,8 @@ def test_sample_tables_are_all_planned():
     written = tables.constraints(tables.parse(SAMPLE), CELL, str(SAMPLE))
     assert {key[2] for key in written} == {"setup_rising", "hold_rising", "min_pulse_width"}
     assert len(written) == 8
-    planned = cc.planned(written)
+    record = {cc.record_name(key): {"searched": []} for key in written}
+    planned = cc.planned(written, record)
     assert {p.table for _, p in planned} == {cc._name(key) for key in written}
 
 

@@ -143,15 +143,19 @@ def test_a_table_left_out_must_not_be_written(cfg):
         cs.written(library, CELL, "eol_125c", sensitivity.left_out(cfg) | {"ocv_sigma_cell_rise"})
 
 
+def nothing_searched(found: dict) -> dict:
+    return {f"{key[2]} {key[3].removeprefix('ocv_sigma_')}": [] for key in found if key[2] != "rising_edge"}
+
+
 def test_points_of_the_sample_lie_off_the_sigma_grid(cfg):
     library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
     found = cs.written(library, CELL, "eol_125c", sensitivity.left_out(cfg))
-    check_points, (slews, loads), searches = cs.planned(found)
+    check_points, (slews, loads), searches = cs.planned(found, {}, nothing_searched(found))
     for p in check_points:
         key = next(k for k in found if cs._name(k) == p.table)
-        # a log-midpoint lies a factor sqrt(2) or more from its neighbours on the kit's index
+        # two or three fifths of a kit interval lie a factor 2^0.4 or more from its ends
         for axis, x in zip(found[key].index, p.at):
-            assert min(abs(math.log(x / v)) for v in axis) > 0.3
+            assert min(abs(math.log(x / v)) for v in axis) > 0.27
 
     # every delay table at every slew and load of the deck, every constraint table once
     delays = [p for p in check_points if p.table.startswith("QN")]
@@ -165,9 +169,10 @@ def test_a_constraint_table_is_checked_in_the_last_interval_of_both_axes():
     table = tables.Table(cs.CONSTRAINT_VARIABLES, ((5.0, 40.0, 320.0), (5.0, 40.0, 320.0)),
                          np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.5]]))
     found = {("D", "CLK", "hold_rising", "ocv_sigma_fall_constraint"): table}
-    check_points, _, searches = cs.planned(found)
-    assert check_points[0].at == pytest.approx((math.sqrt(40 * 320),) * 2)
-    assert check_points[0].written == pytest.approx(table.at(113.137, 113.137), rel=1e-5)
+    check_points, _, searches = cs.planned(found, {}, nothing_searched(found))
+    # three fifths of the log span of 40 to 320 ps: 40 * 8^0.6 = 139.3 ps
+    assert check_points[0].at == pytest.approx((40.0 * 8 ** 0.6,) * 2)
+    assert check_points[0].written == pytest.approx(table.at(139.288, 139.288), rel=1e-5)
     kind, d_slew, clk_slew = searches["D hold_rising ocv_sigma_fall_constraint"]
     assert (kind.timing_type, kind.constraint) == ("hold_rising", "fall_constraint")
 
@@ -203,9 +208,9 @@ def fake_record(cfg, tmp_path) -> dict:
                 "mean_shift": np.sum(curvatures, axis=0).tolist(), base_name: np.zeros(shape).tolist()}
 
     axis = [5.0, 40.0, 320.0]
-    return {"transistors": [{"netlist_name": n} for n in names],
+    return {"transistors": [{"netlist_name": n} for n in names], "left_out": [],
             "grid": {"slews_ps": list(slews), "loads_ff": list(loads),
-                     "constraint_slews_ps": {f"{t} {w}": axis for t in cs.TIMING_TYPES
+                     "constraint_index_ps": {f"{t} {w}": [axis, axis] for t in cs.TIMING_TYPES
                                              for w in ("rise_constraint", "fall_constraint")}},
             "delay": {f: entry((len(slews), len(loads)), "base") for f in cs.DELAY.values()},
             "constraints": {f"{t} {w}": entry((3, 3), "boundary") for t in cs.TIMING_TYPES
@@ -221,6 +226,10 @@ def sample_scope(cfg, tmp_path, monkeypatch):
     record = tmp_path / "build" / "sample" / "sensitivity" / "eol_125c" / f"{CELL}.json"
     record.parent.mkdir(parents=True)
     record.write_text(json.dumps(fake_record(cfg, tmp_path)))
+    searches = tmp_path / "build" / "sample" / "searches" / "eol_125c" / f"{CELL}.json"
+    searches.parent.mkdir(parents=True)
+    searches.write_text(json.dumps({f"{t} {w}": {"searched": [[5.0, 5.0], [40.0, 320.0]]}
+                                    for t in cs.TIMING_TYPES for w in ("rise_constraint", "fall_constraint")}))
     monkeypatch.setattr(kit, "ROOT", tmp_path)
     return tmp_path
 
@@ -234,7 +243,7 @@ def fake_runs(monkeypatch, fail_sample=None):
 
     def search(c, cfg, kind, d_slew, clk_slew, start, step, load):
         shift = 0.0 if "sample" not in c.netlist.name else 0.1 * float(c.netlist.stem.split("sample")[1])
-        return boundary.Found(start + shift, 1)
+        return boundary.Found(start + shift, 1, (), start + shift - 0.05)
 
     monkeypatch.setattr(cs.delay, "points", grid)
     monkeypatch.setattr(cs.constraint, "point", search)

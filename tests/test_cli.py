@@ -101,25 +101,48 @@ def test_listed_case_that_passes_is_an_error(monkeypatch, tmp_path, capsys):
 
 # TABLES LEFT OUT BY make lib AND signoff/pending
 
-def searches_at(root, record: dict) -> None:
+SAMPLES = kit.ROOT / "lib" / "samples"
+TABLES = ["setup_rising rise_constraint", "setup_rising fall_constraint", "hold_rising rise_constraint",
+          "hold_rising fall_constraint", "min_pulse_width rise_constraint when D",
+          "min_pulse_width fall_constraint when D", "min_pulse_width rise_constraint when !D",
+          "min_pulse_width fall_constraint when !D"]
+
+
+def searches_at(root, extra: dict = {}, drop: str | None = None) -> None:
+    """make lib's record of searches for every table of the committed samples, with extra tables
+    recorded at eol_125c; drop names a table taken out of the eol_125c library."""
+    import json
+    import shutil
     for corner in ("tt_25c", "eol_125c"):
         path = root / "build" / "sample" / "searches" / corner / "DFFHQNx2_ASAP7_75t_L.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(__import__("json").dumps(record.get(corner, {})))
+        record = {t: {"missed": [], "searched": [], "refinement": [], "index": [], "rounds": 0} for t in TABLES}
+        if corner == "eol_125c":
+            record |= extra
+        path.write_text(json.dumps(record))
+        lib = root / "build" / "sample" / "lib"
+        lib.mkdir(parents=True, exist_ok=True)
+        shutil.copy(SAMPLES / f"udalshift_asap7_seq_{corner}.lib", lib)
+    if drop:
+        path = root / "build" / "sample" / "lib" / "udalshift_asap7_seq_eol_125c.lib"
+        timing_type, which = drop.split()
+        text = path.read_text()
+        start = text.index(f"timing_type : {timing_type};")
+        block = text.index(f"{which} (", start)
+        end = text.index("}", block) + 1
+        path.write_text(text[:block] + text[end:])
 
 
-LEFT = {"eol_125c": {"hold_rising fall_constraint": {"missed": [[[10.0, 113.1], 2.4]]},
-                     "setup_rising fall_constraint": {"missed": []}}}
 ROW = "brief:m3:constraint:DFFHQNx2_ASAP7_75t_L/eol_125c/hold_rising_fall_constraint"
 
 
-@pytest.mark.parametrize("record, rows, message", [
-    (LEFT, [], "not listed ['" + ROW + "']"),
-    ({}, [(ROW, "left out")], "listed but written ['" + ROW + "']"),
-])
-def test_a_table_left_out_and_pending_must_agree(monkeypatch, capsys, tmp_path, no_decks, record, rows,
+@pytest.mark.parametrize("drop, rows, message", [
+    ("hold_rising fall_constraint", [], "not listed ['" + ROW + "']"),
+    (None, [(ROW, "left out")], "listed but written ['" + ROW + "']"),
+], ids=["left-out-not-listed", "listed-but-written"])
+def test_a_table_left_out_and_pending_must_agree(monkeypatch, capsys, tmp_path, no_decks, drop, rows,
                                                  message):
-    searches_at(tmp_path, record)
+    searches_at(tmp_path, drop=drop)
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     monkeypatch.setattr(cli.pending, "read", lambda path: rows)
     assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
@@ -131,6 +154,21 @@ def test_a_missing_or_garbled_record_of_searches_fails(monkeypatch, capsys, tmp_
     monkeypatch.setattr(cli.pending, "read", lambda path: [])
     assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
     assert "run make lib first" in capsys.readouterr().err
-    searches_at(tmp_path, {"tt_25c": {"setup_rising rise_constraint": {"runs": [4]}}})
+    searches_at(tmp_path, {"setup_rising rise_constraint": {"runs": [4]}})
     assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
     assert "not a record of searches" in capsys.readouterr().err
+
+
+def test_pending_rows_of_tables_are_read_for_make_lib(monkeypatch):
+    rows = [(ROW, "left out"), ("brief:m3:constraint:DFFHQNx2_ASAP7_75t_L/tt_25c/min_pulse_width_rise_constraint_when_!D",
+                                "left out"), ("brief:m3:cell:DLLx1_ASAP7_75t_R", "not built yet")]
+    monkeypatch.setattr(cli.pending, "read", lambda path: rows)
+    assert cli.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"]) == {
+        ("eol_125c", "hold_rising fall_constraint"), ("tt_25c", "min_pulse_width rise_constraint when !D")}
+    assert cli.listed_tables("DLLx1_ASAP7_75t_R", ["tt_25c", "eol_125c"]) == set()
+
+
+def test_a_pending_row_of_no_table_stops_make_lib(monkeypatch):
+    monkeypatch.setattr(cli.pending, "read", lambda path: [(ROW.replace("hold_rising", "hold_risng"), "left out")])
+    with pytest.raises(kit.KitError, match="names no table"):
+        cli.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"])

@@ -185,10 +185,15 @@ def test_misspelt_key_beside_the_right_one_fails(cfg):
     fails(changed(cfg, "characterise.max_trial", 24), "characterise.max_trial ", "[characterise]")
 
 
-def test_misspelt_optional_table_fails(cfg):
+def test_misspelt_optional_list_fails(cfg):
     data = copy.deepcopy(cfg)
-    data["characterise"]["sigma"]["grow"] = data["characterise"]["sigma"].pop("grown")
-    fails(data, "characterise.sigma.grow ")
+    data["characterise"]["sigma"]["leftout"] = []
+    fails(data, "characterise.sigma.leftout ")
+
+
+def test_the_stated_sigma_growth_of_before_is_refused(cfg):
+    fails(changed(cfg, "characterise.sigma.grown", {"hold_rising fall_constraint": [160.0]}),
+          "characterise.sigma.grown")
 
 
 def test_misspelt_corner_key_fails(cfg):

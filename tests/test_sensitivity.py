@@ -145,47 +145,17 @@ SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 LOADS = [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
 
 
-def ungrown(cfg) -> dict:
-    cfg = copy.deepcopy(cfg)
-    cfg["characterise"]["sigma"].pop("grown", None)
-    return cfg
-
-
-def test_grid_is_the_delay_index_and_a_constraint_grid(cfg):
-    cfg = ungrown(cfg)
+def test_grid_is_the_delay_index_and_a_constraint_grid_of_each_table_held(cfg):
     index = {("setup_rising", "rise_constraint"): ([5.0, 20.0, 80.0, 320.0], [5.0, 20.0, 80.0, 320.0]),
              ("hold_rising", "fall_constraint"): (SLEWS, SLEWS)}
     g = sensitivity.grid(cfg, SLEWS, LOADS, index)
     assert g.slews == tuple(SLEWS) and g.loads == tuple(LOADS)
-    assert g.constraint_slews == {"setup_rising rise_constraint": (5.0, 40.0, 320.0),
-                                  "hold_rising fall_constraint": (5.0, 40.0, 320.0)}
-
-
-def test_grid_grows_a_table_by_its_stated_slews(cfg):
-    cfg = ungrown(cfg)
-    cfg["characterise"]["sigma"]["grown"] = {"hold_rising fall_constraint": [113.14]}
-    index = {("setup_rising", "rise_constraint"): (SLEWS, SLEWS),
-             ("hold_rising", "fall_constraint"): (SLEWS, SLEWS)}
-    g = sensitivity.grid(cfg, SLEWS, LOADS, index)
-    assert g.constraint_slews["hold_rising fall_constraint"] == (5.0, 40.0, 113.14, 320.0)
-    assert g.constraint_slews["setup_rising rise_constraint"] == (5.0, 40.0, 320.0)
-
-
-@pytest.mark.parametrize("grown, match", [
-    ({"hold_rising fall": [80.0]}, "names no constraint table"),
-    ({"hold_rising fall_constraint": [640.0]}, "leaves its index"),
-    ({"hold_rising fall_constraint": ["80"]}, "positive numbers"),
-    ({"hold_rising fall_constraint": []}, "positive numbers"),
-])
-def test_a_garbled_growth_fails(cfg, grown, match):
-    cfg = copy.deepcopy(cfg)
-    cfg["characterise"]["sigma"]["grown"] = grown
-    with pytest.raises(kit.KitError, match=match):
-        sensitivity.grid(cfg, SLEWS, LOADS, {("hold_rising", "fall_constraint"): (SLEWS, SLEWS)})
+    axis = (5.0, 40.0, 320.0)
+    assert g.constraint_index == {"setup_rising rise_constraint": (axis, axis),
+                                  "hold_rising fall_constraint": (axis, axis)}
 
 
 def test_grid_beyond_the_index_fails(cfg):
-    cfg = ungrown(cfg)
     with pytest.raises(kit.KitError, match="setup_rising rise_constraint"):
         sensitivity.grid(cfg, SLEWS, LOADS, {("setup_rising", "rise_constraint"): ([5.0, 20.0, 80.0], SLEWS)})
 

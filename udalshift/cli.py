@@ -39,10 +39,10 @@ def lib(scope: str) -> int:
     kit_header = header.read(kit.seq_liberty_path(cfg, settings["cells"][0]))
     plans = [characterise.plan(cfg, cell, settings["corners"], scope_dir) for cell in settings["cells"]]
 
-    # characterise
+    # characterise, leaving out the tables signoff/pending lists
     models = {corner: [] for corner in settings["corners"]}
     for p in plans:
-        for corner, model in characterise.characterise(cfg, p).items():
+        for corner, model in characterise.characterise(cfg, p, listed_tables(p.cell, settings["corners"])).items():
             models[corner].append(model)
 
     # write a library and the Verilog models per corner
@@ -73,6 +73,23 @@ def lib(scope: str) -> int:
           f"transient or operating point), {record['cached']} from the cache, {record['minutes']} min "
           f"on {record['jobs']} jobs")
     return 0
+
+
+def listed_tables(cell: str, corners: list) -> set:
+    """(corner, table) of every constraint or pulse-width table of the cell that signoff/pending
+    lists as left out of the library."""
+    from .cell import constraint, pulse
+
+    names = {what.table.replace(" ", "_"): what.table for what in constraint.KINDS + pulse.PULSES}
+    out = set()
+    for key, _ in pending.read(ROOT / "signoff" / "pending"):
+        for corner in corners:
+            prefix = CONSTRAINT_LEFT_OUT.format(cell=cell, corner=corner, table="")
+            if key.startswith(prefix):
+                if key[len(prefix):] not in names:
+                    raise kit.KitError(f"signoff/pending row {key} names no table of {cell}")
+                out.add((corner, names[key[len(prefix):]]))
+    return out
 
 
 def check_kit_constraints(scope: str) -> int:
@@ -128,44 +145,73 @@ def _listed_alone(row: str, wanted: set, what: str) -> None:
                          f"listed but written {sorted(listed - wanted)}")
 
 
+def searches_record(scope: str, corner: str, cell: str) -> dict:
+    """make lib's record of the points it searched for each constraint and pulse-width table."""
+    path = ROOT / "build" / scope / "searches" / corner / f"{cell}.json"
+    if not path.is_file():
+        raise CheckError(f"{path} is missing: run make lib first")
+    try:
+        record = json.loads(path.read_text())
+        for table, entry in record.items():
+            if not (isinstance(entry["missed"], list) and isinstance(entry["searched"], list)
+                    and isinstance(entry["refinement"], list)):
+                raise TypeError(table)
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise CheckError(f"{path} is not a record of searches") from None
+    return record
+
+
 def check_constraints(scope: str) -> int:
-    """Every written constraint table of the scope at every corner, at points off its grid."""
+    """Every constraint and pulse-width table of the scope at every corner, at points of its own
+    off the grid and off every point make lib searched."""
     from .check import constraints as cc
+    from .liberty import tables
 
     cfg = kit.load_config()
     start = time.time()
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
-    found, failed = [], 0
+    cells, corners = config.scope(cfg, scope)["cells"], config.scope(cfg, scope)["corners"]
 
     # every table that make lib left out stands on signoff/pending by name, and only those
-    wanted = set()
-    for cell in config.scope(cfg, scope)["cells"]:
-        for corner in config.scope(cfg, scope)["corners"]:
-            path = ROOT / "build" / scope / "searches" / corner / f"{cell}.json"
-            if not path.is_file():
-                raise CheckError(f"{path} is missing: run make lib first")
-            try:
-                searches = json.loads(path.read_text())
-                wanted |= {CONSTRAINT_LEFT_OUT.format(cell=cell, corner=corner, table=table.replace(" ", "_"))
-                           for table, s in searches.items() if s["missed"]}
-            except (ValueError, KeyError, TypeError, AttributeError):
-                raise CheckError(f"{path} is not a record of searches") from None
+    records, wanted = {}, set()
+    for cell in cells:
+        for corner in corners:
+            records[(cell, corner)] = searches_record(scope, corner, cell)
+            library = ROOT / "build" / scope / "lib" / f"udalshift_asap7_seq_{corner}.lib"
+            written = {cc.record_name(key) for key in tables.constraints(tables.parse(library), cell, str(library))}
+            wanted |= {CONSTRAINT_LEFT_OUT.format(cell=cell, corner=corner, table=table.replace(" ", "_"))
+                       for table in records[(cell, corner)] if table not in written}
     _listed_alone(CONSTRAINT_LEFT_OUT, wanted, "the tables make lib left out")
-    for cell in config.scope(cfg, scope)["cells"]:
-        for corner in config.scope(cfg, scope)["corners"]:
-            points = cc.corner(cfg, scope, corner, cell)
+
+    found, failed = [], 0
+    for cell in cells:
+        for corner in corners:
+            record = records[(cell, corner)]
+            points = cc.corner(cfg, scope, corner, cell, record)
             for table in dict.fromkeys(p.table for p in points):
-                worst = cc.verdict([p for p in points if p.table == table], bound)["worst"]
-                print(f"check constraints {cell} {corner} {table}: worst {worst.error:+.2f} ps at "
-                      f"{worst.at} (searched {worst.searched:.2f}, written {worst.written:.2f})")
+                ours = [p for p in points if p.table == table]
+                worst = max(ours, key=lambda p: abs(p.error))
+                mark = " (left out of the library)" if worst.left_out else ""
+                print(f"check constraints {cell} {corner} {table}{mark}: "
+                      f"{sum(p.within(bound) for p in ours)} of {len(ours)} points within; worst "
+                      f"{worst.error:+.2f} ps at {tuple(round(x, 2) for x in worst.at)} (bracket "
+                      f"{worst.failed:.2f} to {worst.searched:.2f}, written {worst.written:.2f})")
             v = cc.verdict(points, bound)
+            if v["left_out_within"]:
+                raise CheckError(f"{', '.join(v['left_out_within'])} of {cell} {corner} is within at every "
+                                 f"point: take its row off signoff/pending")
             w = v["worst"]
             print(f"check constraints {cell} {corner}: {'PASS' if v['pass'] else 'FAIL'}: {v['within']} of "
-                  f"{v['points']} points within {bound} ps; worst {w.table} at {w.at}: {w.error:+.2f} ps")
+                  f"{v['points']} points within {bound} ps; worst {w.table} at "
+                  f"{tuple(round(x, 2) for x in w.at)}: {w.error:+.2f} ps")
             failed += not v["pass"]
             found += [dict(cell=cell, corner=corner, table=p.table, at=list(p.at), written=p.written,
-                           searched=p.searched, error=p.error) for p in points]
-    write_result(scope, "constraints", {"bound_ps": bound, "points": found}, start)
+                           searched=p.searched, failed=p.failed, error=p.error, within=p.within(bound),
+                           left_out=p.left_out) for p in points]
+    tables_grown = [dict(cell=cell, corner=corner, table=table, index=entry["index"], rounds=entry["rounds"],
+                         refinement=entry["refinement"], missed=entry["missed"])
+                    for (cell, corner), record in records.items() for table, entry in record.items()]
+    write_result(scope, "constraints", {"bound_ps": bound, "points": found, "tables": tables_grown}, start)
     return 1 if failed else 0
 
 
@@ -230,8 +276,8 @@ def check_sigma(scope: str) -> int:
     # every table left out stands on signoff/pending by name, and only those
     wanted = {LEFT_OUT.format(cell=cell, corner=corner, table=name.replace(" ", "_"))
               for cell in config.scope(cfg, scope)["cells"] for corner in config.scope(cfg, scope)["corners"]
-              if cfg["corners"][corner]["shifted"] for name in sensitivity.left_out(cfg)}
-    _listed_alone(LEFT_OUT, wanted, "characterise.sigma.left_out")
+              if cfg["corners"][corner]["shifted"] for name in sigma.left_out_of(cfg, scope, corner, cell)}
+    _listed_alone(LEFT_OUT, wanted, "the sigma tables make lib left out")
     for cell in config.scope(cfg, scope)["cells"]:
         for corner in config.scope(cfg, scope)["corners"]:
             if not cfg["corners"][corner]["shifted"]:
@@ -251,8 +297,9 @@ def check_sigma(scope: str) -> int:
                 print(f"check sigma {cell} {corner} {table}: {'within' if ok else 'MISSED'}; worst w/s "
                       f"{w.ratio:.3f} at {tuple(round(x, 2) for x in w.at)}, error {w.error:+.3f} ps, "
                       f"standard error {w.standard_error:.3f} ps, {worst_share:.2f} of its bound")
-            if v["left_out_within"]:
-                raise CheckError(f"{', '.join(v['left_out_within'])} of {cell} {corner} is within at every "
+            back = [t for t in v["left_out_within"] if t.split(" ", 1)[1] in sensitivity.left_out(cfg)]
+            if back:
+                raise CheckError(f"{', '.join(back)} of {cell} {corner} is within at every "
                                  f"point: take it off characterise.sigma.left_out and signoff/pending")
             w = v["worst"]
             print(f"check sigma {cell} {corner}: {'PASS' if v['pass'] else 'FAIL'}: {v['within']} of "
@@ -265,8 +312,7 @@ def check_sigma(scope: str) -> int:
                            error=p.error, ratio=p.ratio, projection=p.projection, base=p.base,
                            mean_shift=p.mean_shift, mean_standard_error=p.mean_standard_error,
                            closed_form_mean_shift=p.closed_form_mean_shift, samples=len(p.samples),
-                           left_out=p.left_out,
-                           within=sigma.within(p.error, p.standard_error, bound, errors)) for p in points]
+                           left_out=p.left_out, within=p.within(bound, errors)) for p in points]
     if not checked:
         raise CheckError(f"scope {scope} has no shifted corner: no sigma to check")
     from .report import build as build_report

@@ -111,8 +111,7 @@ CHARACTERISE = {"constraint_slews_ps": numbers(above=0, rising=True), "pushout":
                 "long_offset_ps": number(above=0), "resolution_ps": number(above=0),
                 "max_widenings": count(0), "max_trials": count(1), "tmax_ps": number(above=0),
                 "growth_rounds": count(0),
-                "sigma": {"constraint_slews_ps": numbers(above=0, rising=True), "grown": dict,
-                          "left_out": names}}
+                "sigma": {"constraint_slews_ps": numbers(above=0, rising=True), "left_out": names}}
 CHECKS = {
     "constraints": {"bound_ps": number(above=0)},
     "paths": {"bound_pct": number(above=0), "design": text, "clock_slew_ps": number(above=0),
@@ -134,7 +133,7 @@ DEVICE = {"models": names, "nfins": counts(1), "temps": numbers(above=ABSOLUTE_Z
 TOP = {"kit": KIT, "supply": {"vdd": number(above=0)}, "corners": dict, "scopes": dict,
        "shift": SHIFT, "characterise": CHARACTERISE, "device": DEVICE, "seeds": {"root": count(0)},
        "checks": CHECKS}
-OPTIONAL = {"characterise.sigma.left_out", "characterise.sigma.grown"}
+OPTIONAL = {"characterise.sigma.left_out"}
 FLAVOURS = ("L", "R", "SL")
 
 

@@ -12,11 +12,34 @@ from .. import spice
 
 @dataclass(frozen=True)
 class Found:
-    """A search's answer: the least passing x found, the ngspice runs it took, and the push-out
-    curve it met: (x less the answer, margin) of every trial that had a margin on the curve."""
+    """A search's answer: the least passing x found, the ngspice runs it took, the push-out curve
+    it met ((x less the answer, margin) of every trial that had a margin on the curve) and the
+    failing trial at most one resolution below x, which closes the bracket."""
     x: float
     runs: int
     curve: tuple = ()
+    failed: float | None = None
+
+
+def _ends(found: Found, written: float) -> tuple[float, float]:
+    ends = (found.x, found.failed)
+    if any(e is None or not math.isfinite(e) for e in ends) or not math.isfinite(written):
+        raise spice.SimulationError(
+            f"a search's bracket ({found.failed}, {found.x}) against {written}: an end is missing "
+            f"or not finite")
+    return ends[0] - written, ends[1] - written
+
+
+def within(found: Found, written: float, bound: float) -> bool:
+    """A searched point lies within the bound of a written value only when its whole bracket does:
+    the passing end and the failing trial below it, each strictly inside. An answer whose passing
+    end sits exactly on the bound is outside, because the boundary can lie anywhere in the bracket."""
+    return all(abs(e) < bound for e in _ends(found, written))
+
+
+def error(found: Found, written: float) -> float:
+    """The signed distance from the written value to the farther end of the bracket (ps)."""
+    return max(_ends(found, written), key=abs)
 
 
 # A margin this near 0 (ps) lies where the push-out curve is nearly straight, so that the search's
@@ -142,7 +165,8 @@ def search(judge, start: float, step: float, resolution: float, max_widenings: i
         hi = passes[-1] if passes else None
         lo = fails[-1] if fails else None
         if hi and lo and hi[0] - lo[0] <= resolution * (1 + 1e-9):
-            return Found(hi[0], trials, tuple((x - hi[0], m) for x, m in passes + fails if m is not None))
+            return Found(hi[0], trials, tuple((x - hi[0], m) for x, m in passes + fails if m is not None),
+                         lo[0])
 
         # Where the margins put the boundary: through this search's margins nearest 0 where both
         # ends of the bracket have one or one lies within NEAR of 0; else the neighbour's curve read

@@ -12,7 +12,7 @@ from ..liberty import header
 from ..liberty import tables as tables_module
 from ..liberty import writer
 from ..progress import Progress
-from . import constraint, delay, growth, leakage, netlist, pincap, power, pulse, sensitivity
+from . import boundary, constraint, delay, growth, leakage, netlist, offgrid, pincap, power, pulse, sensitivity
 from .model import CellModel
 
 PIN_SLEW_PS = 20.0
@@ -78,7 +78,9 @@ def written(found: dict, index: tuple) -> np.ndarray:
     return np.array(values, dtype=float)
 
 
-def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
+def characterise(cfg: dict, p: Plan, listed: set = frozenset()) -> dict[str, CellModel]:
+    """Every table of the cell at each corner of the plan. listed holds the (corner, table) pairs that
+    signoff/pending lists as left out: they are characterised and recorded, and not written."""
     from ..check import constraints as check
 
     settings = cfg["characterise"]
@@ -86,12 +88,13 @@ def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
     kit_slews = tuple(float(x) for x in p.slews)
 
-    # every constraint and pulse-width table, grown by interval where the check at unseen points
-    # misses (udalshift.cell.growth)
+    # every constraint and pulse-width table, grown by interval where a search at one of its
+    # refinement points misses (udalshift.cell.growth)
     tables = [(name, what) for name in corners for what in constraint.KINDS + pulse.PULSES]
     first = {t: first_index(cfg, p.slews, t[1]) for t in tables}
     kit_index = {t: (kit_slews,) * len(first[t]) for t in tables}
     found = {t: {} for t in tables}
+    refinement = {t: [] for t in tables}
     others = [(name, "delay", s) for name in corners for s in p.slews]
     others += [(name, "leakage", None) for name in corners]
     others += [(name, "pin capacitance", pin) for name in corners for pin in PINS]
@@ -145,7 +148,8 @@ def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
                 found[job[0]] = result
 
     def judged(todo: dict) -> dict:
-        # every check point of each table as written, searched from its written value
+        # every refinement point of each table as written, searched from its written value and
+        # judged on its whole bracket
         work = []
         for t, index in todo.items():
             name, what = t
@@ -153,19 +157,22 @@ def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
             variables = (check.DATA_SLEW,) if len(index) == 1 else (check.DATA_SLEW, check.CLOCK_SLEW)
             table = tables_module.Table(variables, index, written(found[t], index))
             search = check.searches(key, table)
-            work += [(t, point, search) for _, point in check.planned({key: table})]
-        group = f"{p.cell} check at unseen points" + (f", round {rounds[0]}" if rounds[0] else "")
+            work += [(t, at, table.at(*at), search) for at in offgrid.refinement(table)]
+        group = f"{p.cell} refinement points" + (f", round {rounds[0]}" if rounds[0] else "")
         progress = Progress("udalshift lib", {group: (len(work), RUNS_A_POINT * len(work))})
 
         def run(job):
-            t, point, search = job
+            t, at, value, search = job
             with progress.job(group):
-                return search(p.corners[t[0]], cfg, point.at, point.written, bound, p.cload).x
+                return search(p.corners[t[0]], cfg, at, value, bound, p.cload)
 
         out = {t: [] for t in todo}
-        for (t, point, _), value in zip(work, pool.run(run, work)):
-            point.searched = value
-            out[t].append((point.at, point.error, abs(point.error) <= bound))
+        for (t, at, value, _), answer in zip(work, pool.run(run, work)):
+            ok = boundary.within(answer, value, bound)
+            error = boundary.error(answer, value)
+            refinement[t].append({"round": rounds[0], "at": list(at), "written": value, "passing": answer.x,
+                                  "failing": answer.failed, "error": error, "within": ok})
+            out[t].append((at, error, ok))
         rounds[0] += 1
         return out
 
@@ -179,14 +186,17 @@ def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
         leak = power.leakage_of(states)
         pins = {pin: measured[(name, "pin capacitance", pin)] for pin in PINS}
         kept = {what: grown[(name, what)] for what in constraint.KINDS + pulse.PULSES
-                if not grown[(name, what)].left_out}
+                if not grown[(name, what)].left_out and (name, what.table) not in listed}
         searches = {}
         for what in constraint.KINDS + pulse.PULSES:
             g = grown[(name, what)]
             searches[what.table] = {
                 "index": [list(a) for a in g.index], "rounds": g.rounds,
+                "values": written(found[(name, what)], g.index).tolist(),
                 "runs": [found[(name, what)][at].runs for at in itertools.product(*g.index)],
-                "missed": [[list(at), error] for at, error, _ in g.missed]}
+                "missed": [[list(at), error] for at, error, _ in g.missed],
+                "refinement": refinement[(name, what)],
+                "searched": [list(at) for at in found[(name, what)]] + [r["at"] for r in refinement[(name, what)]]}
         models[name] = CellModel(
             name=p.cell, area=p.area, clock="CLK", data="D", out="QN", slews=p.slews, loads=p.loads,
             delay={f: np.array([r[f] for r in rows]) for f in delay.FIGURES},
@@ -203,21 +213,22 @@ def characterise(cfg: dict, p: Plan) -> dict[str, CellModel]:
             pin_power={pin: power.passive(pins[pin], leak) for pin in pins},
             shifts=p.corners[name].shifts, searches=searches)
 
-    # LVF sigma at each shifted corner, from the boundaries just found
+    # LVF sigma at each shifted corner, from the boundaries just found, of the tables the model holds
     for name in corners:
         c, m = p.corners[name], models[name]
         if not c.shifted:
             continue
         g = sensitivity.grid(cfg, p.slews, p.loads, m.constraint_index)
-        group = f"{p.cell} {name} sensitivity"
-        moves = 2 * len(c.shifts)
-        searched = len(sensitivity.searched_points(m, g))
-        jobs = moves + 1 + searched + len(sensitivity.constraint_points(g)) + 1 + 2 * moves
-        found = sensitivity.run(cfg, c, m, g, p.cload, Progress(
-            "udalshift lib", {group: (jobs, sensitivity.planned_decks(len(c.shifts), g, searched))}))
-        sigma, missed = found.sigma(), sensitivity.left_out(cfg)
+        found_sigma = sensitivity.run(cfg, c, m, g, p.cload)
+        sigma = found_sigma.sigma()
+        missed = sensitivity.left_out(cfg) | found_sigma.missed()
         m.sigma = {key: sigma[key] for key in sigma if sensitivity.lvf_name(key) not in missed}
         m.sigma_index = {key: ((g.slews, g.loads) if key in delay.FIGURES
-                               else (g.constraint_slews[" ".join(key)],) * 2) for key in m.sigma}
-        m.sensitivity = found.record(missed)
+                               else found_sigma.grid.constraint_index[" ".join(key)]) for key in m.sigma}
+        m.sensitivity = found_sigma.record(sensitivity.left_out(cfg))
+
+        # the points searched or run on the mean-shift netlist join the table's record
+        for table, entry in found_sigma.growth.items():
+            known = m.searches[table]["searched"]
+            known += [list(at) for at in entry["searched"] if list(at) not in known]
     return models

@@ -1,6 +1,3 @@
-"""Constraint and pulse-width indices grown by interval where the check at unseen points misses
-(architecture, section 7; design review, DR24)."""
-
 from __future__ import annotations
 
 import bisect
@@ -15,7 +12,7 @@ class Grown:
     """A table's last index, the growth rounds it took, and its misses when it is left out."""
     index: tuple                  # one tuple of slews per axis
     rounds: int
-    missed: list = field(default_factory=list)     # check points outside the bound, worst first
+    missed: list = field(default_factory=list)     # refinement points that missed, worst first
 
     @property
     def left_out(self) -> bool:
@@ -24,18 +21,20 @@ class Grown:
 
 def split(axis: tuple, kit_axis: tuple, x: float) -> float:
     """The slew that splits the interval of the axis holding x: the kit's index point inside it
-    nearest the interval's logarithmic midpoint, or that midpoint where the kit has none left."""
+    nearest the interval's logarithmic midpoint (the upper of two equally near), or that midpoint
+    where the kit has none left."""
     if not axis[0] < x < axis[-1] or x in axis:
         raise kit.KitError(f"{x} lies on or outside the index {tuple(axis)}: no interval to grow")
     k = bisect.bisect_right(axis, x) - 1
     a, b = axis[k], axis[k + 1]
     middle = math.sqrt(a * b)
     inside = [float(v) for v in kit_axis if a < v < b]
-    return min(inside, key=lambda v: abs(math.log(v / middle))) if inside else middle
+    # rounded, so that two kit points equally far from the midpoint tie exactly
+    return min(inside, key=lambda v: (round(abs(math.log(v / middle)), 9), -v)) if inside else middle
 
 
 def grow(index: tuple, kit_index: tuple, missed: list) -> tuple:
-    """The index after one round: on each axis, each interval that holds a missed check point
+    """The index after one round: on each axis, each interval that holds a missed refinement point
     gains one slew (split), however many points missed in it."""
     out = []
     for n, (axis, kit_axis) in enumerate(zip(index, kit_index, strict=True)):
@@ -45,11 +44,11 @@ def grow(index: tuple, kit_index: tuple, missed: list) -> tuple:
 
 
 def run(indices: dict, kit_indices: dict, fill, check, max_rounds: int) -> dict:
-    """Grow each table until its check passes, at most max_rounds times.
+    """Grow each table until it passes at its refinement points, at most max_rounds times.
 
     indices: table -> first index; kit_indices: table -> the kit's index on the same axes.
     fill(todo) computes the points of each table -> index in todo; check(todo) returns table ->
-    [(at, error, within)] for the check points of each. A table that still misses after
+    [(at, error, within)] for the refinement points of each. A table that still misses after
     max_rounds rounds is left out, with its misses worst first."""
     if isinstance(max_rounds, bool) or not isinstance(max_rounds, int) or max_rounds < 0:
         raise kit.KitError(f"growth rounds must be a whole number of at least 0, not {max_rounds!r}")
@@ -61,7 +60,7 @@ def run(indices: dict, kit_indices: dict, fill, check, max_rounds: int) -> dict:
         left = []
         for t in todo:
             if t not in found or not found[t]:
-                raise kit.KitError(f"{t}: the check at unseen points gave no point")
+                raise kit.KitError(f"{t}: the check at its refinement points gave no point")
             missed = sorted((p for p in found[t] if not p[2]), key=lambda p: -abs(p[1]))
             if not missed:
                 done[t] = Grown(state[t], rounds)

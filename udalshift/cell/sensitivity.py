@@ -1,6 +1,7 @@
 from __future__ import annotations
 
-import contextlib
+import dataclasses
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -11,7 +12,7 @@ from .. import kit, pool, spice
 from ..liberty.tables import Table
 from ..shift import defect
 from ..progress import Progress
-from . import constraint, delay, netlist
+from . import constraint, delay, growth, netlist, offgrid
 from .model import CellModel
 
 # Offsets above a constraint's boundary (ps) at which the mean-shift netlist's clock-to-output is
@@ -39,10 +40,10 @@ class SensitivityError(spice.SimulationError):
 
 @dataclass(frozen=True)
 class Grid:
-    """The sigma grid of a cell: the delay index itself, and a grid per constraint table."""
+    """The sigma grid of a cell: the delay index itself, and an index per constraint table."""
     slews: tuple                # delay index_1, clock slew (ps)
     loads: tuple                # delay index_2 (fF)
-    constraint_slews: dict      # constraint table ("setup_rising rise_constraint") -> both axes (ps)
+    constraint_index: dict      # constraint table ("setup_rising rise_constraint") -> (D slews, clock slews) (ps)
 
 
 def lvf_name(key) -> str:
@@ -66,30 +67,17 @@ def left_out(cfg: dict) -> set:
 
 
 def grid(cfg: dict, slews: list, loads: list, constraint_index: dict) -> Grid:
-    """Delay sigma on the delay index; constraint sigma on [characterise.sigma] constraint_slews_ps,
-    with the slews that [characterise.sigma.grown] adds to a table on both axes. A constraint grid
-    must lie inside the range of its table's own index."""
-    settings = cfg["characterise"]["sigma"]
-    base = sorted(float(x) for x in settings["constraint_slews_ps"])
-    grown = settings.get("grown", {})
-    tables = {" ".join(key): index for key, index in constraint_index.items()}
-    unknown = sorted(set(grown) - set(tables))
-    if unknown:
-        raise kit.KitError(f"[characterise.sigma.grown] names no constraint table: {unknown}")
-
-    for table, extra in grown.items():
-        if not (isinstance(extra, list) and extra and all(defect.number(x) and x > 0 for x in extra)):
-            raise kit.KitError(f"[characterise.sigma.grown] {table} must be a list of positive numbers, "
-                               f"not {extra!r}")
-
+    """Delay sigma on the delay index; the sigma of each constraint table the model holds starts on
+    [characterise.sigma] constraint_slews_ps on both axes, which must lie inside its own index."""
+    base = tuple(sorted(float(x) for x in cfg["characterise"]["sigma"]["constraint_slews_ps"]))
+    if len(base) < 2:
+        raise kit.KitError(f"the constraint sigma grid {list(base)} has fewer than two slews")
     out = {}
-    for table, index in tables.items():
-        axis = sorted(set(base) | {float(x) for x in grown.get(table, [])})
-        if len(axis) < 2:
-            raise kit.KitError(f"the {table} sigma grid {axis} has fewer than two slews")
-        if any(axis[0] < min(i) or axis[-1] > max(i) for i in index):
-            raise kit.KitError(f"the {table} sigma grid {axis} leaves its index {index}")
-        out[table] = tuple(axis)
+    for key, index in constraint_index.items():
+        table = " ".join(key)
+        if any(base[0] < min(i) or base[-1] > max(i) for i in index):
+            raise kit.KitError(f"the {table} sigma grid {list(base)} leaves its index {index}")
+        out[table] = (base, base)
     return Grid(tuple(float(x) for x in slews), tuple(float(x) for x in loads), out)
 
 
@@ -205,6 +193,21 @@ def mean_shift(curvatures) -> np.ndarray:
 
 DIRECTIONS = (("up", 1.0), ("down", -1.0))
 
+# A constraint sigma grid's interval gains a slew where the sigma interpolated at its refinement
+# point differs from the sigma computed there by more than this many standard errors of check
+# sigma's Monte Carlo sigma. At one standard error a correct table would miss its 3-SE check 4 to 5%
+# of the time.
+REFINE_STANDARD_ERRORS = 1 / 3
+
+KIND = {k.table: k for k in constraint.KINDS}
+
+
+def refinement_threshold(direct: float, samples: int) -> float:
+    """How far the sigma interpolated at a refinement point may lie from the sigma computed there
+    (ps): REFINE_STANDARD_ERRORS standard errors, direct / sqrt(2 (samples - 1)), of check sigma's
+    Monte Carlo sigma of that many samples."""
+    return REFINE_STANDARD_ERRORS * direct / math.sqrt(2 * (samples - 1))
+
 
 @dataclass
 class Sensitivity:
@@ -217,6 +220,10 @@ class Sensitivity:
     up: dict                    # figure or (timing_type, constraint) -> [transistor][row][column]
     down: dict
     base: dict                  # figure -> [slew][load] on the mean-shift netlist, constraint -> boundary
+    # constraint table -> {rounds, refinement: [{round, at, interpolated, direct, threshold, within}],
+    # missed: [[at, interpolated less direct]] of a table left out, searched: every point run}
+    growth: dict = dataclasses.field(default_factory=dict)
+    passes: list = dataclasses.field(default_factory=list)     # {what, round, points, decks, analyses, cached}
 
     def slopes(self, key) -> np.ndarray:
         return (np.asarray(self.up[key]) - np.asarray(self.down[key])) / 2
@@ -230,8 +237,14 @@ class Sensitivity:
         kurtoses = [t["excess_kurtosis"] for t in self.transistors]
         return {key: second_order(self.slopes(key), self.curvatures(key), skews, kurtoses) for key in self.up}
 
+    def missed(self) -> set:
+        """The constraint sigma tables whose refinement still missed after the stated rounds, by
+        lvf_name; the library leaves them out."""
+        return {lvf_name(tuple(table.split())) for table, g in self.growth.items() if g["missed"]}
+
     def record(self, left_out: set = frozenset()) -> dict:
-        """Everything, as JSON-ready lists, for the report and the check."""
+        """Everything, as JSON-ready lists, for the report and the check. left_out: the tables the
+        configuration leaves out; those whose refinement missed join them."""
         sig = self.sigma()
 
         def entry(key) -> dict:
@@ -242,26 +255,33 @@ class Sensitivity:
 
         delays = {f: entry(f) | {"base": np.asarray(self.base[f]).tolist()} for f in delay.FIGURES}
         constraints = {" ".join(k): entry(k) | {"boundary": np.asarray(self.base[k]).tolist()}
-                       for k in self.up if isinstance(k, tuple)}
+                       | self.growth.get(" ".join(k), {}) for k in self.up if isinstance(k, tuple)}
         return {
-            "cell": self.cell, "corner": self.corner, "left_out": sorted(left_out),
+            "cell": self.cell, "corner": self.corner, "left_out": sorted(set(left_out) | self.missed()),
             "grid": {"slews_ps": list(self.grid.slews), "loads_ff": list(self.grid.loads),
-                     "constraint_slews_ps": {t: list(v) for t, v in self.grid.constraint_slews.items()}},
+                     "constraint_index_ps": {t: [list(a) for a in v] for t, v in self.grid.constraint_index.items()}},
             "transistors": self.transistors, "delay": delays, "constraints": constraints,
+            "passes": self.passes,
         }
 
 
-def constraint_points(g: Grid, kinds=constraint.KINDS) -> list:
-    return [(kind, ds, cs) for kind in kinds for ds in g.constraint_slews[kind.table]
-            for cs in g.constraint_slews[kind.table]]
+def table_points(table: str, index: tuple) -> list:
+    """(kind, D slew, clock slew) of every entry of a constraint table's sigma index."""
+    return [(KIND[table], ds, cs) for ds in index[0] for cs in index[1]]
 
 
-def planned_decks(transistors: int, g: Grid, searched: int = 0) -> int:
-    """Decks of one cell's sensitivity with no trial run again: the base's delay deck, a search per
-    constraint point off its table's index (about 9 decks each), a curve deck per constraint point,
-    then per transistor and direction a delay deck and two constraint decks (the second only for a
-    move with a first estimate to refine)."""
-    return 1 + 9 * searched + len(constraint_points(g)) + 2 * 3 * transistors
+def on_index(model: CellModel, point: tuple) -> bool:
+    """Whether the model's own table holds the point, so that its boundary needs no search."""
+    kind, ds, cs = point
+    d_slews, clk_slews = model.constraint_index[(kind.timing_type, kind.constraint)]
+    return ds in d_slews and cs in clk_slews
+
+
+def planned_decks(transistors: int, points: int, searched: int) -> int:
+    """Decks of one pass with no trial run again: a search per point off its table's index (about 9
+    decks each), a curve deck per point and one for the long offsets, then per transistor and
+    direction two constraint decks (the second only for a move with a first estimate to refine)."""
+    return 9 * searched + points + 1 + 2 * 2 * transistors
 
 
 def reach(curve: Curve) -> float:
@@ -315,44 +335,8 @@ def stepped(c: netlist.Corner, cfg: dict, wanted: list[tuple[constraint.Offset, 
                            f"on the steep part of the push-out curve")
 
 
-def searched_points(model: CellModel, g: Grid) -> list:
-    """The constraint points of the sigma grid that their table's own index does not hold."""
-    def on_index(kind, ds, cs) -> bool:
-        d_slews, clk_slews = model.constraint_index[(kind.timing_type, kind.constraint)]
-        return ds in d_slews and cs in clk_slews
-    return [p for p in constraint_points(g) if not on_index(*p)]
-
-
-def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float,
-        progress: Progress | None = None) -> Sensitivity:
-    """m(mu + sigma_i e_i) - m(mu) and m(mu - sigma_i e_i) - m(mu) of every figure at every point of
-    the grid: the change when transistor i alone moves one sigma above or below its mean shift. A
-    delay is the difference of two decks. A constraint's boundary is read from the transistor's
-    clock-to-output near it against the mean-shift netlist's push-out curve (boundary_shift), with
-    no search per transistor."""
-    if not c.shifted or not c.shifts:
-        raise kit.KitError(f"{c.cell.name} {c.name}: sensitivities need a shifted corner")
-    pushout = float(cfg["characterise"]["pushout"])
-    long_offset = float(cfg["characterise"]["long_offset_ps"])
-    points = constraint_points(g)
-    names = [s.transistor for s in c.shifts]
-    moves = [(t, d) for t in names for d, _ in DIRECTIONS]
-    group = f"{c.cell.name} {c.name} sensitivity"
-
-    # the long-offset trial of the first table of each output edge stands for every table of that
-    # edge at a clock slew
-    long_kind = {}
-    for kind in constraint.KINDS:
-        long_kind.setdefault(kind.out_edge, kind)
-    long_slews = sorted({cs for _, _, cs in points})
-    long_d_slew = min(ds for _, ds, _ in points)
-    edges = [(edge, cs) for edge in long_kind for cs in long_slews]
-    longs_at = [constraint.Offset(long_kind[e], long_d_slew, cs, long_offset) for e, cs in edges]
-
-    def counted():
-        return progress.job(group) if progress else contextlib.nullcontext()
-
-    # one netlist per transistor and direction
+def moved_netlists(c: netlist.Corner) -> dict:
+    """One netlist per transistor and direction: (transistor, up|down) -> netlist.Corner."""
     means = {s.transistor: s.mean_v for s in c.shifts}
     moved = {}
     for s in c.shifts:
@@ -362,9 +346,32 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
                 c, means | {s.transistor: s.mean_v + sign * s.sigma_v}, f"{s.transistor}_{d}",
                 f"{s.transistor} one sigma ({s.sigma_v * 1e3:.3f} mV) {where} its mean shift, the others "
                 f"at theirs")
+    return moved
 
-    # boundaries: the table's own entry, or a search on the mean-shift netlist from its interpolation
-    searched = searched_points(model, g)
+
+def constraint_pass(cfg: dict, c: netlist.Corner, moved: dict, model: CellModel, points: list,
+                    cload_ff: float, counted, alongside: list = ()) -> tuple[dict, list]:
+    """The boundary on the mean-shift netlist and each move's shift of it (ps) at every point,
+    (kind, D slew, clock slew) -> (boundary, {move: shift}). The boundary is the model's own entry,
+    or a search on the mean-shift netlist from its interpolation. A move's shift is read from its
+    clock-to-output near the boundary against the mean-shift netlist's push-out curve
+    (boundary_shift), with no search per transistor. The functions alongside (the delay decks) run
+    first in the pool of the searches, and their results come back in order."""
+    pushout = float(cfg["characterise"]["pushout"])
+    long_offset = float(cfg["characterise"]["long_offset_ps"])
+    moves = list(moved)
+
+    # the long-offset trial of the first table of each output edge stands for every table of that
+    # edge at a clock slew
+    kinds = {kind for kind, _, _ in points}
+    long_kind = {}
+    for kind in constraint.KINDS:
+        if kind in kinds:
+            long_kind.setdefault(kind.out_edge, kind)
+    long_slews = sorted({cs for _, _, cs in points})
+    long_d_slew = min(ds for _, ds, _ in points)
+    edges = [(edge, cs) for edge in long_kind for cs in long_slews]
+    longs_at = [constraint.Offset(long_kind[e], long_d_slew, cs, long_offset) for e, cs in edges]
 
     def table_value(kind, ds, cs) -> float:
         key = (kind.timing_type, kind.constraint)
@@ -372,20 +379,21 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
         return Table(("constrained_pin_transition", "related_pin_transition"), index,
                      np.asarray(model.constraints[key], dtype=float)).at(ds, cs)
 
-    # delays of the whole index and the searches, the delay decks first because they are longest
-    def first(work):
-        what, arg = work
+    # the jobs alongside, longest first, then the searches
+    searched = [p for p in points if not on_index(model, p)]
+
+    def first(job):
+        what, arg = job
         with counted():
-            if what == "base delay":
-                return delay.points(c, cfg, list(g.slews), list(g.loads))
-            if what == "delay":
-                return delay.points(moved[arg], cfg, list(g.slews), list(g.loads))
+            if what == "alongside":
+                return arg()
             kind, ds, cs = arg
             return constraint.point(c, cfg, kind, ds, cs, table_value(kind, ds, cs), constraint.NEXT_STEP_PS,
                                     cload_ff).x
 
-    jobs = [("delay", m) for m in moves] + [("base delay", None)] + [("search", p) for p in searched]
-    done = dict(zip(jobs, pool.run(first, jobs)))
+    jobs = [("alongside", fn) for fn in alongside] + [("search", p) for p in searched]
+    results = pool.run(first, jobs)
+    done = dict(zip([("search", p) for p in searched], results[len(alongside):]))
     boundaries = {p: done[("search", p)] if p in searched else table_value(*p) for p in points}
 
     # push-out curves on the mean-shift netlist, and its long offsets that the moves' are taken from
@@ -454,21 +462,113 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
         for n, (offset, value) in zip(refined[m], trials):
             shifts[(m, n)] = shift_of(m, n, offset, value)
 
+    out = {p: (boundaries[p], {m: shifts[(m, n)] for m in moves}) for n, p in enumerate(points)}
+    return out, results[:len(alongside)]
+
+
+def _changes(entries: dict, table: str, index: tuple, names: list, direction: str) -> np.ndarray:
+    """A direction's shifts of a constraint over its sigma index, [transistor][D slew][clock slew]."""
+    kind = KIND[table]
+    return np.array([[[entries[(kind, ds, cs)][1][(t, direction)] for cs in index[1]] for ds in index[0]]
+                     for t in names])
+
+
+def _sigma_at(entries: dict, points: list, names: list, skews: list, kurtoses: list) -> np.ndarray:
+    """The second-order sigma at each point, from its own central differences."""
+    up = np.array([[entries[p][1][(t, "up")] for p in points] for t in names])
+    down = np.array([[entries[p][1][(t, "down")] for p in points] for t in names])
+    return second_order((up - down) / 2, (up + down) / 2, skews, kurtoses)
+
+
+def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float,
+        title: str = "udalshift lib") -> Sensitivity:
+    """m(mu + sigma_i e_i) - m(mu) and m(mu - sigma_i e_i) - m(mu) of every figure at every point of
+    the grid: the change when transistor i alone moves one sigma above or below its mean shift. A
+    delay is the difference of two decks. Each constraint table's sigma index grows by interval
+    where the sigma interpolated at a refinement point of its own (offgrid.refinement) differs from
+    the sigma computed there by more than REFINE_STANDARD_ERRORS standard errors of check sigma,
+    within [characterise] growth_rounds; the interval gains the kit's slew inside it (the upper of
+    two at a tie) or its logarithmic midpoint. Progress goes to stderr under title, a pass at a time."""
+    if not c.shifted or not c.shifts:
+        raise kit.KitError(f"{c.cell.name} {c.name}: sensitivities need a shifted corner")
+    names = [s.transistor for s in c.shifts]
+    moves = [(t, d) for t in names for d, _ in DIRECTIONS]
+    moved = moved_netlists(c)
+    skews = [defect.skewness(s.traps) for s in c.shifts]
+    kurtoses = [defect.excess_kurtosis(s.traps) for s in c.shifts]
+    samples = int(cfg["checks"]["sigma"]["constraint_samples"])
+    passes = []
+
+    def one_pass(what: str, round_: int, points: list, alongside: list = ()) -> tuple[dict, list]:
+        group = f"{c.cell.name} {c.name} {what}" + (f", round {round_}" if round_ else "")
+        searched = sum(not on_index(model, p) for p in points)
+        jobs = len(alongside) + searched + len(points) + 1 + 2 * len(moves)
+        planned = len(alongside) + planned_decks(len(names), len(points), searched)
+        progress = Progress(title, {group: (jobs, planned)})
+        found = constraint_pass(cfg, c, moved, model, points, cload_ff, lambda: progress.job(group), alongside)
+        counts = progress.counts[group]
+        passes.append({"what": what, "round": round_, "points": len(points), "decks": counts.get("decks", 0),
+                       "analyses": counts.get("analyses", 0), "cached": counts.get("cached", 0)})
+        return found
+
+    # the delays of the whole index beside the constraint sigma grid's first points, the delay decks
+    # first because they are longest
+    delay_jobs = [lambda m=m: delay.points(moved[m], cfg, list(g.slews), list(g.loads)) for m in moves]
+    delay_jobs.append(lambda: delay.points(c, cfg, list(g.slews), list(g.loads)))
+    first = [p for table, index in g.constraint_index.items() for p in table_points(table, index)]
+    entries, delays = one_pass("sensitivity", 0, first, delay_jobs)
+    searched = {table: list(itertools.product(*index)) for table, index in g.constraint_index.items()}
+    refinement = {table: [] for table in g.constraint_index}
+    rounds = [0]
+
+    # growth of each constraint table's sigma index
+    def fill(todo: dict) -> None:
+        wanted = [p for table, index in todo.items() for p in table_points(table, index) if p not in entries]
+        for table, index in todo.items():
+            searched[table] += [at for at in itertools.product(*index) if at not in searched[table]]
+        if wanted:
+            entries.update(one_pass("sigma grid", rounds[0], wanted)[0])
+
+    def check(todo: dict) -> dict:
+        tables = {table: Table(("row", "column"), index, _sigma_at(
+            entries, table_points(table, index), names, skews, kurtoses).reshape(len(index[0]), len(index[1])))
+            for table, index in todo.items()}
+        at = {table: offgrid.refinement(t) for table, t in tables.items()}
+        wanted = list(dict.fromkeys((KIND[table], *p) for table, points in at.items() for p in points
+                                    if (KIND[table], *p) not in entries))
+        if wanted:
+            entries.update(one_pass("sigma refinement", rounds[0], wanted)[0])
+        out = {}
+        for table, points in at.items():
+            direct = _sigma_at(entries, [(KIND[table], *p) for p in points], names, skews, kurtoses)
+            out[table] = []
+            for p, d in zip(points, direct):
+                interpolated = tables[table].at(*p)
+                threshold = refinement_threshold(float(d), samples)
+                ok = abs(interpolated - d) <= threshold
+                refinement[table].append({"round": rounds[0], "at": list(p), "interpolated": interpolated,
+                                          "direct": float(d), "threshold": threshold, "within": ok})
+                if p not in searched[table]:
+                    searched[table].append(p)
+                out[table].append((p, interpolated - float(d), ok))
+        rounds[0] += 1
+        return out
+
+    kit_index = {table: (g.slews, g.slews) for table in g.constraint_index}
+    grown = growth.run(dict(g.constraint_index), kit_index, fill, check, cfg["characterise"]["growth_rounds"])
+
     # changes a direction, as [transistor][row][column]
-    base_rows = done[("base delay", None)]
-    base = {f: np.array([row[f] for row in base_rows]) for f in delay.FIGURES}
+    final = Grid(g.slews, g.loads, {table: grown[table].index for table in g.constraint_index})
+    base = {f: np.array([row[f] for row in delays[-1]]) for f in delay.FIGURES}
     changes = {}
     for d, _ in DIRECTIONS:
-        changes[d] = {f: np.array([[row[f] for row in done[("delay", (t, d))]] for t in names]) - base[f][np.newaxis]
+        changes[d] = {f: np.array([[row[f] for row in delays[moves.index((t, d))]] for t in names]) - base[f][np.newaxis]
                       for f in delay.FIGURES}
-        for kind in constraint.KINDS:
-            axis = g.constraint_slews[kind.table]
-            changes[d][(kind.timing_type, kind.constraint)] = np.array(
-                [[[shifts[((t, d), points.index((kind, ds, cs)))] for cs in axis] for ds in axis] for t in names])
-    for kind in constraint.KINDS:
-        axis = g.constraint_slews[kind.table]
-        base[(kind.timing_type, kind.constraint)] = np.array([[boundaries[(kind, ds, cs)] for cs in axis]
-                                                              for ds in axis])
+        for table, index in final.constraint_index.items():
+            changes[d][tuple(table.split())] = _changes(entries, table, index, names, d)
+    for table, index in final.constraint_index.items():
+        kind = KIND[table]
+        base[tuple(table.split())] = np.array([[entries[(kind, ds, cs)][0] for cs in index[1]] for ds in index[0]])
 
     # transistors by their .cdl names and nets, with the .sp name the netlists use
     transistors = []
@@ -478,4 +578,9 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
                             "netlist_name": s.transistor, "model": s.model, "nfin": s.nfin,
                             "sigma_mv": s.sigma_v * 1e3, "mean_mv": s.mean_v * 1e3, "traps": s.traps,
                             "skew": defect.skewness(s.traps), "excess_kurtosis": defect.excess_kurtosis(s.traps)})
-    return Sensitivity(c.cell.name, c.name, g, transistors, changes["up"], changes["down"], base)
+    growth_record = {table: {"rounds": grown[table].rounds, "refinement": refinement[table],
+                             "missed": [[list(at), error] for at, error, _ in grown[table].missed],
+                             "searched": [list(at) for at in searched[table]]}
+                     for table in g.constraint_index}
+    return Sensitivity(c.cell.name, c.name, final, transistors, changes["up"], changes["down"], base,
+                       growth_record, passes)

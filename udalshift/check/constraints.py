@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import kit, pool
-from ..cell import constraint, netlist, pulse
+from ..cell import boundary, constraint, netlist, offgrid, pulse
 from ..liberty import header, tables
 from . import CheckError
 
@@ -20,59 +20,38 @@ class Point:
     table: str             # e.g. "D setup_rising rise_constraint", "CLK min_pulse_width rise_constraint when D"
     at: tuple              # index values, in the table's own order
     written: float         # the written table, interpolated (ps)
-    searched: float | None = None
+    found: boundary.Found | None = None
+    left_out: bool = False  # a table make lib left out, read from its record of searches
+
+    def _found(self) -> boundary.Found:
+        if self.found is None:
+            raise CheckError(f"{self.table} at {self.at}: no searched value")
+        return self.found
+
+    @property
+    def searched(self) -> float:
+        """The passing end of the search's bracket."""
+        return self._found().x
+
+    @property
+    def failed(self) -> float:
+        """The failing end of the search's bracket."""
+        return self._found().failed
 
     @property
     def error(self) -> float:
-        if self.searched is None:
-            raise CheckError(f"{self.table} at {self.at}: no searched value")
-        return self.searched - self.written
+        """From the written value to the farther end of the bracket."""
+        return boundary.error(self._found(), self.written)
+
+    def within(self, bound_ps: float) -> bool:
+        return boundary.within(self._found(), self.written, bound_ps)
 
 
 # POINTS
 
-def departures(axis: tuple, rows: np.ndarray) -> list[float]:
-    """For each interval of an axis, how far a parabola through neighbouring entries departs from
-    the straight line that interpolation draws, at the interval's logarithmic midpoint; the largest
-    over every row along that axis. rows is [row][entry along the axis]."""
-    x = np.asarray(axis, dtype=float)
-    out = []
-    for j in range(len(x) - 1):
-        middle = tables.log_midpoint(x[j], x[j + 1])
-        span = (middle - x[j]) * (x[j + 1] - middle)
-        worst = 0.0
-        for first in (j - 1, j):
-            if first < 0 or first + 2 >= len(x):
-                continue
-            a, b, c = x[first:first + 3]
-            for row in rows:
-                fa, fb, fc = row[first:first + 3]
-                second = ((fc - fb) / (c - b) - (fb - fa) / (b - a)) / (c - a)
-                worst = max(worst, abs(second) * span)
-        out.append(worst)
-    return out
-
-
-def axis_picks(axis: tuple, rows: np.ndarray) -> list[float]:
-    """Logarithmic midpoints of the first interval, the interval of largest curvature and the last."""
-    # rounded, so that rounding noise on a straight table does not pick an interval
-    curved = int(np.argmax(np.round(departures(axis, rows), 9)))
-    return [tables.log_midpoint(axis[j], axis[j + 1]) for j in (0, curved, len(axis) - 2)]
-
-
 def points(table: tables.Table) -> list[tuple]:
-    """The check points of a table, derived from its index and values."""
-    if len(table.index) == 1:
-        picks = axis_picks(table.index[0], table.values[np.newaxis, :])
-        found = list(dict.fromkeys((p,) for p in picks))
-    else:
-        first = axis_picks(table.index[0], table.values.T)
-        second = axis_picks(table.index[1], table.values)
-        found = list(dict.fromkeys(zip(first, second)))
-        # at least three points off the grid in both axes
-        for extra in ((first[0], second[2]), (first[2], second[0])):
-            if len(found) < 3 and extra not in found:
-                found.append(extra)
+    """The gate's points of a table, derived from its written index and values (offgrid.gate)."""
+    found = offgrid.gate(table)
     off_grid(found, table)
     return found
 
@@ -83,6 +62,13 @@ def off_grid(found: list[tuple], table: tables.Table) -> None:
         for axis, x in zip(table.index, at, strict=True):
             if any(abs(x - v) <= 1e-9 * max(1.0, abs(v)) for v in axis):
                 raise CheckError(f"check point {at} lies on the index {axis}")
+
+
+def unseen(found: list[tuple], searched: list, what: str) -> None:
+    """A check point that a build step searched proves nothing the build did not: it fails."""
+    for at in found:
+        if any(offgrid.same(tuple(at), tuple(s)) for s in searched):
+            raise CheckError(f"{what}: check point {at} is a point make lib searched")
 
 
 # SEARCH
@@ -122,46 +108,103 @@ def _name(key: tuple) -> str:
     return f"{pin} {timing_type} {which}" + (f" when {when}" if when else "")
 
 
-def planned(written: dict) -> list[tuple]:
-    """(key, Point) for every check point of every table, before any search."""
+def record_name(key: tuple) -> str:
+    """A table's name in make lib's record of searches (build/SCOPE/searches/CORNER/CELL.json)."""
+    _, _, timing_type, which, when = key
+    return f"{timing_type} {which}" + (f" when {when}" if when else "")
+
+
+def planned(written: dict, record: dict, left_out: dict = {}) -> list[tuple]:
+    """(key, Point) for every check point of every table, before any search: the written tables,
+    and the tables make lib left out as its record holds them. A point on the index or among the
+    points the record says make lib searched for that table fails."""
     out = []
-    for key, table in written.items():
-        for at in points(table):
-            out.append((key, Point(_name(key), at, table.at(*at))))
+    for key, table in list(written.items()) + list(left_out.items()):
+        found = points(table)
+        unseen(found, searched_of(record, record_name(key)), _name(key))
+        out += [(key, Point(_name(key), at, table.at(*at), left_out=key in left_out)) for at in found]
     return out
 
 
-def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
-    """Search every check point of the cell's written tables at one corner."""
+def searched_of(record: dict, name: str) -> list:
+    try:
+        return [tuple(float(x) for x in at) for at in record[name]["searched"]]
+    except (KeyError, TypeError, ValueError):
+        raise CheckError(f"make lib's record of searches has no points searched for {name}") from None
+
+
+def recorded(record: dict, written: dict) -> dict:
+    """The tables of the record that the library does not hold, as make lib found them."""
+    out = {}
+    names = {record_name(key) for key in written}
+    for name, entry in record.items():
+        if name in names:
+            continue
+        try:
+            index = tuple(tuple(float(x) for x in axis) for axis in entry["index"])
+            values = np.array(entry["values"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"make lib's record of searches holds no table for {name}") from None
+        key = key_of(name)
+        variables = (DATA_SLEW,) if key[2] == "min_pulse_width" else (DATA_SLEW, CLOCK_SLEW)
+        out[key] = tables.Table(variables, index, values)
+    return out
+
+
+def key_of(name: str) -> tuple:
+    """The check's key of a table named as the record names it."""
+    words = name.split()
+    if len(words) == 4 and words[0] == "min_pulse_width" and words[2] == "when":
+        return ("CLK", "CLK", "min_pulse_width", words[1], words[3])
+    if len(words) == 2 and words[0] in ("setup_rising", "hold_rising"):
+        return ("D", "CLK", words[0], words[1], None)
+    raise CheckError(f"make lib's record of searches names no table kind: {name!r}")
+
+
+def corner(cfg: dict, scope: str, corner_name: str, cell: str, record: dict) -> list[Point]:
+    """Search every check point of the cell's tables at one corner: those written, and those make
+    lib left out (record, make lib's record of searches at the corner)."""
     library = kit.ROOT / "build" / scope / "lib" / f"udalshift_asap7_seq_{corner_name}.lib"
     written = tables.constraints(tables.parse(library), cell, str(library))
+    missing = sorted(record_name(key) for key in written if record_name(key) not in record)
+    if missing:
+        raise CheckError(f"make lib's record of searches for {cell} {corner_name} lacks {missing}")
+    left_out = recorded(record, written)
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
     _, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell, output="QN", clock="CLK")
     load = constraint.output_load(loads)
     c = netlist.prepare(cfg, cell, corner_name, kit.ROOT / "build" / scope)
-    work = [(key, point, searches(key, written[key])) for key, point in planned(written)]
+    every = written | left_out
+    work = [(key, point, searches(key, every[key])) for key, point in planned(written, record, left_out)]
     done, lock = [0], threading.Lock()
 
     def run(job):
         key, point, search = job
-        value = search(c, cfg, point.at, point.written, bound, load).x
+        found = search(c, cfg, point.at, point.written, bound, load)
         with lock:
             done[0] += 1
             print(f"check constraints {cell} {corner_name}: {done[0]} of {len(work)} points searched",
                   file=sys.stderr, flush=True)
-        return value
+        return found
 
-    for (_, point, _), value in zip(work, pool.run(run, work)):
-        point.searched = value
+    for (_, point, _), found in zip(work, pool.run(run, work)):
+        point.found = found
     return [point for _, point, _ in work]
 
 
 # VERDICT
 
 def verdict(found: list[Point], bound_ps: float) -> dict:
-    """Every point within the bound; the worst is the largest error in magnitude."""
-    if not found:
-        raise CheckError("no check points")
-    worst = max(found, key=lambda p: abs(p.error))
-    return {"pass": all(abs(p.error) <= bound_ps for p in found), "worst": worst,
-            "points": len(found), "within": sum(abs(p.error) <= bound_ps for p in found)}
+    """Every point of a written table within the bound, its whole bracket judged; the worst is the
+    largest error in magnitude. A table left out comes back once every point of it is within."""
+    kept = [p for p in found if not p.left_out]
+    if not kept:
+        raise CheckError("no check points of a written table")
+    worst = max(kept, key=lambda p: abs(p.error))
+    dropped = {}
+    for p in found:
+        if p.left_out:
+            dropped[p.table] = dropped.get(p.table, True) and p.within(bound_ps)
+    return {"pass": all(p.within(bound_ps) for p in kept), "worst": worst, "points": len(kept),
+            "within": sum(p.within(bound_ps) for p in kept),
+            "left_out_within": sorted(t for t, ok in dropped.items() if ok)}

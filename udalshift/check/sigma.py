@@ -9,11 +9,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import kit, pool
-from ..cell import constraint, delay, netlist, sensitivity
+from ..cell import constraint, delay, netlist, offgrid, sensitivity
 from ..liberty import header, tables
 from ..shift import defect
 from . import CheckError
-from .constraints import CLOCK_SLEW, DATA_SLEW, points
+from .constraints import CLOCK_SLEW, DATA_SLEW, off_grid, points, searched_of, unseen
 
 DELAY = {"ocv_sigma_cell_rise": "cell_rise", "ocv_sigma_cell_fall": "cell_fall",
          "ocv_sigma_rise_transition": "rise_transition", "ocv_sigma_fall_transition": "fall_transition"}
@@ -34,6 +34,7 @@ class Point:
     closed_form_mean_shift: float | None = None     # sum c_i at the point (ps)
     projection: float | None = None         # spread of sum a_i x_ik over the samples' own draws (ps)
     variables: tuple = DELAY_VARIABLES      # the written table's own variables, in order
+    failing: list | None = None     # a constraint sample's search answer is a bracket: its failing ends
 
     def _values(self) -> np.ndarray:
         if self.samples is None or len(self.samples) < 2:
@@ -55,6 +56,18 @@ class Point:
     @property
     def error(self) -> float:
         return self.written - self.sigma
+
+    def within(self, bound_ps: float, standard_errors: float) -> bool:
+        """Within both bounds, for the samples' passing ends and, where each sample is a search's
+        bracket, for their failing ends too."""
+        count = len(self._values())
+        spreads = [self.sigma]
+        if self.failing is not None:
+            if len(self.failing) != count or not np.all(np.isfinite(np.asarray(self.failing, dtype=float))):
+                raise CheckError(f"{self.table} at {self.at}: a search's failing end is missing or not finite")
+            spreads.append(float(np.std(np.asarray(self.failing, dtype=float), ddof=1)))
+        return all(within(self.written - s, min(self.written, s) / math.sqrt(2 * (count - 1)), bound_ps,
+                          standard_errors) for s in spreads)
 
     @property
     def ratio(self) -> float:
@@ -89,16 +102,24 @@ def lvf_name(key: tuple) -> str:
     return key[3] if key[2] == "rising_edge" else f"{key[2]} {key[3]}"
 
 
-def wanted_keys() -> list:
+def wanted_keys(library, cell: str, source: str) -> list:
+    """The sigma tables of the written model: every delay figure, and each setup and hold table
+    the library holds."""
+    nldm = tables.constraints(library, cell, source)
     return ([_delay_key(kind) for kind in DELAY]
-            + [_constraint_key(t, c) for t in TIMING_TYPES for c in ("rise_constraint", "fall_constraint")])
+            + [_constraint_key(t, c) for t in TIMING_TYPES for c in ("rise_constraint", "fall_constraint")
+               if ("D", "CLK", t, c, None) in nldm])
 
 
 def written(library, cell: str, source: str, left_out: set = frozenset()) -> dict:
     """Every sigma table the library must carry, or CheckError naming the first missing one; a
     table left out must not be there."""
     found = tables.sigma(library, cell, source)
-    for key in wanted_keys():
+    wanted = wanted_keys(library, cell, source)
+    extra = sorted(lvf_name(key) for key in found if key not in wanted)
+    if extra:
+        raise CheckError(f"{source}: {cell} has {', '.join(extra)}, of no table the library holds")
+    for key in wanted:
         if lvf_name(key) in left_out:
             if key in found:
                 raise CheckError(f"{source}: {cell} has {lvf_name(key)}, which the configuration "
@@ -106,14 +127,14 @@ def written(library, cell: str, source: str, left_out: set = frozenset()) -> dic
         elif key not in found:
             raise CheckError(f"{source}: {cell} has no {key[3]} on pin {key[0]} ({key[2]} from "
                              f"{key[1]})")
-    for key in wanted_keys():
+    for key in wanted:
         if key not in found:
             continue
         if key[2] == "rising_edge" and found[key].variables != DELAY_VARIABLES:
             raise CheckError(f"{source}: {key[3]} is not on {' and '.join(DELAY_VARIABLES)}")
         if key[2] != "rising_edge" and set(found[key].variables) != set(CONSTRAINT_VARIABLES):
             raise CheckError(f"{source}: {key[2]} {key[3]} is not on {DATA_SLEW} and {CLOCK_SLEW}")
-    return {key: found[key] for key in wanted_keys() if key in found}
+    return {key: found[key] for key in wanted if key in found}
 
 
 # SENSITIVITY RECORD
@@ -153,12 +174,14 @@ def figures(record: dict) -> tuple[list[str], dict]:
             entry = record["delay"][figure]
             index = (tuple(float(x) for x in grid["slews_ps"]), tuple(float(x) for x in grid["loads_ff"]))
             out[lvf_name(_delay_key(kind))] = _figure(entry, index, len(names), figure)
-        for timing_type in TIMING_TYPES:
-            for which in ("rise_constraint", "fall_constraint"):
-                table = f"{timing_type} {which}"
-                axis = tuple(float(x) for x in grid["constraint_slews_ps"][table])
-                out[lvf_name(_constraint_key(timing_type, which))] = _figure(
-                    record["constraints"][table], (axis, axis), len(names), table)
+        for table, entry in record["constraints"].items():
+            timing_type, which = table.split()
+            if timing_type not in TIMING_TYPES or which not in ("rise_constraint", "fall_constraint"):
+                raise CheckError(f"the sensitivity record names no constraint table: {table!r}")
+            index = tuple(tuple(float(x) for x in axis) for axis in grid["constraint_index_ps"][table])
+            if len(index) != 2:
+                raise CheckError(f"the sensitivity record's {table} index is not two axes")
+            out[lvf_name(_constraint_key(timing_type, which))] = _figure(entry, index, len(names), table)
         return names, out
     except (KeyError, TypeError, ValueError) as e:
         raise CheckError(f"the sensitivity record lacks {e}") from None
@@ -173,11 +196,13 @@ def _figure(entry: dict, index: tuple, transistors: int, what: str) -> Figure:
                   _array(entry["mean_shift"], shape, f"{what} mean_shift"))
 
 
-def recorded(found: dict, left_out: set) -> dict:
+def recorded(found: dict, wanted: list, left_out: set) -> dict:
     """The sigma tables that the library leaves out, from the sensitivity record's figures."""
     out = {}
-    for key in wanted_keys():
+    for key in wanted:
         if lvf_name(key) in left_out:
+            if lvf_name(key) not in found:
+                raise CheckError(f"the sensitivity record has no {lvf_name(key)}, which the library leaves out")
             variables = DELAY_VARIABLES if key[2] == "rising_edge" else CONSTRAINT_VARIABLES
             out[key] = found[lvf_name(key)].table(found[lvf_name(key)].sigma, variables)
     return out
@@ -188,15 +213,14 @@ def _name(key: tuple) -> str:
     return f"{pin} {kind}" if timing_type == "rising_edge" else f"{pin} {timing_type} {kind}"
 
 
-def last_interval(axis: tuple) -> float:
-    return tables.log_midpoint(axis[-2], axis[-1])
-
-
-def planned(found: dict, dropped: dict = {}) -> tuple[list[Point], list, dict]:
-    """The check points. Delay tables: the derived points of every delay table give the slews and
-    loads of one deck, and every table is judged at every slew and load of it. Constraint tables:
-    each at the point of the last interval of both axes. Returns the points, the delay deck's
-    (slews, loads) and, per constraint table, (kind, d slew, clock slew) of its search."""
+def planned(found: dict, dropped: dict, searched: dict) -> tuple[list[Point], list, dict]:
+    """The check points, at the gate's shares of the written index (offgrid.gate). Delay tables: the
+    gate's points of every delay table give the slews and loads of one deck, and every table is
+    judged at every slew and load of it. Constraint tables: each at the gate's point of the last
+    interval of both axes, which must lie off its index and off every point make lib searched for
+    that table (searched, setup or hold table name -> (D slew, clock slew) points). Returns the
+    points, the delay deck's (slews, loads) and, per constraint table, (kind, d slew, clock slew)
+    of its search."""
     every = list(found.items()) + list(dropped.items())
     delays = [(key, table) for key, table in every if key[2] == "rising_edge"]
     slews = sorted({at[0] for _, table in delays for at in points(table)})
@@ -208,12 +232,17 @@ def planned(found: dict, dropped: dict = {}) -> tuple[list[Point], list, dict]:
     for key, table in every:
         if key[2] == "rising_edge":
             continue
-        at = tuple(last_interval(axis) for axis in table.index)
-        out.append(Point(_name(key), at, table.at(*at), left_out=key in dropped, variables=table.variables))
+        at = tuple(offgrid.last_interval_gate(axis) for axis in table.index)
+        off_grid([at], table)
         order = table.variables
         which = key[3].removeprefix("ocv_sigma_")
+        point = (at[order.index(DATA_SLEW)], at[order.index(CLOCK_SLEW)])
+        if f"{key[2]} {which}" not in searched:
+            raise CheckError(f"make lib's record of searches has no points for {key[2]} {which}")
+        unseen([point], searched[f"{key[2]} {which}"], _name(key))
+        out.append(Point(_name(key), at, table.at(*at), left_out=key in dropped, variables=table.variables))
         kind = next(k for k in constraint.KINDS if (k.timing_type, k.constraint) == (key[2], which))
-        searches[_name(key)] = (kind, at[order.index(DATA_SLEW)], at[order.index(CLOCK_SLEW)])
+        searches[_name(key)] = (kind, *point)
     return out, (slews, loads), searches
 
 
@@ -253,7 +282,7 @@ def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict
         return share(p.error, p.standard_error, bound_ps, standard_errors)
 
     def within_of(p: Point) -> bool:
-        return within(p.error, p.standard_error, bound_ps, standard_errors)
+        return p.within(bound_ps, standard_errors)
 
     # a table left out comes back once every point of it is within
     dropped = {}
@@ -278,6 +307,35 @@ def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict
 
 # MONTE CARLO
 
+def searches_made(scope: str, corner_name: str, cell: str, nldm: dict) -> dict:
+    """Setup or hold table name -> the points make lib searched for it, (D slew, clock slew), from
+    its record of searches (build/SCOPE/searches/CORNER/CELL.json)."""
+    path = kit.ROOT / "build" / scope / "searches" / corner_name / f"{cell}.json"
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise CheckError(f"make lib's record of searches {path} does not read: {e}") from None
+    return {f"{key[2]} {key[3]}": searched_of(record, f"{key[2]} {key[3]}")
+            for key in nldm if key[2] in TIMING_TYPES}
+
+
+def left_out_of(cfg: dict, scope: str, corner_name: str, cell: str) -> set:
+    """The sigma tables the library leaves out, by lvf_name, as make lib's sensitivity record names
+    them: those of [characterise.sigma] left_out, and those whose refinement still missed."""
+    path = kit.ROOT / "build" / scope / "sensitivity" / corner_name / f"{cell}.json"
+    try:
+        names = json.loads(path.read_text())["left_out"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
+        raise CheckError(f"the sensitivity record {path} does not read: {e}") from None
+    if not isinstance(names, list) or not all(isinstance(n, str) for n in names):
+        raise CheckError(f"the sensitivity record {path} holds no list of tables left out")
+    missing = sorted(sensitivity.left_out(cfg) - set(names))
+    if missing:
+        raise CheckError(f"the sensitivity record {path} does not leave out {missing}, which the "
+                         f"configuration does: run make lib again")
+    return set(names)
+
+
 def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     """Every check point of the cell's sigma tables at one shifted corner, with the figure in each
     fixed-seed sample of every transistor's shift (the Milestone 2 sampler): delay_samples decks
@@ -290,7 +348,7 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     if not c.shifted:
         raise CheckError(f"{corner_name} is not a shifted corner: it has no sigma to check")
     library = tables.parse(library_path)
-    missed = sensitivity.left_out(cfg)
+    missed = left_out_of(cfg, scope, corner_name, cell)
     found = written(library, cell, str(library_path), missed)
     path = kit.ROOT / "build" / scope / "sensitivity" / corner_name / f"{cell}.json"
     try:
@@ -299,11 +357,12 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
         raise CheckError(f"the sensitivity record {path} does not read: {e}") from None
     if names != [s.transistor for s in c.shifts]:
         raise CheckError(f"the sensitivity record {path} names transistors {names}, not the netlist's")
-    dropped = recorded(record, missed)
+    dropped = recorded(record, wanted_keys(library, cell, str(library_path)), missed)
     nldm = tables.constraints(library, cell, str(library_path))
     _, loads = header.cell_index(kit.seq_liberty_path(cfg, cell), cell, output="QN", clock="CLK")
     load = constraint.output_load(loads)
-    check_points, (slews, loads_ff), searches = planned(found, dropped)
+    searched = searches_made(scope, corner_name, cell, nldm)
+    check_points, (slews, loads_ff), searches = planned(found, dropped, searched)
 
     # the draws, in sigma units
     root = cfg["seeds"]["root"]
@@ -338,7 +397,7 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
         else:
             kind, d_slew, clk_slew = searches[what]
             from_ = base_constraint[what] if k is not None else start(what)
-            value = constraint.point(on, cfg, kind, d_slew, clk_slew, from_, step, load).x
+            value = constraint.point(on, cfg, kind, d_slew, clk_slew, from_, step, load)
         with lock:
             done[0] += 1
             print(f"check sigma {cell} {corner_name}: {done[0]} of {len(jobs)} decks and searches done",
@@ -348,7 +407,7 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     # the mean-shift searches first, so that every sample's search starts at their value
     first = 1 + len(searches)
     results = dict(zip(jobs[:first], pool.run(run, jobs[:first])))
-    base_constraint.update({t: results[(None, t)] for t in searches})
+    base_constraint.update({t: results[(None, t)].x for t in searches})
     results.update(zip(jobs[first:], pool.run(run, jobs[first:])))
 
     # each point's samples
@@ -362,7 +421,8 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
             p.base = figure(results[(None, "delay")], p)
             p.samples = [figure(results[(k, "delay")], p) for k in range(delay_count)]
         else:
-            p.base = results[(None, p.table)]
-            p.samples = [results[(k, p.table)] for k in range(constraint_count)]
+            p.base = results[(None, p.table)].x
+            p.samples = [results[(k, p.table)].x for k in range(constraint_count)]
+            p.failing = [results[(k, p.table)].failed for k in range(constraint_count)]
         annotate(p, record[lvf], draws)
     return check_points
