@@ -312,7 +312,8 @@ def check_sigma(scope: str) -> int:
                            error=p.error, ratio=p.ratio, projection=p.projection, base=p.base,
                            mean_shift=p.mean_shift, mean_standard_error=p.mean_standard_error,
                            closed_form_mean_shift=p.closed_form_mean_shift, samples=len(p.samples),
-                           left_out=p.left_out, within=p.within(bound, errors)) for p in points]
+                           sigma_failing=p.sigma_failing, left_out=p.left_out,
+                           within=p.within(bound, errors)) for p in points]
     if not checked:
         raise CheckError(f"scope {scope} has no shifted corner: no sigma to check")
     from .report import build as build_report

@@ -57,15 +57,21 @@ class Point:
     def error(self) -> float:
         return self.written - self.sigma
 
+    @property
+    def sigma_failing(self) -> float | None:
+        """The sample standard deviation of the failing ends, where each sample is a search's bracket."""
+        if self.failing is None:
+            return None
+        ends = np.asarray([np.nan if x is None else x for x in self.failing], dtype=float)
+        if len(ends) != len(self._values()) or not np.all(np.isfinite(ends)):
+            raise CheckError(f"{self.table} at {self.at}: a search's failing end is missing or not finite")
+        return float(np.std(ends, ddof=1))
+
     def within(self, bound_ps: float, standard_errors: float) -> bool:
         """Within both bounds, for the samples' passing ends and, where each sample is a search's
         bracket, for their failing ends too."""
         count = len(self._values())
-        spreads = [self.sigma]
-        if self.failing is not None:
-            if len(self.failing) != count or not np.all(np.isfinite(np.asarray(self.failing, dtype=float))):
-                raise CheckError(f"{self.table} at {self.at}: a search's failing end is missing or not finite")
-            spreads.append(float(np.std(np.asarray(self.failing, dtype=float), ddof=1)))
+        spreads = [self.sigma] + ([] if self.failing is None else [self.sigma_failing])
         return all(within(self.written - s, min(self.written, s) / math.sqrt(2 * (count - 1)), bound_ps,
                           standard_errors) for s in spreads)
 
