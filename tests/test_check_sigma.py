@@ -118,6 +118,62 @@ def test_no_points_fails():
         cs.verdict([], 2.0, 3.0)
 
 
+# A CONSTRAINT SAMPLE IS A BRACKET
+
+COUNT = 100
+EDGE = 1 + 3 / math.sqrt(2 * (COUNT - 1))      # Monte Carlo over written sigma at 3 standard errors
+
+
+def bracketed(passing: float, failing: float, written: float = 0.2) -> cs.Point:
+    """A setup point whose samples' passing ends spread to a sigma of passing and failing ends to
+    one of failing, each failing end under 0.1 ps below its passing end."""
+    a, b = (s * math.sqrt((COUNT - 1) / COUNT) for s in (passing, failing))
+    samples = [10.0 + a * (-1) ** k for k in range(COUNT)]
+    ends = [9.95 + b * (-1) ** k for k in range(COUNT)]
+    assert all(0 < s - f < 0.1 for s, f in zip(samples, ends))
+    return cs.Point("D setup_rising ocv_sigma_rise_constraint", (139.3, 139.3), written, samples, 10.0,
+                    variables=cs.CONSTRAINT_VARIABLES, failing=ends)
+
+
+@pytest.mark.parametrize("passing, failing, ok", [
+    (0.2, 0.2 * EDGE * 0.999, True), (0.2, 0.2 * EDGE * 1.001, False),
+    (0.2, 0.2 / EDGE * 1.001, True), (0.2, 0.2 / EDGE * 0.999, False),
+    (0.2 * EDGE * 0.999, 0.2, True), (0.2 * EDGE * 1.001, 0.2, False),
+    (0.2 / EDGE * 1.001, 0.2, True), (0.2 / EDGE * 0.999, 0.2, False)],
+    ids=["failing-above-inside", "failing-above-past", "failing-below-inside", "failing-below-past",
+         "passing-above-inside", "passing-above-past", "passing-below-inside", "passing-below-past"])
+def test_both_ends_of_every_bracket_are_judged(passing, failing, ok):
+    p = bracketed(passing, failing)
+    assert p.sigma == pytest.approx(passing) and p.sigma_failing == pytest.approx(failing)
+    assert p.within(2.0, 3.0) is ok
+    assert cs.verdict([bracketed(0.2, 0.2), p], 2.0, 3.0)["pass"] is ok
+
+
+@pytest.mark.parametrize("end", [None, math.nan, math.inf, "short"])
+def test_a_missing_or_non_finite_failing_end_fails(end):
+    p = bracketed(0.2, 0.2)
+    if end == "short":
+        p.failing = p.failing[:-1]
+    else:
+        p.failing[7] = end
+    with pytest.raises(CheckError, match="failing end is missing or not finite"):
+        p.within(2.0, 3.0)
+    with pytest.raises(CheckError, match="failing end is missing or not finite"):
+        cs.verdict([bracketed(0.2, 0.2), p], 2.0, 3.0)
+
+
+def test_a_delay_point_has_no_failing_ends():
+    assert point(1.0, 0.0).sigma_failing is None
+
+
+def test_the_worst_counts_the_failing_ends():
+    missed, near = bracketed(0.2, 0.2 * EDGE * 1.01), bracketed(0.2 * EDGE * 0.9, 0.2 * EDGE * 0.9)
+    for found in ([missed, near], [near, missed]):
+        v = cs.verdict(found, 2.0, 3.0)
+        assert not v["pass"]
+        assert v["worst"] is missed and v["worst_share"] > 1
+
+
 # TABLES
 
 def test_a_library_without_sigma_fails(cfg):
@@ -141,6 +197,39 @@ def test_a_table_left_out_must_not_be_written(cfg):
     library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
     with pytest.raises(CheckError, match="leaves out"):
         cs.written(library, CELL, "eol_125c", sensitivity.left_out(cfg) | {"ocv_sigma_cell_rise"})
+
+
+def without(groups: list, timing_type: str = "setup_rising") -> str:
+    """The committed end-of-life library with these groups taken out of one timing type's block."""
+    text = (SAMPLES / "udalshift_asap7_seq_eol_125c.lib").read_text()
+    start = text.index(f"timing_type : {timing_type};")
+    for group in groups:
+        block = text.index(f"        {group} (", start)
+        text = text[:block] + text[text.index("}", block) + 1:]
+    return text
+
+
+def test_a_setup_table_left_out_needs_no_sigma(cfg, tmp_path):
+    path = tmp_path / "eol.lib"
+    path.write_text(without(["rise_constraint", "ocv_sigma_rise_constraint"]))
+    found = cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(cfg))
+    constraints = {(key[2], key[3]) for key in found if key[2] != "rising_edge"}
+    assert constraints == {("setup_rising", "ocv_sigma_fall_constraint"),
+                           ("hold_rising", "ocv_sigma_rise_constraint"), ("hold_rising", "ocv_sigma_fall_constraint")}
+    assert len([key for key in found if key[2] == "rising_edge"]) == 4
+    # the record need not name the table left out
+    searched = nothing_searched(found)
+    assert "setup_rising rise_constraint" not in searched
+    _, _, searches = cs.planned(found, {}, searched)
+    assert "D setup_rising ocv_sigma_rise_constraint" not in searches
+    assert len(searches) == 3
+
+
+def test_a_sigma_table_with_no_nldm_table_fails(cfg, tmp_path):
+    path = tmp_path / "eol.lib"
+    path.write_text(without(["rise_constraint"]))
+    with pytest.raises(CheckError, match="setup_rising ocv_sigma_rise_constraint, of no table the library holds"):
+        cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(cfg))
 
 
 def nothing_searched(found: dict) -> dict:
@@ -175,6 +264,67 @@ def test_a_constraint_table_is_checked_in_the_last_interval_of_both_axes():
     assert check_points[0].written == pytest.approx(table.at(139.288, 139.288), rel=1e-5)
     kind, d_slew, clk_slew = searches["D hold_rising ocv_sigma_fall_constraint"]
     assert (kind.timing_type, kind.constraint) == ("hold_rising", "fall_constraint")
+
+
+# the sigma grid as make lib grows it, 160 ps on the clock axis only, D slews down the rows
+DATA_AXIS, CLOCK_AXIS = (5.0, 40.0, 320.0), (5.0, 40.0, 160.0, 320.0)
+SETUP = ("D", "CLK", "setup_rising", "ocv_sigma_rise_constraint")
+GATE = (40.0 * 8 ** 0.6, 160.0 * 2 ** 0.6)
+
+
+def sigma_table(clock_first: bool = False) -> tables.Table:
+    values = np.array([[1.0 + 0.3 * i + 0.11 * j + 0.02 * i * j * j for j in range(4)] for i in range(3)])
+    if clock_first:
+        return tables.Table(cs.CONSTRAINT_VARIABLES[::-1], (CLOCK_AXIS, DATA_AXIS), values.T.copy())
+    return tables.Table(cs.CONSTRAINT_VARIABLES, (DATA_AXIS, CLOCK_AXIS), values)
+
+
+@pytest.mark.parametrize("clock_first", [False, True], ids=["d-first", "clock-first"])
+def test_the_constraint_point_is_three_fifths_into_the_last_interval_of_each_axis(clock_first):
+    check_points, _, searches = cs.planned({SETUP: sigma_table(clock_first)}, {}, {"setup_rising rise_constraint": []})
+    _, d_slew, clk_slew = searches["D setup_rising ocv_sigma_rise_constraint"]
+    assert (d_slew, clk_slew) == pytest.approx(GATE)
+    assert check_points[0].at == pytest.approx(GATE[::-1] if clock_first else GATE)
+    assert check_points[0].written == pytest.approx(sigma_table().at(*GATE))
+
+
+@pytest.mark.parametrize("clock_first", [False, True], ids=["d-first", "clock-first"])
+def test_a_constraint_point_in_the_record_of_searches_fails(clock_first):
+    # the record holds (D slew, clock slew) whatever the table's order
+    searched = {"setup_rising rise_constraint": [(5.0, 5.0), (113.137, 226.274), GATE]}
+    with pytest.raises(CheckError, match="a point make lib searched"):
+        cs.planned({SETUP: sigma_table(clock_first)}, {}, searched)
+
+
+def test_the_constraint_point_with_its_slews_swapped_is_no_searched_point():
+    check_points, _, _ = cs.planned({SETUP: sigma_table()}, {}, {"setup_rising rise_constraint": [GATE[::-1]]})
+    assert len(check_points) == 1
+
+
+def test_a_constraint_point_of_a_left_out_table_in_the_record_fails():
+    with pytest.raises(CheckError, match="a point make lib searched"):
+        cs.planned({}, {SETUP: sigma_table()}, {"setup_rising rise_constraint": [GATE]})
+
+
+@pytest.mark.parametrize("searched", [{}, {"setup_rising fall_constraint": []}], ids=["empty", "other-table"])
+def test_a_record_without_the_table_fails(searched):
+    with pytest.raises(CheckError, match="no points for setup_rising rise_constraint"):
+        cs.planned({SETUP: sigma_table()}, {}, searched)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"setup_rising rise_constraint": {"searched": [[5.0, 5.0]]}}',
+                                  '{"setup_rising rise_constraint": {"searched": "none"}}'],
+                         ids=["missing", "garbled", "lacks-tables", "text"])
+def test_a_missing_or_garbled_record_of_searches_fails(tmp_path, monkeypatch, text):
+    library = SAMPLES / "udalshift_asap7_seq_eol_125c.lib"
+    nldm = tables.constraints(tables.parse(library), CELL, str(library))
+    path = tmp_path / "build" / "sample" / "searches" / "eol_125c" / f"{CELL}.json"
+    if text is not None:
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    with pytest.raises(CheckError, match="record of searches"):
+        cs.searches_made("sample", "eol_125c", CELL, nldm)
 
 
 def test_a_table_left_out_is_not_judged_but_told_when_within():

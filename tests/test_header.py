@@ -1,8 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from udalshift import kit
+from udalshift.cell.model import CellModel
 from udalshift.liberty import header
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
@@ -126,20 +128,43 @@ def test_cell_index_with_two_tables_fails(tmp_path):
 
 # OPENING COMMENT
 
+def model(sigma_missing=(), written_missing=()) -> CellModel:
+    """The sample flop's model with every table written and carrying sigma, less those named."""
+    kinds = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
+             ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
+    figures = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    constraints = {k: np.zeros((2, 2)) for k in kinds if k not in written_missing}
+    sigma = {k: np.ones((2, 2)) for k in figures + list(constraints) if k not in sigma_missing}
+    searches = {" ".join(k): {} for k in kinds}
+    searches |= {f"min_pulse_width {w} when {d}": {} for w in ("rise_constraint", "fall_constraint")
+                 for d in ("D", "!D")}
+    return CellModel(name="DFFHQNx2_ASAP7_75t_L", area=0.3, clock="CLK", data="D", out="QN", slews=[], loads=[],
+                     delay={}, constraints=constraints, constraint_index={},
+                     pulse_width={(w, d): np.zeros(2) for w in ("rise_constraint", "fall_constraint")
+                                  for d in ("D", "!D")},
+                     sigma=sigma, searches=searches)
+
+
 def test_comment_names_the_edges_without_variation(cfg):
-    missed = {**cfg, "characterise": {**cfg["characterise"], "sigma": {
-        **cfg["characterise"]["sigma"], "left_out": ["ocv_sigma_cell_fall", "hold_rising ocv_sigma_fall_constraint"]}}}
-    lines = header.comment(missed, "eol_125c", ["DFFHQNx2_ASAP7_75t_L"], "a test")
+    lines = header.comment(cfg, "eol_125c", [model(["cell_fall", ("hold_rising", "fall_constraint")])], "a test")
     edges = [line for line in lines if line.startswith("No variation in STA")]
     assert len(edges) == 1
     assert "hold_rising ocv_sigma_fall_constraint, ocv_sigma_cell_fall." in edges[0]
     assert any("second order" in line for line in lines)
 
 
-def test_comment_says_every_edge_carries_sigma(cfg):
-    clean = {**cfg, "characterise": {**cfg["characterise"], "sigma": {
-        key: value for key, value in cfg["characterise"]["sigma"].items() if key != "left_out"}}}
-    lines = header.comment(clean, "eol_125c", ["DFFHQNx2_ASAP7_75t_L"], "a test")
+def test_comment_names_the_tables_left_out(cfg):
+    # a setup table left out has no edge, so no sigma to miss either
+    lines = header.comment(cfg, "eol_125c", [model([("setup_rising", "rise_constraint")],
+                                                    [("setup_rising", "rise_constraint")])], "a test")
+    assert "Left out of this library, each listed on signoff/pending with its error: " \
+           "DFFHQNx2_ASAP7_75t_L setup_rising rise_constraint." in lines
     assert any("every delay, transition and constraint edge carries sigma" in line for line in lines)
-    assert not any("sigma" in line for line in header.comment(clean, "tt_25c", ["DFFHQNx2_ASAP7_75t_L"], "a test")
+
+
+def test_comment_says_every_edge_carries_sigma(cfg):
+    lines = header.comment(cfg, "eol_125c", [model()], "a test")
+    assert any("every delay, transition and constraint edge carries sigma" in line for line in lines)
+    assert not any(line.startswith("Left out") for line in lines)
+    assert not any("sigma" in line for line in header.comment(cfg, "tt_25c", [model()], "a test")
                    if "No LVF sigma" not in line)

@@ -56,19 +56,45 @@ def test_shift_rows_and_runs():
     assert "| 2026-12-20 | def5678 | 0 | 0 | 15 | 0.5 | 2 |" in text
 
 
+def refinement(*rounds) -> list:
+    return [{"round": r, "at": [7.07, 7.07], "written": 1.0, "passing": 1.5, "failing": 1.4, "error": 0.5,
+             "within": True} for r in rounds]
+
+
 def test_runs_a_point_per_table_with_its_grown_index():
     m = model()
     m.searches = {
         "setup_rising rise_constraint": {"index": [[5.0, 20.0], [5.0, 10.0, 20.0]], "rounds": 1,
-                                         "runs": [4, 9, 5, 6, 3, 3], "missed": []},
+                                         "runs": [4, 9, 5, 6, 3, 3], "missed": [], "refinement": refinement(0, 0, 1),
+                                         "searched": []},
         "min_pulse_width rise_constraint when D": {"index": [[5.0, 20.0]], "rounds": 3, "runs": [8, 6],
-                                                    "missed": [[[7.0], -2.5]]}}
+                                                    "missed": [[[7.0], -2.5]], "refinement": refinement(0, 1, 2, 3),
+                                                    "searched": []}}
     text = build.report(CFG, "sample", "make lib", {"tt_25c": [m]}, [RUN])
-    assert ("| tt_25c | CELL | setup_rising rise_constraint | [5, 20] x [5, 10, 20] | 1 | 6 | 5.00 | 9 |"
+    assert ("| tt_25c | CELL | setup_rising rise_constraint | [5, 20] x [5, 10, 20] | 1 | 3 | 6 | 5.00 | 9 |"
             in text)
     assert ("| tt_25c | CELL | min_pulse_width rise_constraint when D (left out: -2.50 ps at (7.0,)) | "
-            "[5, 20] | 3 | 2 | 7.00 | 8 |" in text)
+            "[5, 20] | 3 | 4 | 2 | 7.00 | 8 |" in text)
     assert "All searched points: 8, 5.50 runs a point on average, 9 at most." in text
+    assert "the logarithmic midpoints of the first, the most curved and the last interval of each axis" in text
+
+
+def test_a_listed_table_that_grew_whole_is_marked_left_out():
+    m = model()
+    m.searches = {
+        "setup_rising rise_constraint": {"index": [[5.0, 20.0], [5.0, 20.0]], "rounds": 0, "runs": [4, 5, 6, 3],
+                                         "missed": [], "refinement": refinement(0), "searched": []},
+        "hold_rising fall_constraint": {"index": [[5.0, 20.0], [5.0, 20.0]], "rounds": 0, "runs": [5, 5, 5, 5],
+                                        "missed": [], "refinement": refinement(0), "searched": []},
+        "min_pulse_width rise_constraint when D": {"index": [[5.0, 20.0]], "rounds": 0, "runs": [8, 6],
+                                                    "missed": [], "refinement": refinement(0), "searched": []},
+        "min_pulse_width fall_constraint when !D": {"index": [[5.0, 20.0]], "rounds": 0, "runs": [7, 7],
+                                                     "missed": [], "refinement": refinement(0), "searched": []}}
+    text = build.report(CFG, "sample", "make lib", {"tt_25c": [m]}, [RUN])
+    assert "| tt_25c | CELL | setup_rising rise_constraint | [5, 20] x [5, 20] | 0 | 1 | 4 |" in text
+    assert "| tt_25c | CELL | hold_rising fall_constraint (left out) | [5, 20] x [5, 20] | 0 | 1 | 4 |" in text
+    assert "| tt_25c | CELL | min_pulse_width rise_constraint when D | [5, 20] | 0 | 1 | 2 |" in text
+    assert "| tt_25c | CELL | min_pulse_width fall_constraint when !D (left out) | [5, 20] | 0 | 1 | 2 |" in text
 
 
 def test_runs_are_read_back_and_a_missing_record_is_none(tmp_path):

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from udalshift import spice
-from udalshift.cell.boundary import search
+from udalshift.cell import boundary
+from udalshift.cell.boundary import Found, search
 
 # The first trial is at start; the steps out are 20, 40, 80, 160 and 320 ps, so that the search
 # reaches 620 above and -620 below.
@@ -94,6 +95,17 @@ def test_a_failing_margin_below_0_is_not_read_as_on_the_curve():
     assert 30.0 <= found.x < 30.1
 
 
+@pytest.mark.parametrize("true", [75.0, -75.0, 3.3, 401.7])
+@pytest.mark.parametrize("curve", [Judge, PushOut], ids=["pass-or-fail", "push-out"])
+def test_the_answer_is_a_bracket_no_wider_than_the_resolution(curve, true):
+    judge = curve(true)
+    found = search(judge, **ARGS)
+    assert found.failed < true <= found.x
+    assert 0 < found.x - found.failed <= ARGS["resolution"] * (1 + 1e-9)
+    # the failing end fails
+    assert not judge(found.failed)[0]
+
+
 @pytest.mark.parametrize("judge", [lambda x: (False, None), lambda x: (True, -1.0)], ids=["never", "always"])
 def test_no_bracket_raises(judge):
     with pytest.raises(spice.SimulationError, match="no bracket"):
@@ -130,3 +142,51 @@ def test_trial_limit_raises():
 def test_step_or_resolution_of_zero_or_less_is_refused(step, resolution):
     with pytest.raises(ValueError):
         search(Judge(75.0), **dict(ARGS, step=step, resolution=resolution))
+
+
+# THE BRACKET AGAINST A BOUND
+
+WRITTEN = 12.25
+
+
+def bracket(passing: float, failing: float) -> Found:
+    """A search's answer whose ends lie this far from the written value (ps)."""
+    return Found(WRITTEN + passing, 5, (), WRITTEN + failing)
+
+
+@pytest.mark.parametrize("passing, failing", [(2.0, 1.9), (-2.0, -2.1), (-1.9, -2.0), (2.1, 2.0)],
+                         ids=["passing-end-on-bound-above", "passing-end-on-bound-below",
+                              "failing-end-on-bound-below", "failing-end-on-bound-above"])
+def test_a_bracket_with_an_end_on_the_bound_is_outside(passing, failing):
+    assert not boundary.within(bracket(passing, failing), WRITTEN, 2.0)
+
+
+@pytest.mark.parametrize("passing, failing", [(1.9, 1.8), (-1.8, -1.9), (0.05, -0.05)],
+                         ids=["above", "below", "astride"])
+def test_a_bracket_whose_ends_lie_inside_the_bound_is_within(passing, failing):
+    assert boundary.within(bracket(passing, failing), WRITTEN, 2.0)
+
+
+@pytest.mark.parametrize("found", [
+    Found(WRITTEN, 5, (), None), Found(WRITTEN, 5), Found(WRITTEN, 5, (), math.nan),
+    Found(WRITTEN, 5, (), -math.inf), Found(math.nan, 5, (), WRITTEN), Found(math.inf, 5, (), WRITTEN),
+    Found(None, 5, (), WRITTEN)],
+    ids=["failing-none", "failing-unset", "failing-nan", "failing-inf", "passing-nan", "passing-inf",
+         "passing-none"])
+def test_a_missing_or_non_finite_end_fails(found):
+    with pytest.raises(spice.SimulationError, match="missing or not finite"):
+        boundary.within(found, WRITTEN, 2.0)
+    with pytest.raises(spice.SimulationError, match="missing or not finite"):
+        boundary.error(found, WRITTEN)
+
+
+def test_a_non_finite_written_value_fails():
+    with pytest.raises(spice.SimulationError, match="missing or not finite"):
+        boundary.within(bracket(0.05, -0.05), math.nan, 2.0)
+
+
+@pytest.mark.parametrize("passing, failing, farther", [(1.5, 1.4, 1.5), (-1.4, -1.5, -1.5),
+                                                       (0.06, -0.04, 0.06), (0.04, -0.06, -0.06)],
+                         ids=["passing-above", "failing-below", "astride-passing", "astride-failing"])
+def test_the_error_is_to_the_farther_end_with_its_sign(passing, failing, farther):
+    assert boundary.error(bracket(passing, failing), WRITTEN) == pytest.approx(farther, abs=1e-12)

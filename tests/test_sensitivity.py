@@ -1,12 +1,17 @@
 import copy
+import itertools
+import json
+import math
 
 import numpy as np
 import pytest
 
 from udalshift import kit
-from udalshift.cell import constraint, sensitivity
-from udalshift.shift import defect
+from udalshift.cell import constraint, delay, growth, netlist, offgrid, sensitivity
+from udalshift.cell.model import CellModel
 from udalshift.cell.sensitivity import Curve, SensitivityError
+from udalshift.liberty.tables import Table
+from udalshift.shift import defect
 
 
 def line(offsets=(0.0, 1.0, 2.0, 3.0, 4.0), at_zero=60.0, slope=-2.0) -> Curve:
@@ -218,3 +223,223 @@ class FakeCorner:
 
     class cell:
         name = "CELL"
+
+
+# THE SIGMA GRID'S RULE
+
+def test_the_threshold_at_100_samples_is_a_third_of_a_standard_error():
+    # 1 / (3 sqrt(198)) of sigma
+    assert sensitivity.refinement_threshold(1.0, 100) == pytest.approx(0.0236890, rel=1e-5)
+    assert sensitivity.refinement_threshold(2.5, 100) == pytest.approx(2.5 / (3 * math.sqrt(198)))
+
+
+@pytest.mark.parametrize("kit_axis", [SLEWS, SLEWS[::-1]], ids=["rising", "falling"])
+def test_a_tie_between_two_kit_slews_goes_to_the_upper(kit_axis):
+    # 80 and 160 ps lie equally far from the log midpoint of 40 to 320 ps, 10 and 20 from that of 5 to 40
+    for x in (50.0, math.sqrt(40.0 * 320.0), 300.0):
+        assert growth.split((5.0, 40.0, 320.0), kit_axis, x) == 160.0
+    assert growth.split((5.0, 40.0, 320.0), kit_axis, math.sqrt(5.0 * 40.0)) == 20.0
+
+
+# THE SIGMA GRID'S GROWTH, ON FAKE SEARCHES
+
+CELL = "DFFHQNx2_ASAP7_75t_L"
+SETUP = ("setup_rising", "rise_constraint")
+HOLD = ("hold_rising", "fall_constraint")
+START = (5.0, 40.0, 320.0)
+MIDDLE = math.sqrt(40.0 * 320.0)
+
+
+def nearly_log_linear(d: float, c: float) -> float:
+    """Linear in the logarithm of each slew with a small slope: interpolation in the slew itself
+    lies about 0.01 ps off at each log midpoint, under half the threshold."""
+    return 1.0 + 0.01 * math.log(d) + 0.01 * math.log(c)
+
+
+def knee_at_160(d: float, c: float) -> float:
+    """nearly_log_linear with a smooth knee at 160 ps of clock slew (a softplus 4 ps wide), flat
+    below it and rising 0.005 ps per ps above it."""
+    return nearly_log_linear(d, c) + 0.005 * 4.0 * math.log1p(math.exp((c - 160.0) / 4.0))
+
+
+def straight(d: float, c: float) -> float:
+    return 1.0 + 0.002 * d + 0.001 * c
+
+
+def settings(cfg: dict, rounds: int = 3) -> dict:
+    return {**cfg, "characterise": {**cfg["characterise"], "growth_rounds": rounds},
+            "checks": {**cfg["checks"], "sigma": {**cfg["checks"]["sigma"], "constraint_samples": 100}}}
+
+
+def model_of(keys: list) -> CellModel:
+    """A model holding only these constraint tables, each on the kit's whole index."""
+    values = np.add.outer(np.arange(7.0), 0.1 * np.arange(7.0))
+    return CellModel(name=CELL, area=0.3, clock="CLK", data="D", out="QN", slews=SLEWS, loads=LOADS, delay={},
+                     constraints={key: values for key in keys},
+                     constraint_index={key: (tuple(SLEWS), tuple(SLEWS)) for key in keys})
+
+
+def fake_passes(monkeypatch, rules: dict) -> dict:
+    """constraint_pass on fakes: at every point asked, a boundary and a shift of +-sigma of the
+    first transistor alone, so that the second-order sigma there is rules[table](D slew, clock slew);
+    the delay decks alongside are called first and their results returned. Keeps what was asked."""
+    asked = {"points": [], "delays": 0}
+
+    def rows(c, cfg, slews, loads):
+        asked["delays"] += 1
+        move = 0.5 if c.netlist.stem.endswith("_up") else -0.4 if c.netlist.stem.endswith("_down") else 0.0
+        return [{f: [s + 0.1 * load + move for load in loads] for f in delay.FIGURES} for s in slews]
+
+    def constraint_pass(cfg, c, moved, model, points, cload_ff, counted, alongside=()):
+        done = [job() for job in alongside]
+        first = c.shifts[0].transistor
+        out = {}
+        for kind, d, clock in points:
+            asked["points"].append((kind.table, d, clock))
+            sigma = rules[kind.table](d, clock)
+            shifts = {move: 0.0 for move in moved}
+            shifts[(first, "up")], shifts[(first, "down")] = sigma, -sigma
+            out[(kind, d, clock)] = (10.0 + 0.01 * d - 0.02 * clock, shifts)
+        return out, done
+
+    monkeypatch.setattr(sensitivity.delay, "points", rows)
+    monkeypatch.setattr(sensitivity, "constraint_pass", constraint_pass)
+    return asked
+
+
+def run(cfg, tmp_path, keys: list, rounds: int = 3) -> sensitivity.Sensitivity:
+    c = netlist.prepare(cfg, CELL, "eol_125c", tmp_path)
+    model = model_of(keys)
+    g = sensitivity.grid(cfg, SLEWS, LOADS, model.constraint_index)
+    return sensitivity.run(settings(cfg, rounds), c, model, g, 1.44)
+
+
+def check_rows(rows: list, rule) -> None:
+    """Every refinement row holds the rule's sigma, the table's interpolation and the threshold."""
+    for row in rows:
+        at = tuple(row["at"])
+        assert row["direct"] == pytest.approx(rule(*at), rel=1e-12)
+        assert row["threshold"] == pytest.approx(sensitivity.refinement_threshold(row["direct"], 100))
+        assert row["within"] == (abs(row["interpolated"] - row["direct"]) <= row["threshold"])
+
+
+def test_a_table_nearly_linear_in_log_slew_keeps_its_grid_and_one_curved_grows(cfg, tmp_path, monkeypatch):
+    asked = fake_passes(monkeypatch, {"setup_rising rise_constraint": nearly_log_linear,
+                                      "hold_rising fall_constraint": knee_at_160})
+    found = run(cfg, tmp_path, [SETUP, HOLD])
+
+    # setup: 0 rounds on 5, 40, 320 ps
+    setup = found.growth["setup_rising rise_constraint"]
+    assert found.grid.constraint_index["setup_rising rise_constraint"] == (START, START)
+    assert setup["rounds"] == 0 and setup["missed"] == []
+    first = math.sqrt(5.0 * 40.0)
+    assert [tuple(r["at"]) for r in setup["refinement"]] == [
+        pytest.approx((first, first)), pytest.approx((MIDDLE, MIDDLE)), pytest.approx((first, MIDDLE))]
+    assert all(r["within"] and r["round"] == 0 for r in setup["refinement"])
+    check_rows(setup["refinement"], nearly_log_linear)
+
+    # hold: the two points in 40 to 320 ps of clock slew miss; each splits its interval on both
+    # axes, by 160 ps (the upper of 80 and 160) and 20 ps (the upper of 10 and 20)
+    hold = found.growth["hold_rising fall_constraint"]
+    assert found.grid.constraint_index["hold_rising fall_constraint"] == (
+        (5.0, 20.0, 40.0, 160.0, 320.0), (5.0, 40.0, 160.0, 320.0))
+    assert hold["rounds"] == 1 and hold["missed"] == []
+    round_zero = [r for r in hold["refinement"] if r["round"] == 0]
+    assert [r["within"] for r in round_zero] == [True, False, False]
+    assert all(r["at"][1] == pytest.approx(MIDDLE) for r in round_zero if not r["within"])
+    assert all(r["within"] for r in hold["refinement"] if r["round"] == 1)
+    check_rows(hold["refinement"], knee_at_160)
+
+    # every grid point and refinement point of both rounds is in the record of searches
+    grids = [(START, START), found.grid.constraint_index["hold_rising fall_constraint"]]
+    wanted = [at for index in grids for at in itertools.product(*index)] + [tuple(r["at"]) for r in hold["refinement"]]
+    assert all(any(offgrid.same(tuple(at), tuple(s)) for s in hold["searched"]) for at in wanted)
+
+    # the sigma on the grown grid is the rule's, and its boundary the fake's
+    rows, columns = found.grid.constraint_index["hold_rising fall_constraint"]
+    assert found.sigma()[HOLD] == pytest.approx(np.array([[knee_at_160(d, c) for c in columns] for d in rows]))
+    assert found.base[HOLD] == pytest.approx(np.array([[10.0 + 0.01 * d - 0.02 * c for c in columns] for d in rows]))
+
+    # no point run is the point where check sigma judges either table
+    for table, index in found.grid.constraint_index.items():
+        gate = tuple(offgrid.last_interval_gate(axis) for axis in index)
+        assert not any(offgrid.same((d, c), gate) for name, d, c in asked["points"] if name == table)
+
+    # the passes, each counted, and the delay decks once a move and once on the mean shift
+    assert [(p["what"], p["round"]) for p in found.passes] == [
+        ("sensitivity", 0), ("sigma refinement", 0), ("sigma grid", 1), ("sigma refinement", 1)]
+    assert asked["delays"] == 2 * len(found.transistors) + 1
+
+
+def test_the_record_of_a_grown_table_writes_as_json(cfg, tmp_path, monkeypatch):
+    fake_passes(monkeypatch, {"hold_rising fall_constraint": knee_at_160})
+    record = json.loads(json.dumps(run(cfg, tmp_path, [HOLD]).record()))
+    assert record["constraints"]["hold_rising fall_constraint"]["rounds"] == 1
+
+
+def test_a_table_the_model_does_not_hold_gets_no_sigma(cfg, tmp_path, monkeypatch):
+    asked = fake_passes(monkeypatch, {"setup_rising fall_constraint": nearly_log_linear,
+                                      "hold_rising rise_constraint": nearly_log_linear})
+    found = run(cfg, tmp_path, [("setup_rising", "fall_constraint")])
+    assert {table for table, _, _ in asked["points"]} == {"setup_rising fall_constraint"}
+    assert set(found.sigma()) == set(delay.FIGURES) | {("setup_rising", "fall_constraint")}
+    record = found.record()
+    assert set(record["constraints"]) == set(record["grid"]["constraint_index_ps"]) == {"setup_rising fall_constraint"}
+    assert record["left_out"] == []
+
+
+def at_threshold(interpolated: float, side: int, past: float = 0.0) -> float:
+    """The direct sigma that lies the threshold (times 1 + past) from the interpolated one, below
+    (side -1) or above (+1); at past 0, the last float that the rule keeps."""
+    share = sensitivity.refinement_threshold(1.0, 100) * (1 + past)
+    direct = interpolated / (1 - side * share)
+    if past:
+        return direct
+
+    def kept(d):
+        return abs(interpolated - d) <= sensitivity.refinement_threshold(d, 100)
+
+    outward = np.inf * side
+    while not kept(direct):
+        direct = float(np.nextafter(direct, -outward))
+    while kept(float(np.nextafter(direct, outward))):
+        direct = float(np.nextafter(direct, outward))
+    return direct
+
+
+@pytest.mark.parametrize("side", [-1, +1], ids=["below", "above"])
+@pytest.mark.parametrize("past, grows", [(0.0, False), (1e-9, True)], ids=["at", "just-past"])
+def test_the_rule_at_and_just_past_its_threshold(cfg, tmp_path, monkeypatch, side, past, grows):
+    # straight in the slew, so that only the point at (113.1, 113.1) ps departs from the interpolation
+    grid = Table(("row", "column"), (START, START), np.array([[straight(d, c) for c in START] for d in START]))
+    interpolated = grid.at(MIDDLE, MIDDLE)
+    direct = at_threshold(interpolated, side, past)
+
+    def rule(d, c):
+        return direct if offgrid.same((d, c), (MIDDLE, MIDDLE)) else straight(d, c)
+
+    fake_passes(monkeypatch, {"setup_rising rise_constraint": rule})
+    found = run(cfg, tmp_path, [SETUP])
+    record = found.growth["setup_rising rise_constraint"]
+    row = next(r for r in record["refinement"] if offgrid.same(tuple(r["at"]), (MIDDLE, MIDDLE)))
+    assert row["interpolated"] == interpolated and row["direct"] == direct
+    assert abs(row["interpolated"] - row["direct"]) / row["threshold"] == pytest.approx(1 + past, abs=1e-12)
+    assert row["within"] == (not grows)
+    assert record["rounds"] == (1 if grows else 0) and record["missed"] == []
+    axis = (5.0, 40.0, 160.0, 320.0) if grows else START
+    assert found.grid.constraint_index["setup_rising rise_constraint"] == (axis, axis)
+
+
+def test_a_table_that_misses_after_the_stated_rounds_is_left_out(cfg, tmp_path, monkeypatch):
+    fake_passes(monkeypatch, {"hold_rising fall_constraint": knee_at_160})
+    found = run(cfg, tmp_path, [HOLD], rounds=0)
+    hold = found.growth["hold_rising fall_constraint"]
+    assert hold["rounds"] == 0
+    assert found.grid.constraint_index["hold_rising fall_constraint"] == (START, START)
+    # both points in 40 to 320 ps of clock slew, worst first
+    assert sorted(tuple(at) for at, _ in hold["missed"]) == [pytest.approx((math.sqrt(200.0), MIDDLE)),
+                                                             pytest.approx((MIDDLE, MIDDLE))]
+    errors = [abs(error) for _, error in hold["missed"]]
+    assert errors == sorted(errors, reverse=True) and min(errors) > 0.1
+    assert found.missed() == {"hold_rising ocv_sigma_fall_constraint"}
+    assert found.record()["left_out"] == ["hold_rising ocv_sigma_fall_constraint"]

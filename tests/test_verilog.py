@@ -57,6 +57,22 @@ def test_pulse_widths_are_medians_over_both_conditions(text):
     assert "$width(negedge CLK, 17.00);" in text
 
 
+def without(*keys) -> CellModel:
+    return CellModel(**{**MODEL.__dict__, "constraints": {k: v for k, v in MODEL.constraints.items()
+                                                          if k not in keys}})
+
+
+def test_a_table_left_out_gives_no_figure():
+    # setup rise left out: the setup figure is the median of the fall table alone, 41 to 63
+    assert "$setuphold(posedge CLK, D, 52.00, -39.00);" in verilog.flop(
+        without(("setup_rising", "rise_constraint")), "t")
+    # both setup tables left out: a hold check alone; both hold tables: a setup check alone
+    text = verilog.flop(without(("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint")), "t")
+    assert "$hold(posedge CLK, D, -39.00);" in text and "$setup" not in text
+    text = verilog.flop(without(("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")), "t")
+    assert "$setup(D, posedge CLK, 32.00);" in text and "$hold" not in text
+
+
 def test_function_is_the_inverse_of_d(text):
     assert "module DFFHQNx2_ASAP7_75t_L (CLK, D, QN);" in text
     assert "always @(posedge CLK) QN <= !D;" in text
@@ -74,9 +90,12 @@ def test_non_finite_figure_fails(model):
         verilog.flop(model, "t")
 
 
-def test_icarus_compiles_the_module(text, tmp_path):
+@pytest.mark.parametrize("left_out", [(), (("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint")),
+                                      (("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint"))],
+                         ids=["whole", "no-setup", "no-hold"])
+def test_icarus_compiles_the_module(tmp_path, left_out):
     source = tmp_path / f"{CELL}.v"
-    source.write_text(text)
+    source.write_text(verilog.flop(without(*left_out), "tests/test_verilog.py"))
     proc = subprocess.run([kit.tool("iverilog"), "-o", str(tmp_path / "a.out"), str(source)],
                           capture_output=True, text=True, timeout=60)
     assert proc.returncode == 0, proc.stdout + proc.stderr

@@ -48,7 +48,7 @@ def lib(scope: str) -> int:
     # write a library and the Verilog models per corner
     for corner, cells in models.items():
         name = f"udalshift_asap7_seq_{corner}"
-        comment = header.comment(cfg, corner, [c.name for c in cells], generator)
+        comment = header.comment(cfg, corner, cells, generator)
         text = writer.library(name, comment, kit_header, corner, cfg["corners"][corner]["temp"],
                               cfg["supply"]["vdd"], cells)
         writer.write(scope_dir / "lib" / f"{name}.lib", text)

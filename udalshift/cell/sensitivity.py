@@ -543,14 +543,14 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
             direct = _sigma_at(entries, [(KIND[table], *p) for p in points], names, skews, kurtoses)
             out[table] = []
             for p, d in zip(points, direct):
-                interpolated = tables[table].at(*p)
-                threshold = refinement_threshold(float(d), samples)
-                ok = abs(interpolated - d) <= threshold
+                interpolated, direct = tables[table].at(*p), float(d)
+                threshold = refinement_threshold(direct, samples)
+                ok = bool(abs(interpolated - direct) <= threshold)
                 refinement[table].append({"round": rounds[0], "at": list(p), "interpolated": interpolated,
-                                          "direct": float(d), "threshold": threshold, "within": ok})
+                                          "direct": direct, "threshold": threshold, "within": ok})
                 if p not in searched[table]:
                     searched[table].append(p)
-                out[table].append((p, interpolated - float(d), ok))
+                out[table].append((p, interpolated - direct, ok))
         rounds[0] += 1
         return out
 

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import sys
 import threading
 from dataclasses import dataclass
@@ -114,6 +115,11 @@ def record_name(key: tuple) -> str:
     return f"{timing_type} {which}" + (f" when {when}" if when else "")
 
 
+def ordered(at: tuple, variables: tuple) -> tuple:
+    """A point of a table in the record's order: (D slew, clock slew), or (clock slew,)."""
+    return at if len(at) == 1 else (at[variables.index(DATA_SLEW)], at[variables.index(CLOCK_SLEW)])
+
+
 def planned(written: dict, record: dict, left_out: dict = {}) -> list[tuple]:
     """(key, Point) for every check point of every table, before any search: the written tables,
     and the tables make lib left out as its record holds them. A point on the index or among the
@@ -121,16 +127,23 @@ def planned(written: dict, record: dict, left_out: dict = {}) -> list[tuple]:
     out = []
     for key, table in list(written.items()) + list(left_out.items()):
         found = points(table)
-        unseen(found, searched_of(record, record_name(key)), _name(key))
+        searched = searched_of(record, record_name(key), len(table.index))
+        unseen([ordered(at, table.variables) for at in found], searched, _name(key))
         out += [(key, Point(_name(key), at, table.at(*at), left_out=key in left_out)) for at in found]
     return out
 
 
-def searched_of(record: dict, name: str) -> list:
+def searched_of(record: dict, name: str, axes: int) -> list:
+    """The points make lib searched for a table, each a finite slew per axis."""
     try:
-        return [tuple(float(x) for x in at) for at in record[name]["searched"]]
+        found = [tuple(float(x) for x in at) for at in record[name]["searched"]]
     except (KeyError, TypeError, ValueError):
         raise CheckError(f"make lib's record of searches has no points searched for {name}") from None
+    for at in found:
+        if len(at) != axes or not all(math.isfinite(x) and x > 0 for x in at):
+            raise CheckError(f"make lib's record of searches for {name} holds {list(at)}, not a point "
+                             f"of {axes} slews")
+    return found
 
 
 def recorded(record: dict, written: dict) -> dict:

@@ -67,13 +67,19 @@ class Point:
             raise CheckError(f"{self.table} at {self.at}: a search's failing end is missing or not finite")
         return float(np.std(ends, ddof=1))
 
-    def within(self, bound_ps: float, standard_errors: float) -> bool:
-        """Within both bounds, for the samples' passing ends and, where each sample is a search's
-        bracket, for their failing ends too."""
+    def _ends(self) -> list[tuple[float, float]]:
+        """(error, standard error) for the samples' passing ends and, where each sample is a
+        search's bracket, for their failing ends too."""
         count = len(self._values())
         spreads = [self.sigma] + ([] if self.failing is None else [self.sigma_failing])
-        return all(within(self.written - s, min(self.written, s) / math.sqrt(2 * (count - 1)), bound_ps,
-                          standard_errors) for s in spreads)
+        return [(self.written - s, min(self.written, s) / math.sqrt(2 * (count - 1))) for s in spreads]
+
+    def within(self, bound_ps: float, standard_errors: float) -> bool:
+        return all(within(e, se, bound_ps, standard_errors) for e, se in self._ends())
+
+    def share(self, bound_ps: float, standard_errors: float) -> float:
+        """The larger share of its tighter bound, over both ends."""
+        return max(share(e, se, bound_ps, standard_errors) for e, se in self._ends())
 
     @property
     def ratio(self) -> float:
@@ -285,7 +291,7 @@ def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict
     sigma; per table and overall, the worst is the point whose error is the largest share of the
     tighter of its two bounds."""
     def share_of(p: Point) -> float:
-        return share(p.error, p.standard_error, bound_ps, standard_errors)
+        return p.share(bound_ps, standard_errors)
 
     def within_of(p: Point) -> bool:
         return p.within(bound_ps, standard_errors)
@@ -321,7 +327,7 @@ def searches_made(scope: str, corner_name: str, cell: str, nldm: dict) -> dict:
         record = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as e:
         raise CheckError(f"make lib's record of searches {path} does not read: {e}") from None
-    return {f"{key[2]} {key[3]}": searched_of(record, f"{key[2]} {key[3]}")
+    return {f"{key[2]} {key[3]}": searched_of(record, f"{key[2]} {key[3]}", 2)
             for key in nldm if key[2] in TIMING_TYPES}
 
 

@@ -52,22 +52,33 @@ def report(cfg: dict, scope: str, generator: str, models: dict, records: list[di
 
     # constraint and pulse-width searches
     lines += ["", "## Constraint and pulse-width searches", "",
-              "Each table starts on the sub-grid of the kit's index and grows by interval where the check "
-              "at unseen points misses (udalshift.cell.growth). Runs a point count every ngspice run of "
-              "the point's search, its long-offset reference included, whether it ran here or was read "
-              "from the cache.", "",
-              "| corner | cell | table | index (ps) | growth rounds | points | runs a point, mean | largest |",
-              "|---|---|---|---|---|---|---|---|"]
+              "Each table starts on the sub-grid of the kit's index. It grows by interval where the bracket "
+              "of a search at one of its refinement points, the logarithmic midpoints of the first, the most "
+              "curved and the last interval of each axis, does not lie strictly inside the bound "
+              "(udalshift.cell.growth). "
+              "The refinement points of every round are counted. Runs a point count every ngspice run of an "
+              "index point's search, its long-offset reference included, whether it ran here or was read "
+              "from the cache. A table whose refinement still missed, or that signoff/pending lists, is "
+              "left out of the Liberty.", "",
+              "| corner | cell | table | index (ps) | growth rounds | refinement points | points | "
+              "runs a point, mean | largest |",
+              "|---|---|---|---|---|---|---|---|---|"]
     every = []
     for corner, cells in models.items():
         for m in cells:
+            written = ({" ".join(key) for key in m.constraints}
+                       | {f"min_pulse_width {which} when {when}" for which, when in m.pulse_width})
             for table, s in m.searches.items():
                 index = " x ".join("[" + ", ".join(f"{v:g}" for v in axis) + "]" for axis in s["index"])
                 every += s["runs"]
-                left = " (left out: " + "; ".join(f"{e:+.2f} ps at {tuple(round(v, 2) for v in at)}"
-                                                  for at, e in s["missed"]) + ")" if s["missed"] else ""
+                if s["missed"]:
+                    left = " (left out: " + "; ".join(f"{e:+.2f} ps at {tuple(round(v, 2) for v in at)}"
+                                                      for at, e in s["missed"]) + ")"
+                else:
+                    left = "" if table in written else " (left out)"
                 lines.append(f"| {corner} | {m.name} | {table}{left} | {index} | {s['rounds']} | "
-                             f"{len(s['runs'])} | {sum(s['runs']) / len(s['runs']):.2f} | {max(s['runs'])} |")
+                             f"{len(s['refinement'])} | {len(s['runs'])} | {sum(s['runs']) / len(s['runs']):.2f} | "
+                             f"{max(s['runs'])} |")
     if every:
         lines += ["", f"All searched points: {len(every)}, {sum(every) / len(every):.2f} runs a point on "
                   f"average, {max(every)} at most."]

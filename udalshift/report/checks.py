@@ -3,10 +3,13 @@
 from __future__ import annotations
 
 import json
+import math
 import time
 from pathlib import Path
 
+from ..cell import boundary
 from ..check import CheckError
+from ..check.shift import is_number
 
 CHECKS = ("constraints", "paths", "map")
 
@@ -27,19 +30,227 @@ def _runs(data: dict) -> str:
             f"cache, {runs['minutes']} min on {runs['jobs']} jobs, on {runs['date']} at commit {runs['commit']}")
 
 
+# READING
+
+def _field(mapping, key: str, where: str):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise CheckError(f"{where} lacks {key}")
+    return mapping[key]
+
+
+def _number(mapping, key: str, where: str) -> float:
+    value = _field(mapping, key, where)
+    if not is_number(value):
+        raise CheckError(f"{where} {key} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _flag(mapping, key: str, where: str) -> bool:
+    value = _field(mapping, key, where)
+    if not isinstance(value, bool):
+        raise CheckError(f"{where} {key} is not true or false: {value!r}")
+    return value
+
+
+def _name(mapping, key: str, where: str) -> str:
+    value = _field(mapping, key, where)
+    if not isinstance(value, str) or not value:
+        raise CheckError(f"{where} {key} is not a name: {value!r}")
+    return value
+
+
+def _list(mapping, key: str, where: str) -> list:
+    value = _field(mapping, key, where)
+    if not isinstance(value, list):
+        raise CheckError(f"{where} {key} is not a list: {value!r}")
+    return value
+
+
+def _slews(value, where: str, count: int | None = None) -> tuple:
+    """A point or an axis: finite numbers, count of them where count is given."""
+    if (not isinstance(value, list) or not value or not all(is_number(x) for x in value)
+            or (count is not None and len(value) != count)):
+        wanted = f"a point of {count} slew{'s' * (count != 1)}" if count else "a list of slews"
+        raise CheckError(f"{where} is not {wanted}: {value!r}")
+    return tuple(float(x) for x in value)
+
+
+def _bracket(entry: dict, passing: str, failing: str, bound: float, where: str) -> dict:
+    """A searched point's written value, bracket, error and within, which must follow the bracket
+    rule (udalshift.cell.boundary) from the point's own numbers."""
+    written = _number(entry, "written", where)
+    found = boundary.Found(_number(entry, passing, where), 0, failed=_number(entry, failing, where))
+    error = _number(entry, "error", where)
+    claimed = _flag(entry, "within", where)
+    wanted = boundary.error(found, written)
+    if not math.isclose(error, wanted, rel_tol=1e-9, abs_tol=1e-12):
+        raise CheckError(f"{where} error {error!r} is not the distance to the farther end of its "
+                         f"bracket, {wanted!r}")
+    if claimed != boundary.within(found, written, bound):
+        raise CheckError(f"{where} says within is {claimed}, but its bracket {found.failed} to {found.x} "
+                         f"against {written} and a bound of {bound:g} ps says {not claimed}")
+    return {"written": written, "passing": found.x, "failing": found.failed, "error": error, "within": claimed}
+
+
+def _grown(entry, where: str, bound: float) -> dict:
+    """One table of make lib's growth, as check constraints copied it."""
+    index = _list(entry, "index", where)
+    if not 1 <= len(index) <= 2:
+        raise CheckError(f"{where} index is not one or two axes: {index!r}")
+    axes = tuple(_slews(axis, f"{where} index axis {n}") for n, axis in enumerate(index))
+    rounds = _field(entry, "rounds", where)
+    if not isinstance(rounds, int) or isinstance(rounds, bool) or rounds < 0:
+        raise CheckError(f"{where} rounds is not a whole number of at least 0: {rounds!r}")
+    refinement = []
+    for n, point in enumerate(_list(entry, "refinement", where)):
+        at = f"{where} refinement point {n}"
+        round_ = _field(point, "round", at)
+        if not isinstance(round_, int) or isinstance(round_, bool) or not 0 <= round_ <= rounds:
+            raise CheckError(f"{at} round is not a round from 0 to {rounds}: {round_!r}")
+        refinement.append({"round": round_, "at": _slews(_field(point, "at", at), f"{at} at", len(axes))}
+                          | _bracket(point, "passing", "failing", bound, at))
+    missed = []
+    for n, miss in enumerate(_list(entry, "missed", where)):
+        if not (isinstance(miss, list) and len(miss) == 2 and is_number(miss[1])):
+            raise CheckError(f"{where} missed {n} is not a point and its error: {miss!r}")
+        missed.append((_slews(miss[0], f"{where} missed {n} point", len(axes)), float(miss[1])))
+    return {"cell": _name(entry, "cell", where), "corner": _name(entry, "corner", where),
+            "table": _name(entry, "table", where), "index": axes, "rounds": rounds, "refinement": refinement,
+            "missed": missed, "points": []}
+
+
+def _gate(point, where: str, bound: float) -> dict:
+    table = _name(point, "table", where)
+    if len(table.split()) < 3:
+        raise CheckError(f"{where} table {table!r} names no pin and table")
+    return {"cell": _name(point, "cell", where), "corner": _name(point, "corner", where), "table": table,
+            "at": _slews(_field(point, "at", where), f"{where} at"),
+            "left_out": _flag(point, "left_out", where)} | _bracket(point, "searched", "failed", bound, where)
+
+
+def _tables(data: dict) -> list[dict]:
+    """Every table of make lib's growth with its gate points, each point with its table."""
+    bound = _number(data, "bound_ps", "the record")
+    grown = {}
+    for n, entry in enumerate(_list(data, "tables", "the record")):
+        table = _grown(entry, f"table {n}", bound)
+        key = (table["cell"], table["corner"], table["table"])
+        if key in grown:
+            raise CheckError(f"table {n}: {' '.join(key)} is listed twice")
+        grown[key] = table
+
+    points = _list(data, "points", "the record")
+    if not points:
+        raise CheckError("points is not a list of at least one gate point")
+    for n, entry in enumerate(points):
+        point = _gate(entry, f"point {n}", bound)
+        # the gate names a table with its pin ("D setup_rising rise_constraint"), make lib without
+        key = (point["cell"], point["corner"], point["table"].split(" ", 1)[1])
+        if key not in grown:
+            raise CheckError(f"point {n}: {point['table']} of {key[0]} at {key[1]} is no table make lib grew")
+        table = grown[key]
+        if len(point["at"]) != len(table["index"]):
+            raise CheckError(f"point {n} at {list(point['at'])} is not a point of {table['table']}, which has "
+                             f"{len(table['index'])} axes")
+        table["points"].append(point)
+
+    for table in grown.values():
+        what = f"{table['table']} of {table['cell']} at {table['corner']}"
+        found = table["points"]
+        if not found:
+            raise CheckError(f"{what} has no gate point")
+        table["name"] = found[0]["table"]
+        left_out = {p["left_out"] for p in found}
+        if len(left_out) > 1:
+            raise CheckError(f"{what} has gate points both written and left out")
+        table["left_out"] = left_out.pop()
+        if table["missed"] and not table["left_out"]:
+            raise CheckError(f"{what} missed at its refinement points, but its gate points say written")
+        table["worst"] = max(found, key=lambda p: abs(p["error"]))
+    return list(grown.values())
+
+
+# WORDING
+
+def _at(at: tuple) -> str:
+    return ", ".join(f"{x:.2f}" for x in at)
+
+
+def _index(axes: tuple) -> str:
+    return " x ".join("[" + ", ".join(f"{v:g}" for v in axis) + "]" for axis in axes)
+
+
+def _range(point: dict) -> str:
+    return f"{point['failing']:.2f} to {point['passing']:.2f}"
+
+
+def _library(table: dict) -> str:
+    if not table["left_out"]:
+        return "written"
+    if not table["missed"]:
+        return "left out"
+    return "left out, missed " + "; ".join(f"{e:+.2f} ps at {_at(at)}" for at, e in table["missed"])
+
+
+# SECTIONS
+
 def constraints(data: dict) -> list[str]:
+    bound = _number(data, "bound_ps", "the record")
+    found = _tables(data)
     lines = ["## Setup, hold and pulse width at unseen points", "",
-             f"Each point is the direct search with the tables' own trial, to 0.1 ps, against the "
-             f"written table interpolated linearly in each index. Bound {data['bound_ps']} ps on "
-             f"every point. Runs: {_runs(data)}.", "",
-             "| cell | corner | table | point (ps) | searched (ps) | written (ps) | error (ps) |",
-             "|---|---|---|---|---|---|---|"]
-    for p in data["points"]:
-        at = ", ".join(f"{x:.2f}" for x in p["at"])
-        lines.append(f"| {p['cell']} | {p['corner']} | {p['table']} | {at} | {p['searched']:.2f} | "
-                     f"{p['written']:.2f} | {p['error']:+.2f} |")
-    worst = max(data["points"], key=lambda p: abs(p["error"]))
-    lines += ["", f"Worst: {worst['table']} at {worst['corner']}, {worst['error']:+.2f} ps."]
+             "`make lib` grew each table on its refinement points, the logarithmic midpoints of the first, "
+             "the most curved and the last interval of each axis. An interval whose refinement point missed "
+             "gained a slew, and a table that still missed after the growth rounds was left out of the "
+             "Liberty and listed on signoff/pending.", "",
+             "The gate judged every table at points of its own, at two fifths of the first and of the most "
+             "curved interval and three fifths of the last. These lie off the index and off every point "
+             "`make lib` searched, and the gate ran its own searches there, with the tables' own trials, to "
+             f"0.1 ps. A point is within only when both ends of its search's bracket lie strictly inside "
+             f"{bound:g} ps of the written table, interpolated linearly in each index. A table left out is "
+             f"judged on the values `make lib` recorded for it and is not counted in the verdict. "
+             f"Runs: {_runs(data)}.", "",
+             "| cell | corner | table | index (ps) | growth rounds | refinement points | gate points within | "
+             "worst gate point (ps) | error (ps) | in the library |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for t in found:
+        w = t["worst"]
+        lines.append(f"| {t['cell']} | {t['corner']} | {t['name']} | {_index(t['index'])} | {t['rounds']} | "
+                     f"{len(t['refinement'])} | {sum(p['within'] for p in t['points'])} of {len(t['points'])} | "
+                     f"{_at(w['at'])} | {w['error']:+.2f} | {_library(t)} |")
+
+    # growth
+    lines += ["", "### Refinement points", "",
+              "| cell | corner | table | round | point (ps) | bracket (ps) | written (ps) | error (ps) | within |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for t in found:
+        for p in t["refinement"]:
+            lines.append(f"| {t['cell']} | {t['corner']} | {t['name']} | {p['round']} | {_at(p['at'])} | "
+                         f"{_range(p)} | {p['written']:.2f} | {p['error']:+.2f} | {'yes' if p['within'] else 'no'} |")
+
+    # gate
+    lines += ["", "### Gate points", "",
+              "| cell | corner | table | point (ps) | bracket (ps) | written (ps) | error (ps) | within |",
+              "|---|---|---|---|---|---|---|---|"]
+    for t in found:
+        mark = " (left out)" if t["left_out"] else ""
+        for p in t["points"]:
+            lines.append(f"| {t['cell']} | {t['corner']} | {t['name']}{mark} | {_at(p['at'])} | {_range(p)} | "
+                         f"{p['written']:.2f} | {p['error']:+.2f} | {'yes' if p['within'] else 'no'} |")
+
+    # verdict on the written tables
+    judged = [p for t in found if not t["left_out"] for p in t["points"]]
+    if not judged:
+        raise CheckError("no gate point of a written table")
+    w = max(judged, key=lambda p: abs(p["error"]))
+    within = sum(p["within"] for p in judged)
+    lines += ["", f"The worst gate point of a written table is {w['table']} of {w['cell']} at {w['corner']}, "
+              f"at {_at(w['at'])} ps, with an error of {w['error']:+.2f} ps (bracket {_range(w)} ps against "
+              f"{w['written']:.2f} ps written)."]
+    if within == len(judged):
+        lines.append(f"Every gate point of a written table is within {bound:g} ps.")
+    else:
+        lines.append(f"{within} of {len(judged)} gate points of written tables are within {bound:g} ps, so "
+                     f"the check fails.")
     return lines
 
 
@@ -78,6 +289,8 @@ def report(folder: Path, scope: str, generator: str) -> str:
     for check, section in (("constraints", constraints), ("paths", paths), ("map", mapping)):
         try:
             lines += section(data[check]) + [""]
+        except CheckError as e:
+            raise CheckError(f"{folder / check}.json: {e}") from None
         except (KeyError, TypeError, ValueError) as e:
             raise CheckError(f"{folder / check}.json lacks a figure ({type(e).__name__}: {e})") from None
     return "\n".join(lines).rstrip() + "\n"

@@ -9,6 +9,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.patches import Patch
 
+from .. import kit
 from ..cell import sensitivity
 from ..check import CheckError
 from ..check import sigma as check_sigma
@@ -20,6 +21,7 @@ CONSTRAINTS = ("setup_rising rise_constraint", "setup_rising fall_constraint",
                "hold_rising rise_constraint", "hold_rising fall_constraint")
 PAPER = '"Joint Impact of Random Variations and RTN on Dynamic Writeability in 28nm Bulk and FDSOI SRAM"'
 POINT_NAMES = ("cell", "corner", "table")
+PASS_COUNTS = ("points", "decks", "analyses", "cached")
 POINT_FIGURES = ("written", "first_order", "sigma", "standard_error", "error", "ratio", "projection", "base",
                  "mean_shift", "mean_standard_error", "closed_form_mean_shift")
 FIGURE_FIELDS = ("up", "down", "slopes", "curvatures")
@@ -48,6 +50,15 @@ class Table:
     mean_shift: np.ndarray      # sum of c_i
     base: np.ndarray            # the figure on the mean-shift netlist (ps)
     base_name: str              # what base is called in the record
+    growth: Growth | None = None    # a constraint table's grid growth
+
+
+@dataclass
+class Growth:
+    """How a constraint table's sigma grid grew."""
+    rounds: int
+    refinement: list            # {round, at, interpolated, direct, threshold, within}
+    missed: list                # (at, interpolated less direct) of a table whose refinement still missed
 
 
 @dataclass
@@ -57,6 +68,7 @@ class Record:
     transistors: list
     tables: list
     left_out: list              # LVF tables the library leaves out, by udalshift.cell.sensitivity.lvf_name
+    passes: list                # {what, round, points, decks, analyses, cached}
 
 
 def lvf_name(name: str) -> str:
@@ -178,23 +190,90 @@ def _consistent(table: Table, transistors: list[dict], what: str) -> None:
     _agrees(table.mean_shift, mean, f"{what} mean_shift", "sum c_i")
 
 
-def _grid(record, where: str) -> dict:
+def _constraint_names(record, where: str) -> list[str]:
+    """The constraint tables the record holds, in the usual order: those the library's NLDM holds,
+    so fewer than four where a table was left out of it."""
+    figures = _field(record, "constraints", where)
+    if not isinstance(figures, dict):
+        raise CheckError(f"{where} constraints is not a table of figures: {figures!r}")
+    unknown = sorted(set(figures) - set(CONSTRAINTS))
+    if unknown:
+        raise CheckError(f"{where} constraints names no constraint table: {unknown}")
+    return [name for name in CONSTRAINTS if name in figures]
+
+
+def _grid(record, where: str, constraints: list[str]) -> dict:
     grid = _field(record, "grid", where)
     delay = (("clock slew", _axis(_field(grid, "slews_ps", f"{where} grid"), f"{where} grid slews_ps"), "ps"),
              ("load", _axis(_field(grid, "loads_ff", f"{where} grid"), f"{where} grid loads_ff"), "fF"))
-    constraint_slews = _field(grid, "constraint_slews_ps", f"{where} grid")
+    indices = _field(grid, "constraint_index_ps", f"{where} grid")
+    at = f"{where} grid constraint_index_ps"
+    if not isinstance(indices, dict):
+        raise CheckError(f"{at} is not an index per table: {indices!r}")
+    spare = sorted(set(indices) - set(constraints))
+    if spare:
+        raise CheckError(f"{at} has {spare}, of no constraint table of the record")
     out = {name: delay for name in DELAY}
-    for name in CONSTRAINTS:
-        slews = _axis(_field(constraint_slews, name, f"{where} grid constraint_slews_ps"),
-                      f"{where} grid constraint_slews_ps {name}")
-        out[name] = (("D slew", slews, "ps"), ("CLK slew", slews, "ps"))
+    for name in constraints:
+        index = _field(indices, name, at)
+        if not isinstance(index, list) or len(index) != 2:
+            raise CheckError(f"{at} {name} is not two axes, D slew and CLK slew: {index!r}")
+        out[name] = (("D slew", _axis(index[0], f"{at} {name} D slew"), "ps"),
+                     ("CLK slew", _axis(index[1], f"{at} {name} CLK slew"), "ps"))
     return out
 
 
-def _tables(record, where: str, transistors: list[dict]) -> list[Table]:
-    grid = _grid(record, where)
+def _growth(figure, what: str, samples: int) -> Growth:
+    """A constraint table's rounds, refinement points and misses. Each refinement point's threshold
+    must be a third of a standard error of check sigma at its directly computed sigma, and its
+    within must follow it. The last round misses exactly when the table's refinement still missed."""
+    rounds = _count(figure, "rounds", what, 0)
+    found = _field(figure, "refinement", what)
+    if not isinstance(found, list) or not found:
+        raise CheckError(f"{what} refinement is not a list of at least one point")
+    refinement = []
+    for n, entry in enumerate(found):
+        at = f"{what} refinement point {n}"
+        round_ = _count(entry, "round", at, 0)
+        if round_ > rounds:
+            raise CheckError(f"{at} round {round_} is past the table's {rounds} rounds")
+        point = _numbers(_field(entry, "at", at), (2,), f"{at} at")
+        interpolated, direct = _number(entry, "interpolated", at), _number(entry, "direct", at)
+        threshold, claimed = _number(entry, "threshold", at), _flag(entry, "within", at)
+        wanted = sensitivity.refinement_threshold(direct, samples)
+        if not math.isclose(threshold, wanted, rel_tol=RELATIVE):
+            raise CheckError(f"{at} threshold {threshold!r} is not a third of a standard error of "
+                             f"{samples} samples at {direct!r} ps, {wanted!r}")
+        if claimed != (abs(interpolated - direct) <= threshold):
+            raise CheckError(f"{at} says within is {claimed}, but interpolated {interpolated!r} and direct "
+                             f"{direct!r} ps against a threshold of {threshold!r} ps say {not claimed}")
+        refinement.append({"round": round_, "at": tuple(point), "interpolated": interpolated, "direct": direct,
+                           "threshold": threshold, "within": claimed})
+    if {p["round"] for p in refinement} != set(range(rounds + 1)):
+        raise CheckError(f"{what} refinement points do not cover rounds 0 to {rounds}")
+
+    missed = _field(figure, "missed", what)
+    if not isinstance(missed, list) or not all(isinstance(m, list) and len(m) == 2 and is_number(m[1])
+                                               for m in missed):
+        raise CheckError(f"{what} missed is not a list of points with their differences: {missed!r}")
+    missed = [(tuple(_numbers(m[0], (2,), f"{what} missed {n} point")), float(m[1])) for n, m in enumerate(missed)]
+    last = [p for p in refinement if p["round"] == rounds]
+    if bool(missed) == all(p["within"] for p in last):
+        raise CheckError(f"{what} missed {'names a point' if missed else 'is empty'}, but its refinement points "
+                         f"of round {rounds} {'all lie' if missed else 'do not all lie'} within their threshold")
+    searched = _field(figure, "searched", what)
+    if not isinstance(searched, list):
+        raise CheckError(f"{what} searched is not a list of points: {searched!r}")
+    for n, point in enumerate(searched):
+        _numbers(point, (2,), f"{what} searched point {n}")
+    return Growth(rounds, refinement, missed)
+
+
+def _tables(record, where: str, transistors: list[dict], samples: int) -> list[Table]:
+    constraints = _constraint_names(record, where)
+    grid = _grid(record, where, constraints)
     out = []
-    for group, names, base_name in (("delay", DELAY, "base"), ("constraints", CONSTRAINTS, "boundary")):
+    for group, names, base_name in (("delay", DELAY, "base"), ("constraints", constraints, "boundary")):
         figures = _field(record, group, where)
         for name in names:
             figure = _field(figures, name, f"{where} {group}")
@@ -205,14 +284,29 @@ def _tables(record, where: str, transistors: list[dict]) -> list[Table]:
                               for key in FIGURE_FIELDS]
             per_point = [_numbers(_field(figure, key, what), shape, f"{what} {key}")
                          for key in GRID_FIELDS + (base_name,)]
-            table = Table(name, axes, *per_transistor, *per_point, base_name)
+            growth = _growth(figure, what, samples) if group == "constraints" else None
+            table = Table(name, axes, *per_transistor, *per_point, base_name, growth)
             _consistent(table, transistors, what)
             out.append(table)
     return out
 
 
-def read_record(record) -> Record:
-    """One sensitivity record, or CheckError naming its first missing or garbled part."""
+def _passes(record, where: str) -> list[dict]:
+    found = _field(record, "passes", where)
+    if not isinstance(found, list) or not found:
+        raise CheckError(f"{where} passes is not a list of at least one pass")
+    for n, entry in enumerate(found):
+        at = f"{where} pass {n}"
+        _name(entry, "what", at)
+        _count(entry, "round", at, 0)
+        for key in PASS_COUNTS:
+            _count(entry, key, at, 0)
+    return found
+
+
+def read_record(record, samples: int) -> Record:
+    """One sensitivity record, or CheckError naming its first missing or garbled part. samples is
+    check sigma's count of constraint samples, which sets the refinement threshold."""
     cell = _name(record, "cell", "a sensitivity record")
     corner = _name(record, "corner", f"the sensitivity record of {cell}")
     where = f"the sensitivity record of {cell} at {corner}"
@@ -223,7 +317,12 @@ def read_record(record) -> Record:
     unknown = sorted(set(left_out) - set(FIGURES))
     if unknown:
         raise CheckError(f"{where} left_out names no LVF table: {unknown}")
-    return Record(cell, corner, transistors, _tables(record, where, transistors), left_out)
+    tables = _tables(record, where, transistors, samples)
+    missed = sorted(lvf_name(t.name) for t in tables
+                    if t.growth and t.growth.missed and lvf_name(t.name) not in left_out)
+    if missed:
+        raise CheckError(f"{where} left_out lacks {missed}, whose refinement still missed")
+    return Record(cell, corner, transistors, tables, left_out, _passes(record, where))
 
 
 def _run(runs, where: str) -> dict:
@@ -245,7 +344,20 @@ def share(point: dict, bound_ps: float, standard_errors: float) -> float:
 
 
 def within(point: dict, bound_ps: float, standard_errors: float) -> bool:
-    return check_sigma.within(point["error"], point["standard_error"], bound_ps, standard_errors)
+    """Within both bounds for the sigma of the samples' passing ends and, at a constraint point,
+    for the sigma of their failing ends too."""
+    if not check_sigma.within(point["error"], point["standard_error"], bound_ps, standard_errors):
+        return False
+    failing = point["sigma_failing"]
+    if failing is None:
+        return True
+    written = point["written"]
+    return check_sigma.within(written - failing, min(written, failing) / math.sqrt(2 * (point["samples"] - 1)),
+                              bound_ps, standard_errors)
+
+
+def is_constraint(name: str) -> bool:
+    return FIGURES[name] in CONSTRAINTS
 
 
 def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
@@ -257,7 +369,14 @@ def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
     count = _count(point, "samples", at, 2)
     _flag(point, "left_out", at)
     claimed = _flag(point, "within", at)
-    point_lvf_name(point, at)
+    name = point_lvf_name(point, at)
+
+    # a constraint sample is a search's bracket, and its failing ends spread too
+    failing = _field(point, "sigma_failing", at)
+    if is_constraint(name) and not is_number(failing):
+        raise CheckError(f"{at} sigma_failing is not a finite number at a constraint point: {failing!r}")
+    if not is_constraint(name) and failing is not None:
+        raise CheckError(f"{at} sigma_failing is not null at a delay point: {failing!r}")
 
     # the derived figures, from the point's own numbers
     written, sigma = point["written"], point["sigma"]
@@ -269,8 +388,9 @@ def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
     _agrees(np.array(point["standard_error"]), np.array(min(written, sigma) / math.sqrt(2 * (count - 1))),
             f"{at} standard_error", "min(written, sigma)/sqrt(2(N - 1))")
     if claimed != within(point, bound_ps, standard_errors):
+        ends = "" if failing is None else f" and the failing ends' sigma of {failing:.3f} ps"
         raise CheckError(f"{at} ({point['table']} of {point['cell']} at {point['corner']}) says within is "
-                         f"{claimed}, but its error of {point['error']:+.3f} ps against {bound_ps:g} ps and "
+                         f"{claimed}, but its error of {point['error']:+.3f} ps{ends} against {bound_ps:g} ps and "
                          f"{standard_errors:g} standard errors of {point['standard_error']:.3f} ps says "
                          f"{not claimed}")
 
@@ -427,8 +547,10 @@ def plot(record: Record, path: Path, generator: str, run: str) -> None:
 
 # SECTIONS
 
-def method_section(check: dict) -> list[str]:
+def method_section(check: dict, cfg: dict) -> list[str]:
     samples = check["samples"]
+    start = ", ".join(f"{x:g}" for x in cfg["characterise"]["sigma"]["constraint_slews_ps"])
+    threshold = sensitivity.refinement_threshold(1.0, samples["constraint"])
     return ["## Method", "",
             "Each transistor's threshold is moved one sigma above its mean shift and then one sigma below "
             "it, with every other transistor at its own mean shift. The changes of a figure from its value "
@@ -444,16 +566,31 @@ def method_section(check: dict) -> list[str]:
             "second-order sigma. The first-order sigma, sqrt(sum_i a_i^2), is listed beside it to show "
             "what the curvature adds.", "",
             "Delay and transition sigma are found at every point of the NLDM delay index itself. Each "
-            "constraint table has a sigma grid of its own, with D slew and CLK slew on the same values, "
-            "and each cell's grids are listed with its tables below.", "",
+            f"constraint table that the library's NLDM holds has a sigma grid of its own, which starts on "
+            f"{start} ps for both D slew and CLK slew and grows by interval. At the grid's refinement points, "
+            "the logarithmic midpoints of the first, the most curved and the last interval of each axis, the "
+            "second-order sigma is computed directly from its own central differences and compared with the "
+            "grid interpolated there. An interval where the two differ by more than a third of one standard "
+            f"error of the check, sigma/sqrt(2(N - 1))/3 ({threshold:.1%} of sigma at "
+            f"N = {samples['constraint']}), gains the kit's slew inside it, the upper of two equally near, or "
+            f"its logarithmic midpoint where the kit has none. This repeats for at most "
+            f"{cfg['characterise']['growth_rounds']} rounds, and a table that still misses is left out. Each "
+            "cell's grids, rounds and refinement points are listed with its tables below, and every pass of "
+            "the sensitivity decks is counted there, the refinement passes included.", "",
             f"`udalshift check sigma` draws every transistor's shift from its own compound "
-            f"Poisson-exponential distribution (seed root {check['seed_root']}). It runs "
-            f"N = {samples['delay']} delay samples, one deck a sample, and "
-            f"N = {samples['constraint']} constraint searches at one point of each constraint table. The "
+            f"Poisson-exponential distribution (seed root {check['seed_root']}). Its points lie off every "
+            f"index and off every point `make lib` searched. It runs N = {samples['delay']} delay samples, one "
+            f"deck a sample, at the delay index's gate points, two fifths of the first and of the most curved "
+            f"interval and three fifths of the last on each axis. It runs N = {samples['constraint']} "
+            f"constraint searches at one point of each constraint table, three fifths of the last interval "
+            f"of both axes. Each sample's search starts from the mean-shift value and steps out to one side "
+            f"by {cfg['checks']['sigma']['step_ps']:g} ps, doubling each step, until its bracket forms. The "
             f"Monte Carlo sigma s at a point is the sample standard deviation, and its standard error is "
             f"taken at the smaller of the written sigma w and s, min(w, s)/sqrt(2(N - 1)). A point passes "
             f"when |w - s| is at most {check['bound_ps']:g} ps and at most {check['standard_errors']:g} "
-            f"standard errors.", "",
+            f"standard errors. At a constraint point this must hold for the sigma of the samples' passing "
+            f"ends and for the sigma of their failing ends, because the boundary can lie anywhere in a "
+            f"bracket.", "",
             "The projection is the sample standard deviation of sum_i a_i x_i over the check's own draws, "
             "with a_i interpolated at the point. Its gap from the Monte Carlo sigma shows what the slopes "
             "leave out on those draws. Its gap from the first-order column comes from the draws' own spread "
@@ -463,12 +600,40 @@ def method_section(check: dict) -> list[str]:
 
 
 def grid_section(record: Record) -> list[str]:
-    lines = ["### Sigma grids", "", "| tables | rows | columns |", "|---|---|---|"]
+    lines = ["### Sigma grids", "", "| tables | rows | columns | growth rounds | refinement points |",
+             "|---|---|---|---|---|"]
     rows, columns = record.tables[0].axes
-    lines.append(f"| {', '.join(DELAY)} | {axis_words(rows)} | {axis_words(columns)} |")
+    lines.append(f"| {', '.join(DELAY)} | {axis_words(rows)} | {axis_words(columns)} | - | - |")
     for table in record.tables[len(DELAY):]:
         rows, columns = table.axes
-        lines.append(f"| {table.name} | {axis_words(rows)} | {axis_words(columns)} |")
+        lines.append(f"| {table.name} | {axis_words(rows)} | {axis_words(columns)} | {table.growth.rounds} | "
+                     f"{len(table.growth.refinement)} |")
+    return lines + [""]
+
+
+def refinement_section(record: Record) -> list[str]:
+    lines = ["### Refinement points", "",
+             "A refinement point is (D slew, CLK slew) in ps. Its sigma is interpolated in the grid of its "
+             "round and computed directly from its own central differences.", "",
+             "| table | round | point | interpolated (ps) | direct (ps) | difference (ps) | threshold (ps) | "
+             "within |",
+             "|---|---|---|---|---|---|---|---|"]
+    for table in record.tables[len(DELAY):]:
+        for p in table.growth.refinement:
+            lines.append(f"| {table.name} | {p['round']} | {p['at'][0]:g}, {p['at'][1]:g} | "
+                         f"{p['interpolated']:.4f} | {p['direct']:.4f} | {p['interpolated'] - p['direct']:+.4f} | "
+                         f"{p['threshold']:.4f} | {'yes' if p['within'] else 'no'} |")
+    return lines + [""]
+
+
+def passes_section(record: Record) -> list[str]:
+    lines = ["### Passes of the sensitivity decks", "",
+             "| pass | round | points | ngspice decks | analyses | from the cache |", "|---|---|---|---|---|---|"]
+    for p in record.passes:
+        lines.append(f"| {p['what']} | {p['round']} | {p['points']} | {p['decks']} | {p['analyses']} | "
+                     f"{p['cached']} |")
+    totals = {key: sum(p[key] for p in record.passes) for key in PASS_COUNTS}
+    lines.append(f"| all | | {totals['points']} | {totals['decks']} | {totals['analyses']} | {totals['cached']} |")
     return lines + [""]
 
 
@@ -487,6 +652,7 @@ def range_section(record: Record) -> list[str]:
 
 def missing_section(record: Record) -> list[str]:
     names = [lvf_name(t.name) for t in record.tables if lvf_name(t.name) in record.left_out]
+    absent = [name for name in CONSTRAINTS if name not in {t.name for t in record.tables}]
     if not names:
         text = (f"The library writes all {len(record.tables)} LVF tables of {record.cell} at {record.corner}, so "
                 f"every edge carries sigma.")
@@ -494,7 +660,11 @@ def missing_section(record: Record) -> list[str]:
         text = (f"The library leaves out {listed(names)}. An STA tool reads a missing LVF table as no "
                 f"variation, so these edges are timed with no sigma. Each is listed on signoff/pending, and "
                 f"its sensitivities and check points are still shown here.")
-    return ["### Edges with no variation in STA", "", text, ""]
+    lines = ["### Edges with no variation in STA", "", text, ""]
+    if absent:
+        lines += [f"`make lib` left {listed(absent)} of {record.cell} at {record.corner} out of the NLDM tables, "
+                  f"so the library carries no sigma for {'it' if len(absent) == 1 else 'them'} either.", ""]
+    return lines
 
 
 def vector_section(record: Record, table: Table) -> list[str]:
@@ -522,6 +692,8 @@ def vector_section(record: Record, table: Table) -> list[str]:
 def record_section(record: Record) -> list[str]:
     lines = [f"## {record.cell} at {record.corner}", ""]
     lines += grid_section(record)
+    lines += refinement_section(record)
+    lines += passes_section(record)
     lines += range_section(record)
     lines += missing_section(record)
     lines += ["### Sensitivities", "",
@@ -539,13 +711,14 @@ def at_words(point: dict) -> str:
 
 
 def points_table(points: list[dict]) -> list[str]:
-    lines = ["| table | point | written (ps) | first order (ps) | Monte Carlo (ps) | w/s | projection (ps) | "
-             "mean shift (ps) | closed-form mean shift (ps) | within |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| table | point | written (ps) | first order (ps) | Monte Carlo (ps) | failing ends (ps) | w/s | "
+             "projection (ps) | mean shift (ps) | closed-form mean shift (ps) | within |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in points:
         mark = " (left out)" if p["left_out"] else ""
+        failing = "-" if p["sigma_failing"] is None else f"{p['sigma_failing']:.3f}"
         lines.append(f"| {p['table']}{mark} | {at_words(p)} | {p['written']:.3f} | {p['first_order']:.3f} | "
-                     f"{p['sigma']:.3f} +- {p['standard_error']:.3f} | {p['ratio']:.3f} | "
+                     f"{p['sigma']:.3f} +- {p['standard_error']:.3f} | {failing} | {p['ratio']:.3f} | "
                      f"{p['projection']:.3f} | {p['mean_shift']:+.3f} +- {p['mean_standard_error']:.3f} | "
                      f"{p['closed_form_mean_shift']:+.3f} | {'yes' if p['within'] else 'no'} |")
     return lines + [""]
@@ -575,7 +748,8 @@ def check_section(records: list[Record], check: dict, by_record: dict) -> list[s
     lines = ["## Against Monte Carlo", "",
              "A delay point is (clock slew in ps, load in fF) and a constraint point is (D slew, CLK slew) in "
              "ps, in the order of the written table's index. Monte Carlo sigma and the measured mean shift "
-             "are given with their standard errors.", "",
+             "are given with their standard errors. At a constraint point the Monte Carlo sigma is that of "
+             "the samples' passing ends, and the sigma of their failing ends is given beside it.", "",
              "A table left out of the library is run where the same decks measure it, and is not judged. The "
              "worst point of a table is the one whose error is the largest share of the tighter of its two "
              "bounds.", ""]
@@ -605,14 +779,17 @@ def check_section(records: list[Record], check: dict, by_record: dict) -> list[s
     return lines + [""]
 
 
-def report(records: list[dict], check: dict, lib_runs: list[dict], generator: str, folder: Path) -> str:
-    """reports/sigma.md as markdown, with a sensitivity plot per record written into folder."""
+def report(records: list[dict], check: dict, lib_runs: list[dict], generator: str, folder: Path,
+           cfg: dict | None = None) -> str:
+    """reports/sigma.md as markdown, with a sensitivity plot per record written into folder. cfg, the
+    project's configuration unless given, states where each sigma grid starts and the check's step."""
     if not isinstance(records, list) or not records:
         raise CheckError("no sensitivity record to report")
-    found = [read_record(r) for r in records]
+    read_check(check)
+    found = [read_record(r, check["samples"]["constraint"]) for r in records]
     if len({(r.cell, r.corner) for r in found}) < len(found):
         raise CheckError("two sensitivity records of one cell and corner")
-    read_check(check)
+    cfg = kit.load_config() if cfg is None else cfg
     by_record = matched(found, check["points"])
     lib_run, check_run = read_lib_runs(lib_runs), check["runs"]
 
@@ -628,7 +805,7 @@ def report(records: list[dict], check: dict, lib_runs: list[dict], generator: st
              f"Generated by {generator} from the sensitivities of {run} and the sigma check of "
              f"{check_run['date']} at commit {check_run['commit']} ({check_run['analyses']} ngspice "
              f"analyses, {check_run['minutes']:g} min).", ""]
-    lines += method_section(check)
+    lines += method_section(check, cfg)
     for record in found:
         lines += record_section(record)
     lines += check_section(found, check, by_record)

@@ -34,10 +34,11 @@ reports/device.md is its report. lib/samples/device/ holds one table as a sample
 below), `check gate-source` (the series source of a threshold shift against the device tables),
 `check shift` (the shift model against worked numbers, and its sampler against the closed-form
 CDF), `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
-(every setup, hold and min_pulse_width table against a direct search at points off its grid, within
-2 ps), `check sigma` (every written LVF table against the standard deviation of Monte Carlo samples of
-every transistor's shift at points off its grid, 200 delay decks and 100 searches a constraint
-table, within 2 ps and 3 standard errors taken at the smaller of the two sigmas), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
+(every setup, hold and min_pulse_width table against searches of its own at points off its index and
+off every point `make lib` searched, each within 2 ps on the whole bracket of its search), `check
+sigma` (every written LVF table against the standard deviation of Monte Carlo samples of every
+transistor's shift at points of the same rule, 200 delay decks and 100 searches a constraint table,
+within 2 ps and 3 standard errors taken at the smaller of the two sigmas), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
 `check map` (Yosys maps a small design with each written Liberty, every ABC call through
 sta/abc_wrapper.sh). `make check` runs them alone and
 writes build/sample/checks.md, build/device/device.md, build/shift/shift.md and
@@ -47,9 +48,12 @@ reports/. The shifted signoff configuration plants two faults of the brief
 requires the shift check and the gate-source check to catch them.
 
 Setup, hold and pulse-width tables start on a 4 x 4 sub-grid of the kit's slew index and grow by
-interval where `make lib`'s own run of the constraint check misses (at most three rounds; a table
-that still misses is left out and listed on signoff/pending); reports/sample.md gives each table's
-index and its runs a point. ngspice results are kept in build/cache/, keyed on the deck and the
+interval where a search at one of their refinement points (logarithmic midpoints) misses 2 ps (at
+most three rounds; a table that still misses is left out and listed on signoff/pending). The
+constraint sigma tables start on 5, 40 and 320 ps and grow by the same rule on their own refinement
+points. `make lib` leaves out every table that signoff/pending lists, and build/sample/searches/
+records every point it searched for each table, which the checks refuse as their own points.
+reports/sample.md gives each table's index and its runs a point. ngspice results are kept in build/cache/, keyed on the deck and the
 contents of the files it reads, with their paths taken under the project, $PDK_ROOT or $FLOW_HOME:
 a rerun of `make lib` resumes from it, and a copy of it serves another clone of the same commit.
 Each entry carries a checksum of its own content and is run again when it does not match.
