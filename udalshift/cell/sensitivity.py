@@ -473,7 +473,7 @@ def _changes(entries: dict, table: str, index: tuple, names: list, direction: st
                      for t in names])
 
 
-def _sigma_at(entries: dict, points: list, names: list, skews: list, kurtoses: list) -> np.ndarray:
+def sigma_at(entries: dict, points: list, names: list, skews: list, kurtoses: list) -> np.ndarray:
     """The second-order sigma at each point, from its own central differences."""
     up = np.array([[entries[p][1][(t, "up")] for p in points] for t in names])
     down = np.array([[entries[p][1][(t, "down")] for p in points] for t in names])
@@ -530,7 +530,7 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
             entries.update(one_pass("sigma grid", rounds[0], wanted)[0])
 
     def check(todo: dict) -> dict:
-        tables = {table: Table(("row", "column"), index, _sigma_at(
+        tables = {table: Table(("row", "column"), index, sigma_at(
             entries, table_points(table, index), names, skews, kurtoses).reshape(len(index[0]), len(index[1])))
             for table, index in todo.items()}
         at = {table: offgrid.refinement(t) for table, t in tables.items()}
@@ -540,7 +540,7 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
             entries.update(one_pass("sigma refinement", rounds[0], wanted)[0])
         out = {}
         for table, points in at.items():
-            direct = _sigma_at(entries, [(KIND[table], *p) for p in points], names, skews, kurtoses)
+            direct = sigma_at(entries, [(KIND[table], *p) for p in points], names, skews, kurtoses)
             out[table] = []
             for p, d in zip(points, direct):
                 interpolated, direct = tables[table].at(*p), float(d)

@@ -177,16 +177,32 @@ next point's search.
 
 The constraint tables start on a 4 x 4 sub-grid (5, 20, 80, 320 ps) of the kit's 7 x 7 slew index, D
 (constrained pin) by CLK (related pin), with QN loaded by the smallest load of the delay index. They
-grow by interval (udalshift/cell/growth.py; plan section 7, design review DR24): after every table
-is searched, make lib runs the check at unseen points (below) on each table as it would be written;
-a table that misses gains, on each axis, the kit's index point inside the interval that holds the
-missed point, or that interval's logarithmic midpoint where the kit has no point left in it, the new
-points are searched from their neighbours, and the check runs again on the new index. This repeats
-at most growth_rounds = 3 times ([characterise]); a table that still misses is left out of the
-library, named with its misses in the report and in build/SCOPE/searches/, and must stand on
-signoff/pending as brief:m3:constraint:CELL/CORNER/TABLE (udalshift check constraints fails where
-the two differ). The Liberty holds one template per index in use; an index can differ between the
-two axes.
+grow by interval (udalshift/cell/growth.py). After every table is searched, make lib searches each
+table at its refinement points, derived from the table as it would be written (its values at the
+Liberty's four decimals): on each axis, the logarithmic midpoints of the first interval, of the last
+interval and of the interval of largest curvature (udalshift/cell/offgrid.py). The curvature of an
+interval is how far a parabola through three neighbouring entries departs from the straight line
+that interpolation draws, at the interval's midpoint, over every row along that axis. A 2-D table
+gets the pairs (first, first), (curved, curved) and (last, last), and (first, last) and (last, first)
+while two of those coincide, so that three lie off the grid in both axes.
+
+A searched point is within the 2 ps bound only when its whole bracket is: the least passing offset and
+the failing trial at most 0.1 ps below it must both lie strictly inside the bound around the written
+value (udalshift/cell/boundary.py, within). An answer whose passing end sits exactly on the bound is
+outside, because the boundary can lie anywhere in the bracket. Growth, the gate and check sigma's
+searches judge through this one function.
+
+A table whose refinement point misses gains, on each axis, the kit's index point inside the interval
+that holds the missed point (the upper of two equally near the interval's midpoint), or that
+interval's logarithmic midpoint where the kit has no point left in it. The new points are searched
+from their neighbours and the refinement points are derived again. This repeats at most
+growth_rounds = 3 times ([characterise]). A table that still misses is left out of the library,
+named with its misses in the report and in build/SCOPE/searches/, and must stand on signoff/pending as
+brief:m3:constraint:CELL/CORNER/TABLE. make lib also leaves out every table that signoff/pending lists
+so, and still characterises and records it. The record holds, per table, its index, rounds, values,
+runs a point, refinement points with their brackets, and every point make lib searched or ran for
+that table, the sigma work's included. The Liberty holds one template per index in use, and an index
+can differ between the two axes.
 
 ## Pin capacitance (udalshift/cell/pincap.py, decks/pin_cap.sp)
 
@@ -265,10 +281,22 @@ Delay and transition sigma lie on the NLDM delay index itself (7 x 7). One deck 
 direction (decks/delay_points.sp) runs all 49 points, and the change is its difference from the same
 deck on the mean-shift netlist. It is the NLDM deck without the supply energy: the clock falls in
 10 ps between the measured edges, and each window is 100 ps plus the ramp plus 5 ps per fF.
-Constraint sigma lies on a 3 x 3 grid of 5, 40 and 320 ps on both axes (config/asap7.toml,
-[characterise.sigma]); a table that misses its check can gain slews on both axes under
-[characterise.sigma.grown]. A grid point that the table's own index lacks gets its boundary from a
-search on the mean-shift netlist, started at the table's interpolated value.
+Constraint sigma starts on a 3 x 3 grid of 5, 40 and 320 ps on both axes (config/asap7.toml,
+[characterise.sigma]) for every setup and hold table the library holds, so a table left out of the
+NLDM has no sigma work at all. A grid point that the table's own index lacks gets its boundary from a
+search on the mean-shift netlist, started at the table's interpolated value. The grid grows by the
+NLDM tables' rule on refinement points of its own (the logarithmic midpoints of the first, the most
+curved and the last interval of each axis of the sigma table), never on the Monte Carlo check's
+points. At each refinement point make lib runs the same central differences and compares the
+second-order sigma computed there with the table interpolated there. An interval where the two differ
+by more than a third of one standard error of check sigma, sigma/sqrt(2(N - 1))/3 (2.37% at
+N = 100), gains a point, within the same three rounds (udalshift/cell/sensitivity.py, run). Accepted
+at one standard error, a correct table would miss its 3-standard-error check 4 to 5% of the time.
+The kit's 80 and 160 ps lie equally far from the midpoint of 40 to 320 ps, and the tie goes to the
+upper one. A table whose refinement still misses after the rounds is left out and listed like any
+missed sigma table. Every pass of the sigma work (the first, and each round's refinement and new grid
+points) is counted in the sensitivity record, and reports/sigma.md lists the passes with their
+analyses.
 
 Every netlist with its own shifts (a transistor moved, or a Monte Carlo sample) starts its operating
 point with a .nodeset on both nodes of the latch that drives QN (netlist.start_state). With every
@@ -315,23 +343,23 @@ the NLDM deck.
 ## Setup, hold and pulse width at unseen points (udalshift/check/constraints.py)
 
 `udalshift check constraints` reads every setup_rising, hold_rising and min_pulse_width table back
-from the written Liberty of each corner and derives its check points from the written index at
-check time, never from the configuration. On each axis we take the logarithmic midpoints of the
-first interval, the last interval and the interval of largest curvature. The curvature of an
-interval is how far a parabola through three neighbouring entries departs from the straight line
-that interpolation draws, at the interval's midpoint, taken over every row along that axis. A 2-D
-table gets the three pairs (first, first), (curved, curved) and (last, last), and where two of those
-coincide the pairs (first, last) and (last, first) are added until there are three. Every point is
-thus off the grid in both axes, and one lies in the last interval of both. A point that equals an
-index value fails the check, because a table that grows can make an old midpoint a grid point.
+from the written Liberty of each corner and judges it at points of its own, derived from the written
+index at check time by a rule distinct from the refinement points': on each axis, two fifths of the
+logarithmic span of the first interval and of the interval of largest curvature, and three fifths of
+the last interval, paired as the refinement points are. The kit's slews are 5 ps times powers of 2,
+so these points never fall on a kit slew or a midpoint (thirds of 5 to 40 ps would be the kit's 10 and
+20 ps), and a quadratic's interpolation error there is 24/25 of its largest. A point that equals an
+index value, or that make lib's record of searches holds for that table, fails the check, and so does
+a missing or garbled record.
 
-At each point the check runs the same search as the table, starting at the interpolated value with a
-step of 2 ps, to 0.1 ps, with the same trial (push-out 10%, QN at the smallest load). The written
-table is interpolated linearly in each index between its neighbouring entries, as OpenSTA does, and
-every point must be within 2 ps of the search. make lib runs this check on every table as it would
-be written (its values at the Liberty's four decimals), so that the grown index is the one that
-passes; `udalshift check constraints` then runs it again from the written Liberty, and its decks are
-those make lib ran last.
+At each point the check runs its own search, starting at the interpolated value with a step of 2 ps,
+to 0.1 ps, with the table's own trial (push-out 10%, QN at the smallest load). The written table is
+interpolated linearly in each index between its neighbouring entries, as OpenSTA does, and every point
+must lie within 2 ps on its whole bracket. The tables that make lib left out are judged too, from its
+record: each must stand on signoff/pending, a listed table that the library holds fails the check,
+and so does a listed table that is within at every point, so that its row is taken off. Until the
+commit that made this change, the check's points were make lib's own growth points, read back from
+its cache, so it could not fail (design review, fourth round, finding 2).
 
 The first run of the check, on 2026-12-20 with every table on the 4 x 4 sub-grid (the libraries of
 commit 6547f56), missed at these points; until the growth by interval, each of these tables took the
@@ -395,17 +423,21 @@ one file is read, and our Liberty, the INVBUF file and the netlist are read with
 ## Sigma at unseen points (udalshift/check/sigma.py)
 
 `udalshift check sigma` reads every LVF table back from the written Liberty of each shifted corner,
-and takes a table left out from the sensitivity record, so that every table is judged. Its points
-come from the written index at check time. The delay tables' points are derived as the constraint
-check derives them (log-midpoints of the first, last and most curved interval), and their slews and
-loads make one deck; every delay table is judged at every slew and load of that deck. Each
-constraint table is judged at the log-midpoint of its last interval on both axes.
+and takes a table left out from the sensitivity record, so that every table is judged. It demands the
+delay tables and the sigma of each setup and hold table the library holds. Its points come from the
+written index at check time by the gate's rule: the delay tables' points (two fifths of the first and
+most curved interval, three fifths of the last) give the slews and loads of one deck, and every delay
+table is judged at every slew and load of it. Each constraint table is judged at three fifths of the
+logarithmic span of its last interval on both axes, a point that must lie off its index and off every
+point make lib searched for that table.
 
 The Monte Carlo samples come from the Milestone 2 sampler (seed root 20261219 with the cell, corner
 and sample), one netlist a sample. Sample k runs the delay deck for k below 200, and a search of each
-constraint point for k below 100, from the mean-shift value (a search on the mean-shift netlist)
-with a bracket of 3 ps either side, both ends confirmed. A sample that fails in ngspice stops the
-check.
+constraint point for k below 100. Each search starts at the mean-shift value (a search on the
+mean-shift netlist) and steps out to one side by 3 ps, doubling, until a trial on the other side
+closes the bracket. A sample that fails in ngspice stops the check. Each sample's answer is a bracket,
+so the constraint point is judged on the standard deviation of the passing ends and on that of the
+failing ends.
 
 Each written value must lie within 2 ps and within 3 standard errors of the samples' standard
 deviation s, where the standard error s/sqrt(2(N - 1)) is taken at the smaller of the written and
@@ -436,12 +468,10 @@ their points, and judged the constraint tables at 113.14 ps on both axes:
 The draws projected on the slopes interpolated at the point spread as the samples did, so the
 transistors' slopes were right and the interpolation of sigma itself was not: sigma climbs steeply
 towards 320 ps, and the norm of interpolated slopes lies below the interpolated norm where the
-slopes change between grid points. The two fall tables therefore grow on both axes by the kit's
-point 160 ps ([characterise.sigma.grown]), the upper of the two kit points in the missed interval
-(both lie equally far from its log-midpoint).
-
-With the two tables grown, the check passed all 40 points (reports/sigma.md, from the clean-clone
-CI run of commit c0a2d2c). The delay and transition tables lie 0.915 to 1.066 times Monte Carlo. The
-four constraint tables lie 1.133 to 1.172 times Monte Carlo at their points, within the bound, while
-the draws projected on the interpolated slopes come within 1.5% of Monte Carlo, so the written
-constraint sigma stays pessimistic by the interpolation of sigma in its last interval.
+slopes change between grid points. The two fall tables then took the kit's point 160 ps on both axes
+under a [characterise.sigma.grown] table written into the configuration after the check missed at
+its own point, and the check's point moved with the grid, so the region of the first miss was judged
+by nothing (design review, fourth round, finding 2). With those two tables grown, the check passed all
+40 points in the clean-clone CI run of commit c0a2d2c, with the four constraint tables 1.133 to 1.172
+times Monte Carlo. That table is gone: the configuration refuses it, and the sigma grid now grows by
+the rule under Sensitivity and sigma, on refinement points that the check never uses.
