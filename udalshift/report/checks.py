@@ -10,6 +10,7 @@ from pathlib import Path
 from ..cell import boundary
 from ..check import CheckError
 from ..check.shift import is_number
+from . import fields
 
 CHECKS = ("constraints", "paths", "map")
 
@@ -32,40 +33,6 @@ def _runs(data: dict) -> str:
 
 # READING
 
-def _field(mapping, key: str, where: str):
-    if not isinstance(mapping, dict) or key not in mapping:
-        raise CheckError(f"{where} lacks {key}")
-    return mapping[key]
-
-
-def _number(mapping, key: str, where: str) -> float:
-    value = _field(mapping, key, where)
-    if not is_number(value):
-        raise CheckError(f"{where} {key} is not a finite number: {value!r}")
-    return float(value)
-
-
-def _flag(mapping, key: str, where: str) -> bool:
-    value = _field(mapping, key, where)
-    if not isinstance(value, bool):
-        raise CheckError(f"{where} {key} is not true or false: {value!r}")
-    return value
-
-
-def _name(mapping, key: str, where: str) -> str:
-    value = _field(mapping, key, where)
-    if not isinstance(value, str) or not value:
-        raise CheckError(f"{where} {key} is not a name: {value!r}")
-    return value
-
-
-def _list(mapping, key: str, where: str) -> list:
-    value = _field(mapping, key, where)
-    if not isinstance(value, list):
-        raise CheckError(f"{where} {key} is not a list: {value!r}")
-    return value
-
-
 def _slews(value, where: str, count: int | None = None) -> tuple:
     """A point or an axis: finite numbers, count of them where count is given."""
     if (not isinstance(value, list) or not value or not all(is_number(x) for x in value)
@@ -78,10 +45,10 @@ def _slews(value, where: str, count: int | None = None) -> tuple:
 def _bracket(entry: dict, passing: str, failing: str, bound: float, where: str) -> dict:
     """A searched point's written value, bracket, error and within, which must follow the bracket
     rule (udalshift.cell.boundary) from the point's own numbers."""
-    written = _number(entry, "written", where)
-    found = boundary.Found(_number(entry, passing, where), 0, failed=_number(entry, failing, where))
-    error = _number(entry, "error", where)
-    claimed = _flag(entry, "within", where)
+    written = fields.number(entry, "written", where)
+    found = boundary.Found(fields.number(entry, passing, where), 0, failed=fields.number(entry, failing, where))
+    error = fields.number(entry, "error", where)
+    claimed = fields.flag(entry, "within", where)
     wanted = boundary.error(found, written)
     if not math.isclose(error, wanted, rel_tol=1e-9, abs_tol=1e-12):
         raise CheckError(f"{where} error {error!r} is not the distance to the farther end of its "
@@ -94,52 +61,52 @@ def _bracket(entry: dict, passing: str, failing: str, bound: float, where: str) 
 
 def _grown(entry, where: str, bound: float) -> dict:
     """One table of make lib's growth, as check constraints copied it."""
-    index = _list(entry, "index", where)
+    index = fields.items(entry, "index", where)
     if not 1 <= len(index) <= 2:
         raise CheckError(f"{where} index is not one or two axes: {index!r}")
     axes = tuple(_slews(axis, f"{where} index axis {n}") for n, axis in enumerate(index))
-    rounds = _field(entry, "rounds", where)
+    rounds = fields.field(entry, "rounds", where)
     if not isinstance(rounds, int) or isinstance(rounds, bool) or rounds < 0:
         raise CheckError(f"{where} rounds is not a whole number of at least 0: {rounds!r}")
     refinement = []
-    for n, point in enumerate(_list(entry, "refinement", where)):
+    for n, point in enumerate(fields.items(entry, "refinement", where)):
         at = f"{where} refinement point {n}"
-        round_ = _field(point, "round", at)
+        round_ = fields.field(point, "round", at)
         if not isinstance(round_, int) or isinstance(round_, bool) or not 0 <= round_ <= rounds:
             raise CheckError(f"{at} round is not a round from 0 to {rounds}: {round_!r}")
-        refinement.append({"round": round_, "at": _slews(_field(point, "at", at), f"{at} at", len(axes))}
+        refinement.append({"round": round_, "at": _slews(fields.field(point, "at", at), f"{at} at", len(axes))}
                           | _bracket(point, "passing", "failing", bound, at))
     missed = []
-    for n, miss in enumerate(_list(entry, "missed", where)):
+    for n, miss in enumerate(fields.items(entry, "missed", where)):
         if not (isinstance(miss, list) and len(miss) == 2 and is_number(miss[1])):
             raise CheckError(f"{where} missed {n} is not a point and its error: {miss!r}")
         missed.append((_slews(miss[0], f"{where} missed {n} point", len(axes)), float(miss[1])))
-    return {"cell": _name(entry, "cell", where), "corner": _name(entry, "corner", where),
-            "table": _name(entry, "table", where), "index": axes, "rounds": rounds, "refinement": refinement,
+    return {"cell": fields.name(entry, "cell", where), "corner": fields.name(entry, "corner", where),
+            "table": fields.name(entry, "table", where), "index": axes, "rounds": rounds, "refinement": refinement,
             "missed": missed, "points": []}
 
 
 def _gate(point, where: str, bound: float) -> dict:
-    table = _name(point, "table", where)
+    table = fields.name(point, "table", where)
     if len(table.split()) < 3:
         raise CheckError(f"{where} table {table!r} names no pin and table")
-    return {"cell": _name(point, "cell", where), "corner": _name(point, "corner", where), "table": table,
-            "at": _slews(_field(point, "at", where), f"{where} at"),
-            "left_out": _flag(point, "left_out", where)} | _bracket(point, "searched", "failed", bound, where)
+    return {"cell": fields.name(point, "cell", where), "corner": fields.name(point, "corner", where), "table": table,
+            "at": _slews(fields.field(point, "at", where), f"{where} at"),
+            "left_out": fields.flag(point, "left_out", where)} | _bracket(point, "searched", "failed", bound, where)
 
 
 def _tables(data: dict) -> list[dict]:
     """Every table of make lib's growth with its gate points, each point with its table."""
-    bound = _number(data, "bound_ps", "the record")
+    bound = fields.number(data, "bound_ps", "the record")
     grown = {}
-    for n, entry in enumerate(_list(data, "tables", "the record")):
+    for n, entry in enumerate(fields.items(data, "tables", "the record")):
         table = _grown(entry, f"table {n}", bound)
         key = (table["cell"], table["corner"], table["table"])
         if key in grown:
             raise CheckError(f"table {n}: {' '.join(key)} is listed twice")
         grown[key] = table
 
-    points = _list(data, "points", "the record")
+    points = fields.items(data, "points", "the record")
     if not points:
         raise CheckError("points is not a list of at least one gate point")
     for n, entry in enumerate(points):
@@ -195,7 +162,7 @@ def _library(table: dict) -> str:
 # SECTIONS
 
 def constraints(data: dict) -> list[str]:
-    bound = _number(data, "bound_ps", "the record")
+    bound = fields.number(data, "bound_ps", "the record")
     found = _tables(data)
     lines = ["## Setup, hold and pulse width at unseen points", "",
              "`make lib` grew each table on its refinement points, the logarithmic midpoints of the first, "

@@ -14,6 +14,7 @@ from ..cell import sensitivity
 from ..check import CheckError
 from ..check import sigma as check_sigma
 from ..check.shift import is_number
+from . import fields
 from ..shift import defect
 
 DELAY = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -82,57 +83,10 @@ FIGURES = {lvf_name(name): name for name in DELAY + CONSTRAINTS}
 
 # READING
 
-def _field(mapping, key: str, where: str):
-    if not isinstance(mapping, dict) or key not in mapping:
-        raise CheckError(f"{where} lacks {key}")
-    return mapping[key]
-
-
-def _name(mapping, key: str, where: str) -> str:
-    value = _field(mapping, key, where)
-    if not isinstance(value, str) or not value:
-        raise CheckError(f"{where} {key} is not a name: {value!r}")
-    return value
-
-
-def _count(mapping, key: str, where: str, least: int) -> int:
-    value = _field(mapping, key, where)
-    if not isinstance(value, int) or isinstance(value, bool) or value < least:
-        raise CheckError(f"{where} {key} is not a whole number of at least {least}: {value!r}")
-    return value
-
-
-def _number(mapping, key: str, where: str) -> float:
-    value = _field(mapping, key, where)
-    if not is_number(value):
-        raise CheckError(f"{where} {key} is not a finite number: {value!r}")
-    return float(value)
-
-
-def _flag(mapping, key: str, where: str) -> bool:
-    value = _field(mapping, key, where)
-    if not isinstance(value, bool):
-        raise CheckError(f"{where} {key} is not true or false: {value!r}")
-    return value
-
-
-def _numbers(value, shape: tuple, what: str) -> np.ndarray:
-    """value as an array of exactly this shape, every entry a finite number."""
-    def fits(item, depth: int) -> bool:
-        if depth == len(shape):
-            return is_number(item)
-        return (isinstance(item, (list, tuple)) and len(item) == shape[depth]
-                and all(fits(x, depth + 1) for x in item))
-
-    if not fits(value, 0):
-        raise CheckError(f"{what} is not a {' x '.join(str(n) for n in shape)} table of finite numbers")
-    return np.asarray(value, dtype=float)
-
-
 def _axis(values, what: str) -> np.ndarray:
     if not isinstance(values, list) or not values:
         raise CheckError(f"{what} is not a list of index values")
-    return _numbers(values, (len(values),), what)
+    return fields.numbers(values, (len(values),), what)
 
 
 def _agrees(found: np.ndarray, wanted: np.ndarray, what: str, formula: str) -> None:
@@ -143,7 +97,7 @@ def _agrees(found: np.ndarray, wanted: np.ndarray, what: str, formula: str) -> N
 
 
 def _moment(found: dict, key: str, wanted: float, formula: str, where: str) -> float:
-    value = _number(found, key, where)
+    value = fields.number(found, key, where)
     if not math.isclose(value, wanted, rel_tol=RELATIVE):
         raise CheckError(f"{where} {key} {value!r} is not {formula} = {wanted!r}")
     return value
@@ -151,16 +105,16 @@ def _moment(found: dict, key: str, wanted: float, formula: str, where: str) -> f
 
 def _transistor(found, where: str) -> dict:
     for key in ("name", "netlist_name", "model", "gate"):
-        _name(found, key, where)
-    _count(found, "nfin", where, 1)
-    _number(found, "sigma_mv", where)
-    _number(found, "mean_mv", where)
-    channel = _field(found, "channel", where)
+        fields.name(found, key, where)
+    fields.count(found, "nfin", where, 1)
+    fields.number(found, "sigma_mv", where)
+    fields.number(found, "mean_mv", where)
+    channel = fields.field(found, "channel", where)
     if not (isinstance(channel, (list, tuple)) and len(channel) == 2
             and all(isinstance(net, str) for net in channel)):
         raise CheckError(f"{where} channel is not a pair of net names: {channel!r}")
 
-    traps = _number(found, "traps", where)
+    traps = fields.number(found, "traps", where)
     if traps <= 0:
         raise CheckError(f"{where} traps is not above zero: {traps!r}")
     _moment(found, "skew", defect.skewness(traps), "3/sqrt(2 NT)", where)
@@ -169,7 +123,7 @@ def _transistor(found, where: str) -> dict:
 
 
 def _transistors(record, where: str) -> list[dict]:
-    found = _field(record, "transistors", where)
+    found = fields.field(record, "transistors", where)
     if not isinstance(found, list) or not found:
         raise CheckError(f"{where} transistors is not a list of at least one transistor")
     return [_transistor(t, f"{where} transistor {n}") for n, t in enumerate(found)]
@@ -193,7 +147,7 @@ def _consistent(table: Table, transistors: list[dict], what: str) -> None:
 def _constraint_names(record, where: str) -> list[str]:
     """The constraint tables the record holds, in the usual order: those the library's NLDM holds,
     so fewer than four where a table was left out of it."""
-    figures = _field(record, "constraints", where)
+    figures = fields.field(record, "constraints", where)
     if not isinstance(figures, dict):
         raise CheckError(f"{where} constraints is not a table of figures: {figures!r}")
     unknown = sorted(set(figures) - set(CONSTRAINTS))
@@ -203,10 +157,10 @@ def _constraint_names(record, where: str) -> list[str]:
 
 
 def _grid(record, where: str, constraints: list[str]) -> dict:
-    grid = _field(record, "grid", where)
-    delay = (("clock slew", _axis(_field(grid, "slews_ps", f"{where} grid"), f"{where} grid slews_ps"), "ps"),
-             ("load", _axis(_field(grid, "loads_ff", f"{where} grid"), f"{where} grid loads_ff"), "fF"))
-    indices = _field(grid, "constraint_index_ps", f"{where} grid")
+    grid = fields.field(record, "grid", where)
+    delay = (("clock slew", _axis(fields.field(grid, "slews_ps", f"{where} grid"), f"{where} grid slews_ps"), "ps"),
+             ("load", _axis(fields.field(grid, "loads_ff", f"{where} grid"), f"{where} grid loads_ff"), "fF"))
+    indices = fields.field(grid, "constraint_index_ps", f"{where} grid")
     at = f"{where} grid constraint_index_ps"
     if not isinstance(indices, dict):
         raise CheckError(f"{at} is not an index per table: {indices!r}")
@@ -215,7 +169,7 @@ def _grid(record, where: str, constraints: list[str]) -> dict:
         raise CheckError(f"{at} has {spare}, of no constraint table of the record")
     out = {name: delay for name in DELAY}
     for name in constraints:
-        index = _field(indices, name, at)
+        index = fields.field(indices, name, at)
         if not isinstance(index, list) or len(index) != 2:
             raise CheckError(f"{at} {name} is not two axes, D slew and CLK slew: {index!r}")
         out[name] = (("D slew", _axis(index[0], f"{at} {name} D slew"), "ps"),
@@ -227,19 +181,19 @@ def _growth(figure, what: str, samples: int) -> Growth:
     """A constraint table's rounds, refinement points and misses. Each refinement point's threshold
     must be a third of a standard error of check sigma at its directly computed sigma, and its
     within must follow it. The last round misses exactly when the table's refinement still missed."""
-    rounds = _count(figure, "rounds", what, 0)
-    found = _field(figure, "refinement", what)
+    rounds = fields.count(figure, "rounds", what, 0)
+    found = fields.field(figure, "refinement", what)
     if not isinstance(found, list) or not found:
         raise CheckError(f"{what} refinement is not a list of at least one point")
     refinement = []
     for n, entry in enumerate(found):
         at = f"{what} refinement point {n}"
-        round_ = _count(entry, "round", at, 0)
+        round_ = fields.count(entry, "round", at, 0)
         if round_ > rounds:
             raise CheckError(f"{at} round {round_} is past the table's {rounds} rounds")
-        point = _numbers(_field(entry, "at", at), (2,), f"{at} at")
-        interpolated, direct = _number(entry, "interpolated", at), _number(entry, "direct", at)
-        threshold, claimed = _number(entry, "threshold", at), _flag(entry, "within", at)
+        point = fields.numbers(fields.field(entry, "at", at), (2,), f"{at} at")
+        interpolated, direct = fields.number(entry, "interpolated", at), fields.number(entry, "direct", at)
+        threshold, claimed = fields.number(entry, "threshold", at), fields.flag(entry, "within", at)
         wanted = sensitivity.refinement_threshold(direct, samples)
         if not math.isclose(threshold, wanted, rel_tol=RELATIVE):
             raise CheckError(f"{at} threshold {threshold!r} is not a third of a standard error of "
@@ -252,20 +206,20 @@ def _growth(figure, what: str, samples: int) -> Growth:
     if {p["round"] for p in refinement} != set(range(rounds + 1)):
         raise CheckError(f"{what} refinement points do not cover rounds 0 to {rounds}")
 
-    missed = _field(figure, "missed", what)
+    missed = fields.field(figure, "missed", what)
     if not isinstance(missed, list) or not all(isinstance(m, list) and len(m) == 2 and is_number(m[1])
                                                for m in missed):
         raise CheckError(f"{what} missed is not a list of points with their differences: {missed!r}")
-    missed = [(tuple(_numbers(m[0], (2,), f"{what} missed {n} point")), float(m[1])) for n, m in enumerate(missed)]
+    missed = [(tuple(fields.numbers(m[0], (2,), f"{what} missed {n} point")), float(m[1])) for n, m in enumerate(missed)]
     last = [p for p in refinement if p["round"] == rounds]
     if bool(missed) == all(p["within"] for p in last):
         raise CheckError(f"{what} missed {'names a point' if missed else 'is empty'}, but its refinement points "
                          f"of round {rounds} {'all lie' if missed else 'do not all lie'} within their threshold")
-    searched = _field(figure, "searched", what)
+    searched = fields.field(figure, "searched", what)
     if not isinstance(searched, list):
         raise CheckError(f"{what} searched is not a list of points: {searched!r}")
     for n, point in enumerate(searched):
-        _numbers(point, (2,), f"{what} searched point {n}")
+        fields.numbers(point, (2,), f"{what} searched point {n}")
     return Growth(rounds, refinement, missed)
 
 
@@ -274,15 +228,15 @@ def _tables(record, where: str, transistors: list[dict], samples: int) -> list[T
     grid = _grid(record, where, constraints)
     out = []
     for group, names, base_name in (("delay", DELAY, "base"), ("constraints", constraints, "boundary")):
-        figures = _field(record, group, where)
+        figures = fields.field(record, group, where)
         for name in names:
-            figure = _field(figures, name, f"{where} {group}")
+            figure = fields.field(figures, name, f"{where} {group}")
             what = f"{where} {group} {name}"
             axes = grid[name]
             shape = (len(axes[0][1]), len(axes[1][1]))
-            per_transistor = [_numbers(_field(figure, key, what), (len(transistors),) + shape, f"{what} {key}")
+            per_transistor = [fields.numbers(fields.field(figure, key, what), (len(transistors),) + shape, f"{what} {key}")
                               for key in FIGURE_FIELDS]
-            per_point = [_numbers(_field(figure, key, what), shape, f"{what} {key}")
+            per_point = [fields.numbers(fields.field(figure, key, what), shape, f"{what} {key}")
                          for key in GRID_FIELDS + (base_name,)]
             growth = _growth(figure, what, samples) if group == "constraints" else None
             table = Table(name, axes, *per_transistor, *per_point, base_name, growth)
@@ -292,26 +246,26 @@ def _tables(record, where: str, transistors: list[dict], samples: int) -> list[T
 
 
 def _passes(record, where: str) -> list[dict]:
-    found = _field(record, "passes", where)
+    found = fields.field(record, "passes", where)
     if not isinstance(found, list) or not found:
         raise CheckError(f"{where} passes is not a list of at least one pass")
     for n, entry in enumerate(found):
         at = f"{where} pass {n}"
-        _name(entry, "what", at)
-        _count(entry, "round", at, 0)
+        fields.name(entry, "what", at)
+        fields.count(entry, "round", at, 0)
         for key in PASS_COUNTS:
-            _count(entry, key, at, 0)
+            fields.count(entry, key, at, 0)
     return found
 
 
 def read_record(record, samples: int) -> Record:
     """One sensitivity record, or CheckError naming its first missing or garbled part. samples is
     check sigma's count of constraint samples, which sets the refinement threshold."""
-    cell = _name(record, "cell", "a sensitivity record")
-    corner = _name(record, "corner", f"the sensitivity record of {cell}")
+    cell = fields.name(record, "cell", "a sensitivity record")
+    corner = fields.name(record, "corner", f"the sensitivity record of {cell}")
     where = f"the sensitivity record of {cell} at {corner}"
     transistors = _transistors(record, where)
-    left_out = _field(record, "left_out", where)
+    left_out = fields.field(record, "left_out", where)
     if not isinstance(left_out, list) or not all(isinstance(name, str) for name in left_out):
         raise CheckError(f"{where} left_out is not a list of table names: {left_out!r}")
     unknown = sorted(set(left_out) - set(FIGURES))
@@ -327,7 +281,7 @@ def read_record(record, samples: int) -> Record:
 
 def _run(runs, where: str) -> dict:
     for key in ("date", "commit"):
-        _name(runs, key, where)
+        fields.name(runs, key, where)
     return runs
 
 
@@ -362,17 +316,17 @@ def is_constraint(name: str) -> bool:
 
 def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
     for key in POINT_NAMES:
-        _name(point, key, at)
+        fields.name(point, key, at)
     for key in POINT_FIGURES:
-        _number(point, key, at)
-    _numbers(_field(point, "at", at), (2,), f"{at} at")
-    count = _count(point, "samples", at, 2)
-    _flag(point, "left_out", at)
-    claimed = _flag(point, "within", at)
+        fields.number(point, key, at)
+    fields.numbers(fields.field(point, "at", at), (2,), f"{at} at")
+    count = fields.count(point, "samples", at, 2)
+    fields.flag(point, "left_out", at)
+    claimed = fields.flag(point, "within", at)
     name = point_lvf_name(point, at)
 
     # a constraint sample is a search's bracket, and its failing ends spread too
-    failing = _field(point, "sigma_failing", at)
+    failing = fields.field(point, "sigma_failing", at)
     if is_constraint(name) and not is_number(failing):
         raise CheckError(f"{at} sigma_failing is not a finite number at a constraint point: {failing!r}")
     if not is_constraint(name) and failing is not None:
@@ -398,17 +352,17 @@ def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
 def read_check(check) -> None:
     """The check record, or CheckError naming its first missing or garbled part."""
     where = "the sigma check record"
-    bound_ps = _number(check, "bound_ps", where)
-    standard_errors = _number(check, "standard_errors", where)
-    samples = _field(check, "samples", where)
+    bound_ps = fields.number(check, "bound_ps", where)
+    standard_errors = fields.number(check, "standard_errors", where)
+    samples = fields.field(check, "samples", where)
     for key in ("delay", "constraint"):
-        _count(samples, key, f"{where} samples", 2)
-    _count(check, "seed_root", where, 0)
-    runs = _run(_field(check, "runs", where), f"{where} runs")
-    _count(runs, "analyses", f"{where} runs", 0)
-    _number(runs, "minutes", f"{where} runs")
+        fields.count(samples, key, f"{where} samples", 2)
+    fields.count(check, "seed_root", where, 0)
+    runs = _run(fields.field(check, "runs", where), f"{where} runs")
+    fields.count(runs, "analyses", f"{where} runs", 0)
+    fields.number(runs, "minutes", f"{where} runs")
 
-    points = _field(check, "points", where)
+    points = fields.field(check, "points", where)
     if not isinstance(points, list) or not points:
         raise CheckError(f"{where} points is not a list of at least one point")
     for n, point in enumerate(points):
