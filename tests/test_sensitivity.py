@@ -443,3 +443,10 @@ def test_a_table_that_misses_after_the_stated_rounds_is_left_out(cfg, tmp_path, 
     assert errors == sorted(errors, reverse=True) and min(errors) > 0.1
     assert found.missed() == {"hold_rising ocv_sigma_fall_constraint"}
     assert found.record()["left_out"] == ["hold_rising ocv_sigma_fall_constraint"]
+
+
+def test_a_pass_with_no_constraint_point_runs_the_jobs_alongside_alone(cfg):
+    import contextlib
+    found, alongside = sensitivity.constraint_pass(cfg, None, {}, None, [], 1.44, contextlib.nullcontext,
+                                                   [lambda: "first", lambda: "second"])
+    assert found == {} and alongside == ["first", "second"]

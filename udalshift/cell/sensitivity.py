@@ -360,6 +360,8 @@ def constraint_pass(cfg: dict, c: netlist.Corner, moved: dict, model: CellModel,
     pushout = float(cfg["characterise"]["pushout"])
     long_offset = float(cfg["characterise"]["long_offset_ps"])
     moves = list(moved)
+    if not points:
+        return {}, pool.run(lambda fn: _counted(counted, fn), list(alongside))
 
     # the long-offset trial of the first table of each output edge stands for every table of that
     # edge at a clock slew
@@ -464,6 +466,11 @@ def constraint_pass(cfg: dict, c: netlist.Corner, moved: dict, model: CellModel,
 
     out = {p: (boundaries[p], {m: shifts[(m, n)] for m in moves}) for n, p in enumerate(points)}
     return out, results[:len(alongside)]
+
+
+def _counted(counted, fn):
+    with counted():
+        return fn()
 
 
 def _changes(entries: dict, table: str, index: tuple, names: list, direction: str) -> np.ndarray:
