@@ -1,3 +1,4 @@
+import contextlib
 import copy
 import itertools
 import json
@@ -446,7 +447,6 @@ def test_a_table_that_misses_after_the_stated_rounds_is_left_out(cfg, tmp_path, 
 
 
 def test_a_pass_with_no_constraint_point_runs_the_jobs_alongside_alone(cfg):
-    import contextlib
     found, alongside = sensitivity.constraint_pass(cfg, None, {}, None, [], 1.44, contextlib.nullcontext,
                                                    [lambda: "first", lambda: "second"])
     assert found == {} and alongside == ["first", "second"]
