@@ -602,9 +602,14 @@ writes, under build/SCOPE/:
   lib/udalshift_asap7_seq_CORNER.lib   the Liberty of each corner
   netlists/CORNER/CELL.sp              the netlists simulated (shifted at an end-of-life corner)
   verilog/CORNER/CELL.v                a Verilog model per cell
-  searches/CORNER/CELL.json            each constraint and pulse-width table's index as grown,
-                                       its runs a point and, for a table left out, its misses
-  sensitivity/CORNER/CELL.json         the sensitivities at a shifted corner
+  searches/CORNER/CELL.json            each constraint and pulse-width table's index as grown, its
+                                       values, runs a point, refinement points and every point
+                                       searched (which the checks refuse), and for a table left out,
+                                       its misses
+  sensitivity/CORNER/CELL.json         the sensitivities at a shifted corner, with each constraint
+                                       sigma grid's growth and the analyses of every pass
+
+A table that signoff/pending lists as left out is characterised and recorded, not written.
   report.md, run.json                  the short report, and the record of every run
 
 and, under build/ for every scope:
