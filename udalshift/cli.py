@@ -608,9 +608,9 @@ writes, under build/SCOPE/:
                                        its misses
   sensitivity/CORNER/CELL.json         the sensitivities at a shifted corner, with each constraint
                                        sigma grid's growth and the analyses of every pass
+  report.md, run.json                  the short report, and the record of every run
 
 A table that signoff/pending lists as left out is characterised and recorded, not written.
-  report.md, run.json                  the short report, and the record of every run
 
 and, under build/ for every scope:
   cache/     ngspice results by deck, keyed on the deck's text and the contents of its files with
