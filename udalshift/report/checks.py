@@ -65,14 +65,12 @@ def _grown(entry, where: str, bound: float) -> dict:
     if not 1 <= len(index) <= 2:
         raise CheckError(f"{where} index is not one or two axes: {index!r}")
     axes = tuple(_slews(axis, f"{where} index axis {n}") for n, axis in enumerate(index))
-    rounds = fields.field(entry, "rounds", where)
-    if not isinstance(rounds, int) or isinstance(rounds, bool) or rounds < 0:
-        raise CheckError(f"{where} rounds is not a whole number of at least 0: {rounds!r}")
+    rounds = fields.count(entry, "rounds", where, 0)
     refinement = []
     for n, point in enumerate(fields.items(entry, "refinement", where)):
         at = f"{where} refinement point {n}"
-        round_ = fields.field(point, "round", at)
-        if not isinstance(round_, int) or isinstance(round_, bool) or not 0 <= round_ <= rounds:
+        round_ = fields.count(point, "round", at, 0)
+        if round_ > rounds:
             raise CheckError(f"{at} round is not a round from 0 to {rounds}: {round_!r}")
         refinement.append({"round": round_, "at": _slews(fields.field(point, "at", at), f"{at} at", len(axes))}
                           | _bracket(point, "passing", "failing", bound, at))
