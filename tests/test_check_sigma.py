@@ -14,6 +14,8 @@ from udalshift.shift import defect
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 SAMPLES = kit.ROOT / "lib" / "samples"
+# the eol_125c sample of commit 2c7c69f, which carries every LVF table
+EVERY_SIGMA = kit.ROOT / "tests" / "cases" / "liberty_eol_125c_every_sigma.lib"
 
 
 def point(spread: float, written_above: float, count: int = 50) -> cs.Point:
@@ -183,7 +185,7 @@ def test_a_library_without_sigma_fails(cfg):
 
 
 def test_a_missing_sigma_table_fails(cfg, tmp_path):
-    text = (SAMPLES / "udalshift_asap7_seq_eol_125c.lib").read_text()
+    text = (EVERY_SIGMA).read_text()
     start = text.index("ocv_sigma_rise_constraint (")
     end = text.index("}", start)
     path = tmp_path / "eol.lib"
@@ -194,14 +196,14 @@ def test_a_missing_sigma_table_fails(cfg, tmp_path):
 
 
 def test_a_table_left_out_must_not_be_written(cfg):
-    library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
+    library = tables.parse(EVERY_SIGMA)
     with pytest.raises(CheckError, match="leaves out"):
         cs.written(library, CELL, "eol_125c", sensitivity.left_out(cfg) | {"ocv_sigma_cell_rise"})
 
 
 def without(groups: list, timing_type: str = "setup_rising") -> str:
-    """The committed end-of-life library with these groups taken out of one timing type's block."""
-    text = (SAMPLES / "udalshift_asap7_seq_eol_125c.lib").read_text()
+    """The whole end-of-life library with these groups taken out of one timing type's block."""
+    text = (EVERY_SIGMA).read_text()
     start = text.index(f"timing_type : {timing_type};")
     for group in groups:
         block = text.index(f"        {group} (", start)
@@ -237,7 +239,7 @@ def nothing_searched(found: dict) -> dict:
 
 
 def test_points_of_the_sample_lie_off_the_sigma_grid(cfg):
-    library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
+    library = tables.parse(EVERY_SIGMA)
     found = cs.written(library, CELL, "eol_125c", sensitivity.left_out(cfg))
     check_points, (slews, loads), searches = cs.planned(found, {}, nothing_searched(found))
     for p in check_points:
@@ -316,7 +318,7 @@ def test_a_record_without_the_table_fails(searched):
                                   '{"setup_rising rise_constraint": {"searched": "none"}}'],
                          ids=["missing", "garbled", "lacks-tables", "text"])
 def test_a_missing_or_garbled_record_of_searches_fails(tmp_path, monkeypatch, text):
-    library = SAMPLES / "udalshift_asap7_seq_eol_125c.lib"
+    library = EVERY_SIGMA
     nldm = tables.constraints(tables.parse(library), CELL, str(library))
     path = tmp_path / "build" / "sample" / "searches" / "eol_125c" / f"{CELL}.json"
     if text is not None:
@@ -340,11 +342,11 @@ def test_a_table_left_out_is_not_judged_but_told_when_within():
 # MONTE CARLO
 
 def fake_record(cfg, tmp_path) -> dict:
-    """A sensitivity record with every figure on the committed library's sigma grid (the delay
+    """A sensitivity record with every figure on the whole library's sigma grid (the delay
     index, and each constraint table's own), slopes and curvatures whose entries all differ."""
     c = netlist.prepare(cfg, CELL, "eol_125c", tmp_path / "netlists")
     names = [s.transistor for s in c.shifts]
-    library = tables.parse(SAMPLES / "udalshift_asap7_seq_eol_125c.lib")
+    library = tables.parse(EVERY_SIGMA)
     slews, loads = (tuple(x) for x in next(iter(
         t.index for k, t in tables.sigma(library, CELL, "eol").items() if k[2] == "rising_edge")))
     rng = np.random.default_rng(7)
@@ -369,10 +371,10 @@ def fake_record(cfg, tmp_path) -> dict:
 
 @pytest.fixture
 def sample_scope(cfg, tmp_path, monkeypatch):
-    """The committed end-of-life sample as the scope's written library, under a build of its own."""
+    """A whole end-of-life library as the scope's written library, under a build of its own."""
     lib = tmp_path / "build" / "sample" / "lib"
     lib.mkdir(parents=True)
-    shutil.copy(SAMPLES / "udalshift_asap7_seq_eol_125c.lib", lib)
+    shutil.copy(EVERY_SIGMA, lib / "udalshift_asap7_seq_eol_125c.lib")
     record = tmp_path / "build" / "sample" / "sensitivity" / "eol_125c" / f"{CELL}.json"
     record.parent.mkdir(parents=True)
     record.write_text(json.dumps(fake_record(cfg, tmp_path)))
@@ -464,7 +466,7 @@ def test_a_failed_sample_stops_the_check(cfg, sample_scope, monkeypatch):
 
 def test_a_kit_corner_has_no_sigma_to_check(cfg, sample_scope, monkeypatch):
     fake_runs(monkeypatch)
-    shutil.copy(SAMPLES / "udalshift_asap7_seq_eol_125c.lib",
+    shutil.copy(EVERY_SIGMA,
                 sample_scope / "build" / "sample" / "lib" / "udalshift_asap7_seq_tt_25c.lib")
     with pytest.raises(CheckError, match="not a shifted corner"):
         cs.corner(small(cfg), "sample", "tt_25c", CELL)
@@ -483,7 +485,7 @@ def test_samples_that_agree_pass_only_an_exact_table():
     ("sigma_type : early_and_late;", "", "not early_and_late"),
 ])
 def test_a_garbled_sigma_table_fails(cfg, tmp_path, old, new, message):
-    text = (SAMPLES / "udalshift_asap7_seq_eol_125c.lib").read_text()
+    text = (EVERY_SIGMA).read_text()
     path = tmp_path / "eol.lib"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(CheckError, match=message):
@@ -491,7 +493,7 @@ def test_a_garbled_sigma_table_fails(cfg, tmp_path, old, new, message):
 
 
 def test_a_negative_sigma_fails(cfg, tmp_path):
-    text = (SAMPLES / "udalshift_asap7_seq_eol_125c.lib").read_text()
+    text = (EVERY_SIGMA).read_text()
     start = text.index("ocv_sigma_cell_rise (")
     values = text.index("values ( \\\n", start) + len("values ( \\\n")
     quote = text.index('"', values) + 1

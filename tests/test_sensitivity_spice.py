@@ -52,11 +52,11 @@ def test_constraint_shift_against_a_direct_search(cfg, record, local_build):
     # hold_rising rise_constraint at D slew 5 ps and CLK slew 320 ps, for the transistor with the
     # largest slope there, one sigma up and one down; the direct searches go to 0.01 ps
     table = record["constraints"]["hold_rising rise_constraint"]
-    axis = record["grid"]["constraint_slews_ps"]["hold_rising rise_constraint"]
+    index = record["grid"]["constraint_index_ps"]["hold_rising rise_constraint"]
     slopes = np.array(table["slopes"])[:, 0, -1]
     at = int(np.argmax(np.abs(slopes)))
     name = record["transistors"][at]["netlist_name"]
-    d_slew, clk_slew = axis[0], axis[-1]
+    d_slew, clk_slew = index[0][0], index[1][-1]
     kind = next(k for k in constraint.KINDS if (k.timing_type, k.constraint) == ("hold_rising", "rise_constraint"))
     fine = {**cfg, "characterise": {**cfg["characterise"], "resolution_ps": 0.01}}
     start, load = table["boundary"][0][-1], min(record["grid"]["loads_ff"])

@@ -298,6 +298,17 @@ missed sigma table. Every pass of the sigma work (the first, and each round's re
 points) is counted in the sensitivity record, and reports/sigma.md lists the passes with their
 analyses.
 
+In the clean-clone CI run of commit f8f3956 the four grids grew in three rounds, at 39 refinement
+points and 232 new grid points, and only hold_rising fall_constraint then passed. The three others
+missed at a refinement point after the third round and are left out (signoff/pending gives each
+error). The interpolation error, up to 22% at the 3 x 3 grid's points, falls under 3% in the
+last intervals as the grids grow, but at small slews the sigma computed at neighbouring points jitters by
+about 0.05 ps, against a threshold of 0.01 to 0.03 ps there. studies/sigma_noise.py (reports/sigma_noise.md)
+computed hold_rising rise_constraint along its diagonal from 5 to 10 ps once at the project's settings
+and once at reltol 1e-4 with a 0.5 ps step. The first gives 0.299, 0.404, 0.318 and 0.410 ps, the
+second 0.355, 0.364, 0.377 and 0.421 ps, so the jitter is the simulator's, not the table's, and waits
+for converged settings (design review, fourth round, finding 7).
+
 Every netlist with its own shifts (a transistor moved, or a Monte Carlo sample) starts its operating
 point with a .nodeset on both nodes of the latch that drives QN (netlist.start_state). With every
 input low that latch is closed, and without it some samples settled half way and took some 15,000
@@ -360,6 +371,12 @@ record: each must stand on signoff/pending, a listed table that the library hold
 and so does a listed table that is within at every point, so that its row is taken off. Until the
 commit that made this change, the check's points were make lib's own growth points, read back from
 its cache, so it could not fail (design review, fourth round, finding 2).
+
+In the clean-clone CI run of commit f8f3956 the check ran 324 decks of its own, none from the cache,
+and passed 24 of 24 points at each corner. The worst were -1.23 ps at tt_25c and -1.40 ps at eol_125c,
+both setup_rising rise_constraint at (183.79, 183.79) ps (reports/checks.md). In the same run the
+whole-bracket rule grew tt_25c setup_rising fall_constraint by 10 ps on the D axis and 160 ps on the
+clock axis, because its refinement point at (10, 160) ps read -2.00 ps on a bracket reaching -2.10 ps.
 
 The first run of the check, on 2026-12-20 with every table on the 4 x 4 sub-grid (the libraries of
 commit 6547f56), missed at these points; until the growth by interval, each of these tables took the
@@ -475,3 +492,9 @@ by nothing (design review, fourth round, finding 2). With those two tables grown
 40 points in the clean-clone CI run of commit c0a2d2c, with the four constraint tables 1.133 to 1.172
 times Monte Carlo. That table is gone: the configuration refuses it, and the sigma grid now grows by
 the rule under Sensitivity and sigma, on refinement points that the check never uses.
+
+In the clean-clone CI run of commit f8f3956, on the grids grown by that rule, the check passed 65 of 65
+points (reports/sigma.md). The delay and transition tables lie 0.903 to 1.074 times Monte Carlo, and
+hold_rising ocv_sigma_fall_constraint 1.173 at (242.51, 242.51) ps, where the draws projected on its
+slopes spread as the samples did. The three constraint sigma tables left out were judged from the
+sensitivity record as well, and came within at their points (0.933 to 1.107 times Monte Carlo).

@@ -22,6 +22,8 @@ copies of the latest run's reports.
 | 2026-12-20 | c0a2d2c | 8 | 39.9 | 3,339 decks (9,613 analyses, 6,538 of them the sensitivities), 20.52 min on 8 jobs, 469 analyses a minute | 216 decks (216 analyses), 0.65 and 0.38 min | 378 decks, 0.69 min | 3,952 decks (5,560 analyses), 11.35 min | 2 decks, 0.21 min | second-order LVF sigma on every delay and constraint edge: both signoff runs SIGNOFF PASS with both faults caught (51 s), every own check PASS (check sigma 40 of 40 points, 200 delay samples and 100 searches a constraint table), 1,066 tests passed; 15,781 analyses in all, 396 a minute of the whole run |
 | 2026-12-21 | 3de8e50 | 8 | 33.4 | 2,148 decks (8,414 analyses: 1,806 the characterisation with its check at unseen points and one growth round, 6,608 the sensitivities), 18.88 min on 8 jobs | 216 decks (216 analyses), 0.67 and 0.32 min | 0 decks, all 300 from the cache of make lib, 0.05 min | 3,096 decks (4,704 analyses), 8.58 min | 2 decks, 0.17 min | constraint and pulse-width tables grown by interval and searched from their neighbours: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS (check constraints 22 of 22 points at each corner, check sigma 40 of 40), 1,105 tests passed and one failed (tests/test_sensitivity_spice.py::test_constraint_shift_against_a_direct_search read a search's answer as a number; mended in the next commit) |
 | 2026-12-21 | 647ee88 | 8 | 40.1 | 2,148 decks (8,414 analyses), 21.6 min on 8 jobs | 216 decks (216 analyses) | 0 decks, all from the cache of make lib | 3,096 decks (4,704 analyses), 11.8 min | 2 decks | the reports of 3de8e50 committed: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS with the same figures as 3de8e50, 1,114 tests passed; two runs of the test suite (about 4 min of one process each) shared the machine during make lib and check sigma |
+| 2026-12-21 | 2c7c69f | 8 | 33.1 | 2,148 decks (8,414 analyses), 17.45 min on 8 jobs | 216 decks (216 analyses) | 0 decks, all 300 from the cache of make lib | 3,096 decks (4,704 analyses) | 2 decks | the last run before the repair of the constraint gates, from its closing note: both signoff runs SIGNOFF PASS with both faults caught, check constraints 22 of 22 points at each corner, check sigma 40 of 40, 1,116 tests passed |
+| 2026-12-21 | f8f3956 | 8 | 61.6 | 4,836 decks (32,229 analyses: 1,860 the characterisation with its refinement points, 30,369 the sensitivities with the constraint sigma grids grown by rule), 44.68 min on 8 jobs, 721 analyses a minute | 216 decks (216 analyses), 0.59 and 0.29 min | 324 decks (324 analyses) of its own, none from the cache, 0.43 min | 605 decks and searches (6,359 analyses), 11.68 min | 2 decks, 0.12 min | the gates on points of their own and the sigma grid grown by rule: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS (check constraints 24 of 24 points at each corner, check sigma 65 of 65), 1,332 tests passed and 11 failed (ten tests of check sigma read the committed sample, which no longer carries every constraint sigma table, and one read the sensitivity record's old grid key; mended in the next commits) |
 
 With KLU in every deck (the runs of 4901c9d and 7529d23), `make lib` ran the same 3,515 analyses in
 6.97 and 9.26 min, against 9.14 and 6.89 min for the last two Sparse runs on 8 cores (443b1ab and
@@ -56,3 +58,23 @@ before; check sigma's 404 constraint searches (4 on the mean-shift netlist, 400 
 analyses in 11.35 min to 4,704 in 8.58 min (its 201 delay decks hold 9 analyses each in both runs). The whole CI run took 33.4 minutes against 39.9.
 A second clone of 3de8e50 with the first one's build/cache copied in ran `make lib` with 0 decks and
 2,214 from the cache in 0.44 min, and wrote both libraries byte for byte as the first clone did.
+
+The repair of the constraint gates, in the run of f8f3956 against that of 2c7c69f: the
+characterisation ran 1,860 analyses where it ran 1,806, because tt_25c setup_rising fall_constraint
+now grows one round (its refinement point at (10, 160) ps read -2.00 ps on a bracket reaching -2.10
+ps, which the whole-bracket rule puts outside). Its refinement points took 416 decks in two rounds,
+where the check at unseen points took 400. `udalshift check constraints` now runs 324 decks of its
+own at 24 points a corner, none from the cache. The sensitivities rose from 6,608 to 30,369 analyses:
+the four constraint sigma grids started on 5, 40 and 320 ps and grew by rule in three rounds, 4,563
+analyses at 39 refinement points and 20,337 at 232 new grid points, and three of the four tables
+still missed at a small-slew or mid-slew refinement point and are left out (signoff/pending). At the
+project's simulator settings the sigma computed at small slews jitters by about 0.05 ps from point
+to point (0.299, 0.404, 0.318 and 0.410 ps along the diagonal of hold_rising rise_constraint from 5
+to 10 ps, where reltol 1e-4 with a 0.5 ps step gives 0.355, 0.364, 0.377 and 0.421 ps;
+reports/sigma_noise.md), more than a third of a standard error there, so growth there chases the
+simulator rather than the table. check sigma's delay decks hold 16 points where they held 9 (the
+gate's shares give four slews and four loads), so it ran 6,359 analyses in 11.68 min against 4,704
+in 8.58. The whole run took 61.6 minutes against 33.1. For six cells the plan's 33,000 analyses
+become about 62,000 with the sample flop's sigma work as measured here, 76 minutes at 810 analyses a
+minute and 131 at 470: past the 90 minutes loaded at which the plan is to be changed at a review
+before the next cell joins (signoff/pending, brief:ci:time).
