@@ -8,9 +8,10 @@ from datetime import date
 
 import numpy as np
 
-from udalshift import kit, pool, spice
+from udalshift import config, kit, kit_cell, pool, spice
 from udalshift.cell import delay, netlist, sensitivity
 from udalshift.check import sigma as check_sigma
+from udalshift.errors import SimulationError
 from udalshift.liberty import tables
 from udalshift.shift import defect, gate_source
 
@@ -48,7 +49,7 @@ def measure(c: netlist.Corner, cfg: dict, slews: list, loads: list) -> dict:
     for k in range(count):
         if not (v[f"before1_{k}"] > high and v[f"after1_{k}"] < low and v[f"before2_{k}"] < low
                 and v[f"after2_{k}"] > high):
-            raise spice.SimulationError(f"{c.netlist.name}: output did not switch rail to rail at slew "
+            raise SimulationError(f"{c.netlist.name}: output did not switch rail to rail at slew "
                                         f"{slews[k // len(loads)]} ps, load {loads[k % len(loads)]} fF")
     return {f: np.array([[v[f"{f}_{n * len(loads) + m}"] * 1e12 for m in range(len(loads))]
                          for n in range(len(slews))]) for f in delay.FIGURES}
@@ -144,7 +145,7 @@ def body(text: str) -> list:
 
 def main() -> None:
     start = time.time()
-    cfg = kit.load_config()
+    cfg = config.load_config()
     base = netlist.prepare(cfg, CELL, CORNER, BUILD / "scope")
     record = load_record(base)
     written, check_points = written_tables(cfg, record)
@@ -505,13 +506,13 @@ def write(study: dict) -> None:
     # sample and sensitivity netlists
     corners = study["corners"]
     cell = study["base"].cell
-    raw = kit.cell_subckts(kit.netlist_path(cfg, CELL, "sp").read_text(), CELL)
-    finger_fins = {device.name: device.nfin for device in kit.devices(raw, CELL)}
+    raw = kit_cell.cell_subckts(kit.netlist_path(cfg, CELL, "sp").read_text(), CELL)
+    finger_fins = {device.name: device.nfin for device in kit_cell.devices(raw, CELL)}
     lines += [
         "## Sample and sensitivity netlists",
         "",
         "The kit's .sp and .cdl name the transistors differently, and the pairing that "
-        "udalshift.kit.read_cell makes for QN's driver is:",
+        "udalshift.kit_cell.read_cell makes for QN's driver is:",
         "",
         "| .cdl transistor | .cdl fins | gate (.cdl) | channel (.cdl) | .sp transistor | .sp fingers (fins each) | fins in all | model | shift sigma (mV) | NT |",
         "|---|---|---|---|---|---|---|---|---|---|",

@@ -5,7 +5,7 @@ from datetime import date
 
 import numpy as np
 
-from udalshift import kit, spice
+from udalshift import config, kit, spice
 from udalshift.cell import constraint, netlist, sensitivity
 from udalshift.cell.model import CellModel
 from udalshift.liberty import header, tables
@@ -78,7 +78,7 @@ def main() -> int:
                       constraint_index={tuple(TABLE.split()): nldm.index})
     found = {}
     for name, (tolerance, step) in SETTINGS.items():
-        cfg = kit.load_config()
+        cfg = config.load_config()
         cfg["characterise"]["tmax_ps"] = step
         c = netlist.prepare(cfg, CELL, CORNER, kit.ROOT / "build" / "studies" / "sigma_noise")
         with reltol(tolerance):

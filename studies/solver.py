@@ -7,7 +7,7 @@ import time
 from datetime import date
 from pathlib import Path
 
-from udalshift import kit, pool, spice
+from udalshift import config, kit, pool, spice
 from udalshift.cell import netlist
 from udalshift.shift import defect
 
@@ -70,7 +70,7 @@ def run(name: str, deck: str, osdi: Path) -> dict:
 
 
 def main() -> None:
-    cfg = kit.load_config()
+    cfg = config.load_config()
     nominal = netlist.prepare(cfg, CELL, "tt_25c", BUILD / "scope")
     shifted = netlist.prepare(cfg, CELL, "eol_125c", BUILD / "scope")
     traps_and_eta = {s.transistor: (s.traps, s.eta_v) for s in shifted.shifts}

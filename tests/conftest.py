@@ -8,14 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from udalshift import kit, spice
+from udalshift import config, kit, kit_cell, spice
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 
 
 @pytest.fixture(scope="session")
 def cfg() -> dict:
-    return kit.load_config()
+    return config.load_config()
 
 
 @pytest.fixture(scope="session")
@@ -29,8 +29,8 @@ def models(cfg) -> Path:
 
 
 @pytest.fixture(scope="session")
-def cell(cfg) -> kit.Cell:
-    return kit.read_cell(cfg, CELL)
+def cell(cfg) -> kit_cell.Cell:
+    return kit_cell.read_cell(cfg, CELL)
 
 
 @pytest.fixture

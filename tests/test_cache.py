@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from udalshift import cache, spice
+from udalshift.errors import SimulationError
 
 DIVIDER = (Path(__file__).resolve().parent / "cases" / "divider.sp").read_text()
 
@@ -160,6 +161,6 @@ def test_entry_without_its_checksum_is_run_again(tmp_path, osdi):
 def test_run_folder_is_kept_only_for_a_deck_that_failed(tmp_path, osdi):
     run(tmp_path, osdi)
     assert not any((tmp_path / "runs").iterdir())
-    with pytest.raises(spice.SimulationError) as failed:
+    with pytest.raises(SimulationError) as failed:
         spice.run(DIVIDER, [], osdi, expect=["half_time"], build=tmp_path)
     assert failed.value.folder.is_dir() and (failed.value.folder / "ngspice.out").is_file()

@@ -1,13 +1,12 @@
 import itertools
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from udalshift import kit
 from udalshift.cell import boundary, constraint, netlist, offgrid
-from udalshift.check import CheckError
 from udalshift.check import constraints as cc
+from udalshift.errors import CheckError
 from udalshift.liberty import tables
 
 CELL = "DFFHQNx2_ASAP7_75t_L"

@@ -4,10 +4,10 @@ import numpy as np
 import pytest
 
 from udalshift import spice
-from udalshift.check import CheckError
 from udalshift.check import device as check
 from udalshift.device import sweep
 from udalshift.device.table import DeviceTable
+from udalshift.errors import CheckError
 
 CASES = Path(__file__).resolve().parent / "cases"
 DIFFERENCE = (CASES / "device_difference.sp").read_text()

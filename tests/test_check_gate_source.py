@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 
 from fakes import capture_run
-from udalshift import kit, spice
-from udalshift.check import CheckError
+from udalshift import spice
 from udalshift.check import gate_source as check
 from udalshift.device import sweep, table
+from udalshift.errors import CheckError, KitError, SimulationError
 from udalshift.shift import gate_source
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -56,9 +56,9 @@ def folder(tmp_path_factory, models, osdi):
 def test_source_line_in_both_decks(models, osdi, monkeypatch, shift, text):
     decks = capture_run(monkeypatch, {})
     given = {} if shift is None else {"gate_shift_v": shift}
-    with pytest.raises(spice.SimulationError, match="missing"):
+    with pytest.raises(SimulationError, match="missing"):
         sweep.currents(device("pmos_lvt"), GATE, DRAIN, models, osdi, **given)
-    with pytest.raises(spice.SimulationError, match="missing"):
+    with pytest.raises(SimulationError, match="missing"):
         sweep.vth(device("pmos_lvt"), 0.05, 0.7, 0.001, 1e-7, models, osdi, **given)
     for deck in decks:
         assert f"\nvsh g g_sh DC {text}\nN1 d g_sh 0 0 pmos_lvt " in deck
@@ -67,9 +67,9 @@ def test_source_line_in_both_decks(models, osdi, monkeypatch, shift, text):
 @pytest.mark.parametrize("shift", [math.nan, math.inf, True, "0.03", None])
 def test_garbled_source_value_fails(models, osdi, monkeypatch, shift):
     decks = capture_run(monkeypatch, {})
-    with pytest.raises(kit.KitError, match="gate shift"):
+    with pytest.raises(KitError, match="gate shift"):
         sweep.currents(device("nmos_lvt"), GATE, DRAIN, models, osdi, gate_shift_v=shift)
-    with pytest.raises(kit.KitError, match="gate shift"):
+    with pytest.raises(KitError, match="gate shift"):
         sweep.vth(device("nmos_lvt"), 0.05, 0.7, 0.001, 1e-7, models, osdi, gate_shift_v=shift)
     assert decks == []
 
@@ -205,7 +205,7 @@ def test_table_of_another_device_fails(cfg, tmp_path, monkeypatch):
 def test_garbled_table_fails(cfg, tmp_path, monkeypatch):
     capture_run(monkeypatch, {})
     shutil.copy(CASES / "device_table_garbled_row.csv", tmp_path / "nmos_lvt_nfin2_25.csv")
-    with pytest.raises(kit.KitError, match="line 12"):
+    with pytest.raises(KitError, match="line 12"):
         check.run(lvt(cfg), tmp_path)
 
 

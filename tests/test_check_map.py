@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from udalshift.check import CheckError
 from udalshift.check import map as check_map
+from udalshift.errors import CheckError
 from udalshift.kit import ROOT
 
 CELL = "DFFHQNx2_ASAP7_75t_L"

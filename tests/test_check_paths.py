@@ -4,7 +4,8 @@ import shutil
 import pytest
 from liberty.parser import parse_liberty
 
-from udalshift.check import CheckError, paths
+from udalshift.check import paths
+from udalshift.errors import CheckError
 from udalshift.kit import ROOT
 
 CASES = ROOT / "tests" / "cases"

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from udalshift.check import CheckError
 from udalshift.check import shift as check
+from udalshift.errors import CheckError
 from udalshift.shift import defect
 
 WORKED = Path(__file__).resolve().parent / "cases" / "shift_numbers.csv"

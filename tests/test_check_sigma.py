@@ -7,8 +7,8 @@ import pytest
 
 from udalshift import kit, spice
 from udalshift.cell import boundary, netlist, sensitivity
-from udalshift.check import CheckError
 from udalshift.check import sigma as cs
+from udalshift.errors import CheckError, SimulationError
 from udalshift.liberty import tables
 from udalshift.shift import defect
 
@@ -389,7 +389,7 @@ def sample_scope(cfg, tmp_path, monkeypatch):
 def fake_runs(monkeypatch, fail_sample=None):
     def grid(c, cfg, slews, loads):
         if fail_sample is not None and c.netlist.name.endswith(f"_sample{fail_sample}.sp"):
-            raise spice.SimulationError("ngspice exited with 1")
+            raise SimulationError("ngspice exited with 1")
         shift = 0.0 if "sample" not in c.netlist.name else float(c.netlist.stem.split("sample")[1])
         return [{f: [s + l + shift for l in loads] for f in cs.DELAY.values()} for s in slews]
 
@@ -460,7 +460,7 @@ def test_a_garbled_record_fails(cfg, sample_scope, monkeypatch, garble):
 
 def test_a_failed_sample_stops_the_check(cfg, sample_scope, monkeypatch):
     fake_runs(monkeypatch, fail_sample=3)
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(SimulationError):
         cs.corner(small(cfg), "sample", "eol_125c", CELL)
 
 

@@ -2,7 +2,8 @@ import copy
 
 import pytest
 
-from udalshift import cli, kit, spice
+from udalshift import cli, config, kit, spice
+from udalshift.errors import KitError
 
 
 @pytest.fixture
@@ -46,7 +47,7 @@ def test_garbled_kit_header_stops_before_any_deck(monkeypatch, capsys, tmp_path,
 def test_kit_constraints_on_a_scope_without_cells_fails(monkeypatch, capsys, cfg):
     empty = copy.deepcopy(cfg)
     empty["scopes"]["sample"]["cells"] = []
-    monkeypatch.setattr(kit, "load_config", lambda *args: empty)
+    monkeypatch.setattr(config, "load_config", lambda *args: empty)
     assert cli.main(["check", "kit-constraints"]) == 1
     assert "no cells" in capsys.readouterr().err
 
@@ -55,8 +56,8 @@ def test_configuration_is_checked_as_it_loads(tmp_path):
     text = kit.CONFIG.read_text()
     assert "shifted = false" in text
     (tmp_path / "bad.toml").write_text(text.replace("shifted = false", 'shifted = "false"', 1))
-    with pytest.raises(kit.KitError, match=r"shifted must be true or false, not 'false'"):
-        kit.load_config(tmp_path / "bad.toml")
+    with pytest.raises(KitError, match=r"shifted must be true or false, not 'false'"):
+        config.load_config(tmp_path / "bad.toml")
 
 
 def test_device_check_without_its_tables_fails_naming_the_file(monkeypatch, capsys, tmp_path, no_decks):
@@ -170,5 +171,5 @@ def test_pending_rows_of_tables_are_read_for_make_lib(monkeypatch):
 
 def test_a_pending_row_of_no_table_stops_make_lib(monkeypatch):
     monkeypatch.setattr(cli.pending, "read", lambda path: [(ROW.replace("hold_rising", "hold_risng"), "left out")])
-    with pytest.raises(kit.KitError, match="names no table"):
+    with pytest.raises(KitError, match="names no table"):
         cli.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"])

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from udalshift import config, kit
+from udalshift import config
+from udalshift.errors import KitError
 
 PATH = "config/asap7.toml"
 MISSING = object()
@@ -24,7 +25,7 @@ def changed(cfg: dict, key: str, value) -> dict:
 
 
 def fails(data: dict, *words: str) -> str:
-    with pytest.raises(kit.KitError) as caught:
+    with pytest.raises(KitError) as caught:
         config.check(data, PATH)
     message = str(caught.value)
     assert message.startswith(f"{PATH}: ")
@@ -221,7 +222,7 @@ def test_scope_by_name(cfg):
 
 
 def test_unknown_scope_fails(cfg):
-    with pytest.raises(kit.KitError) as caught:
+    with pytest.raises(KitError) as caught:
         config.scope(cfg, "every")
     assert str(caught.value) == "scope every is not in the configuration (scopes: sample)"
 

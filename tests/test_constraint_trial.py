@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from udalshift import spice
 from udalshift.cell import constraint
 from udalshift.cell.netlist import Corner
+from udalshift.errors import SimulationError
 
 from fakes import capture_run
 
@@ -64,14 +64,14 @@ def test_rising_output_is_read_the_other_way(monkeypatch, cfg, corner):
     capture_run(monkeypatch, GOOD_RISE)
     assert constraint.trial(corner, cfg, SETUP_FALL, 20.0, 20.0, 10.0, 50.0, 1.44)["pass"] is True
     capture_run(monkeypatch, GOOD_FALL)     # a falling output where a rise is due
-    with pytest.raises(spice.SimulationError, match="initial state"):
+    with pytest.raises(SimulationError, match="initial state"):
         constraint.trial(corner, cfg, SETUP_FALL, 20.0, 20.0, 10.0, 50.0, 1.44)
 
 
 @pytest.mark.parametrize("name", ["before", "judged", "vmax", "vmin", "final"])
 def test_missing_voltage_fails(monkeypatch, cfg, corner, name):
     capture_run(monkeypatch, {k: x for k, x in GOOD_FALL.items() if k != name})
-    with pytest.raises(spice.SimulationError, match=f"measurement {name} is missing"):
+    with pytest.raises(SimulationError, match=f"measurement {name} is missing"):
         constraint.trial(corner, cfg, SETUP_RISE, 20.0, 20.0, 10.0, 50.0, 1.44)
 
 
@@ -112,7 +112,7 @@ def test_judge_either_side_of_each_level(out_edge, base, name, level, ok):
     ("rise", RISE, 0.7),
 ])
 def test_judge_from_a_wrong_first_state_fails(out_edge, base, before):
-    with pytest.raises(spice.SimulationError, match="case: the flop did not hold its initial state"):
+    with pytest.raises(SimulationError, match="case: the flop did not hold its initial state"):
         constraint.judge(dict(base, before=before), VDD, out_edge, "case")
 
 
@@ -120,7 +120,7 @@ def test_judge_from_a_wrong_first_state_fails(out_edge, base, before):
 
 def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
     decks = capture_run(monkeypatch, dict(GOOD_FALL, judged=0.6, vmax=0.6, final=0.6))
-    with pytest.raises(spice.SimulationError, match="does not work at the long offset 300.0 ps"):
+    with pytest.raises(SimulationError, match="does not work at the long offset 300.0 ps"):
         constraint.point(corner, cfg, SETUP_RISE, 20.0, 20.0, 0.0, 20.0, 1.44)
     assert len(decks) == 1
 
@@ -128,6 +128,6 @@ def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
 def test_reference_without_clock_to_output_stops_the_point(monkeypatch, cfg, corner):
     values = {k: x for k, x in GOOD_FALL.items() if k != "clock_to_out"}
     decks = capture_run(monkeypatch, values, failed=["clock_to_out"])
-    with pytest.raises(spice.SimulationError, match="does not work at the long offset"):
+    with pytest.raises(SimulationError, match="does not work at the long offset"):
         constraint.point(corner, cfg, SETUP_RISE, 20.0, 20.0, 0.0, 20.0, 1.44)
     assert len(decks) == 1

@@ -3,6 +3,7 @@ import pytest
 from udalshift import spice
 from udalshift.cell import delay
 from udalshift.cell.netlist import Corner
+from udalshift.errors import SimulationError
 
 VDD = 0.7
 LOADS = [1.44, 5.76]
@@ -33,7 +34,7 @@ def _fake(monkeypatch, values):
     def run(deck, files, osdi, may_fail=(), expect=()):
         for name in expect:
             if name not in values:
-                raise spice.SimulationError(f"measurement {name} is missing from the output")
+                raise SimulationError(f"measurement {name} is missing from the output")
         return {"values": values, "failed": []}
     monkeypatch.setattr(spice, "run", run)
 
@@ -69,7 +70,7 @@ def test_just_inside_every_rail_passes(monkeypatch, cfg, corner):
 ])
 def test_output_just_off_a_rail_fails(monkeypatch, cfg, corner, name, level):
     _fake(monkeypatch, _values(**{name: level}))
-    with pytest.raises(spice.SimulationError, match="rail to rail at slew 20.0 ps, load 5.76 fF"):
+    with pytest.raises(SimulationError, match="rail to rail at slew 20.0 ps, load 5.76 fF"):
         delay.row(corner, cfg, 20.0, LOADS)
 
 
@@ -78,5 +79,5 @@ def test_missing_value_fails(monkeypatch, cfg, corner, name):
     values = _values()
     del values[name]
     _fake(monkeypatch, values)
-    with pytest.raises(spice.SimulationError, match=f"measurement {name} is missing"):
+    with pytest.raises(SimulationError, match=f"measurement {name} is missing"):
         delay.row(corner, cfg, 20.0, LOADS)

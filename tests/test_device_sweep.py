@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from fakes import capture_run
-from udalshift import kit, spice
+from udalshift import finfet, spice
 from udalshift.device import sweep
+from udalshift.errors import KitError, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 DIFFERENCE = (CASES / "device_difference.sp").read_text()
@@ -45,7 +46,7 @@ def test_gm_gds_against_difference(cfg, models, osdi, local_build, model, sign):
 # VTH AGAINST A BISECTION
 
 def test_criterion_current_per_fin(cfg, models):
-    hfin, tfin = kit.fin_geometry(models.read_text(), "nmos_lvt")
+    hfin, tfin = finfet.fin_geometry(models.read_text(), "nmos_lvt")
     per_square = float(cfg["device"]["icrit_na_per_square"])
     for nfin in (1, 2):
         want = 100e-9 * nfin * (2 * 32e-9 + 6.5e-9) / 20e-9          # 352.5 nA per fin
@@ -74,7 +75,7 @@ def test_vth_against_bisection(cfg, models, osdi, local_build, model, nfin, temp
 # MISSING OR GARBLED INPUTS
 
 def test_missing_model_file_fails(cfg, osdi, tmp_path, local_build):
-    with pytest.raises(spice.SimulationError, match="missing"):
+    with pytest.raises(SimulationError, match="missing"):
         sweep.currents(device(cfg, "nmos_lvt", 1, 25.0), sweep.Sweep(0.0, 0.2, 0.1),
                        sweep.Sweep(0.0, 0.2, 0.1), tmp_path / "nokit.pm", osdi)
 
@@ -116,7 +117,7 @@ def test_grid_answer_read(cfg, models, osdi, monkeypatch, sign):
 def test_garbled_grid_answer_fails(cfg, models, osdi, monkeypatch, sign, changes, message):
     model = "nmos_lvt" if sign > 0 else "pmos_lvt"
     capture_run(monkeypatch, grid_answer(sign, **changes))
-    with pytest.raises(spice.SimulationError, match=message):
+    with pytest.raises(SimulationError, match=message):
         sweep.currents(device(cfg, model, 1, 25.0), GATE, DRAIN, models, osdi)
 
 
@@ -147,13 +148,13 @@ def test_vth_interpolates_in_log(cfg, models, osdi, monkeypatch):
 ], ids=["never", "twice", "falls-back", "reversed"])
 def test_vth_without_one_crossing_fails(cfg, models, osdi, monkeypatch, currents):
     capture_run(monkeypatch, vth_answer(currents))
-    with pytest.raises(spice.SimulationError, match="crosses"):
+    with pytest.raises(SimulationError, match="crosses"):
         sweep.vth(device(cfg, "nmos_lvt", 1, 25.0), 0.05, 0.01, 0.001, 1e-7, models, osdi)
 
 
 def test_vth_with_short_sweep_fails(cfg, models, osdi, monkeypatch):
     capture_run(monkeypatch, vth_answer([1e-9, 1e-8, 1e-7, 1e-6] + [2e-6] * 7, points=10))
-    with pytest.raises(spice.SimulationError, match="10 points"):
+    with pytest.raises(SimulationError, match="10 points"):
         sweep.vth(device(cfg, "nmos_lvt", 1, 25.0), 0.05, 0.01, 0.001, 5e-8, models, osdi)
 
 
@@ -173,19 +174,19 @@ def test_whole_steps_pass(stop, count):
     (0.0, 0.04, 0.1),             # rounds to one point
 ], ids=["not-whole", "just-past", "one-point", "rounds-to-one"])
 def test_grid_not_whole_steps_fails(start, stop, step):
-    with pytest.raises(kit.KitError, match="no whole number|does not rise"):
+    with pytest.raises(KitError, match="no whole number|does not rise"):
         sweep.Sweep(start, stop, step).values
 
 
 def test_neither_polarity_fails(cfg, models, osdi):
     made = device(cfg, "nokit_lvt", 1, 25.0)
-    with pytest.raises(kit.KitError, match="neither nmos nor pmos"):
+    with pytest.raises(KitError, match="neither nmos nor pmos"):
         made.sign
-    with pytest.raises(kit.KitError, match="neither nmos nor pmos"):
+    with pytest.raises(KitError, match="neither nmos nor pmos"):
         sweep.currents(made, GATE, DRAIN, models, osdi)
 
 
 @pytest.mark.parametrize("start, stop, step", [(0.7, 0.0, -0.1), (0.0, 0.7, 0.0), (0.0, 0.7, -0.1)])
 def test_sweep_that_does_not_rise_fails(start, stop, step):
-    with pytest.raises(kit.KitError, match="does not rise"):
+    with pytest.raises(KitError, match="does not rise"):
         sweep.Sweep(start, stop, step).values

@@ -7,7 +7,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from udalshift.device import table
 from udalshift.device.table import DeviceTable
-from udalshift.kit import KitError
+from udalshift.errors import KitError
 
 CASES = Path(__file__).parent / "cases"
 METHOD = "gm and gds written from bilinear functions of vgs and vds for the table tests"

@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from udalshift import kit
 from udalshift.cell import constraint, growth, pulse
 from udalshift.cell.characterise import first_index
+from udalshift.errors import KitError
 
 KIT = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 SUB = (5.0, 20.0, 80.0, 320.0)
@@ -23,7 +23,7 @@ def test_first_index_is_the_sub_grid_on_each_axis():
 
 
 def test_sub_grid_off_the_kit_index_fails():
-    with pytest.raises(kit.KitError, match="not a sub-grid"):
+    with pytest.raises(KitError, match="not a sub-grid"):
         first_index(config(sub=(5.0, 30.0)), list(KIT), constraint.KINDS[0])
 
 
@@ -40,7 +40,7 @@ def test_split_takes_the_log_midpoint_where_the_kit_has_no_point_left():
 
 def test_split_of_a_point_on_or_outside_the_index_fails():
     for x in (20.0, 4.0, 321.0):
-        with pytest.raises(kit.KitError, match="no interval to grow"):
+        with pytest.raises(KitError, match="no interval to grow"):
             growth.split(SUB, KIT, x)
 
 
@@ -119,12 +119,12 @@ def test_the_count_at_and_just_past_its_limit(rounds, left_out):
 @pytest.mark.parametrize("rounds", [-1, 1.5, True, "3"])
 def test_a_count_that_is_no_whole_number_of_at_least_0_fails(rounds):
     fake = Fake({})
-    with pytest.raises(kit.KitError, match="growth rounds"):
+    with pytest.raises(KitError, match="growth rounds"):
         growth.run({"a": (SUB,)}, {"a": (KIT,)}, fake.fill, fake.check, rounds)
 
 
 def test_a_check_that_gives_no_point_fails():
-    with pytest.raises(kit.KitError, match="gave no point"):
+    with pytest.raises(KitError, match="gave no point"):
         growth.run({"a": (SUB,)}, {"a": (KIT,)}, lambda todo: None, lambda todo: {"a": []}, 3)
 
 

@@ -5,6 +5,7 @@ import pytest
 
 from udalshift import kit
 from udalshift.cell.model import CellModel
+from udalshift.errors import KitError
 from udalshift.liberty import header
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
@@ -52,12 +53,12 @@ def test_small_header_reads(tmp_path):
 
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(kit.KitError, match="missing"):
+    with pytest.raises(KitError, match="missing"):
         header.read(tmp_path / "nokit.lib")
 
 
 def test_garbled_liberty_fails(tmp_path):
-    with pytest.raises(kit.KitError, match="does not parse"):
+    with pytest.raises(KitError, match="does not parse"):
         header.read(write(tmp_path, HEADER[: len(HEADER) // 2]))
 
 
@@ -66,7 +67,7 @@ def test_garbled_liberty_fails(tmp_path):
     ("slew_upper_threshold_pct_fall : 90;", "slew_upper_threshold_pct_fall : 80;"),
 ])
 def test_other_slew_thresholds_fail(tmp_path, line, changed):
-    with pytest.raises(kit.KitError, match=changed.split()[0]):
+    with pytest.raises(KitError, match=changed.split()[0]):
         header.read(write(tmp_path, HEADER.replace(line, changed)))
 
 
@@ -76,18 +77,18 @@ def test_other_slew_thresholds_fail(tmp_path, line, changed):
     ("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);", "capacitive_load_unit"),
 ])
 def test_other_units_fail(tmp_path, line, changed, key):
-    with pytest.raises(kit.KitError, match=f"{key} is"):
+    with pytest.raises(KitError, match=f"{key} is"):
         header.read(write(tmp_path, HEADER.replace(line, changed)))
 
 
 def test_garbled_load_unit_fails(tmp_path):
-    with pytest.raises(kit.KitError, match="capacitive_load_unit"):
+    with pytest.raises(KitError, match="capacitive_load_unit"):
         header.read(write(tmp_path, HEADER.replace("capacitive_load_unit (1, ff);",
                                                    "capacitive_load_unit (one, ff);")))
 
 
 def test_missing_slew_derate_fails(tmp_path):
-    with pytest.raises(kit.KitError, match="has no slew_derate_from_library"):
+    with pytest.raises(KitError, match="has no slew_derate_from_library"):
         header.read(write(tmp_path, HEADER.replace("  slew_derate_from_library : 1;\n", "")))
 
 
@@ -115,14 +116,14 @@ def test_cell_index_from_the_clock_to_the_output():
     ("SCAN", "D", "CLK", "0 cell_rise tables from CLK to D"),
 ])
 def test_cell_index_without_its_table_fails(cell, output, clock, message):
-    with pytest.raises(kit.KitError, match=message):
+    with pytest.raises(KitError, match=message):
         header.cell_index(SCAN_FLOP, cell, output=output, clock=clock)
 
 
 def test_cell_index_with_two_tables_fails(tmp_path):
     text = SCAN_FLOP.read_text().replace('related_pin : "SE";\n        timing_type : combinational;',
                                          'related_pin : "CLK";\n        timing_type : rising_edge;')
-    with pytest.raises(kit.KitError, match="2 cell_rise tables from CLK to QN"):
+    with pytest.raises(KitError, match="2 cell_rise tables from CLK to QN"):
         header.cell_index(write(tmp_path, text), "SCAN", output="QN", clock="CLK")
 
 

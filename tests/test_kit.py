@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from udalshift import kit
+from udalshift import cdl_match, kit, kit_cell
+from udalshift.errors import KitError
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 CASES = Path(__file__).parent / "cases"
@@ -25,7 +26,7 @@ def cdl_text(cfg) -> str:
 @pytest.fixture(scope="module")
 def raw(sp_text) -> str:
     """The cell's subcircuits as the kit's .sp writes them."""
-    return kit.cell_subckts(sp_text, CELL)
+    return kit_cell.cell_subckts(sp_text, CELL)
 
 
 def cdl_fins(cdl_text) -> Counter:
@@ -39,13 +40,13 @@ def qn_drivers(transistors) -> dict:
     return {t.polarity: t for t in transistors if "QN" in t.channel}
 
 
-def inverter_ring(nets: list[str], prefix: str) -> list[kit.Transistor]:
+def inverter_ring(nets: list[str], prefix: str) -> list[kit_cell.Transistor]:
     ring = []
     for k, net in enumerate(nets):
         out = nets[(k + 1) % len(nets)]
-        ring.append(kit.Transistor(f"{prefix}N{k}", "nmos_lvt", net, tuple(sorted((out, "VSS"))),
+        ring.append(kit_cell.Transistor(f"{prefix}N{k}", "nmos_lvt", net, tuple(sorted((out, "VSS"))),
                                    1, 2e-8, bulk="VSS"))
-        ring.append(kit.Transistor(f"{prefix}P{k}", "pmos_lvt", net, tuple(sorted((out, "VDD"))),
+        ring.append(kit_cell.Transistor(f"{prefix}P{k}", "pmos_lvt", net, tuple(sorted((out, "VDD"))),
                                    1, 2e-8, bulk="VDD"))
     return ring
 
@@ -58,7 +59,7 @@ def test_grouping_gives_the_cdl_transistors(cell, cdl_text):
 
 
 def test_qn_driver_is_two_3_fin_fingers_of_each_polarity(cell, raw):
-    fins = {d.name: d.nfin for d in kit.devices(raw, CELL)}
+    fins = {d.name: d.nfin for d in kit_cell.devices(raw, CELL)}
     drivers = qn_drivers(cell.transistors)
     assert set(drivers) == {"nmos", "pmos"}
     for t in drivers.values():
@@ -67,25 +68,25 @@ def test_qn_driver_is_two_3_fin_fingers_of_each_polarity(cell, raw):
 
 
 def test_finger_gate_on_another_net_fails_the_cdl_check(cdl_text, raw):
-    by_name = {d.name: d for d in kit.devices(raw, CELL)}
-    finger = by_name[qn_drivers(kit.group_transistors(list(by_name.values())))["nmos"].fingers[1]]
+    by_name = {d.name: d for d in kit_cell.devices(raw, CELL)}
+    finger = by_name[qn_drivers(kit_cell.group_transistors(list(by_name.values())))["nmos"].fingers[1]]
     other = next(d for d in by_name.values() if d.g == "D")
     garbled, n = re.subn(rf"^({finger.name} \S+ ){finger.nodes[1]} ", rf"\g<1>{other.nodes[1]} ",
                          raw, flags=re.M)
     assert n == 1
-    with pytest.raises(kit.KitError, match="grouping gives 25 transistors"):
-        kit.cell_from_netlists(garbled, cdl_text, CELL)
+    with pytest.raises(KitError, match="grouping gives 25 transistors"):
+        kit_cell.cell_from_netlists(garbled, cdl_text, CELL)
 
 
 # CONNECTIVITY
 
 def test_sample_cell_matches_the_cdl(sp_text, cdl_text):
-    cell = kit.cell_from_netlists(sp_text, cdl_text, CELL)
+    cell = kit_cell.cell_from_netlists(sp_text, cdl_text, CELL)
     assert len(cell.transistors) == 24
     assert cell.ports == ["VSS", "VDD", "CLK", "D", "QN"]
 
 
-def swap_gates(raw: str, first: kit.Device, second: kit.Device) -> str:
+def swap_gates(raw: str, first: kit_cell.Device, second: kit_cell.Device) -> str:
     for device, node in ((first, second.nodes[1]), (second, first.nodes[1])):
         raw, n = re.subn(rf"^({device.name} \S+ ){device.nodes[1]} ", rf"\g<1>{node} ", raw,
                          flags=re.M)
@@ -93,8 +94,8 @@ def swap_gates(raw: str, first: kit.Device, second: kit.Device) -> str:
     return raw
 
 
-def single_fin_nmos(raw) -> list[kit.Device]:
-    return [d for d in kit.devices(raw, CELL)
+def single_fin_nmos(raw) -> list[kit_cell.Device]:
+    return [d for d in kit_cell.devices(raw, CELL)
             if d.model == "nmos_lvt" and d.nfin == 1 and not d.g.isalpha()]
 
 
@@ -105,11 +106,11 @@ def test_single_finger_gates_swapped_fail_on_connectivity(cdl_text, raw):
     second = next(d for d in singles if d.g != first.g and not {d.d, d.s} & {first.d, first.s})
     garbled = swap_gates(raw, first, second)
 
-    transistors = kit.group_transistors(kit.devices(garbled, CELL))
+    transistors = kit_cell.group_transistors(kit_cell.devices(garbled, CELL))
     assert Counter((t.model, t.nfin) for t in transistors) == cdl_fins(cdl_text)
-    with pytest.raises(kit.KitError, match=rf"connectivity differs from the \.cdl: .*transistor "
+    with pytest.raises(KitError, match=rf"connectivity differs from the \.cdl: .*transistor "
                                            rf"({first.name}|{second.name})\b"):
-        kit.cell_from_netlists(garbled, cdl_text, CELL)
+        kit_cell.cell_from_netlists(garbled, cdl_text, CELL)
 
 
 def test_gates_swapped_along_a_series_stack_match(cdl_text, raw):
@@ -118,50 +119,50 @@ def test_gates_swapped_along_a_series_stack_match(cdl_text, raw):
     first = singles[0]
     second = next(d for d in singles if d.g != first.g and {d.d, d.s} & {first.d, first.s})
     middle = ({second.d, second.s} & {first.d, first.s}).pop()
-    assert sum((d.d, d.g, d.s, d.b).count(middle) for d in kit.devices(raw, CELL)) == 2
+    assert sum((d.d, d.g, d.s, d.b).count(middle) for d in kit_cell.devices(raw, CELL)) == 2
 
-    kit.cell_from_netlists(swap_gates(raw, first, second), cdl_text, CELL)
+    kit_cell.cell_from_netlists(swap_gates(raw, first, second), cdl_text, CELL)
 
 
 def test_floating_gate_case_fails_naming_the_net(cdl_text, raw):
     case = (CASES / "kit_floating_gate.sp").read_text()
-    changed = set(kit.cell_subckts(case, CELL).splitlines()) ^ set(raw.splitlines())
+    changed = set(kit_cell.cell_subckts(case, CELL).splitlines()) ^ set(raw.splitlines())
     assert {line.split()[0] for line in changed} == {"M6"}
-    with pytest.raises(kit.KitError, match="net N_M6_floating reaches only the gate of M6 "
+    with pytest.raises(KitError, match="net N_M6_floating reaches only the gate of M6 "
                                            "and is not a port"):
-        kit.cell_from_netlists(case, cdl_text, CELL)
+        kit_cell.cell_from_netlists(case, cdl_text, CELL)
 
 
 def test_match_is_by_structure_not_by_name(cdl_text, raw):
     """The .sp's internal nets renamed to the .cdl's internal names, rotated by one, still match."""
-    port_names = set(kit.ports(raw, CELL))
+    port_names = set(kit_cell.ports(raw, CELL))
     sp_nets = sorted({m.group(1) for m in re.finditer(rf"PM_{CELL}%(\S+)", raw)} - port_names)
-    cdl_nets = sorted({net for t in kit.cdl_transistors(cdl_text, CELL)
+    cdl_nets = sorted({net for t in kit_cell.cdl_transistors(cdl_text, CELL)
                        for net in (t.gate, *t.channel)} - port_names)
     assert len(sp_nets) == len(cdl_nets) == 12
     renamed = dict(zip(sp_nets, cdl_nets[1:] + cdl_nets[:1]))
     text = re.sub(rf"PM_{CELL}%(\S+)(?=\s|$)",
                   lambda m: f"PM_{CELL}%{renamed.get(m.group(1), m.group(1))}", raw)
 
-    cell = kit.cell_from_netlists(text, cdl_text, CELL)
+    cell = kit_cell.cell_from_netlists(text, cdl_text, CELL)
     sp_gate = qn_drivers(cell.transistors)["nmos"].gate
-    cdl_gate = qn_drivers(kit.cdl_transistors(cdl_text, CELL))["nmos"].gate
+    cdl_gate = qn_drivers(kit_cell.cdl_transistors(cdl_text, CELL))["nmos"].gate
     assert sp_gate in cdl_nets and sp_gate != cdl_gate
 
 
 def test_cdl_ports_that_differ_fail(sp_text, cdl_text):
     garbled, n = re.subn(rf"^(\.SUBCKT {CELL} .*)\bQN\b", r"\g<1>Q", cdl_text, flags=re.M)
     assert n == 1
-    with pytest.raises(kit.KitError, match="ports VSS VDD CLK D QN of the .sp differ"):
-        kit.cell_from_netlists(sp_text, garbled, CELL)
+    with pytest.raises(KitError, match="ports VSS VDD CLK D QN of the .sp differ"):
+        kit_cell.cell_from_netlists(sp_text, garbled, CELL)
 
 
 def test_cdl_transistor_on_another_port_fails(sp_text, cdl_text):
     block = re.search(rf"^\.SUBCKT {CELL} .*?^\.ENDS", cdl_text, re.M | re.S).group(0)
     garbled, n = re.subn(r"^MM5 pd1 D VSS ", "MM5 pd1 CLK VSS ", block, flags=re.M)
     assert n == 1
-    with pytest.raises(kit.KitError, match=r"connectivity differs .*transistor MM5\b"):
-        kit.cell_from_netlists(sp_text, garbled, CELL)
+    with pytest.raises(KitError, match=r"connectivity differs .*transistor MM5\b"):
+        kit_cell.cell_from_netlists(sp_text, garbled, CELL)
 
 
 @pytest.mark.parametrize("order", ["six_against_two_threes", "two_threes_against_six"])
@@ -169,32 +170,32 @@ def test_rings_alike_in_every_neighbourhood_fail(order):
     six = inverter_ring(list("abcdef"), "S")
     threes = inverter_ring(list("abc"), "A") + inverter_ring(list("def"), "B")
     sp, cdl = (six, threes) if order == "six_against_two_threes" else (threes, six)
-    with pytest.raises(kit.KitError, match="no pairing of the tied"):
-        kit.check_against_cdl(sp, cdl, ["VDD", "VSS"])
+    with pytest.raises(KitError, match="no pairing of the tied"):
+        cdl_match.check_against_cdl(sp, cdl, ["VDD", "VSS"])
 
 
 @pytest.mark.parametrize("bound, decided", [(1, False), (2, True)])
 def test_tie_search_stops_at_its_bound(monkeypatch, bound, decided):
     """A ring of three needs one tie broken, so two refinements decide it and one does not."""
-    monkeypatch.setattr(kit, "MATCH_BOUND", bound)
+    monkeypatch.setattr(cdl_match, "MATCH_BOUND", bound)
     sp, cdl = inverter_ring(list("abc"), "S"), inverter_ring(["x", "y", "z"], "C")
     if decided:
-        kit.check_against_cdl(sp, cdl, ["VDD", "VSS"])
+        cdl_match.check_against_cdl(sp, cdl, ["VDD", "VSS"])
     else:
-        with pytest.raises(kit.KitError, match="undecided after 1 refinements"):
-            kit.check_against_cdl(sp, cdl, ["VDD", "VSS"])
+        with pytest.raises(KitError, match="undecided after 1 refinements"):
+            cdl_match.check_against_cdl(sp, cdl, ["VDD", "VSS"])
 
 
 def test_scan_flop_with_its_series_stack_reordered_matches(cfg):
     """The layout of SDFLx1_ASAP7_75t_R puts SE next to VSS where the .cdl puts SI."""
-    scan = kit.read_cell(cfg, "SDFLx1_ASAP7_75t_R")
+    scan = kit_cell.read_cell(cfg, "SDFLx1_ASAP7_75t_R")
     assert len(scan.transistors) == 32
     assert scan.ports == ["VSS", "VDD", "CLK", "SE", "D", "SI", "QN"]
 
 
 def test_sample_cell_reads_within_a_second(cfg):
     start = time.perf_counter()
-    kit.read_cell(cfg, CELL)
+    kit_cell.read_cell(cfg, CELL)
     assert time.perf_counter() - start < 1.0
 
 
@@ -204,24 +205,24 @@ STACK_PORTS = ["Y", "Z", "A", "B", "C", "A1", "A2", "B1", "B2", "X", "VDD", "VSS
 
 
 def nmos(name: str, drain: str, gate: str, source: str, nfin: int = 1, model: str = "nmos_lvt",
-         length: float = 2e-8, bulk: str = "VSS") -> kit.Transistor:
-    return kit.Transistor(name, model, gate, tuple(sorted((drain, source))), nfin, length,
+         length: float = 2e-8, bulk: str = "VSS") -> kit_cell.Transistor:
+    return kit_cell.Transistor(name, model, gate, tuple(sorted((drain, source))), nfin, length,
                           bulk=bulk)
 
 
-def pmos(name: str, drain: str, gate: str, source: str) -> kit.Transistor:
-    return kit.Transistor(name, "pmos_lvt", gate, tuple(sorted((drain, source))), 1, 2e-8,
+def pmos(name: str, drain: str, gate: str, source: str) -> kit_cell.Transistor:
+    return kit_cell.Transistor(name, "pmos_lvt", gate, tuple(sorted((drain, source))), 1, 2e-8,
                           bulk="VDD")
 
 
-def chain(gates: list[str], top: str = "Y", prefix: str = "M", **sizes) -> list[kit.Transistor]:
+def chain(gates: list[str], top: str = "Y", prefix: str = "M", **sizes) -> list[kit_cell.Transistor]:
     """NMOS in series from top to VSS, the first gate next to top."""
     nets = [top] + [f"{prefix.lower()}{top.lower()}{k}" for k in range(1, len(gates))] + ["VSS"]
     return [nmos(f"{prefix}{top}{k}", nets[k], gate, nets[k + 1], **sizes.get(gate, {}))
             for k, gate in enumerate(gates)]
 
 
-def series_pair(order: str, tap: str) -> list[kit.Transistor]:
+def series_pair(order: str, tap: str) -> list[kit_cell.Transistor]:
     """Gates A and B in series from Y to VSS through one middle net, which also reaches the tap."""
     middle = "X" if tap == "port" else "mid"
     kinds = {"A": nmos, "B": pmos if tap == "polarity" else nmos}
@@ -242,43 +243,43 @@ ORDERS = ["sp_against_cdl", "cdl_against_sp"]
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_two_series_nmos_with_gates_in_the_other_order_match(order):
-    kit.check_against_cdl(*both_orders(series_pair("BA", "none"), series_pair("AB", "none"),
+    cdl_match.check_against_cdl(*both_orders(series_pair("BA", "none"), series_pair("AB", "none"),
                                        order), STACK_PORTS)
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_three_series_nmos_in_any_order_match(order):
     sp, cdl = both_orders(chain(["C", "A", "B"], prefix="S"), chain(["A", "B", "C"]), order)
-    kit.check_against_cdl(sp, cdl, STACK_PORTS)
+    cdl_match.check_against_cdl(sp, cdl, STACK_PORTS)
 
 
 @pytest.mark.parametrize("tap", ["gate", "bulk", "channel", "port", "polarity"])
 def test_pair_whose_middle_net_is_not_a_series_node_matches_in_its_own_order(tap):
-    kit.check_against_cdl(series_pair("AB", tap), series_pair("AB", tap), STACK_PORTS)
+    cdl_match.check_against_cdl(series_pair("AB", tap), series_pair("AB", tap), STACK_PORTS)
 
 
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("tap", ["gate", "bulk", "channel", "port", "polarity"])
 def test_pair_whose_middle_net_is_not_a_series_node_fails_in_the_other_order(tap, order):
     sp, cdl = both_orders(series_pair("BA", tap), series_pair("AB", tap), order)
-    with pytest.raises(kit.KitError, match="connectivity differs from the .cdl"):
-        kit.check_against_cdl(sp, cdl, STACK_PORTS)
+    with pytest.raises(KitError, match="connectivity differs from the .cdl"):
+        cdl_match.check_against_cdl(sp, cdl, STACK_PORTS)
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_gate_exchanged_between_two_stacks_fails(order):
     schematic = chain(["A1", "A2"]) + chain(["B1", "B2"], prefix="N")
     layout = chain(["A1", "B2"]) + chain(["B1", "A2"], prefix="N")
-    with pytest.raises(kit.KitError, match=r"connectivity differs .*stack "):
-        kit.check_against_cdl(*both_orders(layout, schematic, order), STACK_PORTS)
+    with pytest.raises(KitError, match=r"connectivity differs .*stack "):
+        cdl_match.check_against_cdl(*both_orders(layout, schematic, order), STACK_PORTS)
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_stack_of_two_against_a_stack_of_three_fails(order):
     two = chain(["A", "B"]) + [nmos("MC", "Y", "C", "VSS")]
     three = chain(["A", "B", "C"])
-    with pytest.raises(kit.KitError, match="connectivity differs from the .cdl"):
-        kit.check_against_cdl(*both_orders(two, three, order), STACK_PORTS)
+    with pytest.raises(KitError, match="connectivity differs from the .cdl"):
+        cdl_match.check_against_cdl(*both_orders(two, three, order), STACK_PORTS)
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -287,15 +288,15 @@ def test_member_size_moves_with_its_gate(size, other, order):
     """Gate A has the other size, which must follow A along the stack and not stay in its place."""
     schematic = chain(["A", "B"], A={size: other})
     moved = chain(["B", "A"], prefix="S", A={size: other})
-    kit.check_against_cdl(*both_orders(moved, schematic, order), STACK_PORTS)
+    cdl_match.check_against_cdl(*both_orders(moved, schematic, order), STACK_PORTS)
 
     left = chain(["B", "A"], prefix="S", B={size: other})
-    with pytest.raises(kit.KitError, match="connectivity differs from the .cdl"):
-        kit.check_against_cdl(*both_orders(left, schematic, order), STACK_PORTS)
+    with pytest.raises(KitError, match="connectivity differs from the .cdl"):
+        cdl_match.check_against_cdl(*both_orders(left, schematic, order), STACK_PORTS)
 
 
 def test_ports_read_across_continuation_lines():
-    assert kit.ports(".subckt X A B\n+ C D\n.ends\n", "X") == ["A", "B", "C", "D"]
+    assert kit_cell.ports(".subckt X A B\n+ C D\n.ends\n", "X") == ["A", "B", "C", "D"]
 
 
 # DEVICE LINES
@@ -311,11 +312,11 @@ def test_ports_read_across_continuation_lines():
 def test_garbled_device_line_fails_naming_it(raw, edit, message, reader):
     garbled, n = re.subn(rf"^(M6 .*?){edit[0]}", rf"\g<1>{edit[1]}", raw, flags=re.M)
     assert n == 1
-    with pytest.raises(kit.KitError, match=rf"{message}.*: M6 N_M6_d "):
+    with pytest.raises(KitError, match=rf"{message}.*: M6 N_M6_d "):
         if reader == "osdi_subckts":
-            kit.osdi_subckts(garbled)
+            kit_cell.osdi_subckts(garbled)
         else:
-            kit.devices(garbled, CELL)
+            kit_cell.devices(garbled, CELL)
 
 
 # KIT FILES
@@ -337,40 +338,40 @@ def test_cell_area_from_the_macro_size(cfg, tmp_path):
 def test_macro_without_size_fails_even_with_a_sized_macro_after_it(cfg, tmp_path):
     text = macro(CELL, "") + macro("DFFHQNx3_ASAP7_75t_L", "  SIZE 1.0 BY 0.27 ;\n")
     local = lef_config(cfg, tmp_path, text)
-    with pytest.raises(kit.KitError, match=f"cell {CELL} has no MACRO with SIZE"):
+    with pytest.raises(KitError, match=f"cell {CELL} has no MACRO with SIZE"):
         kit.cell_area(local, CELL)
 
 
 def test_macro_of_zero_width_fails(cfg, tmp_path):
     local = lef_config(cfg, tmp_path, macro(CELL, "  SIZE 0 BY 0.27 ;\n"))
-    with pytest.raises(kit.KitError, match=f"cell {CELL} has a SIZE of zero area"):
+    with pytest.raises(KitError, match=f"cell {CELL} has a SIZE of zero area"):
         kit.cell_area(local, CELL)
 
 
 def test_missing_cell_fails(cfg):
-    with pytest.raises(kit.KitError, match="no subcircuit"):
-        kit.read_cell(cfg, "NOCELLx1_ASAP7_75t_L")
+    with pytest.raises(KitError, match="no subcircuit"):
+        kit_cell.read_cell(cfg, "NOCELLx1_ASAP7_75t_L")
 
 
 def test_missing_kit_variable_is_named(monkeypatch, cfg):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(kit.KitError, match=r"\$PDK_ROOT is not set"):
+    with pytest.raises(KitError, match=r"\$PDK_ROOT is not set"):
         kit.kit_file(cfg["kit"]["models"])
 
 
 def test_missing_kit_file_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.KitError, match="nokit.pm is missing"):
+    with pytest.raises(KitError, match="nokit.pm is missing"):
         kit.kit_file("$PDK_ROOT/nokit.pm")
 
 
 def test_wrong_kit_cell_name_fails():
-    with pytest.raises(kit.KitError, match="does not end in"):
+    with pytest.raises(KitError, match="does not end in"):
         kit.flavour("nokit_inv")
 
 
 def test_each_transistor_has_its_schematic_name(cfg):
-    cell = kit.read_cell(cfg, "DFFHQNx2_ASAP7_75t_L")
+    cell = kit_cell.read_cell(cfg, "DFFHQNx2_ASAP7_75t_L")
     assert {name: t.name for name, t in cell.schematic.items()} == {
         "M0": "MM20", "M1": "MM23", "M2": "MM5", "M3": "MM4", "M4": "MM9", "M5": "MM8", "M6": "MM6",
         "M7": "MM12", "M8": "MM17", "M9": "MM16", "M10": "MM14", "M11": "MM24", "M13": "MM21",

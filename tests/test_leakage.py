@@ -5,6 +5,7 @@ import pytest
 from udalshift import spice
 from udalshift.cell import leakage, netlist
 from udalshift.cell.netlist import Corner
+from udalshift.errors import SimulationError
 
 VDD = 0.7
 
@@ -46,7 +47,7 @@ class Fake:
         res["values"].pop(self.missing, None)
         for name in expect:
             if name not in res["values"]:
-                raise spice.SimulationError(f"measurement {name} is missing from the output")
+                raise SimulationError(f"measurement {name} is missing from the output")
         return res
 
 
@@ -86,7 +87,7 @@ def test_state_off_its_rail_fails(monkeypatch, cfg, corner, where, state, level)
         return level if s == state else held(s)
     fake = Fake(transient=output) if where == "transient" else Fake(operating=output)
     monkeypatch.setattr(spice, "run", fake)
-    with pytest.raises(spice.SimulationError, match=f"state {state} .* did not hold in the {where}"):
+    with pytest.raises(SimulationError, match=f"state {state} .* did not hold in the {where}"):
         leakage.states(corner, cfg)
 
 
@@ -101,14 +102,14 @@ def test_state_just_inside_its_rail_passes(monkeypatch, cfg, corner):
 
 def test_fewer_than_eight_node_blocks_fail(monkeypatch, cfg, corner):
     monkeypatch.setattr(spice, "run", Fake(blocks=7))
-    with pytest.raises(spice.SimulationError, match="node voltages for 7 states, not 8"):
+    with pytest.raises(SimulationError, match="node voltages for 7 states, not 8"):
         leakage.states(corner, cfg)
 
 
 @pytest.mark.parametrize("name", ["out_3", "out", "i_vdd", "i_clk", "i_d"])
 def test_missing_value_fails(monkeypatch, cfg, corner, name):
     monkeypatch.setattr(spice, "run", Fake(missing=name))
-    with pytest.raises(spice.SimulationError, match=f"measurement {name} is missing"):
+    with pytest.raises(SimulationError, match=f"measurement {name} is missing"):
         leakage.states(corner, cfg)
 
 
@@ -121,7 +122,7 @@ def test_empty_node_block_fails(monkeypatch, cfg, corner):
             res["nodes"][3] = {}
         return res
     monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(spice.SimulationError, match="node voltages"):
+    with pytest.raises(SimulationError, match="node voltages"):
         leakage.states(corner, cfg)
 
 
@@ -131,7 +132,7 @@ def test_state_drawing_no_power_fails(monkeypatch, cfg, corner, currents):
     def per_state(s):
         return currents if s == 3 else (-3e-9, 1e-12, -2e-12)
     monkeypatch.setattr(spice, "run", Fake(currents=per_state))
-    with pytest.raises(spice.SimulationError, match="state 3 draws no power"):
+    with pytest.raises(SimulationError, match="state 3 draws no power"):
         leakage.states(corner, cfg)
 
 

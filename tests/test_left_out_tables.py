@@ -2,7 +2,6 @@ import itertools
 import json
 import math
 
-import pytest
 
 from udalshift import cli, kit, spice
 from udalshift.cell import boundary, constraint, delay, growth, leakage, pincap, pulse

@@ -2,8 +2,8 @@ import dataclasses
 
 import pytest
 
-from udalshift import kit
 from udalshift.cell import netlist
+from udalshift.errors import KitError
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 
@@ -18,7 +18,7 @@ def test_start_state_sets_both_nodes_of_the_output_latch(cell):
 def test_a_cell_without_one_output_driver_fails(cell):
     doubled = dataclasses.replace(cell, transistors=cell.transistors + [
         dataclasses.replace(next(t for t in cell.transistors if t.name == "M11"), name="M99")])
-    with pytest.raises(kit.KitError, match="NMOS drive QN"):
+    with pytest.raises(KitError, match="NMOS drive QN"):
         netlist.start_state(doubled, 0.7)
 
 
@@ -34,5 +34,5 @@ def test_variant_carries_its_shifts_and_start(cfg, tmp_path):
 
 def test_a_kit_corner_has_no_variant(cfg, tmp_path):
     c = netlist.prepare(cfg, CELL, "tt_25c", tmp_path)
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         netlist.variant(c, {}, "test", "a test")

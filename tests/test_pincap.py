@@ -2,14 +2,15 @@ import re
 
 import pytest
 
-from udalshift import kit, spice
+from udalshift import kit_cell, spice
 from udalshift.cell import netlist, pincap
+from udalshift.errors import SimulationError
 
 VDD = 0.7
 
 
 def corner(tmp_path) -> netlist.Corner:
-    cell = kit.Cell("DFFHQNx2_ASAP7_75t_L", ["VSS", "VDD", "CLK", "D", "QN"], "", [])
+    cell = kit_cell.Cell("DFFHQNx2_ASAP7_75t_L", ["VSS", "VDD", "CLK", "D", "QN"], "", [])
     return netlist.Corner("tt_25c", 25.0, VDD, False, cell, tmp_path / "cell.sp",
                           tmp_path / "models.pm", tmp_path / "osdi", [])
 
@@ -44,7 +45,7 @@ def test_largest_over_states(tmp_path, cfg, monkeypatch, pin, caps):
                          ids=["rise", "fall"])
 def test_charge_of_wrong_sign_fails(tmp_path, cfg, monkeypatch, caps):
     fake_run(monkeypatch, caps)
-    with pytest.raises(spice.SimulationError, match="wrong sign"):
+    with pytest.raises(SimulationError, match="wrong sign"):
         pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)
 
 
@@ -55,5 +56,5 @@ def test_output_that_moves_fails(tmp_path, cfg, monkeypatch, out, ok):
     if ok:
         pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)
     else:
-        with pytest.raises(spice.SimulationError, match="output switched"):
+        with pytest.raises(SimulationError, match="output switched"):
             pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from udalshift import kit, pool
+from udalshift import pool
+from udalshift.errors import KitError
 
 ROOT = Path(pool.__file__).resolve().parent.parent
 JOBS = [("DFFHQNx2_ASAP7_75t_L", corner, k) for corner in ("tt_25c", "eol_125c") for k in range(3)]
@@ -22,7 +23,7 @@ def test_size_follows_affinity(monkeypatch):
 def test_size_without_affinity_fails(monkeypatch):
     monkeypatch.delenv("UDALSHIFT_JOBS", raising=False)
     monkeypatch.delattr(os, "sched_getaffinity")
-    with pytest.raises(kit.KitError, match="UDALSHIFT_JOBS"):
+    with pytest.raises(KitError, match="UDALSHIFT_JOBS"):
         pool.size()
 
 
@@ -38,7 +39,7 @@ def test_udalshift_jobs_not_a_whole_number_of_at_least_one_fails(monkeypatch, va
     """An empty UDALSHIFT_JOBS is an error, not unset."""
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 2, 5})
     monkeypatch.setenv("UDALSHIFT_JOBS", value)
-    with pytest.raises(kit.KitError) as caught:
+    with pytest.raises(KitError) as caught:
         pool.size()
     assert str(caught.value).startswith("UDALSHIFT_JOBS ")
     assert repr(value) in str(caught.value)
@@ -69,7 +70,7 @@ def test_run_with_a_bad_pool_size_fails(n_jobs):
 
 def test_run_reads_udalshift_jobs(monkeypatch):
     monkeypatch.setenv("UDALSHIFT_JOBS", "abc")
-    with pytest.raises(kit.KitError, match="UDALSHIFT_JOBS"):
+    with pytest.raises(KitError, match="UDALSHIFT_JOBS"):
         pool.run(lambda x: x, [1, 2])
 
 

@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from udalshift import spice
 from udalshift.cell import pulse
 from udalshift.cell.netlist import Corner
+from udalshift.errors import SimulationError
 
 from fakes import capture_run
 
@@ -81,14 +81,14 @@ def test_trial_judges_the_output(monkeypatch, cfg, corner, judged, vmax, final, 
 
 def test_trial_from_a_wrong_first_state_fails(monkeypatch, cfg, corner):
     capture_run(monkeypatch, dict(STORED_ONE, before=0.0))
-    with pytest.raises(spice.SimulationError, match="initial state"):
+    with pytest.raises(SimulationError, match="initial state"):
         pulse.trial(corner, cfg, HIGH_D, 5.0, 30.0, 40.0, 1.44)
 
 
 @pytest.mark.parametrize("name", ["before", "judged", "vmax", "vmin", "final"])
 def test_missing_voltage_fails(monkeypatch, cfg, corner, name):
     capture_run(monkeypatch, {k: x for k, x in STORED_ONE.items() if k != name})
-    with pytest.raises(spice.SimulationError, match=f"measurement {name} is missing"):
+    with pytest.raises(SimulationError, match=f"measurement {name} is missing"):
         pulse.trial(corner, cfg, HIGH_D, 5.0, 30.0, 40.0, 1.44)
 
 
@@ -96,7 +96,7 @@ def test_missing_voltage_fails(monkeypatch, cfg, corner, name):
 
 def test_search_that_reaches_no_width_stops(monkeypatch, cfg, corner):
     decks = capture_run(monkeypatch, STORED_ONE)      # every width passes
-    with pytest.raises(spice.SimulationError,
+    with pytest.raises(SimulationError,
                        match=r"DFFHQNx2_ASAP7_75t_L tt_25c pulse rise_constraint when D at slew "
                              r"5\.0 ps: the search reached a width of -?\d"):
         pulse.point(corner, cfg, HIGH_D, 5.0, 30.0, 20.0, 1.44)
@@ -108,7 +108,7 @@ def test_search_that_reaches_no_width_stops(monkeypatch, cfg, corner):
 @pytest.mark.parametrize("width", [0.0, -0.1])
 def test_trial_at_no_width_runs_no_deck(monkeypatch, cfg, corner, width):
     decks = capture_run(monkeypatch, STORED_ONE)
-    with pytest.raises(spice.SimulationError,
+    with pytest.raises(SimulationError,
                        match=r"DFFHQNx2_ASAP7_75t_L tt_25c pulse rise_constraint when D at slew 5\.0 ps"):
         pulse.trial(corner, cfg, HIGH_D, 5.0, width, 40.0, 1.44)
     assert decks == []
@@ -118,7 +118,7 @@ def test_trial_at_no_width_runs_no_deck(monkeypatch, cfg, corner, width):
 
 def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
     decks = capture_run(monkeypatch, dict(STORED_ONE, judged=0.6, vmax=0.6, final=0.6))
-    with pytest.raises(spice.SimulationError, match="does not work after a 306.25 ps pulse"):
+    with pytest.raises(SimulationError, match="does not work after a 306.25 ps pulse"):
         pulse.point(corner, cfg, HIGH_D, 5.0, 30.0, 20.0, 1.44)
     assert len(decks) == 1
 
@@ -126,6 +126,6 @@ def test_failing_reference_stops_the_point(monkeypatch, cfg, corner):
 def test_reference_without_clock_to_output_stops_the_point(monkeypatch, cfg, corner):
     values = {k: x for k, x in STORED_ONE.items() if k != "clock_to_out"}
     decks = capture_run(monkeypatch, values, failed=["clock_to_out"])
-    with pytest.raises(spice.SimulationError, match="does not work"):
+    with pytest.raises(SimulationError, match="does not work"):
         pulse.point(corner, cfg, HIGH_D, 5.0, 30.0, 20.0, 1.44)
     assert len(decks) == 1

@@ -3,9 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from udalshift import kit
 from udalshift.cell.model import CellModel
 from udalshift.cell.netlist import Shift
+from udalshift.errors import KitError
 from udalshift.report import build
 
 CFG = {"shift": {"nmos": {"not_per_cm2": 5.0e11, "eta_ref_mv": 4.0},
@@ -107,5 +107,5 @@ def test_runs_are_read_back_and_a_missing_record_is_none(tmp_path):
                          ids=["short-run", "old-form", "list", "garbled"])
 def test_garbled_record_of_runs_fails(tmp_path, text):
     (tmp_path / "run.json").write_text(text)
-    with pytest.raises(kit.KitError, match="not a record of runs"):
+    with pytest.raises(KitError, match="not a record of runs"):
         build.runs(tmp_path / "run.json")

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from udalshift.check import CheckError
+from udalshift.errors import CheckError
 from udalshift.report import checks
 
 BOUND = 2.0

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from udalshift import cli
-from udalshift.check import CheckError
+from udalshift.errors import CheckError
 from udalshift.report import device
 
 RUN = {"date": "2026-12-20", "commit": "abc1234", "decks": 144, "analyses": 144, "cached": 0,

@@ -2,8 +2,8 @@ import struct
 
 import pytest
 
-from udalshift.check import CheckError
 from udalshift.check import shift as check
+from udalshift.errors import CheckError
 from udalshift.report import shift
 
 DATE, COMMIT = "2026-12-20", "abc1234"

@@ -5,7 +5,7 @@ import struct
 import numpy as np
 import pytest
 
-from udalshift.check import CheckError
+from udalshift.errors import CheckError
 from udalshift.report import sigma
 
 GENERATOR = "make check (python -m udalshift report sigma)"
@@ -249,7 +249,7 @@ def test_the_configuration_is_read_unless_given(tmp_path, unplotted, monkeypatch
     given = copy.deepcopy(CFG)
     given["checks"]["sigma"]["step_ps"] = 2.5
     given["characterise"]["sigma"]["constraint_slews_ps"] = [5.0, 80.0, 320.0]
-    monkeypatch.setattr(sigma.kit, "load_config", lambda: given)
+    monkeypatch.setattr(sigma.config, "load_config", lambda: given)
     found = " ".join(sigma.report([record()], check(), LIB_RUNS, GENERATOR, tmp_path).split())
     assert "steps out to one side by 2.5 ps" in found and "starts on 5, 80, 320 ps" in found
 

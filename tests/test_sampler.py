@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 from scipy.stats import poisson
 
-from udalshift import kit, pool
+from udalshift import pool
 from udalshift.cell import netlist
+from udalshift.errors import KitError
 from udalshift.shift import defect
 
 MV = 1e-3
@@ -113,14 +114,14 @@ def test_cdf_with_no_traps():
         "traps-nan", "traps-inf", "traps-text", "traps-boolean", "traps-none", "eta-nan", "eta-inf",
         "eta-text"])
 def test_cdf_of_bad_inputs_fails(traps, eta):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         defect.cdf(np.array([1.0 * MV]), traps, eta)
 
 
 @pytest.mark.parametrize("shifts", [np.array([1.0 * MV, float("nan")]), ["1 mV"], None],
                          ids=["nan", "text", "none"])
 def test_cdf_of_garbled_shifts_fails(shifts):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         defect.cdf(shifts, 2.0, 1.0 * MV)
 
 
@@ -150,7 +151,7 @@ def test_terms_around_the_first_trap():
 
 @pytest.mark.parametrize("traps", [-1e-12, float("nan"), float("inf"), "2", True, None])
 def test_terms_of_bad_traps_fails(traps):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         defect.terms(traps)
 
 
@@ -198,7 +199,7 @@ def test_draw_of_no_shifts_is_empty():
 ], ids=["count-below-zero", "count-float", "count-boolean", "seed-none", "seed-int", "eta-zero",
         "traps-below-zero", "traps-nan"])
 def test_draw_of_bad_inputs_fails(traps, eta, count, seed):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         defect.draw(traps, eta, count, seed)
 
 
@@ -266,7 +267,7 @@ def test_sample_of_the_kit_cell(cfg, cell, models):
         "unnamed", "root-below-zero", "root-boolean", "no-cell", "no-corner", "index-below-zero",
         "index-float"])
 def test_sample_of_bad_inputs_fails(pairs, root, cell, corner, index):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         defect.sample_cell(pairs, root, cell, corner, index)
 
 

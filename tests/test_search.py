@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from udalshift import spice
 from udalshift.cell import boundary
 from udalshift.cell.boundary import Found, search
+from udalshift.errors import SimulationError
 
 # The first trial is at start; the steps out are 20, 40, 80, 160 and 320 ps, so that the search
 # reaches 620 above and -620 below.
@@ -108,7 +108,7 @@ def test_the_answer_is_a_bracket_no_wider_than_the_resolution(curve, true):
 
 @pytest.mark.parametrize("judge", [lambda x: (False, None), lambda x: (True, -1.0)], ids=["never", "always"])
 def test_no_bracket_raises(judge):
-    with pytest.raises(spice.SimulationError, match="no bracket"):
+    with pytest.raises(SimulationError, match="no bracket"):
         search(judge, **ARGS)
 
 
@@ -123,7 +123,7 @@ def test_answer_at_the_last_widening_is_found(true):
 @pytest.mark.parametrize("true, message", [(620.1, "no passing offset up to 620.000"),
                                            (-620.0, "no failing offset down to -620.000")])
 def test_answer_past_the_last_widening_raises(true, message):
-    with pytest.raises(spice.SimulationError, match=message):
+    with pytest.raises(SimulationError, match=message):
         search(Judge(true), **ARGS)
 
 
@@ -134,7 +134,7 @@ def test_trial_limit_met_exactly_passes():
 
 
 def test_trial_limit_raises():
-    with pytest.raises(spice.SimulationError, match="more than 13 trials"):
+    with pytest.raises(SimulationError, match="more than 13 trials"):
         search(Judge(75.0), **dict(ARGS, max_trials=13))
 
 
@@ -174,14 +174,14 @@ def test_a_bracket_whose_ends_lie_inside_the_bound_is_within(passing, failing):
     ids=["failing-none", "failing-unset", "failing-nan", "failing-inf", "passing-nan", "passing-inf",
          "passing-none"])
 def test_a_missing_or_non_finite_end_fails(found):
-    with pytest.raises(spice.SimulationError, match="missing or not finite"):
+    with pytest.raises(SimulationError, match="missing or not finite"):
         boundary.within(found, WRITTEN, 2.0)
-    with pytest.raises(spice.SimulationError, match="missing or not finite"):
+    with pytest.raises(SimulationError, match="missing or not finite"):
         boundary.error(found, WRITTEN)
 
 
 def test_a_non_finite_written_value_fails():
-    with pytest.raises(spice.SimulationError, match="missing or not finite"):
+    with pytest.raises(SimulationError, match="missing or not finite"):
         boundary.within(bracket(0.05, -0.05), math.nan, 2.0)
 
 

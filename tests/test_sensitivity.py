@@ -1,5 +1,4 @@
 import contextlib
-import copy
 import itertools
 import json
 import math
@@ -7,10 +6,10 @@ import math
 import numpy as np
 import pytest
 
-from udalshift import kit
 from udalshift.cell import constraint, delay, growth, netlist, offgrid, sensitivity
 from udalshift.cell.model import CellModel
 from udalshift.cell.sensitivity import Curve, SensitivityError
+from udalshift.errors import KitError
 from udalshift.liberty.tables import Table
 from udalshift.shift import defect
 
@@ -70,7 +69,7 @@ def test_skew_and_kurtosis_of_the_shift():
     assert defect.skewness(4.5) == pytest.approx(1.0)
     assert defect.excess_kurtosis(3.0) == pytest.approx(2.0)
     for bad in (0.0, -1.0, float("nan")):
-        with pytest.raises(kit.KitError):
+        with pytest.raises(KitError):
             defect.skewness(bad)
 
 
@@ -162,7 +161,7 @@ def test_grid_is_the_delay_index_and_a_constraint_grid_of_each_table_held(cfg):
 
 
 def test_grid_beyond_the_index_fails(cfg):
-    with pytest.raises(kit.KitError, match="setup_rising rise_constraint"):
+    with pytest.raises(KitError, match="setup_rising rise_constraint"):
         sensitivity.grid(cfg, SLEWS, LOADS, {("setup_rising", "rise_constraint"): ([5.0, 20.0, 80.0], SLEWS)})
 
 

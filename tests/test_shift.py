@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from udalshift import kit, spice
+from udalshift import finfet, spice
+from udalshift.errors import KitError
 from udalshift.shift import defect, gate_source
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -34,7 +35,7 @@ def with_nmos(key, value):
 
 def test_kit_fin_geometry(models):
     for model in ("nmos_lvt", "pmos_lvt"):
-        assert kit.fin_geometry(models.read_text(), model) == (HFIN, TFIN)
+        assert finfet.fin_geometry(models.read_text(), model) == (HFIN, TFIN)
 
 
 # MEAN AND SIGMA
@@ -43,7 +44,7 @@ def test_one_fin_by_numbers():
     inputs = shift_inputs()
 
     # W = 2*32 + 6.5 = 70.5 nm, A = 70.5 nm * 20 nm = 1.41e-15 m^2, the reference area
-    assert kit.width(1, HFIN, TFIN) * LENGTH == pytest.approx(1.41e-15, rel=1e-12)
+    assert finfet.width(1, HFIN, TFIN) * LENGTH == pytest.approx(1.41e-15, rel=1e-12)
     assert inputs.area_ref_m2 == pytest.approx(1.41e-15, rel=1e-12)
 
     # NT = 5e11 cm^-2 * 1.41e-11 cm^2 = 7.05
@@ -63,7 +64,7 @@ def test_six_fins_by_numbers():
     inputs = shift_inputs()
 
     # A = 6 * 1.41e-15 = 8.46e-15 m^2
-    assert kit.width(6, HFIN, TFIN) * LENGTH == pytest.approx(8.46e-15, rel=1e-12)
+    assert finfet.width(6, HFIN, TFIN) * LENGTH == pytest.approx(8.46e-15, rel=1e-12)
 
     # NT = 5e11 cm^-2 * 8.46e-11 cm^2 = 42.3
     assert defect.trap_count(8.46e-15, inputs) == pytest.approx(42.3, rel=1e-12)
@@ -105,7 +106,7 @@ def test_area_power_zero_keeps_eta_ref():
 @pytest.mark.parametrize("function", [defect.eta, defect.mean_shift, defect.sigma_shift])
 @pytest.mark.parametrize("area", [0.0, -1e-21])
 def test_area_not_above_zero_fails(function, area):
-    with pytest.raises(kit.KitError, match="above 0"):
+    with pytest.raises(KitError, match="above 0"):
         function(area, shift_inputs())
 
 
@@ -118,7 +119,7 @@ def test_area_just_above_zero_passes():
 
 @pytest.mark.parametrize("key", ["not_per_cm2", "eta_ref_mv"])
 def test_input_just_below_zero_fails(key):
-    with pytest.raises(kit.KitError, match=">= 0"):
+    with pytest.raises(KitError, match=">= 0"):
         shift_inputs(with_nmos(key, -1e-9))
 
 
@@ -131,18 +132,18 @@ def test_input_at_zero_passes(key):
                          ids=["just-below-zero", "negative", "boolean", "text", "none", "nan",
                               "inf"])
 def test_bad_area_power_fails(power):
-    with pytest.raises(kit.KitError, match=r"shift\.area_power"):
+    with pytest.raises(KitError, match=r"shift\.area_power"):
         shift_inputs(dict(SHIFT, area_power=power))
 
 
 def test_missing_area_power_fails():
     shift = {key: value for key, value in SHIFT.items() if key != "area_power"}
-    with pytest.raises(kit.KitError, match=r"shift\.area_power"):
+    with pytest.raises(KitError, match=r"shift\.area_power"):
         shift_inputs(shift)
 
 
 def test_shift_inputs_refuse_a_negative_area_power():
-    with pytest.raises(kit.KitError, match="area_power"):
+    with pytest.raises(KitError, match="area_power"):
         defect.ShiftInputs(5.0e11, 4.0e-3, 1.41e-15, -1e-9)
 
 
@@ -154,7 +155,7 @@ def test_shift_inputs_refuse_a_negative_area_power():
     ("ref_l_nm", -1e-9),
 ])
 def test_bad_reference_device_fails(key, value):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         shift_inputs(dict(SHIFT, **{key: value}))
 
 
@@ -172,7 +173,7 @@ def test_bad_reference_device_fails(key, value):
 ], ids=["empty", "no-polarity", "no-eta", "polarity-text", "words", "quoted-number", "boolean",
         "unit", "nan", "inf"])
 def test_garbled_shift_config_fails(shift):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         shift_inputs(shift)
 
 
@@ -181,13 +182,13 @@ def test_garbled_shift_config_fails(shift):
 def test_gate_voltage_sign():
     assert gate_source.gate_voltage("nmos", 0.02) == 0.02
     assert gate_source.gate_voltage("pmos", 0.02) == -0.02
-    with pytest.raises(kit.KitError):
+    with pytest.raises(KitError):
         gate_source.gate_voltage("nokit", 0.02)
 
 
 @pytest.mark.parametrize("shift", [float("nan"), float("inf"), "0.02", None, True])
 def test_gate_voltage_of_garbled_shift_fails(shift):
-    with pytest.raises(kit.KitError, match="finite number"):
+    with pytest.raises(KitError, match="finite number"):
         gate_source.gate_voltage("nmos", shift)
 
 
@@ -222,14 +223,14 @@ def device_line(cell, name):
 def test_missing_shift_fails(cell):
     last = cell.transistors[-1].name
     shifts = {t.name: 1e-3 for t in cell.transistors if t.name != last}
-    with pytest.raises(kit.KitError, match=f"transistor {last} of"):
+    with pytest.raises(KitError, match=f"transistor {last} of"):
         gate_source.shifted_subckts(cell, shifts)
 
 
 def test_shift_of_unknown_transistor_fails(cell):
     shifts = {t.name: 1e-3 for t in cell.transistors}
     shifts["M99"] = 1e-3
-    with pytest.raises(kit.KitError, match="M99"):
+    with pytest.raises(KitError, match="M99"):
         gate_source.shifted_subckts(cell, shifts)
 
 
@@ -237,21 +238,21 @@ def test_device_of_no_transistor_fails(cell):
     line = device_line(cell, "NM0")
     extra = line.replace("NM0 ", "NM99 ", 1)
     odd = dataclasses.replace(cell, subckts=cell.subckts.replace(line, f"{line}\n{extra}"))
-    with pytest.raises(kit.KitError, match="NM99 .*belongs to no transistor"):
+    with pytest.raises(KitError, match="NM99 .*belongs to no transistor"):
         gate_source.shifted_subckts(odd, {t.name: 1e-3 for t in cell.transistors})
 
 
 def test_device_written_twice_fails(cell):
     line = device_line(cell, "NM0")
     odd = dataclasses.replace(cell, subckts=cell.subckts.replace(line, f"{line}\n{line}"))
-    with pytest.raises(kit.KitError, match="NM0 .*twice"):
+    with pytest.raises(KitError, match="NM0 .*twice"):
         gate_source.shifted_subckts(odd, {t.name: 1e-3 for t in cell.transistors})
 
 
 def test_missing_finger_fails(cell):
     line = device_line(cell, "NM0")
     odd = dataclasses.replace(cell, subckts=cell.subckts.replace(line + "\n", ""))
-    with pytest.raises(kit.KitError, match="fingers not found.*NM0"):
+    with pytest.raises(KitError, match="fingers not found.*NM0"):
         gate_source.shifted_subckts(odd, {t.name: 1e-3 for t in cell.transistors})
 
 
@@ -277,10 +278,10 @@ def test_gate_source_acts_as_lower_vgs(tmp_path, models, osdi):
 def six_fin_currents(tmp_path, models, osdi, vgs, scale=1.0):
     """Currents of the six one-fin devices and of the six-fin device, whose mean shift is scaled by
     scale."""
-    hfin, tfin = kit.fin_geometry(models.read_text(), "nmos_lvt")
+    hfin, tfin = finfet.fin_geometry(models.read_text(), "nmos_lvt")
     inputs = defect.inputs({"shift": SHIFT}, "nmos", hfin, tfin)
-    one_fin = defect.mean_shift(kit.width(1, hfin, tfin) * LENGTH, inputs)
-    six_fins = scale * defect.mean_shift(kit.width(6, hfin, tfin) * LENGTH, inputs)
+    one_fin = defect.mean_shift(finfet.width(1, hfin, tfin) * LENGTH, inputs)
+    six_fins = scale * defect.mean_shift(finfet.width(6, hfin, tfin) * LENGTH, inputs)
 
     values = {"models": models, "vgs": vgs, "vsh_six": gate_source.gate_voltage("nmos", six_fins)}
     for number, offset in enumerate(OFFSETS_MV, 1):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from udalshift import kit, spice
+from udalshift import spice
+from udalshift.errors import KitError, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 DIVIDER = (CASES / "divider.sp").read_text()
@@ -13,12 +14,12 @@ SPARSE = ANALYSIS + "Using SPARSE 1.3 as Direct Linear Solver\n"
 
 def test_missing_ngspice_stops_naming_it(tmp_path, osdi, monkeypatch):
     monkeypatch.setenv("PATH", "")
-    with pytest.raises(kit.KitError, match="ngspice"):
+    with pytest.raises(KitError, match="ngspice"):
         spice.run(DIVIDER, [], osdi, may_fail=["never_time"], build=tmp_path)
 
 
 def test_unexpected_failed_measure_raises_and_is_not_cached(tmp_path, osdi):
-    with pytest.raises(spice.SimulationError, match="never_time"):
+    with pytest.raises(SimulationError, match="never_time"):
         spice.run(DIVIDER, [], osdi, build=tmp_path)
     assert not list((tmp_path / "cache").glob("*.json"))
 
@@ -32,14 +33,14 @@ def test_may_fail_measure_is_listed_as_failed(tmp_path, osdi):
 
 
 def test_missing_expected_name_raises(tmp_path, osdi):
-    with pytest.raises(spice.SimulationError, match="quarter_time"):
+    with pytest.raises(SimulationError, match="quarter_time"):
         spice.run(DIVIDER, [], osdi, may_fail=["never_time"], expect=["half_time", "quarter_time"],
                   build=tmp_path)
 
 
 @pytest.mark.parametrize("text", ["delay = nan", "delay = inf", "delay = -inf"])
 def test_parse_refuses_non_finite_value(text):
-    with pytest.raises(spice.SimulationError, match="not finite"):
+    with pytest.raises(SimulationError, match="not finite"):
         spice.parse(KLU + text, expect=["delay"])
 
 
@@ -51,7 +52,7 @@ def test_parse_refuses_non_finite_value(text):
     ("Error on line 4 : vd d 0 pwl(0 0\n", "Error on line 4"),       # a deck ngspice could not read
 ], ids=["empty", "twice", "not-a-number", "timestep", "error-line"])
 def test_parse_refuses_garbled_output(output, message):
-    with pytest.raises(spice.SimulationError, match=message):
+    with pytest.raises(SimulationError, match=message):
         spice.parse(KLU + output, expect=["delay"])
 
 
@@ -70,14 +71,14 @@ def test_klu_for_every_analysis_passes():
     ("", "KLU as its linear solver for 0 of 0 analyses"),
 ], ids=["sparse", "klu-then-sparse", "sparse-then-klu", "none-named", "one-of-two", "no-analysis"])
 def test_analysis_without_klu_fails(output, message):
-    with pytest.raises(spice.SimulationError, match=message):
+    with pytest.raises(SimulationError, match=message):
         spice.parse(output + "delay = 1.2e-11\n", expect=["delay"])
 
 
 def test_deck_without_klu_fails_and_is_not_cached(tmp_path, osdi):
     deck = DIVIDER.replace(".option klu\n", "")
     assert deck != DIVIDER
-    with pytest.raises(spice.SimulationError, match="SPARSE 1.3 as its linear solver, not KLU"):
+    with pytest.raises(SimulationError, match="SPARSE 1.3 as its linear solver, not KLU"):
         spice.run(deck, [], osdi, may_fail=["never_time"], build=tmp_path)
     assert not list((tmp_path / "cache").glob("*.json"))
 
@@ -89,7 +90,7 @@ def test_node_voltage_blocks_are_read_in_order():
 
 
 def test_node_voltage_outside_a_block_fails():
-    with pytest.raises(spice.SimulationError, match="outside a block"):
+    with pytest.raises(SimulationError, match="outside a block"):
         spice.parse(KLU + ".ic v(qn) = 0.7\n")
 
 
@@ -120,7 +121,7 @@ def test_singular_matrix_before_a_completed_stepping_passes(stderr):
     SOURCE_STEPPING + SINGULAR + STARTED + FAILED_STEPPING,
 ], ids=["alone", "open", "failed", "after", "failed-after-completed"])
 def test_singular_matrix_without_a_completed_stepping_after_it_fails(stderr):
-    with pytest.raises(spice.SimulationError, match="singular matrix.*no stepping toward an operating "
+    with pytest.raises(SimulationError, match="singular matrix.*no stepping toward an operating "
                                                     "point completed after it"):
         spice.parse(KLU + "delay = 1.2e-11\n" + stderr, expect=["delay"])
 

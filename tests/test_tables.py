@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from udalshift.check import CheckError
+from udalshift.errors import CheckError
 from udalshift.liberty import tables
 
 # every entry differs, and no row or column is a straight line

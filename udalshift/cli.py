@@ -7,12 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import config, kit, pending, pool, spice
-from .check import CheckError
 from .liberty.verilog import VerilogError
 from .liberty.writer import LibertyError
-from .progress import Progress
+from . import config, kit, pending, pool, spice
+from .errors import CheckError, KitError, SimulationError
 from .kit import ROOT
+from .progress import Progress
 
 GENERATOR = "make lib (python -m udalshift lib --scope {scope})"
 DEVICE_FOLDER = ROOT / "build" / "device"
@@ -25,7 +25,7 @@ def lib(scope: str) -> int:
     from .liberty import header, verilog, writer
     from .report import build
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     settings = config.scope(cfg, scope)
     kit.tool("ngspice")
     jobs = pool.size()
@@ -87,7 +87,7 @@ def listed_tables(cell: str, corners: list) -> set:
             prefix = CONSTRAINT_LEFT_OUT.format(cell=cell, corner=corner, table="")
             if key.startswith(prefix):
                 if key[len(prefix):] not in names:
-                    raise kit.KitError(f"signoff/pending row {key} names no table of {cell}")
+                    raise KitError(f"signoff/pending row {key} names no table of {cell}")
                 out.add((corner, names[key[len(prefix):]]))
     return out
 
@@ -96,7 +96,7 @@ def check_kit_constraints(scope: str) -> int:
     """At the kit's corner (tt_25c), every cell of the scope."""
     from .check import kit_constraints as kc
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     cells = config.scope(cfg, scope)["cells"]
     if not cells:
         raise CheckError(f"scope {scope} has no cells to check")
@@ -167,7 +167,7 @@ def check_constraints(scope: str) -> int:
     from .check import constraints as cc
     from .liberty import tables
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     start = time.time()
     bound = float(cfg["checks"]["constraints"]["bound_ps"])
     cells, corners = config.scope(cfg, scope)["cells"], config.scope(cfg, scope)["corners"]
@@ -219,7 +219,7 @@ def check_paths(scope: str) -> int:
     """A chain of three flops, timed by OpenSTA on the written Liberty and run in ngspice."""
     from .check import paths
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     start = time.time()
     found, failed = [], 0
     corners = config.scope(cfg, scope)["corners"]
@@ -241,7 +241,7 @@ def check_map(scope: str) -> int:
     """Map a small design with every written Liberty of the scope, then time it."""
     from .check import map as mapping
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     start = time.time()
     found, failed = [], 0
     for corner in config.scope(cfg, scope)["corners"]:
@@ -267,7 +267,7 @@ def check_sigma(scope: str) -> int:
 
     from .cell import sensitivity
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     start = time.time()
     settings = cfg["checks"]["sigma"]
     bound, errors = float(settings["bound_ps"]), float(settings["standard_errors"])
@@ -334,7 +334,7 @@ def report_sigma(scope: str) -> int:
     from .report import build as build_report
     from .report import sigma as sigma_report
 
-    config.scope(kit.load_config(), scope)
+    config.scope(config.load_config(), scope)
     folder = ROOT / "build" / scope
     paths = sorted((folder / "sensitivity").glob("*/*.json"))
     if not paths:
@@ -348,7 +348,7 @@ def report_sigma(scope: str) -> int:
         raise CheckError(f"a record of the sigma check does not parse: {e}") from None
     try:
         lib_runs = build_report.runs(folder / "run.json")
-    except kit.KitError as e:
+    except KitError as e:
         raise CheckError(str(e)) from None
     out = folder / "sigma"
     out.mkdir(parents=True, exist_ok=True)
@@ -362,7 +362,7 @@ def report_sigma(scope: str) -> int:
 def report_checks(scope: str) -> int:
     from .report import checks
 
-    config.scope(kit.load_config(), scope)
+    config.scope(config.load_config(), scope)
     folder = ROOT / "build" / scope
     text = checks.report(folder / "checks", scope,
                          f"make check (python -m udalshift report checks --scope {scope})")
@@ -386,7 +386,7 @@ def device() -> int:
     """Every device table and Vth of the configuration, under build/device/."""
     from .device import release
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     kit.tool("ngspice")
     jobs = pool.size()
     start, before = time.time(), dict(spice.COUNTS)
@@ -409,7 +409,7 @@ def check_device(scope: str) -> int:
     from .check import device as playback
     from .device import release, table
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     jobs = pool.size()
     bounds = cfg["checks"]["device"]
     models = kit.kit_file(cfg["kit"]["models"])
@@ -462,7 +462,7 @@ def check_shift(scope: str) -> int:
     failing the check; a listed case that passes is an error, so its row must go."""
     from .check import shift
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     start, before = time.time(), dict(spice.COUNTS)
     listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
 
@@ -501,7 +501,7 @@ def report_shift() -> int:
     from .check import shift
     from .report import shift as shift_report
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     gate = DEVICE_FOLDER / "gate_source.json"
     if not gate.is_file():
         raise CheckError(f"{gate} is missing: run udalshift check gate-source first")
@@ -528,7 +528,7 @@ def check_gate_source(scope: str) -> int:
     of each flavour."""
     from .check import gate_source
 
-    cfg = kit.load_config()
+    cfg = config.load_config()
     jobs = pool.size()
     start, before = time.time(), dict(spice.COUNTS)
     found, failed = [], 0
@@ -588,8 +588,8 @@ CHECKS = {"kit-constraints": check_kit_constraints, "constraints": check_constra
 def _scopes() -> str:
     """The configured scopes and their cells and corners, for --help."""
     try:
-        cfg = kit.load_config()
-    except kit.KitError as e:
+        cfg = config.load_config()
+    except KitError as e:
         return f"  (the configuration does not load: {e})"
     return "\n".join(f"  {name}: {', '.join(s['cells'])} at {', '.join(s['corners'])}"
                      for name, s in cfg["scopes"].items())
@@ -663,7 +663,7 @@ def main(argv: list[str] | None = None) -> int:
             if args.what == "sigma":
                 return report_sigma(args.scope)
             return report_checks(args.scope)
-    except (kit.KitError, spice.SimulationError, pending.PendingError, CheckError, LibertyError,
+    except (KitError, SimulationError, pending.PendingError, CheckError, LibertyError,
             VerilogError) as e:
         print(f"udalshift: {e}", file=sys.stderr)
         return 1

@@ -2,8 +2,12 @@ from __future__ import annotations
 
 import math
 import re
+import tomllib
+from pathlib import Path
 
 from . import kit
+from .cell import sensitivity
+from .errors import KitError
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 ABSOLUTE_ZERO_C = -273.15
@@ -142,7 +146,7 @@ FLAVOURS = ("L", "R", "SL")
 def check(cfg: dict, path) -> dict:
     """cfg unchanged, or KitError for the first bad value, naming the file and the dotted key."""
     def fail(key: str, reason: str, value) -> None:
-        raise kit.KitError(f"{path}: {key} {reason}, not {value!r}")
+        raise KitError(f"{path}: {key} {reason}, not {value!r}")
 
     def table(value, expected: dict, key: str) -> None:
         if not isinstance(value, dict):
@@ -152,7 +156,7 @@ def check(cfg: dict, path) -> dict:
             if name not in value:
                 if dotted in OPTIONAL:
                     continue
-                raise kit.KitError(f"{path}: {dotted} is missing")
+                raise KitError(f"{path}: {dotted} is missing")
             if isinstance(kind, dict):
                 table(value[name], kind, dotted)
             elif kind is dict:
@@ -163,12 +167,12 @@ def check(cfg: dict, path) -> dict:
         for name in value:
             if name not in expected:
                 where = f"[{key}]" if key else "the top level"
-                raise kit.KitError(f"{path}: {f'{key}.' if key else ''}{name} is not a key of "
+                raise KitError(f"{path}: {f'{key}.' if key else ''}{name} is not a key of "
                                    f"{where}, which holds {', '.join(expected)}")
 
     def named(key: str, expected: dict) -> None:
         if not cfg[key]:
-            raise kit.KitError(f"{path}: [{key}] holds no {key}")
+            raise KitError(f"{path}: [{key}] holds no {key}")
         for name, value in cfg[key].items():
             if not NAME.fullmatch(name):
                 fail(f"[{key}] name", "must start with a letter and hold only letters, digits and "
@@ -184,7 +188,7 @@ def check(cfg: dict, path) -> dict:
     flavours = cfg["kit"]["flavours"]
     for suffix, upper in flavours.items():
         if suffix not in FLAVOURS:
-            raise kit.KitError(f"{path}: kit.flavours.{suffix} is not a cell name suffix of the kit "
+            raise KitError(f"{path}: kit.flavours.{suffix} is not a cell name suffix of the kit "
                                f"({', '.join(FLAVOURS)})")
         if reason := text(upper):
             fail(f"kit.flavours.{suffix}", reason, upper)
@@ -194,14 +198,14 @@ def check(cfg: dict, path) -> dict:
         for cell in settings["cells"]:
             try:
                 suffix = kit.flavour(cell)
-            except kit.KitError as e:
-                raise kit.KitError(f"{path}: scopes.{name}.cells: {e}") from None
+            except KitError as e:
+                raise KitError(f"{path}: scopes.{name}.cells: {e}") from None
             if suffix not in flavours:
-                raise kit.KitError(f"{path}: scopes.{name}.cells: {cell} has flavour {suffix}, "
+                raise KitError(f"{path}: scopes.{name}.cells: {cell} has flavour {suffix}, "
                                    f"which kit.flavours does not name")
         for corner in settings["corners"]:
             if corner not in cfg["corners"]:
-                raise kit.KitError(f"{path}: scopes.{name}.corners names {corner!r}, which is not "
+                raise KitError(f"{path}: scopes.{name}.corners names {corner!r}, which is not "
                                    f"in [corners] ({', '.join(cfg['corners'])})")
 
     # sampler cases
@@ -214,12 +218,12 @@ def check(cfg: dict, path) -> dict:
             fail(key, "must be a table", case)
         for name in case:
             if name not in CASE and name not in CASE_OPTIONAL:
-                raise kit.KitError(f"{path}: {key}.{name} is not a key of a case, which holds "
+                raise KitError(f"{path}: {key}.{name} is not a key of a case, which holds "
                                    f"{', '.join(list(CASE) + list(CASE_OPTIONAL))}")
         for name, kind in list(CASE.items()) + list(CASE_OPTIONAL.items()):
             if name not in case:
                 if name in CASE:
-                    raise kit.KitError(f"{path}: {key}.{name} is missing")
+                    raise KitError(f"{path}: {key}.{name} is missing")
                 continue
             if reason := kind(case[name]):
                 fail(f"{key}.{name}", reason, case[name])
@@ -232,14 +236,25 @@ def check(cfg: dict, path) -> dict:
             fail("device.models", "must name nmos_ or pmos_ models", model)
 
     # LVF tables left out of the library
-    from .cell import sensitivity
-
     sensitivity.left_out(cfg)
     return cfg
 
 
 def scope(cfg: dict, name: str) -> dict:
     if name not in cfg["scopes"]:
-        raise kit.KitError(f"scope {name} is not in the configuration "
+        raise KitError(f"scope {name} is not in the configuration "
                            f"(scopes: {', '.join(cfg['scopes'])})")
     return cfg["scopes"][name]
+
+
+def load_config(path: Path | str = kit.CONFIG) -> dict:
+    """The configuration, every key checked (check) before anything reads it."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"configuration file {path} is missing")
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise KitError(f"configuration file {path} does not parse: {e}") from e
+    return check(data, path)

@@ -11,6 +11,7 @@ import threading
 from pathlib import Path
 
 from . import cache
+from .errors import SimulationError
 from .kit import ROOT, tool
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -25,12 +26,6 @@ BUILD = ROOT / "build"
 COUNTS = {"decks": 0, "analyses": 0, "cached": 0}
 _lock = threading.Lock()
 _local = threading.local()
-
-
-class SimulationError(Exception):
-    def __init__(self, message: str, folder: Path | None = None):
-        super().__init__(f"{message} (run folder {folder})" if folder else message)
-        self.folder = folder
 
 
 def template(name: str) -> str:

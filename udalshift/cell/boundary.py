@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import spice
+from ..errors import SimulationError
 
 
 @dataclass(frozen=True)
@@ -24,7 +25,7 @@ class Found:
 def _ends(found: Found, written: float) -> tuple[float, float]:
     ends = (found.x, found.failed)
     if any(e is None or not math.isfinite(e) for e in ends) or not math.isfinite(written):
-        raise spice.SimulationError(
+        raise SimulationError(
             f"a search's bracket ({found.failed}, {found.x}) against {written}: an end is missing "
             f"or not finite")
     return ends[0] - written, ends[1] - written
@@ -127,7 +128,7 @@ def search(judge, start: float, step: float, resolution: float, max_widenings: i
         nonlocal trials
         trials += 1
         if trials > max_trials:
-            raise spice.SimulationError(f"search used more than {max_trials} trials")
+            raise SimulationError(f"search used more than {max_trials} trials")
         passed, margin = judge(x)
         if passed:
             passes.append((x, margin))
@@ -153,7 +154,7 @@ def search(judge, start: float, step: float, resolution: float, max_widenings: i
             guided[direction] = True
             return toward(end, root, direction)
         if outward[direction] > max_widenings:
-            raise spice.SimulationError(
+            raise SimulationError(
                 f"no {'passing' if direction > 0 else 'failing'} offset "
                 f"{'up' if direction > 0 else 'down'} to {end:.3f} ps: no bracket")
         outward[direction] += 1

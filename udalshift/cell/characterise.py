@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, pool
-from ..liberty import header
+from ..errors import KitError
 from ..liberty import tables as tables_module
-from ..liberty import writer
+from ..liberty import header, writer
 from ..progress import Progress
 from . import boundary, constraint, delay, growth, leakage, netlist, offgrid, pincap, power, pulse, sensitivity
 from .model import CellModel
@@ -24,7 +24,7 @@ def first_index(cfg: dict, kit_slews: list[float], what) -> tuple:
     kit's index on each of its axes."""
     sub = tuple(float(x) for x in cfg["characterise"]["constraint_slews_ps"])
     if not set(sub) <= set(kit_slews):
-        raise kit.KitError(f"constraint slews {list(sub)} are not a sub-grid of the kit's {kit_slews}")
+        raise KitError(f"constraint slews {list(sub)} are not a sub-grid of the kit's {kit_slews}")
     return (sub,) if isinstance(what, pulse.Pulse) else (sub, sub)
 
 

@@ -5,6 +5,7 @@ import itertools
 from dataclasses import dataclass
 
 from .. import spice
+from ..errors import SimulationError
 from . import boundary
 from .netlist import Corner, deck_values
 
@@ -86,7 +87,7 @@ def judge(v: dict, vdd: float, out_edge: str, what: str) -> dict:
     # An output that did not start at the rail it must leave is a broken set-up, not a failed trial.
     start_high = out_edge == "fall"
     if (v["before"] > 0.5 * vdd) != start_high or 0.1 * vdd < v["before"] < 0.9 * vdd:
-        raise spice.SimulationError(f"{what}: the flop did not hold its initial state before the "
+        raise SimulationError(f"{what}: the flop did not hold its initial state before the "
                                     f"clock edge (output {v['before']:.3f} V)")
 
     # past 50% by the judging time, staying there, ending within 10% of the rail
@@ -114,7 +115,7 @@ def point(c: Corner, cfg: dict, kind: Kind, d_slew: float, clk_slew: float, star
     # reference at the long offset
     reference = trial(c, cfg, kind, d_slew, clk_slew, settings["long_offset_ps"], None, cload_ff)
     if not reference["pass"] or reference["tcq_ps"] is None:
-        raise spice.SimulationError(
+        raise SimulationError(
             f"{c.cell.name} {c.name} {kind.timing_type} {kind.constraint}: the flop does not work "
             f"at the long offset {settings['long_offset_ps']} ps (slews {d_slew}, {clk_slew} ps)")
 
@@ -195,7 +196,7 @@ def clock_to_out(c: Corner, cfg: dict, offsets: list[Offset], cload_ff: float,
             out.append(None)
             continue
         if not (started and ended) or f"clock_to_out_{k}" not in v:
-            raise spice.SimulationError(
+            raise SimulationError(
                 f"{c.cell.name} {c.name} {o.kind.table} at slews {o.d_slew}, {o.clk_slew} ps, "
                 f"offset {o.x_ps:.3f} ps: the output went from {before:.3f} V to {final:.3f} V, not "
                 f"{o.kind.out_edge} rail to rail")

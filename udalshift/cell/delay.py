@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from .. import spice
+from ..errors import SimulationError
 from .netlist import Corner, deck_values
 
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -31,7 +32,7 @@ def _run(c: Corner, cfg: dict, template: str, slews_ps: list[float], loads_ff: l
     for k in range(count):
         if not (v[f"before1_{k}"] > high and v[f"after1_{k}"] < low and v[f"before2_{k}"] < low
                 and v[f"after2_{k}"] > high):
-            raise spice.SimulationError(
+            raise SimulationError(
                 f"{c.cell.name} {c.name}: output did not switch rail to rail at slew "
                 f"{slews_ps[k // len(loads_ff)]} ps, load {loads_ff[k % len(loads_ff)]} fF")
     return v

@@ -3,8 +3,8 @@ from __future__ import annotations
 import bisect
 import math
 from dataclasses import dataclass, field
+from ..errors import KitError
 
-from .. import kit
 
 
 @dataclass
@@ -24,7 +24,7 @@ def split(axis: tuple, kit_axis: tuple, x: float) -> float:
     nearest the interval's logarithmic midpoint (the upper of two equally near), or that midpoint
     where the kit has none left."""
     if not axis[0] < x < axis[-1] or x in axis:
-        raise kit.KitError(f"{x} lies on or outside the index {tuple(axis)}: no interval to grow")
+        raise KitError(f"{x} lies on or outside the index {tuple(axis)}: no interval to grow")
     k = bisect.bisect_right(axis, x) - 1
     a, b = axis[k], axis[k + 1]
     middle = math.sqrt(a * b)
@@ -51,7 +51,7 @@ def run(indices: dict, kit_indices: dict, fill, check, max_rounds: int) -> dict:
     [(at, error, within)] for the refinement points of each. A table that still misses after
     max_rounds rounds is left out, with its misses worst first."""
     if isinstance(max_rounds, bool) or not isinstance(max_rounds, int) or max_rounds < 0:
-        raise kit.KitError(f"growth rounds must be a whole number of at least 0, not {max_rounds!r}")
+        raise KitError(f"growth rounds must be a whole number of at least 0, not {max_rounds!r}")
     state = {t: tuple(tuple(float(v) for v in axis) for axis in index) for t, index in indices.items()}
     done, todo = {}, list(state)
     for rounds in range(max_rounds + 1):
@@ -60,7 +60,7 @@ def run(indices: dict, kit_indices: dict, fill, check, max_rounds: int) -> dict:
         left = []
         for t in todo:
             if t not in found or not found[t]:
-                raise kit.KitError(f"{t}: the check at its refinement points gave no point")
+                raise KitError(f"{t}: the check at its refinement points gave no point")
             missed = sorted((p for p in found[t] if not p[2]), key=lambda p: -abs(p[1]))
             if not missed:
                 done[t] = Grown(state[t], rounds)

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from .. import spice
+from ..errors import SimulationError
 from .netlist import Corner, deck_values
 
 
@@ -14,7 +15,7 @@ def states(c: Corner, cfg: dict) -> list[dict]:
                     expect=[f"out_{s}" for s in range(8)])
     blocks = res.get("nodes", [])
     if len(blocks) != 8 or not all(blocks):
-        raise spice.SimulationError(f"{c.cell.name} {c.name}: the leakage deck gave node voltages "
+        raise SimulationError(f"{c.cell.name} {c.name}: the leakage deck gave node voltages "
                                     f"for {len(blocks)} states, not 8")
 
     out = []
@@ -30,13 +31,13 @@ def states(c: Corner, cfg: dict) -> list[dict]:
         # output held at the rail of !q
         for where, level in (("transient", res["values"][f"out_{s}"]), ("operating point", v["out"])):
             if (level > 0.5 * c.vdd) == bool(q) or 0.1 * c.vdd < level < 0.9 * c.vdd:
-                raise spice.SimulationError(
+                raise SimulationError(
                     f"{c.cell.name} {c.name}: state {s} (CLK={clk} D={d} stored {q}) did not hold "
                     f"in the {where}, output {level:.3f} V")
 
         # a source delivers -V*I (its current is negative when it drives current into the cell)
         power = -(c.vdd * v["i_vdd"] + clk * c.vdd * v["i_clk"] + d * c.vdd * v["i_d"])
         if power <= 0:
-            raise spice.SimulationError(f"{c.cell.name} {c.name}: state {s} draws no power ({power} W)")
+            raise SimulationError(f"{c.cell.name} {c.name}: state {s} draws no power ({power} W)")
         out.append({"clk": clk, "d": d, "q": q, "power_pw": power * 1e12})
     return out

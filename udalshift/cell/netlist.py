@@ -4,7 +4,8 @@ import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import finfet, kit, kit_cell
+from ..errors import KitError
 from ..shift import defect, gate_source
 
 
@@ -15,7 +16,7 @@ class Corner:
     temp: float
     vdd: float
     shifted: bool
-    cell: kit.Cell
+    cell: kit_cell.Cell
     netlist: Path
     models: Path
     osdi: Path
@@ -39,13 +40,13 @@ class Shift:
     sigma_v: float         # eta*sqrt(2*NT)
 
 
-def transistor_shifts(cfg: dict, cell: kit.Cell, models: Path) -> list[Shift]:
+def transistor_shifts(cfg: dict, cell: kit_cell.Cell, models: Path) -> list[Shift]:
     text = models.read_text()
     out = []
     for t in cell.transistors:
-        hfin, tfin = kit.fin_geometry(text, t.model)
+        hfin, tfin = finfet.fin_geometry(text, t.model)
         inputs = defect.inputs(cfg, t.polarity, hfin, tfin)
-        area = kit.width(t.nfin, hfin, tfin) * t.l
+        area = finfet.width(t.nfin, hfin, tfin) * t.l
         out.append(Shift(t.name, t.model, t.nfin, tuple(t.fingers), defect.trap_count(area, inputs),
                          defect.eta(area, inputs), defect.mean_shift(area, inputs),
                          defect.sigma_shift(area, inputs)))
@@ -54,11 +55,11 @@ def transistor_shifts(cfg: dict, cell: kit.Cell, models: Path) -> list[Shift]:
 
 def prepare(cfg: dict, cell_name: str, corner: str, scope_dir: Path) -> Corner:
     if corner not in cfg["corners"]:
-        raise kit.KitError(f"corner {corner} is not in the configuration")
+        raise KitError(f"corner {corner} is not in the configuration")
     spec = cfg["corners"][corner]
     models = kit.kit_file(cfg["kit"]["models"])
     osdi = kit.kit_file(cfg["kit"]["osdi"])
-    cell = kit.read_cell(cfg, cell_name)
+    cell = kit_cell.read_cell(cfg, cell_name)
     shifts = transistor_shifts(cfg, cell, models) if spec["shifted"] else []
     if spec["shifted"]:
         head = (f"* {cell_name} with every transistor's mean end-of-life threshold shift eta*NT on\n"
@@ -92,7 +93,7 @@ def variant(c: Corner, shifts: dict[str, float], name: str, why: str) -> Corner:
     """c on its cell's netlist with these shifts (V, every transistor), written beside c's netlist
     as <cell>_<name>.sp; why heads the file."""
     if not c.shifted:
-        raise kit.KitError(f"{c.cell.name} {c.name}: a kit corner has no shifted variant")
+        raise KitError(f"{c.cell.name} {c.name}: a kit corner has no shifted variant")
     head = (f"* {c.cell.name} at {c.name}, {why}.\n"
             f"* Written by udalshift.cell.netlist; shifts:\n")
     head += "".join(f"*   {t}: {v * 1e3:.3f} mV\n" for t, v in shifts.items())
@@ -104,7 +105,7 @@ def variant(c: Corner, shifts: dict[str, float], name: str, why: str) -> Corner:
     return dataclasses.replace(c, netlist=path)
 
 
-def start_state(cell: kit.Cell, vdd: float, output: str = "QN", instance: str = "xdut") -> str:
+def start_state(cell: kit_cell.Cell, vdd: float, output: str = "QN", instance: str = "xdut") -> str:
     """.nodeset lines that start the latch driving the output with its input at 0 V and its other
     node at vdd, for decks whose instance of the cell is xdut. With every input low at the operating
     point that latch is closed, and with some shifts the solver settles it half way, or one node
@@ -112,7 +113,7 @@ def start_state(cell: kit.Cell, vdd: float, output: str = "QN", instance: str = 
     resolve it before the first clock edge overwrites it anyway."""
     def one(transistors: list, what: str):
         if len(transistors) != 1:
-            raise kit.KitError(f"{cell.name}: {len(transistors)} {what}, not one")
+            raise KitError(f"{cell.name}: {len(transistors)} {what}, not one")
         return transistors[0]
 
     def gate_node(net: str) -> str:
@@ -121,7 +122,7 @@ def start_state(cell: kit.Cell, vdd: float, output: str = "QN", instance: str = 
             words = line.split()
             if words and words[0] == f"N{finger}":
                 return words[2]
-        raise kit.KitError(f"{cell.name}: device N{finger} is not in the netlist")
+        raise KitError(f"{cell.name}: device N{finger} is not in the netlist")
 
     # the driver's input, and the output of the latch's inverter on the same input
     driver = one([t for t in cell.transistors if output in t.channel and t.polarity == "nmos"],
@@ -131,6 +132,6 @@ def start_state(cell: kit.Cell, vdd: float, output: str = "QN", instance: str = 
     other = one([net for net in inverter.channel if net.upper() not in {p.upper() for p in cell.ports}],
                 f"inner nets on {inverter.name}")
     if not any(t.gate == other for t in cell.transistors):
-        raise kit.KitError(f"{cell.name}: net {other} gates no transistor, so it is no latch node")
+        raise KitError(f"{cell.name}: net {other} gates no transistor, so it is no latch node")
     return (f"* the latch that drives {output} starts with {driver.gate} at 0 V and {other} at vdd\n"
             f".nodeset v({instance}.{gate_node(driver.gate)})=0 v({instance}.{gate_node(other)})={vdd:g}\n")

@@ -4,6 +4,7 @@ the supply energy of the pin's edges when the output does not switch (passive in
 from __future__ import annotations
 
 from .. import spice
+from ..errors import SimulationError
 from .netlist import Corner, deck_values
 
 # the bounds of the deck's windows (ps): the rising edge (at 300 ps) between the first two, the
@@ -30,11 +31,11 @@ def pin(c: Corner, cfg: dict, name: str, slew_ps: float, cload_ff: float) -> dic
                         expect=["q_rise", "q_fall", "qdd_rise", "qdd_fall", "out_min", "out_max"])
         v = res["values"]
         if v["out_max"] - v["out_min"] > 0.1 * c.vdd:
-            raise spice.SimulationError(f"{c.cell.name} {c.name} pin {name}: the output switched "
+            raise SimulationError(f"{c.cell.name} {c.name} pin {name}: the output switched "
                                         f"({v['out_min']:.3f} to {v['out_max']:.3f} V)")
         # charging the pin draws current out of the source's + terminal: q_rise < 0 < q_fall
         if not (v["q_rise"] < 0 < v["q_fall"]):
-            raise spice.SimulationError(f"{c.cell.name} {c.name} pin {name}: charge has the wrong "
+            raise SimulationError(f"{c.cell.name} {c.name} pin {name}: charge has the wrong "
                                         f"sign (rise {v['q_rise']}, fall {v['q_fall']})")
         rise.append(-v["q_rise"] / c.vdd * 1e15)
         fall.append(v["q_fall"] / c.vdd * 1e15)

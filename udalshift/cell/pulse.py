@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import dataclasses
 
 from .. import spice
+from ..errors import SimulationError
 from . import boundary
 from .constraint import judge, margin
 from .netlist import Corner, deck_values
@@ -52,7 +53,7 @@ def trial(c: Corner, cfg: dict, p: Pulse, slew: float, width: float, tcq_ps: flo
     # Stop at a width of 0 ps or less. There is no pulse to simulate there, and both ends of the
     # search's bracket must come from a run.
     if width <= 0:
-        raise spice.SimulationError(
+        raise SimulationError(
             f"{c.cell.name} {c.name} pulse {p.constraint} when {p.when} at slew {slew} ps: the search "
             f"reached a width of {width:.3f} ps and has no failing width above 0 ps")
 
@@ -94,7 +95,7 @@ def point(c: Corner, cfg: dict, p: Pulse, slew: float, start: float, step: float
     long = settings["long_offset_ps"] + slew / 0.8
     reference = trial(c, cfg, p, slew, long, None, cload_ff)
     if not reference["pass"] or reference["tcq_ps"] is None:
-        raise spice.SimulationError(
+        raise SimulationError(
             f"{c.cell.name} {c.name} pulse {p.constraint} when {p.when}: the flop does not work "
             f"after a {long} ps pulse at slew {slew} ps")
 

@@ -8,10 +8,11 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .. import kit, pool, spice
 from ..liberty.tables import Table
-from ..shift import defect
+from .. import pool
+from ..errors import KitError, SimulationError
 from ..progress import Progress
+from ..shift import defect
 from . import constraint, delay, growth, netlist, offgrid
 from .model import CellModel
 
@@ -33,7 +34,7 @@ EXTEND_PS = 1.0
 FLAT_SHARE = 0.25
 
 
-class SensitivityError(spice.SimulationError):
+class SensitivityError(SimulationError):
     """A measurement that gives no sensitivity: a push-out curve that does not fall, or a trial
     outside the curve."""
 
@@ -61,7 +62,7 @@ def left_out(cfg: dict) -> set:
     found = set(cfg["characterise"]["sigma"].get("left_out", []))
     unknown = sorted(found - names)
     if unknown:
-        raise kit.KitError(f"characterise.sigma.left_out names no LVF table: {unknown} (tables: "
+        raise KitError(f"characterise.sigma.left_out names no LVF table: {unknown} (tables: "
                            f"{', '.join(sorted(names))})")
     return found
 
@@ -71,12 +72,12 @@ def grid(cfg: dict, slews: list, loads: list, constraint_index: dict) -> Grid:
     [characterise.sigma] constraint_slews_ps on both axes, which must lie inside its own index."""
     base = tuple(sorted(float(x) for x in cfg["characterise"]["sigma"]["constraint_slews_ps"]))
     if len(base) < 2:
-        raise kit.KitError(f"the constraint sigma grid {list(base)} has fewer than two slews")
+        raise KitError(f"the constraint sigma grid {list(base)} has fewer than two slews")
     out = {}
     for key, index in constraint_index.items():
         table = " ".join(key)
         if any(base[0] < min(i) or base[-1] > max(i) for i in index):
-            raise kit.KitError(f"the {table} sigma grid {list(base)} leaves its index {index}")
+            raise KitError(f"the {table} sigma grid {list(base)} leaves its index {index}")
         out[table] = (base, base)
     return Grid(tuple(float(x) for x in slews), tuple(float(x) for x in loads), out)
 
@@ -497,7 +498,7 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
     within [characterise] growth_rounds; the interval gains the kit's slew inside it (the upper of
     two at a tie) or its logarithmic midpoint. Progress goes to stderr under title, a pass at a time."""
     if not c.shifted or not c.shifts:
-        raise kit.KitError(f"{c.cell.name} {c.name}: sensitivities need a shifted corner")
+        raise KitError(f"{c.cell.name} {c.name}: sensitivities need a shifted corner")
     names = [s.transistor for s in c.shifts]
     moves = [(t, d) for t in names for d, _ in DIRECTIONS]
     moved = moved_netlists(c)

@@ -1,2 +1,1 @@
-class CheckError(Exception):
-    """An input a check cannot read, or a run it cannot make: never a pass."""
+"""The project's own checks. Their error, CheckError, is in udalshift.errors."""

@@ -9,8 +9,8 @@ import numpy as np
 
 from .. import kit, pool
 from ..cell import boundary, constraint, netlist, offgrid, pulse
+from ..errors import CheckError
 from ..liberty import header, tables
-from . import CheckError
 
 DATA_SLEW = "constrained_pin_transition"
 CLOCK_SLEW = "related_pin_transition"

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..device import sweep
 from ..device.table import DeviceTable
-from . import CheckError
+from ..device import sweep
+from ..errors import CheckError
 
 
 @dataclass(frozen=True)

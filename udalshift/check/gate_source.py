@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, pool
-from ..device import sweep, table
 from ..device.table import DeviceTable
+from .. import finfet, kit, pool
+from ..device import sweep, table
+from ..errors import CheckError
 from ..shift import gate_source
-from . import CheckError
 from . import device as playback_check
 
 
@@ -109,7 +109,7 @@ def threshold(device: sweep.Device, shift_v: float, cfg: dict, models: Path,
     """|Vth| of the device without and with the source, and whether it rose by shift_v within the
     Vth sweep's step."""
     device_settings = cfg["device"]
-    hfin, tfin = kit.fin_geometry(models.read_text(), device.model)
+    hfin, tfin = finfet.fin_geometry(models.read_text(), device.model)
     current = sweep.criterion(device, hfin, tfin, float(device_settings["icrit_na_per_square"]))
     vds, stop, step = (float(device_settings[key]) for key in ("vth_vds", "vmax", "vth_step"))
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
+from ..errors import CheckError
 
-from . import CheckError
 
 # An entry is within bound when its error is at most max(SHARE * |kit|, FLOOR_PS), and the check
 # passes when the median of error over bound is at most 1. The bound is absolute below 8 ps because

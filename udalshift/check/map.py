@@ -15,8 +15,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import kit, spice
+from ..errors import CheckError, KitError, SimulationError
 from ..kit import ROOT
-from . import CheckError
 
 SCRIPTS = ROOT / "sta"
 BUILD = ROOT / "build"
@@ -52,7 +52,7 @@ def kit_libraries(cfg: dict, cell: str) -> dict[str, Path]:
                 for name in ("INVBUF", "SIMPLE")}
     except KeyError as e:
         raise CheckError(f"the configuration's [kit] has no {e}") from None
-    except kit.KitError as e:
+    except KitError as e:
         raise CheckError(str(e)) from None
 
 
@@ -100,14 +100,14 @@ def fill(template: Path, values: dict) -> str:
         raise CheckError(f"script template {template} is missing")
     try:
         return spice.fill(template.read_text(), values)
-    except spice.SimulationError as e:
+    except SimulationError as e:
         raise CheckError(f"{template}: {e}") from None
 
 
 def tool(name: str) -> str:
     try:
         return kit.tool(name)
-    except kit.KitError as e:
+    except KitError as e:
         raise CheckError(str(e)) from None
 
 
@@ -341,7 +341,7 @@ def corner(cfg: dict, scope: str, corner_name: str, build: Path = BUILD) -> dict
 
     try:
         flavours = {kit.flavour(cell) for cell in cells}
-    except kit.KitError as e:
+    except KitError as e:
         raise CheckError(str(e)) from None
     if len(flavours) != 1:
         raise CheckError(f"scope {scope} holds cells of {len(flavours)} flavours, the check maps to one")

@@ -11,9 +11,9 @@ from liberty.parser import parse_liberty
 
 from .. import spice
 from ..cell import netlist
-from ..liberty import tables
+from ..errors import CheckError, SimulationError
 from ..kit import ROOT
-from . import CheckError
+from ..liberty import tables
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 TOP = "chain3"
@@ -194,7 +194,7 @@ def spice_paths(cfg: dict, c: netlist.Corner, build: Path) -> dict[tuple, float]
     high, low = 0.9 * c.vdd, 0.1 * c.vdd
     for net in NETS:
         if not (v[f"{net}_t4"] > high and v[f"{net}_t5"] < low and v[f"{net}_t6"] > high):
-            raise spice.SimulationError(
+            raise SimulationError(
                 f"{CELL} chain at {c.name}: {net} did not switch rail to rail "
                 f"({v[f'{net}_t4']:.4f}, {v[f'{net}_t5']:.4f}, {v[f'{net}_t6']:.4f} V)")
     return {(launch, capture, edge): v[f"{launch}_{capture}_{edge}"] * 1e12

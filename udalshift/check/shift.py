@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from .. import kit, pool
+from .. import finfet, kit, kit_cell, pool
+from ..errors import CheckError
 from ..shift import defect
-from . import CheckError
 
 WORKED = kit.ROOT / "tests" / "cases" / "shift_numbers.csv"
 COLUMNS = "polarity,nfin,area_power,traps,eta_mv,mean_mv,sigma_mv"
@@ -96,7 +96,7 @@ def read_worked(path: Path = WORKED) -> tuple[dict, dict]:
     return stated, rows
 
 
-def hold_inputs(cfg: dict, stated: dict, cell: kit.Cell, model_text: str) -> None:
+def hold_inputs(cfg: dict, stated: dict, cell: kit_cell.Cell, model_text: str) -> None:
     """CheckError naming every config, model card or transistor input that differs from the
     stated one, so that changed inputs cannot pass against stale numbers."""
     try:
@@ -108,7 +108,7 @@ def hold_inputs(cfg: dict, stated: dict, cell: kit.Cell, model_text: str) -> Non
 
     # model cards and transistor lengths
     for model in sorted({t.model for t in cell.transistors}):
-        hfin, tfin = kit.fin_geometry(model_text, model)
+        hfin, tfin = finfet.fin_geometry(model_text, model)
         actual += [(f"hfin_nm ({model})", hfin * 1e9), (f"tfin_nm ({model})", tfin * 1e9)]
     actual += [(f"l_nm ({t.name})", t.l * 1e9) for t in cell.transistors]
 
@@ -145,7 +145,7 @@ def numbers_verdict(rows: list[dict]) -> dict:
             "worst_error": worst["error"]}
 
 
-def numbers(cfg: dict, worked: Path = WORKED, cell: kit.Cell | None = None,
+def numbers(cfg: dict, worked: Path = WORKED, cell: kit_cell.Cell | None = None,
             model_text: str | None = None) -> dict:
     """NT, eta, mean and sigma of every transistor of the check's cell under both area laws,
     against the worked numbers of its polarity, fin count and law."""
@@ -154,7 +154,7 @@ def numbers(cfg: dict, worked: Path = WORKED, cell: kit.Cell | None = None,
         name = cfg["checks"]["shift"]["cell"]
     except (KeyError, TypeError):
         raise CheckError("config checks.shift.cell is missing") from None
-    cell = kit.read_cell(cfg, name) if cell is None else cell
+    cell = kit_cell.read_cell(cfg, name) if cell is None else cell
     model_text = kit.kit_file(cfg["kit"]["models"]).read_text() if model_text is None else model_text
     if not cell.transistors:
         raise CheckError(f"{cell.name} has no transistors")
@@ -169,8 +169,8 @@ def numbers(cfg: dict, worked: Path = WORKED, cell: kit.Cell | None = None,
             if key not in table:
                 raise CheckError(f"the worked numbers have no row for {t.polarity} {t.nfin} fins at "
                                  f"p = {power:g} ({t.name})")
-            hfin, tfin = kit.fin_geometry(model_text, t.model)
-            computed = figures(kit.width(t.nfin, hfin, tfin) * t.l,
+            hfin, tfin = finfet.fin_geometry(model_text, t.model)
+            computed = figures(finfet.width(t.nfin, hfin, tfin) * t.l,
                                defect.inputs(law, t.polarity, hfin, tfin))
             error = max(relative(computed[f], table[key][f]) for f in FIGURES)
             rows.append({"transistor": t.name, "model": t.model, "polarity": t.polarity,
@@ -208,9 +208,9 @@ def sampler_verdict(cases: list[dict], p_min: float, mean_se: float) -> dict:
             "largest_mean_error": largest_mean}
 
 
-def geometry(cell: kit.Cell, model_text: str, polarity: str) -> tuple[float, float, float]:
+def geometry(cell: kit_cell.Cell, model_text: str, polarity: str) -> tuple[float, float, float]:
     """hfin, tfin and L (m) of the cell's transistors of one polarity, which must agree."""
-    found = {kit.fin_geometry(model_text, t.model) + (t.l,)
+    found = {finfet.fin_geometry(model_text, t.model) + (t.l,)
              for t in cell.transistors if t.polarity == polarity}
     if len(found) != 1:
         raise CheckError(f"{cell.name} has {len(found)} geometries of {polarity} transistor, "
@@ -244,7 +244,7 @@ def run_case(cfg: dict, case: dict, shape: tuple, settings: dict) -> dict:
     if "not_per_cm2" in case:
         law["shift"][polarity]["not_per_cm2"] = case["not_per_cm2"]
     inputs = defect.inputs(law, polarity, hfin, tfin)
-    area = kit.width(case["nfin"], hfin, tfin) * length
+    area = finfet.width(case["nfin"], hfin, tfin) * length
     traps, eta_v = defect.trap_count(area, inputs), defect.eta(area, inputs)
     if not traps > 0:
         raise CheckError(f"case {case['seed']} has NT = {traps}, so there is nothing to sample")
@@ -282,7 +282,7 @@ def run_case(cfg: dict, case: dict, shape: tuple, settings: dict) -> dict:
             "sample": sample.tolist()}
 
 
-def sampler(cfg: dict, cell: kit.Cell | None = None, model_text: str | None = None) -> dict:
+def sampler(cfg: dict, cell: kit_cell.Cell | None = None, model_text: str | None = None) -> dict:
     """Every case of checks.shift: a sample from defect.draw against defect's closed form."""
     try:
         settings = cfg["checks"]["shift"]
@@ -300,7 +300,7 @@ def sampler(cfg: dict, cell: kit.Cell | None = None, model_text: str | None = No
     for number, case in enumerate(cases):
         check_case(case, number)
 
-    cell = kit.read_cell(cfg, chosen["cell"]) if cell is None else cell
+    cell = kit_cell.read_cell(cfg, chosen["cell"]) if cell is None else cell
     model_text = kit.kit_file(cfg["kit"]["models"]).read_text() if model_text is None else model_text
     shapes = {p: geometry(cell, model_text, p) for p in sorted({c["polarity"] for c in cases})}
     found = [run_case(cfg, case, shapes[case["polarity"]], chosen) for case in cases]

@@ -10,9 +10,9 @@ import numpy as np
 
 from .. import kit, pool
 from ..cell import constraint, delay, netlist, offgrid, sensitivity
+from ..errors import CheckError
 from ..liberty import header, tables
 from ..shift import defect
-from . import CheckError
 from .constraints import CLOCK_SLEW, DATA_SLEW, off_grid, points, searched_of, unseen
 
 DELAY = {"ocv_sigma_cell_rise": "cell_rise", "ocv_sigma_cell_fall": "cell_fall",

@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import kit, pool
+from .. import finfet, kit, pool
 from ..progress import Progress
 from . import sweep, table
 
@@ -21,7 +21,7 @@ def build(cfg: dict, folder: Path, run: str) -> list[dict]:
     models = kit.kit_file(cfg["kit"]["models"])
     osdi = kit.kit_file(cfg["kit"]["osdi"])
     text = models.read_text()
-    geometry = {model: kit.fin_geometry(text, model) for model in settings["models"]}
+    geometry = {model: finfet.fin_geometry(text, model) for model in settings["models"]}
     grid = sweep.Sweep(0.0, float(settings["vmax"]), float(settings["step"]))
     grid.values                                   # a grid that is no whole number of steps stops here
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, spice
+from .. import finfet, spice
+from ..errors import KitError, SimulationError
 
 POLARITY_SIGN = {"nmos": 1, "pmos": -1}
 
@@ -26,7 +27,7 @@ class Device:
     @property
     def sign(self) -> int:
         if self.polarity not in POLARITY_SIGN:
-            raise kit.KitError(f"model {self.model} is neither nmos nor pmos")
+            raise KitError(f"model {self.model} is neither nmos nor pmos")
         return POLARITY_SIGN[self.polarity]
 
 
@@ -40,10 +41,10 @@ class Sweep:
     @property
     def values(self) -> list[float]:
         if not self.step > 0 or not self.stop > self.start:
-            raise kit.KitError(f"sweep {self.start} to {self.stop} V in {self.step} V steps does not rise")
+            raise KitError(f"sweep {self.start} to {self.stop} V in {self.step} V steps does not rise")
         count = round((self.stop - self.start) / self.step) + 1
         if count < 2 or abs(self.start + (count - 1) * self.step - self.stop) > 1e-9:
-            raise kit.KitError(f"sweep {self.start} to {self.stop} V is no whole number of "
+            raise KitError(f"sweep {self.start} to {self.stop} V is no whole number of "
                                f"{self.step} V steps")
         return [round(self.start + n * self.step, 9) for n in range(count)]
 
@@ -51,7 +52,7 @@ class Sweep:
 def _common(device: Device, models: Path, gate_shift_v: float) -> dict:
     finite = isinstance(gate_shift_v, (int, float)) and math.isfinite(gate_shift_v)
     if isinstance(gate_shift_v, bool) or not finite:
-        raise kit.KitError(f"gate shift must be a finite number of V, not {gate_shift_v!r}")
+        raise KitError(f"gate shift must be a finite number of V, not {gate_shift_v!r}")
     return {"model": device.model, "nfin": device.nfin, "length": f"{device.length_nm}n",
             "temp": device.temp, "sign": device.sign, "models": models,
             "gate_shift": repr(float(gate_shift_v))}
@@ -59,7 +60,7 @@ def _common(device: Device, models: Path, gate_shift_v: float) -> dict:
 
 def _close(got: float, want: float, what: str, device: Device) -> None:
     if abs(got - want) > 1e-6:
-        raise spice.SimulationError(f"{device.model} nfin {device.nfin} {device.temp} C: the sweep's "
+        raise SimulationError(f"{device.model} nfin {device.nfin} {device.temp} C: the sweep's "
                                     f"{what} is {got} V, not {want} V")
 
 
@@ -83,7 +84,7 @@ def currents(device: Device, vgs: Sweep, vds: Sweep, models: Path, osdi: Path,
 
     # the grid ngspice swept must be the one asked for
     if found["points"] != points:
-        raise spice.SimulationError(f"{device.model} nfin {device.nfin} {device.temp} C: the sweep "
+        raise SimulationError(f"{device.model} nfin {device.nfin} {device.temp} C: the sweep "
                                     f"gave {found['points']:g} points, not {points}")
     _close(sign * found["first_vds"], drain[0], "first Vds", device)
     _close(sign * found["first_vgs"], gate[0], "first Vgs", device)
@@ -96,7 +97,7 @@ def currents(device: Device, vgs: Sweep, vds: Sweep, models: Path, osdi: Path,
 
 def criterion(device: Device, hfin: float, tfin: float, na_per_square: float) -> float:
     """The constant-current criterion (A): na_per_square nA times W/L, W the fins' effective width."""
-    width = kit.width(device.nfin, hfin, tfin)
+    width = finfet.width(device.nfin, hfin, tfin)
     return na_per_square * 1e-9 * width / (device.length_nm * 1e-9)
 
 
@@ -114,7 +115,7 @@ def vth(device: Device, vds: float, stop: float, step: float, current: float, mo
                       expect=names)["values"]
     what = f"{device.model} nfin {device.nfin} {device.temp} C"
     if found["points"] != len(gate):
-        raise spice.SimulationError(f"{what}: the Vth sweep gave {found['points']:g} points, not "
+        raise SimulationError(f"{what}: the Vth sweep gave {found['points']:g} points, not "
                                     f"{len(gate)}")
     _close(sign * found["last_vgs"], gate[-1], "last Vgs", device)
 
@@ -123,7 +124,7 @@ def vth(device: Device, vds: float, stop: float, step: float, current: float, mo
     crossings = [k for k in range(len(gate) - 1) if drain[k] < current <= drain[k + 1]]
     returns = [k for k in range(len(gate) - 1) if drain[k] >= current > drain[k + 1]]
     if len(crossings) != 1 or returns or drain[crossings[0]] <= 0:
-        raise spice.SimulationError(f"{what}: |Id| crosses {current:.4g} A "
+        raise SimulationError(f"{what}: |Id| crosses {current:.4g} A "
                                     f"{len(crossings) + len(returns)} times on 0 to {stop} V, "
                                     f"not once")
     k = crossings[0]

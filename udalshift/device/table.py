@@ -9,7 +9,8 @@ from typing import NoReturn
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from ..kit import ROOT, KitError
+from ..errors import KitError
+from ..kit import ROOT
 
 FOLDER = ROOT / "build" / "device"
 QUANTITIES = ("id", "gm", "gds")

@@ -5,7 +5,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..cell import delay, sensitivity
-from ..kit import KitError
+from ..errors import KitError
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
          "pulling_resistance_unit")

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
+from ..errors import CheckError
 
-from ..check import CheckError
 
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
 

@@ -3,8 +3,8 @@ from __future__ import annotations
 import json
 import time
 from pathlib import Path
+from ..errors import KitError
 
-from ..kit import KitError
 
 RUN_KEYS = ("date", "commit", "decks", "analyses", "cached", "minutes", "jobs")
 

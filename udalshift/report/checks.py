@@ -7,9 +7,9 @@ import math
 import time
 from pathlib import Path
 
-from ..cell import boundary
-from ..check import CheckError
 from ..check.shift import is_number
+from ..cell import boundary
+from ..errors import CheckError
 from . import fields
 
 CHECKS = ("constraints", "paths", "map")

@@ -2,8 +2,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from ..check import CheckError
 from ..check.shift import is_number
+from ..errors import CheckError
 
 
 def field(mapping, key: str, where: str):

@@ -6,8 +6,8 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from ..check import CheckError
 from ..check.shift import is_number
+from ..errors import CheckError
 from ..shift import defect
 
 GENERATOR = "make check (python -m udalshift report shift)"

@@ -9,13 +9,13 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.patches import Patch
 
-from .. import kit
-from ..cell import sensitivity
-from ..check import CheckError
-from ..check import sigma as check_sigma
 from ..check.shift import is_number
-from . import fields
+from .. import config
+from ..cell import sensitivity
+from ..check import sigma as check_sigma
+from ..errors import CheckError
 from ..shift import defect
+from . import fields
 
 DELAY = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINTS = ("setup_rising rise_constraint", "setup_rising fall_constraint",
@@ -743,7 +743,7 @@ def report(records: list[dict], check: dict, lib_runs: list[dict], generator: st
     found = [read_record(r, check["samples"]["constraint"]) for r in records]
     if len({(r.cell, r.corner) for r in found}) < len(found):
         raise CheckError("two sensitivity records of one cell and corner")
-    cfg = kit.load_config() if cfg is None else cfg
+    cfg = config.load_config() if cfg is None else cfg
     by_record = matched(found, check["points"])
     lib_run, check_run = read_lib_runs(lib_runs), check["runs"]
 

@@ -8,7 +8,8 @@ from scipy.special import gammainc
 from scipy.stats import poisson
 
 from .. import pool
-from ..kit import KitError, width
+from ..errors import KitError
+from ..finfet import width
 
 CM2_PER_M2 = 1e4
 TAIL = 1e-12               # Poisson mass left out of the CDF's sum

@@ -3,7 +3,8 @@ from __future__ import annotations
 import math
 import re
 
-from ..kit import Cell, KitError
+from ..errors import KitError
+from ..kit_cell import Cell
 
 DEVICE = re.compile(r"^(NM\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
 
