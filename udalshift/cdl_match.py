@@ -1,13 +1,9 @@
-"""The check of a cell's transistors, grouped from the extracted .sp, against the kit's .cdl: the same
-transistors wired alike, the internal nets matched by structure with the ports fixed by name. The
-transistors are kit_cell.Transistor; this module reads only their fields, so it imports nothing but
-the errors."""
 from __future__ import annotations
 
 from collections import Counter
 from dataclasses import dataclass
 
-from .errors import KitError
+from .errors import KitError  # cdl_match reads only the fields of kit_cell.Transistor, so it imports nothing else
 
 # Refinements the search may spend on tied nets and transistors. The kit's cells that match need
 # at most ten, and a search that runs out fails as undecided, so the cell is not read.

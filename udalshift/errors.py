@@ -1,7 +1,3 @@
-"""The project's errors. This module imports nothing of the project, so that every other module
-may raise them."""
-
-
 class KitError(Exception):
     """A kit file, variable, tool or netlist that is missing or not as expected."""
 

@@ -1,4 +1,3 @@
-"""The fin geometry of a FinFET model card and the effective width it gives."""
 from __future__ import annotations
 
 import re

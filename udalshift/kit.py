@@ -1,5 +1,3 @@
-"""Where the kit's files and the tools are: the project's root, the kit's netlists, shipped Liberty
-and LEF under $PDK_ROOT and $FLOW_HOME, the tools on PATH, and a cell's flavour and area."""
 from __future__ import annotations
 
 import os

@@ -1,5 +1,3 @@
-"""A cell as the kit's netlists give it: the extracted .sp read into devices, its fingers grouped into
-the .cdl's transistors, and the grouping held to the .cdl (cdl_match) before the cell is used."""
 from __future__ import annotations
 
 import re

@@ -1,1 +1,0 @@
-"""The project's own checks. Their error, CheckError, is in udalshift.errors."""
