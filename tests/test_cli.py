@@ -2,7 +2,8 @@ import copy
 
 import pytest
 
-from udalshift import cli, config, kit, spice
+from udalshift import cli, config, kit, pending, spice
+from udalshift.commands import lib
 from udalshift.errors import KitError
 
 
@@ -61,7 +62,7 @@ def test_configuration_is_checked_as_it_loads(tmp_path):
 
 
 def test_device_check_without_its_tables_fails_naming_the_file(monkeypatch, capsys, tmp_path, no_decks):
-    monkeypatch.setattr(cli, "DEVICE_FOLDER", tmp_path)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
     assert cli.main(["check", "device"]) == 1
     assert "nmos_rvt_nfin1_m40.csv" in capsys.readouterr().err
 
@@ -86,16 +87,16 @@ def _shift_results(monkeypatch, passed: dict):
 ], ids=["unlisted", "listed", "other-listed"])
 def test_failing_sampler_case_fails_unless_listed(monkeypatch, tmp_path, capsys, rows, passed, code, word):
     _shift_results(monkeypatch, passed)
-    monkeypatch.setattr(cli.pending, "read", lambda path: rows)
-    monkeypatch.setattr(cli, "SHIFT_FOLDER", tmp_path)
+    monkeypatch.setattr(pending, "read", lambda path: rows)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
     assert cli.main(["check", "shift"]) == code
     assert word in capsys.readouterr().out
 
 
 def test_listed_case_that_passes_is_an_error(monkeypatch, tmp_path, capsys):
     _shift_results(monkeypatch, {1: True})
-    monkeypatch.setattr(cli.pending, "read", lambda path: [("brief:m2:check-shift:seed-1", "miss")])
-    monkeypatch.setattr(cli, "SHIFT_FOLDER", tmp_path)
+    monkeypatch.setattr(pending, "read", lambda path: [("brief:m2:check-shift:seed-1", "miss")])
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
     assert cli.main(["check", "shift"]) == 1
     assert "remove the row" in capsys.readouterr().err
 
@@ -144,15 +145,15 @@ ROW = "brief:m3:constraint:DFFHQNx2_ASAP7_75t_L/eol_125c/hold_rising_fall_constr
 def test_a_table_left_out_and_pending_must_agree(monkeypatch, capsys, tmp_path, no_decks, drop, rows,
                                                  message):
     searches_at(tmp_path, drop=drop)
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(cli.pending, "read", lambda path: rows)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.setattr(pending, "read", lambda path: rows)
     assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
     assert message in capsys.readouterr().err
 
 
 def test_a_missing_or_garbled_record_of_searches_fails(monkeypatch, capsys, tmp_path, no_decks):
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(cli.pending, "read", lambda path: [])
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.setattr(pending, "read", lambda path: [])
     assert cli.main(["check", "constraints", "--scope", "sample"]) == 1
     assert "run make lib first" in capsys.readouterr().err
     searches_at(tmp_path, {"setup_rising rise_constraint": {"runs": [4]}})
@@ -163,13 +164,13 @@ def test_a_missing_or_garbled_record_of_searches_fails(monkeypatch, capsys, tmp_
 def test_pending_rows_of_tables_are_read_for_make_lib(monkeypatch):
     rows = [(ROW, "left out"), ("brief:m3:constraint:DFFHQNx2_ASAP7_75t_L/tt_25c/min_pulse_width_rise_constraint_when_!D",
                                 "left out"), ("brief:m3:cell:DLLx1_ASAP7_75t_R", "not built yet")]
-    monkeypatch.setattr(cli.pending, "read", lambda path: rows)
-    assert cli.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"]) == {
+    monkeypatch.setattr(pending, "read", lambda path: rows)
+    assert lib.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"]) == {
         ("eol_125c", "hold_rising fall_constraint"), ("tt_25c", "min_pulse_width rise_constraint when !D")}
-    assert cli.listed_tables("DLLx1_ASAP7_75t_R", ["tt_25c", "eol_125c"]) == set()
+    assert lib.listed_tables("DLLx1_ASAP7_75t_R", ["tt_25c", "eol_125c"]) == set()
 
 
 def test_a_pending_row_of_no_table_stops_make_lib(monkeypatch):
-    monkeypatch.setattr(cli.pending, "read", lambda path: [(ROW.replace("hold_rising", "hold_risng"), "left out")])
+    monkeypatch.setattr(pending, "read", lambda path: [(ROW.replace("hold_rising", "hold_risng"), "left out")])
     with pytest.raises(KitError, match="names no table"):
-        cli.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"])
+        lib.listed_tables("DFFHQNx2_ASAP7_75t_L", ["tt_25c", "eol_125c"])

@@ -3,7 +3,7 @@ import json
 import math
 
 
-from udalshift import cli, kit, spice
+from udalshift import cli, kit, pending, spice
 from udalshift.cell import boundary, constraint, delay, growth, leakage, pincap, pulse
 from udalshift.check import constraints as check_constraints
 from udalshift.check import sigma as check_sigma
@@ -141,8 +141,7 @@ class Bench:
 
 def make_lib(monkeypatch, tmp_path, rows=()) -> int:
     monkeypatch.setattr(kit, "ROOT", tmp_path)
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(cli.pending, "read", lambda path: list(rows))
+    monkeypatch.setattr(pending, "read", lambda path: list(rows))
     # one job, so that a table's one miss falls on its first point asked
     monkeypatch.setenv("UDALSHIFT_JOBS", "1")
     return cli.main(["lib", "--scope", "sample"])

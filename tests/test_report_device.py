@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from udalshift import cli
+from udalshift import kit
+from udalshift.commands import report as report_command
 from udalshift.errors import CheckError
 from udalshift.report import device
 
@@ -51,13 +52,15 @@ def test_failing_table_says_so():
                                             ("playback", "{not json"), ("playback", "{}")],
                          ids=["no-release", "no-playback", "garbled", "empty"])
 def test_missing_or_garbled_record_fails(monkeypatch, tmp_path, which, content):
-    monkeypatch.setattr(cli, "DEVICE_FOLDER", tmp_path)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    folder = tmp_path / "build" / "device"
+    folder.mkdir(parents=True)
     records = {"release": {"run": RUN, "settings": SETTINGS, "devices": [row(25.0, False)]},
                "playback": {"run": RUN, "bounds": BOUNDS, "tables": [played(25.0, False)]}}
     for name, record in records.items():
         if name != which:
-            (tmp_path / f"{name}.json").write_text(json.dumps(record))
+            (folder / f"{name}.json").write_text(json.dumps(record))
         elif content is not None:
-            (tmp_path / f"{name}.json").write_text(content)
+            (folder / f"{name}.json").write_text(content)
     with pytest.raises(CheckError):
-        cli.report_device()
+        report_command.report_device()

@@ -6,8 +6,8 @@ import zlib
 
 import numpy as np
 from joblib import Parallel, delayed
-from .errors import KitError
 
+from .errors import KitError
 
 
 def size() -> int:

@@ -13,22 +13,36 @@ STEPS = 10
 
 class Progress:
     """Lines on stderr as each group of jobs (a cell, corner and measurement) starts and ends, with
-    the decks done of those planned and the cache hits. The planned count is an estimate: a search
-    that widens its bracket runs more decks than planned."""
+    the decks done of those planned and the cache hits. A search runs as many decks as its bracket
+    needs, so the plan of a group is taken again from its own decks a finished job as its jobs end;
+    when every job has ended, the decks planned are the decks done."""
 
     def __init__(self, title: str, groups: dict[str, tuple[int, int]], stream=None):
         self.title = title
         self.left = {group: jobs for group, (jobs, _) in groups.items()}
         self.jobs = dict(self.left)
-        self.planned = sum(decks for _, decks in groups.values())
+        self.planned = {group: decks for group, (_, decks) in groups.items()}
         self.counts = {group: {} for group in groups}
         self.stream = stream or sys.stderr
         self._lock = threading.Lock()
 
+    def _decks(self, group: str) -> int:
+        return self.counts[group].get("decks", 0) + self.counts[group].get("cached", 0)
+
+    def planned_decks(self) -> int:
+        """The decks done, and for every job not ended its group's decks a finished job (the plan's
+        share a job before the first one ends)."""
+        out = 0
+        for group, left in self.left.items():
+            finished = self.jobs[group] - left
+            rate = self._decks(group) / finished if finished else self.planned[group] / max(self.jobs[group], 1)
+            out += self._decks(group) + round(left * rate)
+        return out
+
     def _done(self) -> str:
-        total = sum(c.get("decks", 0) + c.get("cached", 0) for c in self.counts.values())
+        total = sum(self._decks(group) for group in self.counts)
         cached = sum(c.get("cached", 0) for c in self.counts.values())
-        return f"{total} of about {self.planned} decks done, {cached} from the cache"
+        return f"{total} of about {self.planned_decks()} decks done, {cached} from the cache"
 
     def _print(self, text: str) -> None:
         print(f"{self.title}: {text}", file=self.stream, flush=True)

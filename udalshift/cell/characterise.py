@@ -55,6 +55,44 @@ def plan(cfg: dict, cell: str, corners: list[str], scope_dir: Path) -> Plan:
 RUNS_A_POINT = 6
 
 
+def planned(cfg: dict, cell: str, slews: list, corners: list, transistors: int, searches: dict,
+            passes: dict) -> dict:
+    """Decks planned per group (cell, corner and measurement): the delay rows, leakage and pin
+    capacitance, each constraint and pulse-width table with its refinement points, and at a shifted
+    corner the sensitivity passes. Where the last run's record of a corner is given (searches and
+    passes by corner, from build/SCOPE/searches and sensitivity), a table and its sigma grid are
+    planned as that run grew them; elsewhere on their first index at RUNS_A_POINT runs a point, with
+    three refinement points a table and one sensitivity pass, before any growth."""
+    out = {}
+    for corner in corners:
+        out[_group(cell, corner, "delay")] = len(slews)
+        out[_group(cell, corner, "leakage")] = 1 + 8
+        out[_group(cell, corner, "pin capacitance")] = sum(len(pincap.STATES[pin]) for pin in PINS)
+        refinement = 0
+        for what in constraint.KINDS + pulse.PULSES:
+            last = searches.get(corner, {}).get(what.table)
+            if last and last["runs"]:
+                out[_group(cell, corner, what)] = sum(last["runs"])
+                refinement += round(sum(last["runs"]) / len(last["runs"]) * len(last["refinement"]))
+            else:
+                out[_group(cell, corner, what)] = RUNS_A_POINT * math.prod(
+                    len(a) for a in first_index(cfg, slews, what))
+                refinement += RUNS_A_POINT * 3
+        out[f"{cell} {corner} refinement points"] = refinement
+        if not cfg["corners"][corner]["shifted"]:
+            continue
+        if passes.get(corner):
+            out[f"{cell} {corner} sensitivity"] = sum(p["decks"] + p["cached"] for p in passes[corner])
+            continue
+        base = [float(x) for x in cfg["characterise"]["sigma"]["constraint_slews_ps"]]
+        sub = [float(x) for x in cfg["characterise"]["constraint_slews_ps"]]
+        points = len(constraint.KINDS) * len(base) ** 2
+        searched = len(constraint.KINDS) * sum(a not in sub or b not in sub for a in base for b in base)
+        out[f"{cell} {corner} sensitivity"] = 2 * transistors + 1 + sensitivity.planned_decks(
+            transistors, points, searched)
+    return out
+
+
 def _group(cell: str, corner: str, what) -> str:
     if isinstance(what, (constraint.Kind, pulse.Pulse)):
         return f"{cell} {corner} {what.table}"
