@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from fakes import capture_run
+
 from udalshift import spice
 from udalshift.check import gate_source as check
 from udalshift.device import sweep, table

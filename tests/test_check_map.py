@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from test_liberty_reader import garbled_pulse_width
+
 from udalshift.check import map as check_map
 from udalshift.errors import CheckError
 from udalshift.kit import ROOT
@@ -152,6 +154,14 @@ def test_missing_or_garbled_written_liberty_fails(libraries, tmp_path):
         check_map.run(ROOT / "sta" / "designs" / "lfsr4.v", garbled, libraries, tmp_path, PERIOD_PS)
 
 
+def test_garbled_pulse_width_fails_before_yosys(cfg, sample_build):
+    written = sample_build / "sample" / "lib" / "udalshift_asap7_seq_tt_25c.lib"
+    line = garbled_pulse_width(written)
+    with pytest.raises(CheckError, match=f"{written} does not parse at line {line}, '1.2x3'"):
+        check_map.corner(cfg, "sample", "tt_25c", build=sample_build)
+    assert not (sample_build / "sample" / "map" / "tt_25c" / "yosys.log").exists()
+
+
 def test_missing_written_liberty_of_a_corner_fails(cfg, tmp_path):
     with pytest.raises(CheckError, match="udalshift_asap7_seq_tt_25c.lib is missing"):
         check_map.corner(cfg, "sample", "tt_25c", build=tmp_path)
@@ -230,3 +240,16 @@ def test_rtl_without_flops_fails():
     with pytest.raises(CheckError, match="no flop after synth"):
         check_map.rtl_flops({"$_XOR_": 1}, "test")
     assert check_map.rtl_flops({"$_DFF_P_": 3, "$_SDFFE_PP0P_": 1, "$_XOR_": 1}, "test") == 4
+
+
+def test_a_garbled_kit_liberty_fails_naming_its_line(tmp_path, cfg):
+    import gzip
+    from udalshift import kit
+    invbuf = cfg["kit"]["invbuf_liberty"].format(flavour_upper="LVT")
+    with gzip.open(kit.kit_file(f"{cfg['kit']['liberty_dir']}/{invbuf}"), "rt") as f:
+        text = f.read()
+    start = text.index("values (", text.index("cell ("))
+    garbled = text[:start] + text[start:].replace('"', '"1.2x3, ', 1)
+    (tmp_path / "invbuf.lib.gz").write_bytes(gzip.compress(garbled.encode()))
+    with pytest.raises(CheckError, match="'1.2x3' where values needs a finite number"):
+        check_map.kit_cells([tmp_path / "invbuf.lib.gz"])

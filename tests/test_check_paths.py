@@ -2,11 +2,13 @@ import bisect
 import shutil
 
 import pytest
-from liberty.parser import parse_liberty
+
+from test_liberty_reader import garbled_pulse_width
 
 from udalshift.check import paths
 from udalshift.errors import CheckError
 from udalshift.kit import ROOT
+from udalshift.liberty import reader
 
 CASES = ROOT / "tests" / "cases"
 SAMPLE_TT = ROOT / "lib" / "samples" / "udalshift_asap7_seq_tt_25c.lib"
@@ -43,6 +45,14 @@ def test_garbled_liberty_fails(cfg, tmp_path):
     (tmp_path / "sample" / "lib").mkdir(parents=True)
     shutil.copy(CASES / "paths_garbled.lib", tmp_path / "sample" / "lib" / SAMPLE_TT.name)
     with pytest.raises(CheckError, match="does not parse"):
+        paths.corner(cfg, "sample", "tt_25c", build=tmp_path)
+
+
+def test_garbled_pulse_width_fails(cfg, tmp_path):
+    written = tmp_path / "sample" / "lib" / SAMPLE_TT.name
+    written.parent.mkdir(parents=True)
+    line = garbled_pulse_width(written)
+    with pytest.raises(CheckError, match=f"{written} does not parse at line {line}, '1.2x3'"):
         paths.corner(cfg, "sample", "tt_25c", build=tmp_path)
 
 
@@ -113,7 +123,7 @@ def bilinear(table, slew: float, load: float) -> float:
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_clock_to_qn_against_the_tables(cfg, sta_tt, edge):
     # QN rising is D of ff2 rising: cell_rise at the wire plus D's rise_capacitance
-    cell = parse_liberty(SAMPLE_TT.read_text()).get_groups("cell")[0]
+    cell = reader.read(SAMPLE_TT).get_groups("cell")[0]
     pins = {str(p.args[0]): p for p in cell.get_groups("pin")}
     timing = pins["QN"].get_groups("timing")[0]
     assert str(timing["related_pin"]).strip('"') == "CLK"

@@ -1,10 +1,13 @@
 import copy
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from udalshift import cli, config, pending
 from udalshift.check import shift as check
+from udalshift.commands import record
 from udalshift.errors import CheckError
 from udalshift.shift import defect
 
@@ -56,18 +59,6 @@ def test_figure_either_side_of_the_bound(tmp_path, cfg, cell, model_text, traps,
     assert failed == (set() if ok else {(name, 1.0) for name in ONE_FIN_NMOS_LVT})
 
 
-@pytest.mark.parametrize("keys, value, name", [
-    (("shift", "nmos", "eta_ref_mv"), 4.5, "nmos_eta_ref_mv"),
-    (("shift", "nmos", "eta_ref_mv"), 4.000004, "nmos_eta_ref_mv"),
-    (("shift", "pmos", "not_per_cm2"), 9.0e11, "pmos_not_per_cm2"),
-    (("shift", "ref_nfin"), 2, "ref_nfin"),
-    (("shift", "ref_l_nm"), 21.0, "ref_l_nm"),
-])
-def test_config_input_that_differs_is_named(cfg, cell, model_text, keys, value, name):
-    with pytest.raises(CheckError, match=rf"{name} is {value!r} here"):
-        check.numbers(with_value(cfg, keys, value), WORKED, cell, model_text)
-
-
 @pytest.mark.parametrize("old, new, name", [
     ("hfin    = 3.2e-008", "hfin    = 3.3e-008", "hfin_nm"),
     ("tfin    = 6.5e-009", "tfin    = 6.6e-009", "tfin_nm"),
@@ -99,6 +90,8 @@ def test_missing_row_fails(tmp_path, cfg, cell, model_text):
     (ONE_FIN_NMOS, "nokit,1,1,7.05,4,28.2,15.02"),
     (ONE_FIN_NMOS, "nmos,1.5,1,7.05,4,28.2,15.02"),
     (ONE_FIN_NMOS, ONE_FIN_NMOS + "\n" + ONE_FIN_NMOS),
+    ("ref_nfin=1", "ref_nfin=1.5"),
+    ("ref_nfin=1", "ref_nfin=0"),
 ])
 def test_garbled_worked_numbers_fail(tmp_path, cfg, cell, model_text, old, new):
     path = written(tmp_path, edited(old, new))
@@ -135,6 +128,183 @@ def test_worst_row_in_both_orders(reverse):
     rows.append({"transistor": "M2", "error": 1.01e-4})
     found = check.numbers_verdict(rows[::-1] if reverse else rows)
     assert found["worst"]["transistor"] == "M2" and found["pass"] is False
+
+
+# CONFIGURED AGAINST COMMITTED INPUTS
+
+COMMITTED = {"shift.nmos.not_per_cm2": 5e11, "shift.nmos.eta_ref_mv": 4.0, "shift.pmos.not_per_cm2": 8e11,
+             "shift.pmos.eta_ref_mv": 5.0, "shift.ref_nfin": 1, "shift.ref_l_nm": 20.0,
+             "shift.area_power": [1.0, 0.5]}
+CHANGED = [
+    (("shift", "nmos", "not_per_cm2"), 6.0e11),
+    (("shift", "nmos", "eta_ref_mv"), 4.0 * (1 + 2e-9)),     # just past the rounding allowance
+    (("shift", "nmos", "eta_ref_mv"), 4.5),
+    (("shift", "pmos", "not_per_cm2"), 9.0e11),
+    (("shift", "pmos", "eta_ref_mv"), 6.0),
+    (("shift", "ref_nfin"), 2),
+    (("shift", "ref_l_nm"), 21.0),
+    (("shift", "area_power"), 0.7),
+    (("shift", "area_power"), 0.0),
+]
+
+
+@pytest.fixture(scope="module")
+def committed_numbers(cfg, cell, model_text):
+    return check.numbers(cfg, WORKED, cell, model_text)
+
+
+def test_committed_configuration_differs_nowhere(cfg, committed_numbers):
+    assert check.differing(cfg) == [] and committed_numbers["differ"] == []
+
+
+@pytest.mark.parametrize("keys, value", [
+    (("shift", "nmos", "eta_ref_mv"), 4.0 * (1 + 0.5e-9)),
+    (("shift", "area_power"), 0.5),
+])
+def test_input_within_rounding_or_a_worked_law_differs_nowhere(cfg, keys, value):
+    assert check.differing(with_value(cfg, keys, value)) == []
+
+
+@pytest.mark.parametrize("keys, value", CHANGED)
+def test_numbers_keep_to_the_committed_inputs(cfg, cell, model_text, committed_numbers, keys, value):
+    key = ".".join(keys)
+    found = check.numbers(with_value(cfg, keys, value), WORKED, cell, model_text)
+    assert found["differ"] == [{"key": key, "configured": value, "committed": COMMITTED[key]}]
+    assert found["pass"] is True
+    assert [r["computed"] for r in found["rows"]] == [r["computed"] for r in committed_numbers["rows"]]
+
+    worked = COMMITTED[key]
+    worked = " or ".join(f"{v:g}" for v in worked) if isinstance(worked, list) else f"{worked:g}"
+    shown = "4.000000008" if value == 4.0 * (1 + 2e-9) else f"{value:g}"
+    assert f"({key} {shown} configured and {worked} committed)" in check.describe(found["differ"])
+
+
+def test_every_key_that_differs_is_named(cfg):
+    changed = with_value(cfg, ("shift", "nmos", "not_per_cm2"), 6.0e11)
+    changed = with_value(changed, ("shift", "ref_l_nm"), 21.0)
+    line = check.describe(check.differing(changed))
+    assert ("(shift.nmos.not_per_cm2 6e+11 configured and 5e+11 committed, shift.ref_l_nm 21 configured "
+            "and 20 committed)") in line
+
+
+@pytest.mark.parametrize("keys, value", [
+    (("shift", "nmos", "not_per_cm2"), "5e11"),
+    (("shift", "nmos", "not_per_cm2"), float("nan")),
+    (("shift", "nmos", "not_per_cm2"), -1.0),
+    (("shift", "pmos", "eta_ref_mv"), True),
+    (("shift", "pmos", "eta_ref_mv"), None),
+    (("shift", "ref_nfin"), 1.5),
+    (("shift", "ref_nfin"), 0),
+    (("shift", "ref_l_nm"), 0.0),
+    (("shift", "area_power"), -0.01),
+    (("shift", "nmos"), 5e11),
+])
+def test_garbled_configured_input_fails(cfg, cell, model_text, keys, value):
+    changed = with_value(cfg, keys, value)
+    with pytest.raises(CheckError, match=rf"config shift\.{keys[1]}"):
+        check.numbers(changed, WORKED, cell, model_text)
+    with pytest.raises(CheckError):
+        check.differing(changed)
+
+
+@pytest.mark.parametrize("keys", [("shift", "pmos", "eta_ref_mv"), ("shift", "area_power"), ("shift",)])
+def test_missing_configured_input_fails(cfg, cell, model_text, keys):
+    changed = copy.deepcopy(cfg)
+    table = changed
+    for key in keys[:-1]:
+        table = table[key]
+    del table[keys[-1]]
+    with pytest.raises(CheckError, match="missing"):
+        check.numbers(changed, WORKED, cell, model_text)
+
+
+def test_sampler_draws_from_the_configured_trap_density(cfg, cell, model_text):
+    found = check.sampler(with_value(cfg, ("shift", "nmos", "not_per_cm2"), 6.0e11), cell, model_text)
+    assert [c["not_per_cm2"] for c in found["cases"]] == [6.0e11, 8.0e11, 6.0e11, 8.0e11, 1.0e11]
+    assert [c["traps"] for c in found["cases"]] == pytest.approx([8.46, 67.68, 50.76, 11.28, 1.41], rel=1e-9)
+    assert found["pass"] is True
+
+
+def test_sampler_draws_from_the_configured_eta_ref(cfg, cell, model_text):
+    found = check.sampler(with_value(cfg, ("shift", "pmos", "eta_ref_mv"), 6.0), cell, model_text)
+    assert [c["eta_ref_mv"] for c in found["cases"]] == pytest.approx([4.0, 6.0, 4.0, 6.0, 4.0], rel=1e-12)
+    assert [c["eta_v"] * 1e3 for c in found["cases"]] == pytest.approx([4.0, 1.0, 6 ** -0.5 * 4.0, 6.0, 4.0],
+                                                                       rel=1e-9)
+
+
+def test_sampler_takes_the_area_power_of_each_configured_case(cfg, cell, model_text):
+    changed = with_value(cfg, ("checks", "shift", "cases", 2, "area_power"), 0.7)
+    found = check.sampler(changed, cell, model_text)
+    assert found["cases"][2]["area_power"] == 0.7
+    assert found["cases"][2]["eta_v"] == pytest.approx(4e-3 * 6 ** -0.7, rel=1e-9)
+    assert check.differing(changed) == []
+
+
+@pytest.mark.parametrize("keys, value, committed", [
+    (("shift", "nmos", "not_per_cm2"), 6.0e11, [False, True, False, True, True]),
+    (("shift", "pmos", "eta_ref_mv"), 6.0, [True, False, True, False, True]),
+    (("shift", "area_power"), 0.7, [True] * 5),
+])
+def test_case_is_on_the_committed_inputs_unless_it_read_one_that_differs(cfg, cell, model_text, keys, value,
+                                                                         committed):
+    changed = with_value(cfg, keys, value)
+    cases = check.sampler(changed, cell, model_text)["cases"]
+    assert [check.on_committed(c, check.differing(changed)) for c in cases] == committed
+
+
+# CHECK SHIFT, WHOLE
+
+@pytest.fixture
+def run_check(monkeypatch, tmp_path, capsys):
+    def run(cfg) -> tuple[int, list[str]]:
+        monkeypatch.setattr(config, "load_config", lambda *args: copy.deepcopy(cfg))
+        monkeypatch.setattr(pending, "read", lambda path: [("brief:m2:check-shift:seed-1", "listed miss")])
+        monkeypatch.setattr(record, "shift_folder", lambda: tmp_path / "shift")
+        code = cli.main(["check", "shift"])
+        captured = capsys.readouterr()
+        return code, captured.out.splitlines() + captured.err.splitlines()
+    return run
+
+
+def test_committed_configuration_prints_no_line_of_committed_inputs(cfg, run_check):
+    code, lines = run_check(cfg)
+    assert code == 0 and "check shift: PASS" in lines
+    assert not [line for line in lines if "committed" in line]
+    assert any(line.startswith("check shift sampler seed 1 ") and ": FAIL, listed on signoff/pending:" in line
+               for line in lines)
+
+
+def test_other_trap_density_runs_the_sampler_on_it(cfg, run_check, tmp_path):
+    code, lines = run_check(with_value(cfg, ("shift", "nmos", "not_per_cm2"), 6.0e11))
+    named = [line for line in lines if "committed inputs, not of config" in line]
+    assert named == ["check shift numbers: the worked numbers are of the committed inputs, not of config "
+                     "[shift] (shift.nmos.not_per_cm2 6e+11 configured and 5e+11 committed), so the "
+                     "configured inputs are judged by the sampler cases alone"]
+    assert any(line.startswith("check shift numbers DFFHQNx2_ASAP7_75t_L: PASS:") for line in lines)
+
+    # seed 1 was listed as a miss of the committed density, and passes on this one
+    assert any(line.startswith("check shift sampler seed 1 nmos 1 fins p = 1, NT 8.46: PASS, listed on "
+                               "signoff/pending for the committed inputs only:") for line in lines)
+    assert code == 0 and "check shift: PASS" in lines
+    written = json.loads((tmp_path / "shift" / "check.json").read_text())
+    assert [c["not_per_cm2"] for c in written["sampler"]["cases"]] == [6.0e11, 8.0e11, 6.0e11, 8.0e11, 1.0e11]
+    assert written["numbers"]["differ"][0]["key"] == "shift.nmos.not_per_cm2"
+
+
+def test_other_pmos_input_keeps_the_nmos_listing(cfg, run_check):
+    code, lines = run_check(with_value(cfg, ("shift", "pmos", "eta_ref_mv"), 6.0))
+    assert sum("shift.pmos.eta_ref_mv 6 configured and 5 committed" in line for line in lines) == 1
+    assert any(line.startswith("check shift sampler seed 1 ") and ": FAIL, listed on signoff/pending:" in line
+               for line in lines)
+    assert code == 0
+
+
+@pytest.mark.parametrize("keys, value", [(("shift", "nmos", "not_per_cm2"), "5e11"),
+                                         (("shift", "area_power"), float("inf"))])
+def test_garbled_input_fails_the_check(cfg, run_check, keys, value):
+    code, lines = run_check(with_value(cfg, keys, value))
+    assert code == 1 and "check shift: PASS" not in lines
+    assert any(line.startswith("udalshift: config shift.") for line in lines)
 
 
 # SAMPLER

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from fakes import capture_run
+
 from udalshift import finfet, spice
 from udalshift.device import sweep
 from udalshift.errors import KitError, SimulationError

@@ -63,6 +63,17 @@ def test_garbled_liberty_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, changed", [
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 1x;"),
+    ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : nan;"),
+    ("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 50 50;"),
+])
+def test_garbled_header_line_fails_at_its_line(tmp_path, line, changed):
+    number = HEADER[:HEADER.index(line)].count("\n") + 1
+    with pytest.raises(KitError, match=f"small.lib does not parse at line {number}, "):
+        header.read(write(tmp_path, HEADER.replace(line, changed)))
+
+
+@pytest.mark.parametrize("line, changed", [
     ("slew_lower_threshold_pct_rise : 10;", "slew_lower_threshold_pct_rise : 20;"),
     ("slew_upper_threshold_pct_fall : 90;", "slew_upper_threshold_pct_fall : 80;"),
 ])

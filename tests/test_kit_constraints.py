@@ -3,6 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from test_liberty_reader import SAMPLE_TT, garbled_pulse_width
+
+from udalshift import kit
 from udalshift.check import kit_constraints as kc
 
 KINDS = kc.KINDS
@@ -178,8 +181,6 @@ def test_nothing_to_compare_fails(tmp_path):
 
 
 @pytest.mark.parametrize("values, message", [
-    ('values ("-1, -2", "-3, nan")', "not finite"),
-    ('values ("-1, -2", "-3, inf")', "not finite"),
     ('values ("-1, -2", "-3")', "do not read"),
     ('values ("-1, -2")', "do not fit the index"),
 ])
@@ -187,3 +188,20 @@ def test_garbled_table_fails(values, message):
     text = LIB % HOLD.replace('values ("-1, -2", "-3, -4")', values)
     with pytest.raises(kc.CheckError, match=f"C D hold_rising rise_constraint: .*{message}"):
         kc.tables(text, "C", "test")
+
+
+@pytest.mark.parametrize("entry", ["nan", "inf", "-4x"])
+def test_entry_not_a_number_fails_at_its_line(entry):
+    text = LIB % HOLD.replace('values ("-1, -2", "-3, -4")', f'values ("-1, -2", "-3, {entry}")')
+    with pytest.raises(kc.CheckError, match=f"test does not parse at line 13, '{entry}' where values"):
+        kc.tables(text, "C", "test")
+
+
+def test_garbled_pulse_width_fails_the_read(cfg, tmp_path):
+    """The check compares setup and hold only, and still refuses a garbled min_pulse_width entry."""
+    kit_seq = kit.seq_liberty_path(cfg, "DFFHQNx2_ASAP7_75t_L")
+    assert kc.run(SAMPLE_TT, kit_seq, "DFFHQNx2_ASAP7_75t_L")["entries"] > 0
+    built = tmp_path / SAMPLE_TT.name
+    line = garbled_pulse_width(built)
+    with pytest.raises(kc.CheckError, match=f"{built} does not parse at line {line}, '1.2x3' where values"):
+        kc.run(built, kit_seq, "DFFHQNx2_ASAP7_75t_L")

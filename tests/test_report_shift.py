@@ -1,8 +1,12 @@
+import copy
+import json
 import struct
 
 import pytest
 
+from udalshift import config, pending
 from udalshift.check import shift as check
+from udalshift.commands import record, report as report_command
 from udalshift.errors import CheckError
 from udalshift.report import shift
 
@@ -43,6 +47,55 @@ def test_generator_run_and_law_are_named(results, tmp_path):
            f"{COMMIT}." in found
     assert "The configuration takes p = 1." in found and "ASSUMED" in found
     assert str(tmp_path) not in found
+
+
+def test_committed_inputs_carry_no_sentence_of_difference(results, tmp_path):
+    found = text(results, tmp_path)
+    assert "The worked numbers are of the committed inputs below" in found
+    assert "In this run" not in found
+
+
+def test_other_input_is_named_with_both_values(results, cfg, cell, models, tmp_path):
+    changed = copy.deepcopy(cfg)
+    changed["shift"]["pmos"]["not_per_cm2"] = 9.0e11
+    numbers = check.numbers(changed, check.WORKED, cell, models.read_text())
+    found = text((numbers, results[1]), tmp_path)
+    assert ("In this run the worked numbers are of the committed inputs, not of config [shift] "
+            "(shift.pmos.not_per_cm2 9e+11 configured and 8e+11 committed), so the configured inputs are "
+            "judged by the sampler cases alone.") in found
+    assert "| pmos | 8e+11 | 5 |" in found
+
+
+@pytest.fixture
+def report_of(monkeypatch, tmp_path):
+    (tmp_path / "device").mkdir()
+    (tmp_path / "device" / "gate_source.json").write_text(json.dumps({"devices": PLAYED}))
+    (tmp_path / "shift").mkdir()
+    (tmp_path / "shift" / "check.json").write_text(json.dumps({"run": {"date": DATE, "commit": COMMIT}}))
+    monkeypatch.setattr(record, "device_folder", lambda: tmp_path / "device")
+    monkeypatch.setattr(record, "shift_folder", lambda: tmp_path / "shift")
+    monkeypatch.setattr(pending, "read", lambda path: [("brief:m2:check-shift:seed-1", "listed miss")])
+
+    def written(cfg) -> str:
+        monkeypatch.setattr(config, "load_config", lambda *args: copy.deepcopy(cfg))
+        assert report_command.report_shift() == 0
+        return (tmp_path / "shift" / "shift.md").read_text()
+    return written
+
+
+def test_listing_holds_on_the_committed_inputs(cfg, report_of):
+    found = report_of(cfg)
+    assert "| sampler against the closed form | FAIL, seed 1 listed on signoff/pending |" in found
+    assert "In this run" not in found
+
+
+def test_listing_is_dropped_for_a_case_on_other_inputs(cfg, report_of):
+    changed = copy.deepcopy(cfg)
+    changed["shift"]["nmos"]["not_per_cm2"] = 6.0e11
+    found = report_of(changed)
+    assert "| sampler against the closed form | PASS |" in found
+    assert "shift.nmos.not_per_cm2 6e+11 configured and 5e+11 committed" in found
+    assert ", listed |" not in found
 
 
 def test_plot_is_small_and_named(results, tmp_path):

@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from test_liberty_reader import garbled_pulse_width
+
 from udalshift.errors import CheckError
 from udalshift.liberty import tables
 
@@ -60,3 +62,11 @@ def test_log_midpoint():
     assert tables.log_midpoint(5.0, 20.0) == pytest.approx(10.0)
     with pytest.raises(CheckError):
         tables.log_midpoint(0.0, 20.0)
+
+
+def test_garbled_liberty_fails_at_its_line(tmp_path):
+    line = garbled_pulse_width(tmp_path / "garbled.lib")
+    with pytest.raises(CheckError, match=f"garbled.lib does not parse at line {line}, '1.2x3'"):
+        tables.parse(tmp_path / "garbled.lib")
+    with pytest.raises(CheckError, match="nokit.lib is missing"):
+        tables.parse(tmp_path / "nokit.lib")

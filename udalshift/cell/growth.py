@@ -3,6 +3,7 @@ from __future__ import annotations
 import bisect
 import math
 from dataclasses import dataclass, field
+
 from ..errors import KitError
 
 

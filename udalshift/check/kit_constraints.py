@@ -4,8 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+
 from ..errors import CheckError
+from ..liberty import reader
 
 
 # An entry is within bound when its error is at most max(SHARE * |kit|, FLOOR_PS), and the check
@@ -56,10 +57,7 @@ def _table(group, where: str) -> tuple:
 
 def tables(text: str, cell: str, source: str) -> dict:
     """(timing_type, constraint) -> (index_1, index_2, values) of pin D's checks against CLK."""
-    try:
-        lib = parse_liberty(text)
-    except Exception as e:                       # liberty-parser raises lark errors of several kinds
-        raise CheckError(f"{source} does not parse: {e}") from None
+    lib = reader.parse(text, source)
     found = [g for g in lib.get_groups("cell") if _plain(g.args[0]) == cell]
     if len(found) != 1:
         raise CheckError(f"{source} has {len(found)} cells named {cell}, not one")

@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import gzip
 import json
 import os
 import re
@@ -12,11 +11,10 @@ import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .. import kit, spice
 from ..errors import CheckError, KitError, SimulationError
 from ..kit import ROOT
+from ..liberty import reader
 
 SCRIPTS = ROOT / "sta"
 BUILD = ROOT / "build"
@@ -32,7 +30,6 @@ TIMEOUT_S = 600
 TMPDIR_CHARS = 80
 
 GENERIC_FLOP = re.compile(r"^\$_(AL|S)?DFF|^\$_DLATCH|^\$_SR_|^\$_FF_")
-LIBERTY_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w.]+)\"?\s*\)", re.M)
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.M)
 COMPLAINT = re.compile(r"\b(Warning|Error)\b")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
@@ -58,12 +55,7 @@ def kit_libraries(cfg: dict, cell: str) -> dict[str, Path]:
 
 def written_flops(path: Path) -> set[str]:
     """Cells of the written Liberty that hold an ff group."""
-    if not path.is_file():
-        raise CheckError(f"written Liberty {path} is missing")
-    try:
-        lib = parse_liberty(path.read_text())
-    except Exception as e:                       # liberty-parser raises lark errors of several kinds
-        raise CheckError(f"written Liberty {path} does not parse: {e}") from None
+    lib = reader.read(path)
     flops = {str(c.args[0]).strip('"') for c in lib.get_groups("cell") if c.get_groups("ff")}
     if not flops:
         raise CheckError(f"written Liberty {path} has no cell with an ff group")
@@ -71,15 +63,10 @@ def written_flops(path: Path) -> set[str]:
 
 
 def kit_cells(paths: list[Path]) -> set[str]:
-    """Cell names of the kit's gzipped Liberty, read in memory."""
+    """Cell names of the kit's gzipped Liberty, each file read whole."""
     cells: set[str] = set()
     for path in paths:
-        try:
-            with gzip.open(path, "rt") as f:
-                text = f.read()
-        except (OSError, EOFError) as e:
-            raise CheckError(f"kit Liberty {path} cannot be read: {e}") from None
-        found = LIBERTY_CELL.findall(text)
+        found = [str(group.args[0]).strip('"') for group in reader.read(path).get_groups("cell")]
         if not found:
             raise CheckError(f"kit Liberty {path} names no cell")
         cells.update(found)

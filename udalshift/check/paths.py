@@ -7,13 +7,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .. import spice
 from ..cell import netlist
 from ..errors import CheckError, SimulationError
 from ..kit import ROOT
-from ..liberty import tables
+from ..liberty import reader, tables
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 TOP = "chain3"
@@ -62,10 +60,7 @@ def verdict(found: list[PathDelay], bound_pct: float) -> dict:
 
 def d_capacitance(text: str, source: str) -> dict[str, float]:
     """rise_capacitance and fall_capacitance (fF) of the flop's D pin."""
-    try:
-        lib = parse_liberty(text)
-    except Exception as e:                       # lark errors of several kinds
-        raise CheckError(f"{source} does not parse: {e}") from None
+    lib = reader.parse(text, source)
     pins = [g for g in tables.cell(lib, CELL, source).get_groups("pin") if str(g.args[0]).strip('"') == "D"]
     if len(pins) != 1:
         raise CheckError(f"{source}: {CELL} has {len(pins)} pins named D, not one")

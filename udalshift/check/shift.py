@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from .. import finfet, kit, kit_cell, pool
+from .. import config, finfet, kit, kit_cell, pool
 from ..errors import CheckError
 from ..shift import defect
 
@@ -17,6 +17,10 @@ COLUMNS = "polarity,nfin,area_power,traps,eta_mv,mean_mv,sigma_mv"
 FIGURES = ("traps", "eta_mv", "mean_mv", "sigma_mv")
 STATED = ("nmos_not_per_cm2", "nmos_eta_ref_mv", "pmos_not_per_cm2", "pmos_eta_ref_mv", "hfin_nm",
           "tfin_nm", "l_nm", "ref_nfin", "ref_l_nm")
+# config [shift] keys of each stated input, and the area law
+CONFIGURED = {"nmos_not_per_cm2": ("nmos", "not_per_cm2"), "nmos_eta_ref_mv": ("nmos", "eta_ref_mv"),
+              "pmos_not_per_cm2": ("pmos", "not_per_cm2"), "pmos_eta_ref_mv": ("pmos", "eta_ref_mv"),
+              "ref_nfin": ("ref_nfin",), "ref_l_nm": ("ref_l_nm",), "area_power": ("area_power",)}
 POLARITIES = ("nmos", "pmos")
 LAWS = (1.0, 0.5)          # the project's area law, then the second paper's eq. (3)
 RELATIVE = 1e-4            # each figure against its worked value
@@ -91,22 +95,95 @@ def read_worked(path: Path = WORKED) -> tuple[dict, dict]:
         raise CheckError(f"{path.name} has no line '# inputs' stating what it was worked from")
     if missing := [k for k in STATED if k not in stated]:
         raise CheckError(f"{path.name} does not state {', '.join(missing)}")
+    if not (stated["ref_nfin"].is_integer() and stated["ref_nfin"] >= 1):
+        raise CheckError(f"{path.name} states ref_nfin={stated['ref_nfin']:g}, which must be a whole "
+                         f"number of fins above 0")
+    stated["ref_nfin"] = int(stated["ref_nfin"])
     if not rows:
         raise CheckError(f"{path.name} holds no worked rows")
     return stated, rows
 
 
-def hold_inputs(cfg: dict, stated: dict, cell: kit_cell.Cell, model_text: str) -> None:
-    """CheckError naming every config, model card or transistor input that differs from the
-    stated one, so that changed inputs cannot pass against stale numbers."""
-    try:
-        shift = cfg["shift"]
-        actual = [(f"{p}_{k}", shift[p][k]) for p in POLARITIES for k in ("not_per_cm2", "eta_ref_mv")]
-        actual += [("ref_nfin", shift["ref_nfin"]), ("ref_l_nm", shift["ref_l_nm"])]
-    except (KeyError, TypeError) as e:
-        raise CheckError(f"config [shift] is missing {e}") from None
+def configured(cfg: dict) -> dict:
+    """config [shift]'s values of the inputs the worked numbers state, by the names they state them
+    under, and its area_power."""
+    found = {}
+    for name, keys in CONFIGURED.items():
+        kinds = config.SHIFT
+        try:
+            value = cfg["shift"]
+            for key in keys:
+                value, kinds = value[key], kinds[key]
+        except (KeyError, TypeError):
+            raise CheckError(f"config shift.{'.'.join(keys)} is missing") from None
+        if problem := kinds(value):
+            raise CheckError(f"config shift.{'.'.join(keys)} {problem}, not {value!r}")
+        found[name] = value
+    return found
 
-    # model cards and transistor lengths
+
+def differences(cfg: dict, stated: dict) -> list[dict]:
+    """Every config [shift] input that differs from the committed one the worked numbers were worked
+    from. The worked numbers hold both area laws, so area_power differs only when it is neither."""
+    found = configured(cfg)
+    differ = []
+    for name, keys in CONFIGURED.items():
+        committed = list(LAWS) if name == "area_power" else [stated[name]]
+        if not any(math.isclose(found[name], c, rel_tol=SAME, abs_tol=0) for c in committed):
+            differ.append({"key": f"shift.{'.'.join(keys)}", "configured": found[name],
+                           "committed": committed if name == "area_power" else committed[0]})
+    return differ
+
+
+def differing(cfg: dict, worked: Path = WORKED) -> list[dict]:
+    """differences against the inputs a file of worked numbers states."""
+    return differences(cfg, read_worked(worked)[0])
+
+
+def shown(value) -> str:
+    """A value as :g gives it, with more digits where needed, so that a difference just past SAME
+    still shows."""
+    if isinstance(value, list):
+        return " or ".join(shown(v) for v in value)
+    return next(f"{value:.{n}g}" for n in range(6, 18) if float(f"{value:.{n}g}") == value)
+
+
+def describe(differ: list[dict]) -> str:
+    """One line naming the inputs that differ, with both values."""
+    keys = ", ".join(f"{d['key']} {shown(d['configured'])} configured and {shown(d['committed'])} "
+                     f"committed" for d in differ)
+    return (f"the worked numbers are of the committed inputs, not of config [shift] ({keys}), so the "
+            f"configured inputs are judged by the sampler cases alone")
+
+
+def on_committed(case: dict, differ: list[dict]) -> bool:
+    """Whether a sampler case read none of the config [shift] inputs that differ from the committed
+    ones. A case carries its own area_power, so shift.area_power is never one it read."""
+    if not differ:
+        return True
+    polarity = case["polarity"]
+    read = {f"shift.{polarity}.eta_ref_mv", "shift.ref_nfin", "shift.ref_l_nm"}
+    if not case["not_from_case"]:
+        read.add(f"shift.{polarity}.not_per_cm2")
+    return not read & {d["key"] for d in differ}
+
+
+def with_committed(cfg: dict, stated: dict) -> dict:
+    """A copy of cfg whose [shift] holds the committed inputs."""
+    law = copy.deepcopy(cfg)
+    for name, keys in CONFIGURED.items():
+        if name in stated:
+            table = law["shift"]
+            for key in keys[:-1]:
+                table = table[key]
+            table[keys[-1]] = stated[name]
+    return law
+
+
+def hold_geometry(stated: dict, cell: kit_cell.Cell, model_text: str) -> None:
+    """CheckError naming every model card or transistor length that differs from the stated one,
+    so that a changed kit cannot pass against stale numbers."""
+    actual = []
     for model in sorted({t.model for t in cell.transistors}):
         hfin, tfin = finfet.fin_geometry(model_text, model)
         actual += [(f"hfin_nm ({model})", hfin * 1e9), (f"tfin_nm ({model})", tfin * 1e9)]
@@ -118,7 +195,7 @@ def hold_inputs(cfg: dict, stated: dict, cell: kit_cell.Cell, model_text: str) -
         if not (is_number(value) and math.isclose(value, want, rel_tol=SAME, abs_tol=0)):
             differ.append(f"{name} is {value!r} here and {want:g} in the worked numbers")
     if differ:
-        raise CheckError("the inputs differ from those the worked numbers were worked from: "
+        raise CheckError("the kit differs from the geometry the worked numbers were worked from: "
                          + "; ".join(differ))
 
 
@@ -158,11 +235,13 @@ def numbers(cfg: dict, worked: Path = WORKED, cell: kit_cell.Cell | None = None,
     model_text = kit.kit_file(cfg["kit"]["models"]).read_text() if model_text is None else model_text
     if not cell.transistors:
         raise CheckError(f"{cell.name} has no transistors")
-    hold_inputs(cfg, stated, cell, model_text)
+    hold_geometry(stated, cell, model_text)
+    differ = differences(cfg, stated)
+    committed = with_committed(cfg, stated)
 
     rows = []
     for power in LAWS:
-        law = copy.deepcopy(cfg)
+        law = copy.deepcopy(committed)
         law["shift"]["area_power"] = power
         for t in cell.transistors:
             key = (t.polarity, t.nfin, power)
@@ -177,8 +256,9 @@ def numbers(cfg: dict, worked: Path = WORKED, cell: kit_cell.Cell | None = None,
                          "nfin": t.nfin, "area_power": power, "computed": computed,
                          "worked": dict(table[key]), "error": error, "passed": error <= RELATIVE})
 
-    return {"cell": cell.name, "inputs": stated, "config_power": cfg["shift"].get("area_power"),
-            "laws": list(LAWS), "relative": RELATIVE, "rows": rows, **numbers_verdict(rows)}
+    return {"cell": cell.name, "inputs": stated, "differ": differ,
+            "config_power": cfg["shift"]["area_power"], "laws": list(LAWS), "relative": RELATIVE,
+            "rows": rows, **numbers_verdict(rows)}
 
 
 # SAMPLER
@@ -274,9 +354,10 @@ def run_case(cfg: dict, case: dict, shape: tuple, settings: dict) -> dict:
 
     return {"polarity": polarity, "nfin": case["nfin"], "area_power": float(case["area_power"]),
             "seed": case["seed"], "not_per_cm2": inputs.not_per_cm2,
-            "not_from_case": "not_per_cm2" in case, "area_m2": area, "traps": traps,
-            "eta_v": eta_v, "samples": samples, "zeros": zeros, "expected_zeros": atom * samples,
-            "ks_statistic": float(ks.statistic), "ks_p": float(ks.pvalue), "zero_p": zero_p,
+            "not_from_case": "not_per_cm2" in case, "eta_ref_mv": inputs.eta_ref_v * 1e3,
+            "area_m2": area, "traps": traps, "eta_v": eta_v, "samples": samples, "zeros": zeros,
+            "expected_zeros": atom * samples, "ks_statistic": float(ks.statistic),
+            "ks_p": float(ks.pvalue), "zero_p": zero_p,
             "mean_v": float(sample.mean()), "expected_mean_v": eta_v * traps,
             "mean_error_se": error_se, **passes, "passed": all(passes.values()),
             "sample": sample.tolist()}

@@ -288,14 +288,20 @@ def check_gate_source() -> int:
 
 
 def check_shift() -> int:
-    """The shift model against worked numbers and its sampler against the closed form. A sampler
-    case that fails and stands on signoff/pending by its seed is a listed miss, shown as FAIL but not
-    failing the check; a listed case that passes is an error, so its row must go."""
+    """The shift model against worked numbers and its sampler against the closed form. The worked
+    numbers are always of their committed inputs, and the sampler cases run on the configured ones.
+    A sampler case that fails and stands on signoff/pending by its seed is a listed miss, shown as
+    FAIL but not failing the check; a listed case that passes is an error, so its row must go. A
+    listing holds only for a case whose inputs are the committed ones, because the miss it records
+    was drawn from those."""
     cfg = config.load_config()
     start, before = time.time(), dict(spice.COUNTS)
     listed = {key for key, _ in pending.read(PENDING)}
 
-    # numbers
+    # numbers, on the committed inputs
+    differ = shift.differing(cfg)
+    if differ:
+        print(f"check shift numbers: {shift.describe(differ)}")
     numbers = shift.numbers(cfg)
     worst = numbers["worst"]
     print(f"check shift numbers {numbers['cell']}: {'PASS' if numbers['pass'] else 'FAIL'}: "
@@ -303,20 +309,22 @@ def check_shift() -> int:
           f"within {numbers['relative']:g} of the worked numbers; worst {worst['transistor']} at "
           f"p = {worst['area_power']:g}, {worst['error']:.2g}")
 
-    # sampler cases
+    # sampler cases, on the configured inputs
     sampler = shift.sampler(cfg)
     failed = 0 if numbers["pass"] else 1
     for case in sampler["cases"]:
         key = LISTED_CASE.format(seed=case["seed"])
-        if case["passed"] and key in listed:
+        held = key in listed and shift.on_committed(case, differ)
+        if case["passed"] and held:
             raise CheckError(f"{key} stands on signoff/pending, but the case passes: remove the row")
-        state = "PASS" if case["passed"] else ("FAIL, listed on signoff/pending" if key in listed
-                                               else "FAIL")
+        state = "PASS" if case["passed"] else ("FAIL, listed on signoff/pending" if held else "FAIL")
+        if key in listed and not held:
+            state += ", listed on signoff/pending for the committed inputs only"
         print(f"check shift sampler seed {case['seed']} {case['polarity']} {case['nfin']} fins "
               f"p = {case['area_power']:g}, NT {case['traps']:.3g}: {state}: KS p-value "
               f"{case['ks_p']:.3g}, zero count p-value {case['zero_p']:.3g}, mean "
               f"{case['mean_error_se']:+.2f} standard errors")
-        failed += not case["passed"] and key not in listed
+        failed += not case["passed"] and not held
 
     counts = record.run(before, start, pool.size())
     record.shift_folder().mkdir(parents=True, exist_ok=True)

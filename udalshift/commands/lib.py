@@ -109,8 +109,6 @@ def lib(scope: str = "sample", config_path: Path | None = None, cells: list = ()
     return 0
 
 
-
-
 def plan(cfg: dict, scope: str, cells: list, corners: list, scope_dir: Path) -> int:
     """The decks planned per cell, corner and measurement, and the time they take at the last run's
     rate; no deck runs."""

@@ -60,10 +60,11 @@ def report_shift() -> int:
 
     # figures again from the product, so that the report carries the numbers' own structures
     listed = {key for key, _ in pending.read(PENDING)}
-    sampler = shift.sampler(cfg)
+    numbers, sampler = shift.numbers(cfg), shift.sampler(cfg)
     seeds = tuple(case["seed"] for case in sampler["cases"]
-                  if LISTED_CASE.format(seed=case["seed"]) in listed)
-    text = shift_report.report(shift.numbers(cfg), sampler, gate_rows, record.shift_folder(), run["date"],
+                  if LISTED_CASE.format(seed=case["seed"]) in listed
+                  and shift.on_committed(case, numbers["differ"]))
+    text = shift_report.report(numbers, sampler, gate_rows, record.shift_folder(), run["date"],
                                run["commit"], listed=seeds)
     (record.shift_folder() / "shift.md").write_text(text)
     print(f"udalshift report shift: wrote {record.shift_folder() / 'shift.md'}")

@@ -2,10 +2,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from ..cell import delay, sensitivity
-from ..errors import KitError
+from ..device.table import TEMP_HIGH_C, TEMP_LOW_C
+from ..errors import CheckError, KitError
+from . import reader
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
          "pulling_resistance_unit")
@@ -27,12 +27,10 @@ _parsed: dict[Path, object] = {}
 
 def _library(path: Path):
     if path not in _parsed:
-        if not path.is_file():
-            raise KitError(f"kit Liberty {path} is missing")
         try:
-            _parsed[path] = parse_liberty(path.read_text())
-        except Exception as e:          # liberty-parser raises lark errors of several kinds
-            raise KitError(f"kit Liberty {path} does not parse: {e}") from None
+            _parsed[path] = reader.read(path)
+        except CheckError as e:
+            raise KitError(f"kit {e}") from None
     return _parsed[path]
 
 
@@ -131,8 +129,10 @@ def comment(cfg: dict, corner: str, cells: list, generator: str) -> list[str]:
                      f"{', '.join(left)}.")
     if not spec["shifted"]:
         lines.append("No LVF sigma: this corner's transistors carry no shift.")
-    if spec["temp"] > 125:
-        lines.append(f"EXTRAPOLATED: {spec['temp']} C is above the 125 C of the characterised range.")
+    if spec["temp"] > TEMP_HIGH_C:
+        lines.append(f"EXTRAPOLATED: {spec['temp']} C is above the {TEMP_HIGH_C:g} C of the characterised range.")
+    if spec["temp"] < TEMP_LOW_C:
+        lines.append(f"EXTRAPOLATED: {spec['temp']} C is below the {TEMP_LOW_C:g} C of the characterised range.")
     if spec["shifted"]:
         shift = cfg["shift"]
         lines += ["End of life: every transistor carries its mean threshold shift eta*NT "
@@ -141,7 +141,9 @@ def comment(cfg: dict, corner: str, cells: list, generator: str) -> list[str]:
                   "ASSUMED inputs, not fitted to any kit: "
                   f"NMOS Not = {shift['nmos']['not_per_cm2']:.3g} cm^-2, eta_ref = {shift['nmos']['eta_ref_mv']} mV; "
                   f"PMOS Not = {shift['pmos']['not_per_cm2']:.3g} cm^-2, eta_ref = {shift['pmos']['eta_ref_mv']} mV "
-                  f"(A_ref: {shift['ref_nfin']} fin, L = {shift['ref_l_nm']} nm)."]
+                  f"(A_ref: {shift['ref_nfin']} fin, L = {shift['ref_l_nm']} nm).",
+                  "This corner stands for no stated lifetime: its shift follows from the assumed inputs "
+                  "above, and no mission profile (years, temperature, duty cycle) is claimed for it."]
         missed = _no_sigma(cells)
         lines += ["LVF sigma (sigma_type early_and_late) is second order: with a_i and c_i the slope and "
                   "curvature of the figure when transistor i alone moves one sigma eta*sqrt(2*NT) above "

@@ -8,8 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+
 from ..errors import CheckError
+from . import reader
 
 
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
@@ -53,12 +54,7 @@ class Table:
 
 
 def parse(path: Path):
-    if not path.is_file():
-        raise CheckError(f"Liberty {path} is missing")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as e:                       # liberty-parser raises lark errors of several kinds
-        raise CheckError(f"Liberty {path} does not parse: {e}") from None
+    return reader.read(path)
 
 
 def _plain(value) -> str:

@@ -6,7 +6,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from ..check.shift import is_number
+from ..check.shift import describe, is_number
 from ..errors import CheckError
 from ..shift import defect
 
@@ -64,8 +64,8 @@ def inputs_section(numbers: dict) -> list[str]:
              f"amount of mean eta = eta_ref*(A_ref/A)^p, so the mean shift is eta*NT and its sigma "
              f"eta*sqrt(2*NT).", "",
              "Not and eta_ref are ASSUMED, the client's end-of-life inputs, not fitted to any kit or "
-             "measurement. The check holds config [shift] and the model cards to the inputs the "
-             "worked numbers state, which are these:", "",
+             "measurement. The worked numbers are of the committed inputs below, and the check holds "
+             "the model cards to the geometry they state.", "",
              "| polarity | Not (cm^-2) | eta_ref (mV) |", "|---|---|---|"]
     for polarity in ("nmos", "pmos"):
         lines.append(f"| {polarity} | {stated[f'{polarity}_not_per_cm2']:g} | "
@@ -75,6 +75,8 @@ def inputs_section(numbers: dict) -> list[str]:
               f"transistor of {numbers['cell']} has L = {stated['l_nm']:g} nm. The configuration "
               f"takes p = {numbers['config_power']:g}. We check both p = 1, the project's law, and "
               f"p = 0.5, eq. (3) of the paper.", ""]
+    if numbers["differ"]:
+        lines += [f"In this run {describe(numbers['differ'])}.", ""]
     return lines
 
 

@@ -60,9 +60,17 @@ Each entry carries a checksum of its own content and is run again when it does n
 build/runs/ keeps the run folder of each deck that failed.
 
 `make lib` prints a line on stderr as each cell, corner and measurement starts and ends, with the
-decks done of those planned. It runs as many ngspice processes at once as the CPUs it may use; set
+decks done of those planned (a group's plan is taken again from its own decks as its jobs end, so
+the count planned meets the count done at the end). Ctrl-C stops it with one line that gives the
+decks run and those answered from the cache; the same command resumes from build/cache. It runs as many ngspice processes at once as the CPUs it may use; set
 UDALSHIFT_JOBS to run fewer (`UDALSHIFT_JOBS=2 make lib`), or start it under `taskset -c 0,1`.
-`build/venv/bin/python -m udalshift lib --help` lists the scopes, the outputs and the environment. How long CI took
+`build/venv/bin/python -m udalshift lib --help` lists the scopes, the outputs and the environment.
+`udalshift lib` takes `--config FILE` (config/asap7.toml unless given) and `--cell` and `--corner`,
+each repeatable and each checked against the configuration, to narrow the scope's cells and
+corners. `--plan` prints the decks planned per cell, corner and measurement, from the last run's
+records where build/SCOPE holds them, and the minutes they take at the last run's rate, and runs
+nothing. A corner outside -40 to 125 C is characterised all the same: one EXTRAPOLATED line on
+stderr says so before the first deck, and the library's header says so again. How long CI took
 on a clean clone, on 8 cores and on 2, is in reports/ci.md with each run's commit; the counts of the
 characterisation's decks are in reports/sample.md.
 
@@ -85,7 +93,10 @@ file or tool stops the run with a message that names it.
 
 The kit ships no ageing or variability data. The shift model's inputs, the trap density Not, the
 per-trap shift eta_ref of a one-fin device and the area power p of eta, are the client's assumed
-inputs in config/asap7.toml, not fitted to any kit; every shifted Liberty header states them. The method is in docs/method.md.
+inputs in config/asap7.toml, not fitted to any kit; every shifted Liberty header states them. The
+end-of-life corner therefore stands for no stated lifetime: its shift follows from these assumed
+inputs, and no mission profile (years, temperature, duty cycle) is claimed for it, in this README or
+in the Liberty header. The method is in docs/method.md.
 
 ## Cells
 

@@ -3,7 +3,7 @@
 What udal-shift does to turn the kit's transistor netlists into Liberty, as built now. Parts of the
 plan not built yet stand on signoff/pending.
 
-## Netlists (udalshift/kit.py, udalshift/cell/netlist.py)
+## Netlists (udalshift/kit_cell.py, udalshift/cdl_match.py, udalshift/cell/netlist.py)
 
 The cell is the kit's extracted .sp subcircuit with the PM_ parasitic subcircuits it instantiates
 (resistors and coupling capacitors as extracted), devices renamed N... and W= dropped for the OSDI

@@ -9,7 +9,7 @@ signoff/pending and the part of the brief that will. Tests are under tests/; "CI
 |---|---|---|
 | DR1 | configurations listed corners and cells that CI does not build | CI runs signoff/sample_nominal.toml (tt_25c) and signoff/sample_shifted.toml (eol_125c), each with its locked limits and one cell; the release configurations are pending (brief:release:configurations) |
 | DR2 | CI budget, and a pool sized by the host's cores | udalshift/pool.py sizes the pool from os.sched_getaffinity; tests/test_pool.py; CI's counted runs and minutes are printed by `make lib` and kept in build/sample/run.json; reports/ci.md lists each clean-clone CI run with its commit, cores and minutes, on 8 cores and on 2 |
-| DR3 | fingers shifted one by one instead of per transistor | udalshift/kit.py groups fingers through the PM_ nets and holds the grouping to the .cdl; tests/test_kit.py (24 transistors with the .cdl's fins, and a garbled netlist that must fail) |
+| DR3 | fingers shifted one by one instead of per transistor | udalshift/kit_cell.py groups fingers through the PM_ nets and udalshift/cdl_match.py holds the grouping to the .cdl; tests/test_kit.py (24 transistors with the .cdl's fins, and a garbled netlist that must fail) |
 | DR4 | write Vmin passing below retention | pending: brief:m3:write-test (hold-only control, both directions, confirmed-bracket bisection) |
 | DR5 | a search converging to the edge of a bracket that does not hold the answer | udalshift/cell/constraint.py search: both ends confirmed, counted widening, SimulationError with no bracket; tests/test_search.py |
 | DR6 | importance-sampling weights and comparison supply | pending: brief:m3:importance-sampling, brief:m3:check-sampling |
@@ -59,7 +59,7 @@ Each numbered finding of the read of the whole tree after issue 2, and what mend
 | 5 | tests and a rule for what signoff checks (OpenSTA warnings, a re-simulated delay, pending's arcs and reference rows) | removed; udalshift/pending.py keeps only the project's own accuracy checks, a check:NAME row fails (tests/test_pending.py) |
 | 6 | NaN written as 0, a pulse width of 0 or less taken as failing without a run, kit-constraints passing a scope without cells | writer.py raises LibertyError on any non-finite value, naming where (tests/test_writer.py); pulse.trial raises SimulationError at a width of 0 or less and runs no deck (tests/test_pulse.py); kc.run and `udalshift check kit-constraints` fail with nothing to compare (tests/test_kit_constraints.py, tests/test_cli.py) |
 | 7 | kit tables taken from any pin | header.cell_index takes the cell_rise table of the named output related to the named clock, and kit_constraints compares D's setup_rising and hold_rising against CLK only, on both sides; tests/cases/liberty_scan_flop.lib has an SE pin and another related pin whose tables the old code took |
-| 8 | a floating gate passed the .cdl check, and make lib wrote 650 times the leakage | udalshift/kit.py compares the whole connectivity with the .cdl, internal nets matched by structure (the .sp's are numbered, the .cdl's named), series stacks in any order, and fails a net that reaches one device terminal; tests/cases/kit_floating_gate.sp must fail naming its net |
+| 8 | a floating gate passed the .cdl check, and make lib wrote 650 times the leakage | udalshift/cdl_match.py compares the whole connectivity with the .cdl, internal nets matched by structure (the .sp's are numbered, the .cdl's named), series stacks in any order, and fails a net that reaches one device terminal; tests/cases/kit_floating_gate.sp must fail naming its net |
 | 9 | config strings taken as booleans, and tracebacks on bad values | udalshift/config.py checks every key's type and every name when the configuration loads, and refuses a key the project does not read; pool.size names UDALSHIFT_JOBS (tests/test_config.py, tests/test_pool.py, tests/test_cli.py) |
 | 10 | the kit header read after characterisation | `udalshift lib` reads and checks the kit header, the cell index, the LEF area, the netlists against the .cdl, the job count and the record of runs before its first deck (tests/test_cli.py::test_garbled_kit_header_stops_before_any_deck) |
 | 11 | a cached result listing expected names as failed crashed every later run | spice.run holds a cached result to the same reading as a fresh one (spice.accept), else removes it and runs the deck again (tests/test_cache.py) |
