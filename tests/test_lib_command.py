@@ -199,3 +199,43 @@ def test_a_scoped_check_takes_sample_unless_given(monkeypatch):
 
 def test_the_configuration_loads_through_config(cfg):
     assert config.load_config(kit.CONFIG) == cfg
+
+
+def test_ctrl_c_on_a_real_run_stops_it_with_one_line(tmp_path):
+    import os
+    import shutil
+    import signal
+    import subprocess
+    import sys
+
+    # a scope of its own, so that the run writes nowhere the sample build does
+    text = kit.CONFIG.read_text().replace(
+        "[scopes.sample]", '[scopes.ctrl_c_test]\ncells = ["DFFHQNx2_ASAP7_75t_L"]\ncorners = ["tt_25c"]\n'
+                           "[scopes.sample]", 1)
+    path = tmp_path / "ctrl_c.toml"
+    path.write_text(text)
+    out = kit.ROOT / "build" / "ctrl_c_test"
+    shutil.rmtree(out, ignore_errors=True)
+
+    # Python ignores SIGINT when started with it ignored, as a job in the background is
+    run = subprocess.Popen([sys.executable, "-m", "udalshift", "lib", "--config", str(path), "--scope",
+                            "ctrl_c_test"], cwd=kit.ROOT, stderr=subprocess.PIPE, stdout=subprocess.PIPE,
+                           text=True, start_new_session=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    try:
+        lines = []
+        for line in run.stderr:
+            lines.append(line.rstrip("\n"))
+            if " started; " in line and "setup_rising" in line:
+                os.killpg(run.pid, signal.SIGINT)
+                break
+        _, rest = run.communicate(timeout=120)
+    finally:
+        if run.poll() is None:
+            os.killpg(run.pid, signal.SIGKILL)
+        shutil.rmtree(out, ignore_errors=True)
+    err = lines + rest.splitlines()
+    assert run.returncode == 130
+    assert "Traceback" not in "\n".join(err)
+    assert err[-1].startswith("udalshift lib: interrupted with ")
+    assert err[-1].endswith(" answered from the cache; the same command resumes from build/cache")

@@ -3,7 +3,8 @@ from __future__ import annotations
 from collections import Counter
 from dataclasses import dataclass
 
-from .errors import KitError  # cdl_match reads only the fields of kit_cell.Transistor, so it imports nothing else
+# kit_cell imports this module, so its Transistor is read here by its fields, without an import
+from .errors import KitError
 
 # Refinements the search may spend on tied nets and transistors. The kit's cells that match need
 # at most ten, and a search that runs out fails as undecided, so the cell is not read.

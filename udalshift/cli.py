@@ -42,9 +42,10 @@ writes, under build/SCOPE/:
   report.md, run.json                  the short report, and the record of every run
 
 A table that signoff/pending lists as left out is characterised and recorded, not written.
---cell and --corner narrow the scope's cells and corners (each repeatable; each must be in the
-configuration); --plan prints the decks planned and the time they take at the last run's rate,
-and runs nothing. Ctrl-C stops the run, and the same command resumes it from the cache.
+--cell and --corner run those cells and corners in place of the scope's, each repeatable and each
+checked against the configuration, with the outputs under build/SCOPE/ all the same. --plan
+prints the decks planned and the time they take at the last run's rate, and runs nothing. Ctrl-C
+stops the run, and the same command resumes it from the cache.
 
 and, under build/ for every scope:
   cache/     ngspice results by deck, keyed on the deck's text and the contents of its files with

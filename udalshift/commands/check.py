@@ -4,21 +4,23 @@ import json
 import time
 
 from .. import config, kit, pending, pool, spice
-from ..errors import CheckError
-from ..progress import Progress
 from ..cell import sensitivity
-from ..check import constraints as cc, device as playback, gate_source, kit_constraints as kc, map as mapping, paths, shift, sigma
+from ..check import constraints as cc
+from ..check import device as playback
+from ..check import gate_source, paths, shift, sigma
+from ..check import kit_constraints as kc
+from ..check import map as mapping
 from ..device import release
 from ..device import table as device_table
+from ..errors import CheckError
 from ..liberty import tables
+from ..progress import Progress
 from ..report import build as build_report
 from . import record
-from .lib import CONSTRAINT_LEFT_OUT
+from .lib import CONSTRAINT_LEFT_OUT, PENDING
 
-PENDING = kit.ROOT / "signoff" / "pending"
+# the pending rows of an LVF table left out and of a sampler case that missed
 LEFT_OUT = "brief:m3:sigma:{cell}/{corner}/{table}"
-
-
 LISTED_CASE = "brief:m2:check-shift:seed-{seed}"
 
 

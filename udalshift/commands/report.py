@@ -3,11 +3,16 @@ from __future__ import annotations
 import json
 
 from .. import config, pending
-from ..errors import CheckError, KitError
 from ..check import shift
-from ..report import build as build_report, checks, device as device_report, shift as shift_report, sigma as sigma_report
+from ..errors import CheckError, KitError
+from ..report import build as build_report
+from ..report import checks
+from ..report import device as device_report
+from ..report import shift as shift_report
+from ..report import sigma as sigma_report
 from . import record
 from .check import LISTED_CASE, PENDING
+
 
 def report_checks(scope: str) -> int:
     config.scope(config.load_config(), scope)

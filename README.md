@@ -66,8 +66,8 @@ decks run and those answered from the cache; the same command resumes from build
 UDALSHIFT_JOBS to run fewer (`UDALSHIFT_JOBS=2 make lib`), or start it under `taskset -c 0,1`.
 `build/venv/bin/python -m udalshift lib --help` lists the scopes, the outputs and the environment.
 `udalshift lib` takes `--config FILE` (config/asap7.toml unless given) and `--cell` and `--corner`,
-each repeatable and each checked against the configuration, to narrow the scope's cells and
-corners. `--plan` prints the decks planned per cell, corner and measurement, from the last run's
+each repeatable and each checked against the configuration, to run those in place of the
+scope's (the outputs still go under build/SCOPE/). `--plan` prints the decks planned per cell, corner and measurement, from the last run's
 records where build/SCOPE holds them, and the minutes they take at the last run's rate, and runs
 nothing. A corner outside -40 to 125 C is characterised all the same: one EXTRAPOLATED line on
 stderr says so before the first deck, and the library's header says so again. How long CI took

@@ -78,9 +78,11 @@ below).
 `udalshift check shift` holds the model to numbers and to its own closed form:
 - Every transistor of DFFHQNx2_ASAP7_75t_L (1, 2, 3 and 6 fins) under p = 1 and p = 1/2: NT, eta,
   mean and sigma against tests/cases/shift_numbers.csv, worked from the geometry and the assumed
-  inputs without the project's functions, within 1e-4. The check first holds config and the model
-  card to the inputs that file states.
-- Five fixed cases (polarity, fins, law, and one of NT = 1.41, where the atom at zero matters), each
+  inputs without the project's functions, within 1e-4. These numbers are always of the inputs the
+  file states: the model card and lengths must match it, and where config [shift] differs, the
+  figures are computed on the stated inputs and one line names each key that differs with both
+  values, so the configured inputs are then judged by the sampler cases alone.
+- Five fixed cases, drawn from the configured inputs (polarity, fins, law, and one of NT = 1.41, where the atom at zero matters), each
   a sample of 2000 with a fixed seed. The positive draws must pass a Kolmogorov-Smirnov test against
   the closed form (p-value at least 0.01), the count at zero a binomial test against exp(-NT), and
   the mean must lie within three standard errors of eta*NT. The cases and seeds were fixed in config
