@@ -148,7 +148,8 @@ def test_missing_or_unreadable_file_fails(tmp_path):
 
 # OPENSTA ON THE SAME FILE
 
-def test_sta_also_rejects_the_garbled_pulse_width(tmp_path):
+# OpenSTA names the garbled number in a warning and reads on (exit 0), so the reader is what stops it
+def test_sta_warns_of_the_garbled_pulse_width(tmp_path):
     sta = shutil.which("sta")
     assert sta, "tool 'sta' is not on PATH"
     line = garbled_pulse_width(tmp_path / "garbled.lib")
