@@ -73,8 +73,8 @@ def inputs_section(numbers: dict) -> list[str]:
     lines += ["", f"The reference device is {stated['ref_nfin']:g} fin at L = {stated['ref_l_nm']:g} nm, "
               f"with hfin = {stated['hfin_nm']:g} nm and tfin = {stated['tfin_nm']:g} nm, and every "
               f"transistor of {numbers['cell']} has L = {stated['l_nm']:g} nm. The configuration "
-              f"takes p = {numbers['config_power']:g}. We check both p = 1, the project's law, and "
-              f"p = 0.5, eq. (3) of the paper.", ""]
+              f"takes p = {numbers['config_power']:g}. We check both p = 0.5, the brief's law and eq. (3) "
+              f"of the paper, and p = 1.", ""]
     if numbers["differ"]:
         lines += [f"In this run {describe(numbers['differ'])}.", ""]
     return lines

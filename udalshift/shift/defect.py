@@ -74,9 +74,8 @@ def eta(area_m2: float, shift_inputs: ShiftInputs) -> float:
     if area_m2 <= 0:
         raise KitError(f"gate area must be above 0, not {area_m2}")
 
-    # The second paper's eq. (3) ("Evaluation of Parameter Dependence of Random Telegraph Noise
-    # Using Circuit-level Simulations", Sec. 3.2) has p = 0.5. The project takes p = 1, because n
-    # fins on one set of nets act as n one-fin devices in parallel and keep the one-fin mean shift.
+    # The brief's law, eta as 1/sqrt(W*L), is p = 0.5, as in the second paper's eq. (3) ("Evaluation
+    # of Parameter Dependence of Random Telegraph Noise Using Circuit-level Simulations", Sec. 3.2).
     return shift_inputs.eta_ref_v * (shift_inputs.area_ref_m2 / area_m2) ** shift_inputs.area_power
 
 
