@@ -2,8 +2,10 @@
 * Edge 1 clocks in D = 1 (the inverting output falls), edge 2 clocks in D = 0 (it rises); both
 * have the point's slew, a straight ramp of full swing slew/0.8. Between them the clock falls in
 * 10 ps and stays low 190 ps while D falls, long enough for the master. Each edge's window (tw) is
-* 100 ps plus the ramp plus 5 ps per fF of load, which holds the output's whole edge; no supply
-* energy is measured here (decks/arc_delay.sp does that for the power tables).
+* 100 ps plus the ramp plus 8 ps per fF of load, which holds the output's whole edge (at eol_125c
+* the slowest, QN rising at 5 ps and 92.16 fF, reaches 90% of its swing about 600 ps into a window of
+* 843 ps: cell_rise 319.7 ps plus half its rise_transition of 556.6 ps in the run of 46cc9a5);
+* no supply energy is measured here (decks/arc_delay.sp does that for the power tables).
 * Edge 1 waits 300 ps plus 8 ps per fF after the first edge, because a shifted netlist whose
 * operating point needs source stepping loses its .nodeset and can start with the output low.
 .include @models@
@@ -13,7 +15,7 @@
 
 .param vdd=@vdd@ slew=10p cload=1f
 .param tr='slew/0.8'
-.param tw='100p + tr + cload*5e3'
+.param tw='100p + tr + cload*8e3'
 .param ta='300p + cload*8e3'
 .param tb='ta + tr + tw + 200p'
 .param tstop='tb + tr + tw'
@@ -38,7 +40,7 @@ foreach s @slews@
     alterparam cload = $c
     reset
     let tr = $s/0.8
-    let tw = 100e-12 + tr + $c*5e3
+    let tw = 100e-12 + tr + $c*8e3
     let ta = 300e-12 + $c*8e3
     let ta_end = ta + tr + tw
     let tb = ta_end + 200e-12

@@ -49,19 +49,25 @@ A = W*L holds a Poisson number of traps of mean NT = Not*A, each shifting the th
 exponential amount of mean eta; the mean shift is eta*NT (its eq. (8)), the variance 2*eta^2*NT.
 W = nfin*(2*hfin + tfin) with hfin and tfin read from the model card (32 nm, 6.5 nm in 7nm_TT.pm).
 
-Area scaling of eta. We take eta = eta_ref*(A_ref/A)^p with the area power p a stated input
-([shift] area_power). The second paper's eq. (3) is p = 1/2. The project's law is p = 1 (second
-review of the plan, case 4): a transistor of n fins on one set of nets is n one-fin devices in
-parallel, so its equivalent shift is the mean of n one-fin shifts, with the one-fin mean and
-1/sqrt(n) of its sigma. Under p = 1/2 the mean would grow as sqrt(n) with sigma unchanged, which no
-set of parallel fins can give. With p = 1 the mean shift eta*NT = eta_ref*Not*A_ref does not depend
-on area, and sigma = eta*sqrt(2*NT) falls as 1/sqrt(A). Every shifted Liberty header and report
-states p beside Not and eta_ref.
+Area scaling of eta. eta = eta_ref*(A_ref/A)^p with p = 1/2 ([shift] area_power = 0.5): the
+brief's law, eta scaling as 1/sqrt(W*L) (Milestone 2), and the second paper's eq. (3). The mean
+shift eta*NT then grows as sqrt(A) and sigma = eta*sqrt(2*NT) is the same at every area. The law is
+not a client input; tests/test_area_law.py holds every transistor of the sample flop to it. Every
+shifted Liberty header and report states p beside Not and eta_ref.
 
 Inputs (config/asap7.toml), ASSUMED, not fitted to any kit: NMOS Not = 5e11 cm^-2, eta_ref = 4 mV;
-PMOS Not = 8e11 cm^-2, eta_ref = 5 mV; A_ref the one-fin device at L = 20 nm; p = 1. The mean shift is
-then 28.2 mV on every NMOS and 56.4 mV on every PMOS (the comment at the head of each shifted netlist
-lists them per transistor).
+PMOS Not = 8e11 cm^-2, eta_ref = 5 mV; A_ref the one-fin device at L = 20 nm. At L = 20 nm the mean
+shift is, by fin count (tests/cases/shift_numbers.csv, p = 0.5):
+
+| fins | NMOS mean (mV) | PMOS mean (mV) |
+|---|---|---|
+| 1 | 28.20 | 56.40 |
+| 2 | 39.88 | 79.76 |
+| 3 | 48.84 | 97.69 |
+| 6 | 69.08 | 138.15 |
+
+with sigma 15.02 mV for every NMOS and 23.75 mV for every PMOS. The comment at the head of each
+shifted netlist lists each transistor's mean shift.
 
 Sampler and closed form. A sample draws a Poisson number of traps and, for each, an exponential
 shift of mean eta, so that n traps give an Erlang(n, eta) shift and none gives exactly zero. Every
@@ -282,7 +288,7 @@ whose shifts come from the project's sampler (200,000 draws of three transistors
 Delay and transition sigma lie on the NLDM delay index itself (7 x 7). One deck a transistor and
 direction (decks/delay_points.sp) runs all 49 points, and the change is its difference from the same
 deck on the mean-shift netlist. It is the NLDM deck without the supply energy: the clock falls in
-10 ps between the measured edges, and each window is 100 ps plus the ramp plus 5 ps per fF.
+10 ps between the measured edges, and each window is 100 ps plus the ramp plus 8 ps per fF.
 Constraint sigma starts on a 3 x 3 grid of 5, 40 and 320 ps on both axes (config/asap7.toml,
 [characterise.sigma]) for every setup and hold table the library holds, so a table left out of the
 NLDM has no sigma work at all. A grid point that the table's own index lacks gets its boundary from a
