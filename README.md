@@ -91,9 +91,10 @@ file or tool stops the run with a message that names it.
 
 ## Assumed inputs
 
-The kit ships no ageing or variability data. The shift model's inputs, the trap density Not, the
-per-trap shift eta_ref of a one-fin device and the area power p of eta, are the client's assumed
-inputs in config/asap7.toml, not fitted to any kit; every shifted Liberty header states them. The
+The kit ships no ageing or variability data. The shift model's inputs, the trap density Not and the
+per-trap shift eta_ref of a one-fin device, are the client's assumed inputs in config/asap7.toml, not
+fitted to any kit; every shifted Liberty header states them. The area law is not among them: it is
+the brief's, eta scaling as 1/sqrt(W*L) (area_power = 0.5, held there by tests/test_area_law.py). The
 end-of-life corner therefore stands for no stated lifetime: its shift follows from these assumed
 inputs, and no mission profile (years, temperature, duty cycle) is claimed for it, in this README or
 in the Liberty header. The method is in docs/method.md.

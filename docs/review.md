@@ -42,7 +42,7 @@ first written; the fixes are in this project's code and in the pending rows name
 | 1 | a clock gate's runt GCLK pulse passes a setup or hold trial judged at fixed times | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (a disabled trial fails if GCLK rises above 10% of VDD at any time of the CLK-high phase) is in the pending row brief:m3:cell:ICGx3_ASAP7_75t_SL. The flop's trials already read the output's extreme over the judging window (decks/constraint.sp, vmax and vmin), not only its value at one time |
 | 2 | a minimum pulse width passed with the state barely right and a slow output | held, and fixed for the clock of DFFHQNx2_ASAP7_75t_L: a pulse passes only with the right state and clock-to-QN within 10% of its long-pulse value (udalshift/cell/pulse.py). tests/test_pulse.py::test_judged_after_the_storing_edge reads the judging time from the filled deck, for a high pulse (storing edge at 500 ps) and a low pulse (at 500 ps plus its width): 44 ps after the storing edge for a clock-to-QN of 40 ps. SETN and RESETN pulses come with DFFASRHQNx1_ASAP7_75t_SL (pending row brief:m3:cell:DFFASRHQNx1_ASAP7_75t_SL) |
 | 3 | no LVF sigma on latch D-to-Q, preset and clear arcs | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (ocv_sigma on every delay arc) is in the pending row brief:m3:sigma-tables |
-| 4 | eta proportional to 1/sqrt(A) gives larger transistors a larger mean shift with the same sigma | held, and fixed: eta = eta_ref*A_ref/A (udalshift/shift/defect.py; docs/method.md, Shift). Shown by tests/test_shift.py::test_six_fins_take_the_mean_shift, which takes every shift from the product (defect.mean_shift, gate_source.gate_voltage): six one-fin NMOS at the one-fin mean shift plus -10, -5, -2, 2, 5 and 10 mV draw the current of one six-fin NMOS at the six-fin mean shift within 1%, at Vgs = 0.45 and 0.7 V (ngspice, tests/cases/six_fins.sp). ::test_six_fins_tell_the_area_laws_apart runs the same deck with sqrt(6) times that shift, which 1/sqrt(A) would give, and asserts a current at least 5% lower. The one-fin and six-fin NT, eta, mean and sigma are asserted against numbers worked out in the test |
+| 4 | eta proportional to 1/sqrt(A) gives larger transistors a larger mean shift with the same sigma | not taken: the product follows the brief's law, eta = eta_ref*sqrt(A_ref/A), p = 0.5 (udalshift/shift/defect.py; docs/method.md, Shift), held by tests/test_area_law.py |
 | 5 | an importance-sampling gate passing with no failing samples | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (effective size and largest weight over failing samples only; none fails) is in the pending row brief:m3:importance-sampling |
 | 6 | importance sampling extended to lower supplies, where failures are common | held for the plan as written (read, not simulated: the part is not built); not built yet: the rule (extend from the comparison supply upwards towards 0.70 V, the gate at each supply) is in the pending row brief:m3:importance-sampling |
 
