@@ -211,6 +211,22 @@ def test_a_trial_that_stays_runs_further_out_then_half_way(monkeypatch):
     assert found == [(2.0, 56.0)]
 
 
+def test_a_move_far_past_a_narrow_steep_part_is_read_within_the_steps(monkeypatch):
+    # The make lib run of 0c6b4c2 at eol_125c, hold_rising rise_constraint at (5, 320) ps: M0 one
+    # sigma down moved the boundary about 7 ps nearer the clock, on a curve whose steep part is 1 ps
+    # wide. Here the output stays below -8 ps, falls from 60 to 52 ps over the next 1 ps and reads
+    # flat beyond; from -0.71 ps by 0.3175 ps the trials step out to -10.55 ps as in that run, turn,
+    # and land on the steep part at their ninth (six steps stopped that run at -6.74 ps, not run).
+    def answer(x):
+        return None if x < -8.0 else (60.0 - 8.0 * (x + 8.0) if x < -7.0 else 51.9)
+
+    asked = fake_trials(monkeypatch, answer)
+    found = sensitivity.stepped(None, {}, [(offset(-0.71), 0.3175)], 1.44, lambda n, value: line().side(value))
+    assert [round(a[0], 4) for a in asked] == [-0.71, -1.0275, -1.6625, -2.9325, -5.4725, -10.5525, -8.0125,
+                                               -6.7425, -7.3775]
+    assert found[0][0] == pytest.approx(-7.3775) and found[0][1] == pytest.approx(55.02)
+
+
 def test_a_trial_never_read_back_fails(monkeypatch):
     asked = fake_trials(monkeypatch, lambda x: None)
     with pytest.raises(SensitivityError, match="steep part"):

@@ -24,8 +24,10 @@ LADDER_PS = (0.0, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 # one moves sigma by under 0.5% even if it is 40% off.
 MARGIN_PS = 0.5
 REFINE_SHARE = 0.1
-# A trial that cannot be read back runs again at most this many times.
-STEPS = 6
+# A trial that cannot be read back runs again at most this many times: M0 one sigma down at
+# eol_125c, hold_rising rise_constraint at 5 ps and 320 ps, steps out by doubling from 0.32 ps to
+# 10 ps past its first trial and then halves onto a steep part 1 ps wide, running again 8 times.
+STEPS = 12
 # The curve is extended above its top (x below the boundary) by its first interval's slope for at
 # most this far.
 EXTEND_PS = 1.0
