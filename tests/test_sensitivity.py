@@ -106,9 +106,9 @@ def test_curve_reads_back_inside():
 
 
 def test_curve_extends_a_little_above_its_top():
-    assert line().offset_at(61.8) == pytest.approx(-0.9)
+    assert line().offset_at(63.8) == pytest.approx(-1.9)
     with pytest.raises(SensitivityError):
-        line().offset_at(62.2)                                  # 1.1 ps below the first offset
+        line().offset_at(64.2)                                  # 2.1 ps below the first offset
 
 
 def test_curve_ends_at_its_last_offset():
@@ -167,8 +167,8 @@ def test_grid_beyond_the_index_fails(cfg):
 
 def test_curve_side_of_a_reading():
     # the line falls from 60 to 52 ps: its last quarter lies below 54 ps
-    assert line().side(55.0) == 0 and line().side(61.9) == 0 and line().side(54.1) == 0
-    assert line().side(62.1) == 1                               # 1.05 ps below the first offset
+    assert line().side(55.0) == 0 and line().side(63.9) == 0 and line().side(54.1) == 0
+    assert line().side(64.1) == 1                               # 2.05 ps below the first offset
     assert line().side(53.9) == -1 and line().side(51.9) == -1
 
 

@@ -29,8 +29,10 @@ REFINE_SHARE = 0.1
 # 10 ps past its first trial and then halves onto a steep part 1 ps wide, running again 8 times.
 STEPS = 12
 # The curve is extended above its top (x below the boundary) by its first interval's slope for at
-# most this far.
-EXTEND_PS = 1.0
+# most this far. At slow slews its top is shallow: at eol_125c, hold_rising fall_constraint at
+# (320, 320) ps falls 0.61 ps a ps, and M0 one sigma up, slowing the long-offset clock-to-QN by
+# 6.6 ps, puts its own boundary 1.18 ps above the top.
+EXTEND_PS = 2.0
 # A reading on the last quarter of the curve's fall is too flat to read back: a transistor that
 # moves the boundary nearer the clock puts its trial there, and it runs again nearer the clock.
 FLAT_SHARE = 0.25

@@ -330,7 +330,7 @@ offset by s and up by its change c of long-offset clock-to-QN, so its trial at o
 s = x - T^-1(T_i(x) - c). Its own boundary, where its clock-to-QN reaches 1.1 times its own long
 value, then lies s + T^-1(1.1 T_long + 0.1 c) - T^-1(1.1 T_long) from the mean-shift one
 (boundary_shift, with worked cases in tests/test_sensitivity.py). T^-1 is a monotone cubic through
-the curve, extended at most 1 ps above its top by the first interval's slope.
+the curve, extended at most 2 ps above its top by the first interval's slope.
 
 Each transistor and direction runs two trials a point, a deck a round:
 - first, the long offset once per output edge and clock slew, and each point where the base curve is
