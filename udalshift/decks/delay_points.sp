@@ -1,11 +1,12 @@
 * udal-shift delay_points: @cell@ at @corner@, @clock@ rising to @out@, every slew x load point.
 * Edge 1 clocks in D = 1 (the inverting output falls), edge 2 clocks in D = 0 (it rises); both
 * have the point's slew, a straight ramp of full swing slew/0.8. Between them the clock falls in
-* 10 ps and stays low 190 ps while D falls, long enough for the master. Each edge's window (tw) is
-* 100 ps plus the ramp plus 8 ps per fF of load, which holds the output's whole edge (at eol_125c
-* the slowest, QN rising at 5 ps and 92.16 fF, reaches 90% of its swing about 600 ps into a window of
-* 843 ps: cell_rise 319.7 ps plus half its rise_transition of 556.6 ps in the run of 46cc9a5);
-* no supply energy is measured here (decks/arc_delay.sp does that for the power tables).
+* 10 ps and stays low 190 ps while D falls, long enough for the master. Edge 1's window (tw) is
+* 100 ps plus the ramp plus 8 ps per fF of load, and edge 2's (tl) 100 ps plus the ramp plus 16 ps
+* per fF, so that each holds the output's whole edge on the mean-shift netlist and on check sigma's
+* samples: at eol_125c, 5 ps and 92.16 fF, QN falls to 10% about 380 ps into its window of 843 ps and
+* rises to 90% about 600 ps into its window of 1,580 ps, and the rise is the edge a sample's PMOS
+* slows most. No supply energy is measured here (decks/arc_delay.sp does that for the power tables).
 * Edge 1 waits 300 ps plus 8 ps per fF after the first edge, because a shifted netlist whose
 * operating point needs source stepping loses its .nodeset and can start with the output low.
 .include @models@
@@ -18,7 +19,8 @@
 .param tw='100p + tr + cload*8e3'
 .param ta='300p + cload*8e3'
 .param tb='ta + tr + tw + 200p'
-.param tstop='tb + tr + tw'
+.param tl='100p + tr + cload*16e3'
+.param tstop='tb + tr + tl'
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -44,7 +46,8 @@ foreach s @slews@
     let ta = 300e-12 + $c*8e3
     let ta_end = ta + tr + tw
     let tb = ta_end + 200e-12
-    let te = tb + tr + tw
+    let tl = 100e-12 + tr + $c*16e3
+    let te = tb + tr + tl
     let tend = te - 1e-12
     tran 1p $&te 0 @tmax@
     meas tran before1_$&k find v(@out@) at=$&ta

@@ -288,7 +288,8 @@ whose shifts come from the project's sampler (200,000 draws of three transistors
 Delay and transition sigma lie on the NLDM delay index itself (7 x 7). One deck a transistor and
 direction (decks/delay_points.sp) runs all 49 points, and the change is its difference from the same
 deck on the mean-shift netlist. It is the NLDM deck without the supply energy: the clock falls in
-10 ps between the measured edges, and each window is 100 ps plus the ramp plus 8 ps per fF.
+10 ps between the measured edges, and the falling edge's window is 100 ps plus the ramp plus 8 ps
+per fF, the rising edge's, which a sample's PMOS slows most, 100 ps plus the ramp plus 16 ps per fF.
 Constraint sigma starts on a 3 x 3 grid of 5, 40 and 320 ps on both axes (config/asap7.toml,
 [characterise.sigma]) for every setup and hold table the library holds, so a table left out of the
 NLDM has no sigma work at all. A grid point that the table's own index lacks gets its boundary from a
