@@ -3,7 +3,7 @@ import json
 import math
 
 
-from udalshift import cli, kit, pending, spice
+from udalshift import cli, config, kit, pending, spice
 from udalshift.cell import boundary, constraint, delay, growth, leakage, pincap, pulse
 from udalshift.check import constraints as check_constraints
 from udalshift.check import sigma as check_sigma
@@ -139,9 +139,18 @@ class Bench:
                 for o in offsets]
 
 
+def none_left_out(cfg: dict) -> dict:
+    """cfg with no LVF table in [characterise.sigma] left_out: these tests leave tables out by growth
+    and by signoff/pending alone."""
+    return {**cfg, "characterise": {**cfg["characterise"],
+                                    "sigma": {**cfg["characterise"]["sigma"], "left_out": []}}}
+
+
 def make_lib(monkeypatch, tmp_path, rows=()) -> int:
     monkeypatch.setattr(kit, "ROOT", tmp_path)
     monkeypatch.setattr(pending, "read", lambda path: list(rows))
+    load = config.load_config
+    monkeypatch.setattr(config, "load_config", lambda path: none_left_out(load(path)))
     # one job, so that a table's one miss falls on its first point asked
     monkeypatch.setenv("UDALSHIFT_JOBS", "1")
     return cli.main(["lib", "--scope", "sample"])
@@ -167,6 +176,7 @@ def written_sigma(root, corner: str) -> set:
 
 
 def few_samples(cfg):
+    cfg = none_left_out(cfg)
     return {**cfg, "checks": {**cfg["checks"], "sigma": {**cfg["checks"]["sigma"], "delay_samples": 6,
                                                          "constraint_samples": 4}}}
 

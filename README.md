@@ -19,7 +19,11 @@ below its mean shift (build/sample/sensitivity/) and writes the second-order sig
 sigma on setup_rising and hold_rising, sigma_type early_and_late). A table that the sigma check
 misses is left out alone and listed on signoff/pending with its error. An STA tool reads a missing
 LVF table as no variation on that edge, so the Liberty's opening comment and reports/sigma.md name
-the edges that carry none. In the committed eol_125c sample the rise and fall constraint sigma of setup_rising and the rise constraint sigma of hold_rising are left out: their sigma grids still missed at a refinement point after three rounds (signoff/pending gives each with its error). `make samples` copies the two libraries to lib/samples/, where they are
+the edges that carry none. In the committed eol_125c sample three are left out: the rise constraint
+sigma of hold_rising, whose sigma grid still missed at a refinement point after three rounds, and
+ocv_sigma_rise_transition and the fall constraint sigma of hold_rising, which the sigma check
+missed (signoff/pending gives each with its error). `make samples` copies the two libraries to
+lib/samples/, where they are
 committed and held to a fresh build by signoff's [[rebuilt]]. `make samples` also copies the build's
 short report to reports/sample.md (its runs, the assumed inputs, each transistor's shift, the range of
 each table).

@@ -307,12 +307,14 @@ missed sigma table. Every pass of the sigma work (the first, and each round's re
 points) is counted in the sensitivity record, and reports/sigma.md lists the passes with their
 analyses.
 
-In the clean-clone CI run of commit f8f3956 the four grids grew in three rounds, at 39 refinement
-points and 232 new grid points, and only hold_rising fall_constraint then passed. The three others
-missed at a refinement point after the third round and are left out (signoff/pending gives each
-error). The interpolation error, up to 22% at the 3 x 3 grid's points, falls under 3% in the
-last intervals as the grids grow, but at small slews the sigma computed at neighbouring points jitters by
-about 0.05 ps, against a threshold of 0.01 to 0.03 ps there. studies/sigma_noise.py (reports/sigma_noise.md)
+In the make lib of the committed eol_125c sample (reports/sample.md names its run) the two setup
+grids and hold_rising fall_constraint met every refinement point in two rounds, and hold_rising
+rise_constraint still missed after the third and is left out (signoff/pending gives its
+error). The interpolation error, up to 16% at the refinement points of the 3 x 3 grids, falls to
+0.7 to 2.2% at the last points of the three tables that pass, and to 0.7 to 5.4% at those of
+hold_rising rise_constraint, whose misses at 5.95 ps are 0.025 ps against a threshold of 0.011 ps.
+Under the earlier area law (p = 1) the sigma computed at small slews jittered by about 0.05 ps from
+point to point, against a threshold of 0.01 to 0.03 ps there. studies/sigma_noise.py (reports/sigma_noise.md)
 computed hold_rising rise_constraint along its diagonal from 5 to 10 ps once at the project's settings
 and once at reltol 1e-4 with a 0.5 ps step. The first gives 0.299, 0.404, 0.318 and 0.410 ps, the
 second 0.355, 0.364, 0.377 and 0.421 ps, so the jitter is the simulator's, not the table's, and waits
@@ -502,8 +504,12 @@ by nothing (design review, fourth round, finding 2). With those two tables grown
 times Monte Carlo. That table is gone: the configuration refuses it, and the sigma grid now grows by
 the rule under Sensitivity and sigma, on refinement points that the check never uses.
 
-In the clean-clone CI run of commit f8f3956, on the grids grown by that rule, the check passed 65 of 65
-points (reports/sigma.md). The delay and transition tables lie 0.903 to 1.074 times Monte Carlo, and
-hold_rising ocv_sigma_fall_constraint 1.173 at (242.51, 242.51) ps, where the draws projected on its
-slopes spread as the samples did. The three constraint sigma tables left out were judged from the
-sensitivity record as well, and came within at their points (0.933 to 1.107 times Monte Carlo).
+On the committed eol_125c sample, on the grids grown by that rule, the check passes 62 of 62 points
+of the written tables (reports/sigma.md). It missed two tables, which are left out
+([characterise.sigma] left_out) and still judged at their points:
+ocv_sigma_rise_transition is 0.923 times Monte Carlo at (6.6, 69.84) ps, -2.64 ps against 2 ps, and
+hold_rising ocv_sigma_fall_constraint 1.230 times at (242.51, 242.51) ps, +2.23 ps. In both the
+written slopes and curvatures, taken on the check's own draws, give a sigma within 2% of its
+Monte Carlo (33.79 against 34.48 ps, 9.77 against 9.66 ps): the gap to the written sigma is the
+spread of those fixed draws along the slopes (M15's 100 draws have a standard deviation of 0.851
+of its sigma), which a bound of 2 ps cannot absorb at these sigmas with 100 or 200 samples.
