@@ -383,10 +383,10 @@ and so does a listed table that is within at every point, so that its row is tak
 commit that made this change, the check's points were make lib's own growth points, read back from
 its cache, so it could not fail (design review, fourth round, finding 2).
 
-In the clean-clone CI run of commit f8f3956 the check ran 324 decks of its own, none from the cache,
-and passed 24 of 24 points at each corner. The worst were -1.23 ps at tt_25c and -1.40 ps at eol_125c,
-both setup_rising rise_constraint at (183.79, 183.79) ps (reports/checks.md). In the same run the
-whole-bracket rule grew tt_25c setup_rising fall_constraint by 10 ps on the D axis and 160 ps on the
+In the clean-clone CI run of commit fb389fc the check ran 315 decks of its own, none from the cache,
+and passed 24 of 24 points at each corner. The worst were -1.23 ps at tt_25c, setup_rising
+rise_constraint at (183.79, 183.79) ps, and +1.90 ps at eol_125c, min_pulse_width rise_constraint
+when D at 183.79 ps (reports/checks.md). In the run of f8f3956 the whole-bracket rule grew tt_25c setup_rising fall_constraint by 10 ps on the D axis and 160 ps on the
 clock axis, because its refinement point at (10, 160) ps read -2.00 ps on a bracket reaching -2.10 ps.
 
 The first run of the check, on 2026-12-20 with every table on the 4 x 4 sub-grid (the libraries of
@@ -512,4 +512,7 @@ hold_rising ocv_sigma_fall_constraint 1.230 times at (242.51, 242.51) ps, +2.23 
 written slopes and curvatures, taken on the check's own draws, give a sigma within 2% of its
 Monte Carlo (33.79 against 34.48 ps, 9.77 against 9.66 ps): the gap to the written sigma is the
 spread of those fixed draws along the slopes (M15's 100 draws have a standard deviation of 0.851
-of its sigma), which a bound of 2 ps cannot absorb at these sigmas with 100 or 200 samples.
+of its sigma), which a bound of 2 ps cannot absorb at these sigmas with 100 or 200 samples. 200
+further draws of the same sampler, outside the gate, give 32.51 and 11.98 ps against the written
+31.84 and 11.89 ps (studies/sigma_draws.py, reports/sigma_draws.md). The gate's draws stay as
+they are, so both tables stay left out.
