@@ -14,3 +14,10 @@ def capture_run(monkeypatch, values, failed=()):
         return result
     monkeypatch.setattr(spice, "run", run)
     return decks
+
+
+def none_left_out(cfg: dict) -> dict:
+    """cfg with no LVF table in [characterise.sigma] left_out, for tests whose library or stubbed
+    make lib carries every LVF table."""
+    return {**cfg, "characterise": {**cfg["characterise"],
+                                    "sigma": {**cfg["characterise"]["sigma"], "left_out": []}}}

@@ -6,22 +6,21 @@ import numpy as np
 import pytest
 
 from udalshift import kit, spice
-from udalshift.cell import boundary, netlist, sensitivity
+from udalshift.cell import boundary, netlist
 from udalshift.check import sigma as cs
 from udalshift.errors import CheckError, SimulationError
 from udalshift.liberty import tables
 from udalshift.shift import defect
+
+from fakes import none_left_out
 
 CELL = "DFFHQNx2_ASAP7_75t_L"
 SAMPLES = kit.ROOT / "lib" / "samples"
 # the eol_125c sample of commit 2c7c69f, which carries every LVF table
 EVERY_SIGMA = kit.ROOT / "tests" / "cases" / "liberty_eol_125c_every_sigma.lib"
 
-
-def none_left_out(cfg: dict) -> dict:
-    """cfg with no LVF table in [characterise.sigma] left_out, for a library that carries them all."""
-    return {**cfg, "characterise": {**cfg["characterise"],
-                                    "sigma": {**cfg["characterise"]["sigma"], "left_out": []}}}
+# no LVF table left out, as for a library that carries them all
+NONE_LEFT_OUT = frozenset()
 
 
 def point(spread: float, written_above: float, count: int = 50) -> cs.Point:
@@ -187,7 +186,7 @@ def test_the_worst_counts_the_failing_ends():
 def test_a_library_without_sigma_fails(cfg):
     library = tables.parse(SAMPLES / "udalshift_asap7_seq_tt_25c.lib")
     with pytest.raises(CheckError, match="ocv_sigma_cell_rise"):
-        cs.written(library, CELL, "tt_25c", sensitivity.left_out(none_left_out(cfg)))
+        cs.written(library, CELL, "tt_25c", NONE_LEFT_OUT)
 
 
 def test_a_missing_sigma_table_fails(cfg, tmp_path):
@@ -198,13 +197,13 @@ def test_a_missing_sigma_table_fails(cfg, tmp_path):
     path.write_text(text[:start] + "ocv_dropped_table" + text[start + len("ocv_sigma_rise_constraint"):end]
                     + text[end:])
     with pytest.raises(CheckError, match="ocv_sigma_rise_constraint"):
-        cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(none_left_out(cfg)))
+        cs.written(tables.parse(path), CELL, str(path), NONE_LEFT_OUT)
 
 
 def test_a_table_left_out_must_not_be_written(cfg):
     library = tables.parse(EVERY_SIGMA)
     with pytest.raises(CheckError, match="leaves out"):
-        cs.written(library, CELL, "eol_125c", sensitivity.left_out(none_left_out(cfg)) | {"ocv_sigma_cell_rise"})
+        cs.written(library, CELL, "eol_125c", NONE_LEFT_OUT | {"ocv_sigma_cell_rise"})
 
 
 def without(groups: list, timing_type: str = "setup_rising") -> str:
@@ -220,7 +219,7 @@ def without(groups: list, timing_type: str = "setup_rising") -> str:
 def test_a_setup_table_left_out_needs_no_sigma(cfg, tmp_path):
     path = tmp_path / "eol.lib"
     path.write_text(without(["rise_constraint", "ocv_sigma_rise_constraint"]))
-    found = cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(none_left_out(cfg)))
+    found = cs.written(tables.parse(path), CELL, str(path), NONE_LEFT_OUT)
     constraints = {(key[2], key[3]) for key in found if key[2] != "rising_edge"}
     assert constraints == {("setup_rising", "ocv_sigma_fall_constraint"),
                            ("hold_rising", "ocv_sigma_rise_constraint"), ("hold_rising", "ocv_sigma_fall_constraint")}
@@ -237,7 +236,7 @@ def test_a_sigma_table_with_no_nldm_table_fails(cfg, tmp_path):
     path = tmp_path / "eol.lib"
     path.write_text(without(["rise_constraint"]))
     with pytest.raises(CheckError, match="setup_rising ocv_sigma_rise_constraint, of no table the library holds"):
-        cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(none_left_out(cfg)))
+        cs.written(tables.parse(path), CELL, str(path), NONE_LEFT_OUT)
 
 
 def nothing_searched(found: dict) -> dict:
@@ -246,7 +245,7 @@ def nothing_searched(found: dict) -> dict:
 
 def test_points_of_the_sample_lie_off_the_sigma_grid(cfg):
     library = tables.parse(EVERY_SIGMA)
-    found = cs.written(library, CELL, "eol_125c", sensitivity.left_out(none_left_out(cfg)))
+    found = cs.written(library, CELL, "eol_125c", NONE_LEFT_OUT)
     check_points, (slews, loads), searches = cs.planned(found, {}, nothing_searched(found))
     for p in check_points:
         key = next(k for k in found if cs._name(k) == p.table)
@@ -496,7 +495,7 @@ def test_a_garbled_sigma_table_fails(cfg, tmp_path, old, new, message):
     path = tmp_path / "eol.lib"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(CheckError, match=message):
-        cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(none_left_out(cfg)))
+        cs.written(tables.parse(path), CELL, str(path), NONE_LEFT_OUT)
 
 
 def test_a_negative_sigma_fails(cfg, tmp_path):
@@ -507,4 +506,4 @@ def test_a_negative_sigma_fails(cfg, tmp_path):
     path = tmp_path / "eol.lib"
     path.write_text(text[:quote] + "-" + text[quote:])
     with pytest.raises(CheckError, match="below 0"):
-        cs.written(tables.parse(path), CELL, str(path), sensitivity.left_out(none_left_out(cfg)))
+        cs.written(tables.parse(path), CELL, str(path), NONE_LEFT_OUT)

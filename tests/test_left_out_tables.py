@@ -9,6 +9,8 @@ from udalshift.check import constraints as check_constraints
 from udalshift.check import sigma as check_sigma
 from udalshift.liberty import tables
 
+from fakes import none_left_out
+
 CELL = "DFFHQNx2_ASAP7_75t_L"
 SETUP_RISE = next(k for k in constraint.KINDS if k.table == "setup_rising rise_constraint")
 LISTED = f"brief:m3:constraint:{CELL}/tt_25c/hold_rising_fall_constraint"
@@ -137,13 +139,6 @@ class Bench:
     def clock_to_out(self, c, cfg, offsets, load, may_stay=False):
         return [40.0 + 30.0 * math.exp(-(o.x_ps - self.boundary_on(c, o.kind, o.d_slew, o.clk_slew)) / 2)
                 for o in offsets]
-
-
-def none_left_out(cfg: dict) -> dict:
-    """cfg with no LVF table in [characterise.sigma] left_out: these tests leave tables out by growth
-    and by signoff/pending alone."""
-    return {**cfg, "characterise": {**cfg["characterise"],
-                                    "sigma": {**cfg["characterise"]["sigma"], "left_out": []}}}
 
 
 def make_lib(monkeypatch, tmp_path, rows=()) -> int:
