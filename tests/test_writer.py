@@ -103,6 +103,18 @@ def test_pulse_width_leakage_and_power_read_back_in_place(text):
         assert np.array_equal(power.get_group(kind).get_array("values"), MODEL.output_power[kind])
 
 
+def test_clock_power_is_written_only_where_the_edge_leaves_the_output_still(text):
+    cell = parse_liberty(text).get_group("cell", CELL)
+    got = {}
+    for group in cell.get_group("pin", "CLK").get_groups("internal_power"):
+        got[str(group["when"]).strip('"')] = tuple(float(group.get_group(kind).get_array("values").ravel()[0])
+                                                   for kind in ("rise_power", "fall_power"))
+    assert got == {"(D & !QN) | (!D & QN)": (0.11, 0.12), "(D & QN) | (!D & !QN)": (0.0, 0.12)}
+    (power,) = cell.get_group("pin", "D").get_groups("internal_power")
+    assert power["when"] is None
+    assert float(power.get_group("rise_power").get_array("values").ravel()[0]) == 0.021
+
+
 def test_grown_table_takes_its_own_template():
     grown = dict(MODEL.constraint_index)
     grown[("hold_rising", "fall_constraint")] = ([5.0, 20.0, 80.0], [5.0, 20.0, 80.0])

@@ -147,6 +147,29 @@ def _leakage(c: CellModel) -> list[str]:
     return [f"    cell_leakage_power : {average};"] + states
 
 
+def _pin_power(c: CellModel, pin: str, where: str) -> list[str]:
+    """The output's arcs hold the whole supply energy of a clock edge that moves the output, so the
+    clock's rise_power is written under the states in which D matches the stored value, and as 0
+    under those in which the edge stores a new one. Exactly one group holds in every state."""
+    energy = {kind: _number(c.pin_power[pin][kind], f"{where}, internal_power {kind}")
+              for kind in ("rise_power", "fall_power")}
+    d, qn = c.data, c.out
+    if pin == c.clock:
+        groups = [(f"({d} & !{qn}) | (!{d} & {qn})", energy["rise_power"], energy["fall_power"]),
+                  (f"({d} & {qn}) | (!{d} & !{qn})", "0", energy["fall_power"])]
+    else:
+        groups = [(None, energy["rise_power"], energy["fall_power"])]
+
+    lines = []
+    for when, rise, fall in groups:
+        lines.append("      internal_power () {")
+        if when is not None:
+            lines.append(f'        when : "{when}";')
+        lines += [f'        rise_power (scalar) {{ values ("{rise}"); }}',
+                  f'        fall_power (scalar) {{ values ("{fall}"); }}', "      }"]
+    return lines
+
+
 def _input_pin(c: CellModel, pin: str, templates: dict) -> list[str]:
     where = f"cell {c.name}, pin {pin}"
     capacitance = c.caps[pin]
@@ -181,11 +204,7 @@ def _input_pin(c: CellModel, pin: str, templates: dict) -> list[str]:
             lines.append("      }")
 
     # input pin power
-    lines.append("      internal_power () {")
-    for kind in ("rise_power", "fall_power"):
-        energy = _number(c.pin_power[pin][kind], f"{where}, internal_power {kind}")
-        lines.append(f'        {kind} (scalar) {{ values ("{energy}"); }}')
-    lines.append("      }")
+    lines += _pin_power(c, pin, where)
 
     # setup and hold, without the tables left out
     if pin == c.data:

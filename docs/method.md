@@ -257,7 +257,10 @@ lies outside both windows). The output's rise_power and fall_power are that ener
 of the state the edge leaves over the window, and less the load's C*V^2 on the rising edge, where
 the supply charges the load. An input's rise_power and fall_power come from the pin deck's windows,
 with the output not switching (the deck stores the held D first, and fails if the output moves), as
-the mean over the other input's two states.
+the mean over the other input's two states. The clock's rise_power is written under when
+"(D & !QN) | (!D & QN)", where the edge leaves QN still, and as 0 with the same fall_power under
+"(D & QN) | (!D & !QN)", because the output's arcs already hold the whole energy of an edge that
+moves QN.
 
 ## Sensitivity and sigma (udalshift/cell/sensitivity.py, decks/constraint_points.sp)
 
