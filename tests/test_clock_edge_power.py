@@ -1,11 +1,10 @@
 import functools
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
-from udalshift import spice
+from udalshift import pool, spice
 from udalshift.cell import netlist
 from udalshift.kit import ROOT
 from udalshift.liberty import reader, tables
@@ -62,13 +61,9 @@ def _energy(library, group, slew: float, load: float) -> float:
     """One rise_power or fall_power group: a scalar, or a table on its power_lut_template."""
     if _plain(group.args[0]) == "scalar":
         return float(np.asarray(group.get_array("values"), dtype=float).ravel()[0])
-    template = library.get_group("power_lut_template", _plain(group.args[0]))
-    variables = [_plain(template[v]) for v in ("variable_1", "variable_2") if template[v] is not None]
-    index = tuple(tuple(float(x) for x in group.get_array(f"index_{n + 1}").ravel())
-                  for n in range(len(variables)))
-    values = np.array(group.get_array("values"), dtype=float).reshape([len(i) for i in index])
+    table = tables._table(library, group, "sample", "power_lut_template")
     point = {"input_transition_time": slew, "total_output_net_capacitance": load}
-    return tables.Table(tuple(variables), index, values).at(*(point[v] for v in variables))
+    return table.at(*(point[v] for v in table.variables))
 
 
 def liberty_energy(corner: str, slew: float, load: float, levels: dict, output: str | None) -> float:
@@ -116,13 +111,11 @@ def run_energy(cfg: dict, build, corner: str, slew: float, load: float, d0: int,
 
 @pytest.fixture(scope="module")
 def runs(cfg, tmp_path_factory):
-    """Every corner, point and D sequence of the tests below, one ngspice run a thread."""
+    """Every corner, point and D sequence of the tests below, one ngspice run a job."""
     build = tmp_path_factory.mktemp("clock_edge")
     cases = [(corner, slew, load, d0, d1) for corner in CORNERS for slew, load in POINTS
              for d0, d1 in SWITCHING + STILL]
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        energies = pool.map(lambda case: run_energy(cfg, build, *case), cases)
-    return dict(zip(cases, energies))
+    return dict(zip(cases, pool.run(lambda case: run_energy(cfg, build, *case), cases)))
 
 
 # TESTS

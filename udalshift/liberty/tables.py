@@ -68,8 +68,8 @@ def _floats(group, name: str, source: str) -> tuple:
         raise CheckError(f"{source}: a table has no readable {name}") from None
 
 
-def _table(library, group, source: str) -> Table:
-    template = library.get_group("lu_table_template", _plain(group.args[0]))
+def _table(library, group, source: str, template_group: str = "lu_table_template") -> Table:
+    template = library.get_group(template_group, _plain(group.args[0]))
     if template is None:
         raise CheckError(f"{source}: template {group.args[0]} is not in the library")
     variables = tuple(_plain(template[v]) for v in ("variable_1", "variable_2") if template[v] is not None)
