@@ -23,11 +23,19 @@ EVERY_SIGMA = kit.ROOT / "tests" / "cases" / "liberty_eol_125c_every_sigma.lib"
 NONE_LEFT_OUT = frozenset()
 
 
+def exact_control(p: cs.Point) -> cs.Point:
+    """The point with a control equal to its samples, so that the estimate is the samples' standard
+    deviation with no error of its own."""
+    p.model = list(p.samples)
+    p.model_sigma = float(np.std(p.samples, ddof=1))
+    return p
+
+
 def point(spread: float, written_above: float, count: int = 50) -> cs.Point:
     """A point whose samples alternate -spread and +spread: sigma = spread*sqrt(N/(N-1))."""
     samples = [spread * (-1) ** k for k in range(count)]
     sigma = spread * math.sqrt(count / (count - 1))
-    return cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), sigma + written_above, samples, 0.0)
+    return exact_control(cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), sigma + written_above, samples, 0.0))
 
 
 def at_ratio(ratio: float, count: int) -> cs.Point:
@@ -61,6 +69,83 @@ def test_mean_shift_is_the_mean_less_the_base():
 def test_one_sample_is_no_sigma():
     with pytest.raises(CheckError):
         cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), 1.0, [1.0], 0.0).sigma
+
+
+# THE ESTIMATE
+
+def test_the_estimate_and_its_own_error_by_hand():
+    samples = np.array([1.0, 2.0, 4.0, 7.0, 11.0])
+    model = np.array([1.1, 1.9, 4.2, 6.5, 11.5])
+    p = cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), 4.0, list(samples), 0.0)
+    p.model, p.model_sigma = list(model), 3.9
+    # 3.9 + 4.0620 - 4.1819: the closed form, less what the control spreads above the samples on these draws
+    assert p.monte_carlo == pytest.approx(4.06201920231798)
+    assert p.model_spread == pytest.approx(4.18186561237924)
+    assert p.sigma == pytest.approx(3.9 + 4.06201920231798 - 4.18186561237924)
+    # the jackknife, one draw left out of both at a time
+    left = [np.std(np.delete(samples, i), ddof=1) - np.std(np.delete(model, i), ddof=1) for i in range(5)]
+    assert p.own_error == pytest.approx(math.sqrt(4 / 5 * sum((x - np.mean(left)) ** 2 for x in left)))
+    assert p.own_error == pytest.approx(0.31396, abs=1e-5)
+
+
+def test_a_control_that_follows_the_samples_has_no_error_of_its_own():
+    p = point(1.0, 0.0)
+    p.model = [0.5 * x + 3.0 for x in p.samples]
+    p.model_sigma = 0.5
+    # half the samples' spread: the estimate is the closed form plus what the samples add to it
+    assert p.sigma == pytest.approx(0.5 + 0.5 * p.monte_carlo)
+    p.model = [2.0 * x for x in p.samples]
+    assert p.own_error == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["none", "no sigma", "short", "nan", "negative sigma"])
+def test_a_missing_or_garbled_control_fails(garble):
+    p = point(1.0, 0.0)
+    if garble == "none":
+        p.model = None
+    elif garble == "no sigma":
+        p.model_sigma = None
+    elif garble == "short":
+        p.model = p.model[:-1]
+    elif garble == "nan":
+        p.model[3] = math.nan
+    else:
+        p.model_sigma = -1.0
+    with pytest.raises(CheckError, match="control"):
+        p.within(2.0, 3.0)
+
+
+def test_a_jackknife_needs_three_samples():
+    with pytest.raises(CheckError, match="three or more"):
+        cs.jackknife(np.array([1.0, 2.0]), np.array([1.0, 2.0]))
+    with pytest.raises(CheckError, match="three or more"):
+        cs.jackknife(np.array([1.0, 2.0, 4.0]), np.array([1.0, 2.0]))
+
+
+@pytest.mark.parametrize("standard_error, own, ok", [
+    (10.0, 2.0 / 3 - 1e-6, True), (10.0, 2.0 / 3 + 1e-6, False),      # the 2 ps side decides
+    (0.1, 0.1 - 1e-6, True), (0.1, 0.1 + 1e-6, False)])                # the relative side decides
+def test_the_own_error_just_inside_and_past_its_limit(standard_error, own, ok):
+    # a right table (error 0) is decided only where 3 own standard errors lie within the tighter bound
+    assert cs.within(0.0, standard_error, 2.0, 3.0, own) is ok
+    assert (cs.share(0.0, standard_error, 2.0, 3.0, own) <= 1.0) is ok
+
+
+def test_share_takes_the_larger_of_the_error_and_three_own_errors_in_both_orders():
+    assert cs.share(1.2, 10.0, 2.0, 3.0, 0.2) == pytest.approx(0.6)
+    assert cs.share(0.6, 10.0, 2.0, 3.0, 0.4) == pytest.approx(0.6)
+    assert cs.share(1.0, 10.0, 2.0, 3.0, 0.5) == pytest.approx(0.75)
+    assert cs.share(1.5, 10.0, 2.0, 3.0, 1.0 / 3) == pytest.approx(0.75)
+
+
+def test_the_chance_that_a_right_table_misses_by_hand():
+    # P(|N(0, 1)| > 2) = 0.0455; with no error of its own a right table never misses
+    assert cs.miss_chance(10.0, 2.0, 3.0, 1.0) == pytest.approx(0.0455003, rel=1e-5)
+    assert cs.miss_chance(0.1, 2.0, 3.0, 0.15) == pytest.approx(0.0455003, rel=1e-5)
+    assert cs.miss_chance(10.0, 2.0, 3.0, 0.0) == 0.0
+    assert cs.any_miss([0.1, 0.2]) == pytest.approx(0.28)
+    assert cs.any_miss([1e-20, 1e-20]) == pytest.approx(2e-20)
+    assert cs.any_miss([]) == 0.0
 
 
 # VERDICT
@@ -138,8 +223,8 @@ def bracketed(passing: float, failing: float, written: float = 0.2) -> cs.Point:
     samples = [10.0 + a * (-1) ** k for k in range(COUNT)]
     ends = [9.95 + b * (-1) ** k for k in range(COUNT)]
     assert all(0 < s - f < 0.1 for s, f in zip(samples, ends))
-    return cs.Point("D setup_rising ocv_sigma_rise_constraint", (139.3, 139.3), written, samples, 10.0,
-                    variables=cs.CONSTRAINT_VARIABLES, failing=ends)
+    return exact_control(cs.Point("D setup_rising ocv_sigma_rise_constraint", (139.3, 139.3), written, samples,
+                                  10.0, variables=cs.CONSTRAINT_VARIABLES, failing=ends))
 
 
 @pytest.mark.parametrize("passing, failing, ok", [
@@ -444,6 +529,14 @@ def test_projection_and_first_order_against_a_hand_calculation(cfg, sample_scope
                                     CELL, "eol_125c", k)
         draws.append([(sample[s.transistor] - s.mean_v) / s.sigma_v for s in c.shifts])
     assert p.projection == pytest.approx(np.std(np.array(draws) @ slopes, ddof=1))
+    # the control: slopes and curvatures at the point on the same draws, and its closed-form sigma
+    curvatures = np.array([at(c_) for c_ in entry["curvatures"]])
+    x = np.array(draws)
+    assert p.model == pytest.approx(list(x @ slopes + (x ** 2) @ curvatures))
+    g = np.array([3 / math.sqrt(2 * s.traps) for s in c.shifts])
+    k = np.array([6 / s.traps for s in c.shifts])
+    assert p.model_sigma == pytest.approx(math.sqrt(np.sum(slopes ** 2 + 2 * slopes * curvatures * g
+                                                           + curvatures ** 2 * (k + 2))))
     assert p.first_order == pytest.approx(at(entry["first_order"]))
     assert p.closed_form_mean_shift == pytest.approx(at(entry["mean_shift"]))
 
@@ -479,10 +572,10 @@ def test_a_kit_corner_has_no_sigma_to_check(cfg, sample_scope, monkeypatch):
 
 
 def test_samples_that_agree_pass_only_an_exact_table():
-    exact = cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), 0.0, [3.0] * 50, 3.0)
+    exact = exact_control(cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), 0.0, [3.0] * 50, 3.0))
     assert cs.verdict([exact], 2.0, 3.0)["pass"]
     assert cs.verdict([exact], 2.0, 3.0)["worst_share"] == 0.0
-    off = cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), 0.1, [3.0] * 50, 3.0)
+    off = exact_control(cs.Point("QN ocv_sigma_cell_rise", (14.1, 4.1), 0.1, [3.0] * 50, 3.0))
     assert not cs.verdict([off], 2.0, 3.0)["pass"]
 
 

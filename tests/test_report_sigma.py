@@ -153,37 +153,52 @@ def table_name(lvf: str) -> str:
     return f"{'D' if 'constraint' in lvf else 'QN'} {lvf}"
 
 
-def judged(written: float, spread: float, samples: int) -> bool:
+def judged(written: float, spread: float, samples: int, own: float = 0.0) -> bool:
     error = written - spread
-    return abs(error) <= 2.0 and abs(error) <= 3.0 * min(written, spread) / math.sqrt(2 * (samples - 1))
+    allowed = min(2.0, 3.0 * min(written, spread) / math.sqrt(2 * (samples - 1)))
+    return abs(error) <= allowed and 3.0 * own <= allowed
+
+
+def missing(written: float, spread: float, samples: int, own: float) -> float:
+    """The chance that a right table misses, by hand: P(|N(0, own)| > the tighter bound)."""
+    allowed = min(2.0, 3.0 * min(written, spread) / math.sqrt(2 * (samples - 1)))
+    return 0.0 if own == 0 else math.erfc(allowed / own / math.sqrt(2))
 
 
 def point(lvf: str, written: float, measured: float, samples: int = 201, left_out=None, failing=None,
-          **changes) -> dict:
-    """A check point whose derived figures follow from written, measured and samples. A constraint
-    point's failing ends spread by failing, or as the passing ends do."""
+          own: float = 0.0, **changes) -> dict:
+    """A check point whose derived figures follow from written, measured (the estimate), samples and
+    own (the estimate's own standard error). A constraint point's failing ends give an estimate of
+    failing, or as the passing ends do, with no error of its own. The control's closed-form sigma is
+    0.05 ps below the estimate, and the samples spread 0.05 ps more than the control on the draws."""
     standard_error = min(written, measured) / math.sqrt(2 * (samples - 1))
     error = written - measured
     constraint = "constraint" in lvf
     failing = (measured if failing is None else failing) if constraint else None
+    chance = max([missing(written, measured, samples, own)]
+                 + ([] if failing is None else [missing(written, failing, samples, 0.0)]))
     out = {"cell": CELL, "corner": CORNER, "table": table_name(lvf),
            "at": [40.0, 80.0] if constraint else [20.0, 5.76],
            "written": written, "first_order": written - 0.07, "sigma": measured, "standard_error": standard_error,
-           "error": error, "ratio": written / measured, "projection": written - 0.11, "base": 40.0,
-           "mean_shift": 0.12, "mean_standard_error": 0.04, "closed_form_mean_shift": 0.09, "samples": samples,
-           "sigma_failing": failing, "left_out": lvf in LEFT_OUT if left_out is None else left_out,
-           "within": judged(written, measured, samples) and (failing is None or judged(written, failing, samples))}
+           "own_error": own, "monte_carlo": measured + 0.3, "model_sigma": measured - 0.05,
+           "model_spread": measured + 0.25, "error": error, "ratio": written / measured,
+           "projection": written - 0.11, "base": 40.0, "mean_shift": 0.12, "mean_standard_error": 0.04,
+           "closed_form_mean_shift": 0.09, "samples": samples, "sigma_failing": failing,
+           "own_error_failing": 0.0 if constraint else None,
+           "monte_carlo_failing": failing + 0.05 if constraint else None, "chance": chance,
+           "left_out": lvf in LEFT_OUT if left_out is None else left_out,
+           "within": judged(written, measured, samples, own) and (failing is None or judged(written, failing, samples))}
     out.update(changes)
     return out
 
 
 # the largest error is not the worst: 1.5 / min(2, 3 * 1.5) is 0.75, and 1.0 / min(2, 3 * 0.3) is 1.11
 def points(left_out=LEFT_OUT) -> list:
-    special = {"ocv_sigma_cell_rise": (4.5, 3.0, 3), "ocv_sigma_rise_transition": (4.0, 3.0, 51)}
+    special = {"ocv_sigma_cell_rise": (4.5, 3.0, 3, 0.4), "ocv_sigma_rise_transition": (4.0, 3.0, 51, 0.1)}
     out = []
     for n, lvf in enumerate(sigma.FIGURES):
-        written, measured, samples = special.get(lvf, (2.0 + 0.01 * n, 2.0, 201))
-        out.append(point(lvf, written, measured, samples, left_out=lvf in left_out))
+        written, measured, samples, own = special.get(lvf, (2.0 + 0.01 * n, 2.0, 201, 0.02))
+        out.append(point(lvf, written, measured, samples, left_out=lvf in left_out, own=own))
     return out
 
 
@@ -223,7 +238,7 @@ def test_every_section_and_the_runs(plain):
                             f"2026-12-20 at commit abc1234 and the sigma check of 2026-12-21 at commit def5678 "
                             f"(420 ngspice analyses, 12.5 min).")
     for words in ("seed root 20261219", "N = 200 delay samples", "N = 100 constraint searches",
-                  "at most 2 ps and at most 3 standard errors", "skew is 3/sqrt(2 NT)",
+                  "at most 2 ps and at most 3 plain standard errors", "skew is 3/sqrt(2 NT)",
                   "excess kurtosis is 6/NT"):
         assert words in found
     assert all(f"#### {name}\n" in found for name in sigma.DELAY + sigma.CONSTRAINTS)
@@ -240,7 +255,9 @@ def test_rules_of_the_grids_and_the_check_are_stated(plain):
                   "two fifths of the first and of the most curved interval and three fifths of the last",
                   "three fifths of the last interval of both axes",
                   "starts from the mean-shift value and steps out to one side by 3 ps, doubling each step",
-                  "for the sigma of the samples' passing ends and for the sigma of their failing ends"):
+                  "for the estimate of the samples' passing ends and for that of their failing ends",
+                  "3 of the estimate's own standard errors lie within the same bound",
+                  "plus the samples' standard deviation less the control's over the same draws"):
         assert words in found
     assert "on the same values" not in found
 
@@ -377,23 +394,27 @@ def test_half_of_the_sum_is_enough(a, count):
 
 def test_point_row(plain):
     _, found = plain
-    assert ("| QN ocv_sigma_cell_rise | 20, 5.76 | 4.500 | 4.430 | 3.000 +- 1.500 | - | 1.500 | 4.390 | "
-            "+0.120 +- 0.040 | +0.090 | yes |") in found
-    assert ("| QN ocv_sigma_rise_transition | 20, 5.76 | 4.000 | 3.930 | 3.000 +- 0.300 | - | 1.333 | 3.890 | "
-            "+0.120 +- 0.040 | +0.090 | no |") in found
-    assert ("| D hold_rising ocv_sigma_fall_constraint | 40, 80 | 2.070 | 2.000 | 2.000 +- 0.100 | 2.000 | 1.035 | "
-            "1.960 | +0.120 +- 0.040 | +0.090 | yes |") in found
+    assert ("| QN ocv_sigma_cell_rise | 20, 5.76 | 4.500 | 4.430 | 3.000 +- 0.400 | 3.300 | 2.950 (3.250) | - | "
+            "1.500 | 4.390 | +0.120 +- 0.040 | +0.090 | yes |") in found
+    assert ("| QN ocv_sigma_rise_transition | 20, 5.76 | 4.000 | 3.930 | 3.000 +- 0.100 | 3.300 | 2.950 (3.250) | - | "
+            "1.333 | 3.890 | +0.120 +- 0.040 | +0.090 | no |") in found
+    assert ("| D hold_rising ocv_sigma_fall_constraint | 40, 80 | 2.070 | 2.000 | 2.000 +- 0.020 | 2.300 | "
+            "1.950 (2.250) | 2.000 +- 0.000 (2.050) | 1.035 | 1.960 | +0.120 +- 0.040 | +0.090 | yes |") in found
     assert "| D setup_rising ocv_sigma_rise_constraint (left out) | 40, 80 |" in found
 
 
 def test_verdict_by_table(plain):
     _, found = plain
-    assert "| ocv_sigma_rise_transition | 1 | 0 | 20, 5.76 | 1.333 | +1.000 | 0.300 | 1.11 | fail |" in found
-    assert "| ocv_sigma_cell_rise | 1 | 1 | 20, 5.76 | 1.500 | +1.500 | 1.500 | 0.75 | pass |" in found
-    assert "| ocv_sigma_cell_fall | 1 | 1 | 20, 5.76 | 1.005 | +0.010 | 0.100 | 0.03 | left out, not judged |" \
+    # the chance that a right table misses, by hand: erfc(0.9 / 0.1 / sqrt(2)) = 2.3e-19 and
+    # erfc(2 / 0.4 / sqrt(2)) = 5.7e-7, erfc(0.3 / 0.02 / sqrt(2)) = 7.3e-51
+    assert ("| ocv_sigma_rise_transition | 1 | 0 | 20, 5.76 | 1.333 | +1.000 | 0.900 | 0.100 | 1.11 | 2.3e-19 | "
+            "fail |") in found
+    assert "| ocv_sigma_cell_rise | 1 | 1 | 20, 5.76 | 1.500 | +1.500 | 2.000 | 0.400 | 0.75 | 5.7e-07 | pass |" \
         in found
-    assert "| hold_rising ocv_sigma_fall_constraint | 1 | 1 | 40, 80 | 1.035 | +0.070 | 0.100 | 0.23 | pass |" \
-        in found
+    assert ("| ocv_sigma_cell_fall | 1 | 1 | 20, 5.76 | 1.005 | +0.010 | 0.300 | 0.020 | 0.20 | 7.3e-51 | "
+            "left out, not judged |") in found
+    assert ("| hold_rising ocv_sigma_fall_constraint | 1 | 1 | 40, 80 | 1.035 | +0.070 | 0.300 | 0.020 | 0.23 | "
+            "7.3e-51 | pass |") in found
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -402,8 +423,8 @@ def test_worst_point_in_both_orders(tmp_path, unplotted, reverse):
     found = text(tmp_path, found=check(found[::-1] if reverse else found))
     assert (f"The worst point of a written table is QN ocv_sigma_rise_transition of {CELL} at {CORNER}, at "
             f"20, 5.76, with w/s 1.333 and an error of +1.000 ps, 1.11 of the tighter of its two bounds.") in found
-    assert "5 of 6 points of written tables are within both bounds (2 ps and 3 standard errors), so the check " \
-           "fails." in found
+    assert "5 of 6 points of written tables are within both bounds (2 ps and 3 standard errors) and decided, so " \
+           "the check fails." in found
 
 
 def passing(lvf: str, written: float, measured: float, samples: int) -> list:
@@ -433,7 +454,7 @@ def test_failing_ends_within_both_bounds(tmp_path, unplotted, written, measured,
     assert ("Every point of a written table is within both bounds" in report) is passed
     assert (f"| {lvf} | 1 | 1 |" in report) is passed
     found[-1]["within"] = not passed
-    with pytest.raises(CheckError, match=f"point 7 .* says within is {not passed}, but .* the failing ends' sigma"):
+    with pytest.raises(CheckError, match=f"point 7 .* says within is {not passed}, but .* the failing ends' estimate"):
         text(tmp_path, found=check(found))
 
 
@@ -441,8 +462,8 @@ def test_a_left_out_table_is_marked_and_not_judged(tmp_path, unplotted):
     found = passing("ocv_sigma_cell_fall", 4.0, 3.0, 51)
     found = text(tmp_path, found=check(found))
     assert "| QN ocv_sigma_cell_fall (left out) | 20, 5.76 | 4.000 |" in found
-    assert "| ocv_sigma_cell_fall | 1 | 0 | 20, 5.76 | 1.333 | +1.000 | 0.300 | 1.11 | left out, not judged |" \
-        in found
+    assert ("| ocv_sigma_cell_fall | 1 | 0 | 20, 5.76 | 1.333 | +1.000 | 0.900 | 0.000 | 1.11 | 0 | "
+            "left out, not judged |") in found
     assert "Every point of a written table is within both bounds" in found
 
 
@@ -623,7 +644,7 @@ def test_points_must_match_the_records(tmp_path, unplotted):
 
 def test_a_left_out_table_needs_no_point(tmp_path, unplotted):
     found = text(tmp_path, found=check([p for p in points() if p["table"] != "QN ocv_sigma_cell_fall"]))
-    assert "| ocv_sigma_cell_fall | 0 | - | - | - | - | - | - | left out, no check point |" in found
+    assert "| ocv_sigma_cell_fall | 0 | - | - | - | - | - | - | - | - | left out, no check point |" in found
 
 
 # REFINEMENT OF THE CONSTRAINT GRIDS

@@ -199,9 +199,8 @@ def mean_shift(curvatures) -> np.ndarray:
 DIRECTIONS = (("up", 1.0), ("down", -1.0))
 
 # A constraint sigma grid's interval gains a slew where the sigma interpolated at its refinement
-# point differs from the sigma computed there by more than this many standard errors of check
-# sigma's Monte Carlo sigma. At one standard error a correct table would miss its 3-SE check 4 to 5%
-# of the time.
+# point differs from the sigma computed there by more than this many plain standard errors,
+# sigma/sqrt(2(N - 1)) at check sigma's N: a ninth of the relative side of the check's bound.
 REFINE_STANDARD_ERRORS = 1 / 3
 
 KIND = {k.table: k for k in constraint.KINDS}
@@ -209,8 +208,8 @@ KIND = {k.table: k for k in constraint.KINDS}
 
 def refinement_threshold(direct: float, samples: int) -> float:
     """How far the sigma interpolated at a refinement point may lie from the sigma computed there
-    (ps): REFINE_STANDARD_ERRORS standard errors, direct / sqrt(2 (samples - 1)), of check sigma's
-    Monte Carlo sigma of that many samples."""
+    (ps): REFINE_STANDARD_ERRORS plain standard errors, direct / sqrt(2 (samples - 1)), at check
+    sigma's count of samples."""
     return REFINE_STANDARD_ERRORS * direct / math.sqrt(2 * (samples - 1))
 
 
@@ -498,7 +497,7 @@ def run(cfg: dict, c: netlist.Corner, model: CellModel, g: Grid, cload_ff: float
     the grid: the change when transistor i alone moves one sigma above or below its mean shift. A
     delay is the difference of two decks. Each constraint table's sigma index grows by interval
     where the sigma interpolated at a refinement point of its own (offgrid.refinement) differs from
-    the sigma computed there by more than REFINE_STANDARD_ERRORS standard errors of check sigma,
+    the sigma computed there by more than REFINE_STANDARD_ERRORS plain standard errors (refinement_threshold),
     within [characterise] growth_rounds; the interval gains the kit's slew inside it (the upper of
     two at a tie) or its logarithmic midpoint. Progress goes to stderr under title, a pass at a time."""
     if not c.shifted or not c.shifts:

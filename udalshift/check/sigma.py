@@ -35,51 +35,100 @@ class Point:
     projection: float | None = None         # spread of sum a_i x_ik over the samples' own draws (ps)
     variables: tuple = DELAY_VARIABLES      # the written table's own variables, in order
     failing: list | None = None     # a constraint sample's search answer is a bracket: its failing ends
+    model: list | None = None       # the control: sum a_i x_ik + c_i x_ik^2 on each sample's draws (ps)
+    model_sigma: float | None = None        # the control's own sigma, in closed form (ps)
 
     def _values(self) -> np.ndarray:
         if self.samples is None or len(self.samples) < 2:
             raise CheckError(f"{self.table} at {self.at}: fewer than two Monte Carlo samples")
         return np.asarray(self.samples, dtype=float)
 
-    @property
-    def sigma(self) -> float:
-        """The sample standard deviation."""
-        return float(np.std(self._values(), ddof=1))
+    def _model(self) -> np.ndarray:
+        if self.model is None or self.model_sigma is None:
+            raise CheckError(f"{self.table} at {self.at}: no control (the written slopes and curvatures on "
+                             f"the samples' draws)")
+        model = np.asarray(self.model, dtype=float)
+        if len(model) != len(self._values()) or not np.all(np.isfinite(model)) \
+                or not (math.isfinite(self.model_sigma) and self.model_sigma >= 0):
+            raise CheckError(f"{self.table} at {self.at}: the control has {len(model)} values for "
+                             f"{len(self._values())} samples, or one that is not finite")
+        return model
 
-    @property
-    def standard_error(self) -> float:
-        """The standard error of a sample standard deviation, s/sqrt(2(N - 1)), taken at the
-        smaller of the written and the Monte Carlo sigma, so that a table below Monte Carlo meets
-        the tighter side."""
-        return min(self.written, self.sigma) / math.sqrt(2 * (len(self._values()) - 1))
-
-    @property
-    def error(self) -> float:
-        return self.written - self.sigma
-
-    @property
-    def sigma_failing(self) -> float | None:
-        """The sample standard deviation of the failing ends, where each sample is a search's bracket."""
+    def _failing(self) -> np.ndarray | None:
         if self.failing is None:
             return None
         ends = np.asarray([np.nan if x is None else x for x in self.failing], dtype=float)
         if len(ends) != len(self._values()) or not np.all(np.isfinite(ends)):
             raise CheckError(f"{self.table} at {self.at}: a search's failing end is missing or not finite")
-        return float(np.std(ends, ddof=1))
+        return ends
 
-    def _ends(self) -> list[tuple[float, float]]:
-        """(error, standard error) for the samples' passing ends and, where each sample is a
-        search's bracket, for their failing ends too."""
+    @property
+    def monte_carlo(self) -> float:
+        """The samples' standard deviation, plain Monte Carlo."""
+        return float(np.std(self._values(), ddof=1))
+
+    @property
+    def monte_carlo_failing(self) -> float | None:
+        """The failing ends' standard deviation, where each sample is a search's bracket."""
+        ends = self._failing()
+        return None if ends is None else float(np.std(ends, ddof=1))
+
+    @property
+    def model_spread(self) -> float:
+        """The control's standard deviation over the same draws."""
+        return float(np.std(self._model(), ddof=1))
+
+    @property
+    def sigma(self) -> float:
+        """The estimate the check judges by: the control's closed-form sigma, plus the samples'
+        spread less the control's spread on the same draws."""
+        return estimate(self._values(), self._model(), self.model_sigma)
+
+    @property
+    def sigma_failing(self) -> float | None:
+        ends = self._failing()
+        return None if ends is None else estimate(ends, self._model(), self.model_sigma)
+
+    @property
+    def own_error(self) -> float:
+        """The estimate's own standard error, by the jackknife."""
+        return jackknife(self._values(), self._model())
+
+    @property
+    def own_error_failing(self) -> float | None:
+        ends = self._failing()
+        return None if ends is None else jackknife(ends, self._model())
+
+    @property
+    def standard_error(self) -> float:
+        """The standard error of a plain sample standard deviation of N samples, s/sqrt(2(N - 1)),
+        taken at the smaller of the written sigma and the estimate: the relative side of the
+        bound."""
+        return plain_error(self.written, self.sigma, len(self._values()))
+
+    @property
+    def error(self) -> float:
+        return self.written - self.sigma
+
+    def _ends(self) -> list[tuple[float, float, float]]:
+        """(error, standard error, own error) for the samples' passing ends and, where each sample
+        is a search's bracket, for their failing ends too."""
         count = len(self._values())
-        spreads = [self.sigma] + ([] if self.failing is None else [self.sigma_failing])
-        return [(self.written - s, min(self.written, s) / math.sqrt(2 * (count - 1))) for s in spreads]
+        ends = [(self.sigma, self.own_error)]
+        if self.failing is not None:
+            ends.append((self.sigma_failing, self.own_error_failing))
+        return [(self.written - s, plain_error(self.written, s, count), own) for s, own in ends]
 
     def within(self, bound_ps: float, standard_errors: float) -> bool:
-        return all(within(e, se, bound_ps, standard_errors) for e, se in self._ends())
+        return all(within(e, se, bound_ps, standard_errors, own) for e, se, own in self._ends())
 
     def share(self, bound_ps: float, standard_errors: float) -> float:
         """The larger share of its tighter bound, over both ends."""
-        return max(share(e, se, bound_ps, standard_errors) for e, se in self._ends())
+        return max(share(e, se, bound_ps, standard_errors, own) for e, se, own in self._ends())
+
+    def chance(self, bound_ps: float, standard_errors: float) -> float:
+        """The chance that a table exactly right misses here, over both ends."""
+        return max(miss_chance(se, bound_ps, standard_errors, own) for _, se, own in self._ends())
 
     @property
     def ratio(self) -> float:
@@ -96,7 +145,40 @@ class Point:
 
     @property
     def mean_standard_error(self) -> float:
-        return self.sigma / math.sqrt(len(self._values()))
+        return self.monte_carlo / math.sqrt(len(self._values()))
+
+
+# THE ESTIMATE
+
+def estimate(samples: np.ndarray, model: np.ndarray, model_sigma: float) -> float:
+    """sigma of the figure by a control variate: model_sigma + s(samples) - s(model), both
+    standard deviations over the same draws."""
+    return float(model_sigma + np.std(samples, ddof=1) - np.std(model, ddof=1))
+
+
+def _left_one_out(values: np.ndarray) -> np.ndarray:
+    """The standard deviation with each value left out in turn."""
+    n = len(values)
+    centred = values - np.mean(values)
+    total, squares = np.sum(centred), np.sum(centred ** 2)
+    variance = (squares - centred ** 2 - (total - centred) ** 2 / (n - 1)) / (n - 2)
+    return np.sqrt(np.maximum(variance, 0.0))
+
+
+def jackknife(samples: np.ndarray, model: np.ndarray) -> float:
+    """The jackknife standard error of s(samples) - s(model), the same draw left out of both."""
+    samples, model = np.asarray(samples, dtype=float), np.asarray(model, dtype=float)
+    n = len(samples)
+    if n < 3 or len(model) != n:
+        raise CheckError(f"a jackknife needs three or more samples with a control value each, not {n} "
+                         f"and {len(model)}")
+    left = _left_one_out(samples) - _left_one_out(model)
+    return float(math.sqrt((n - 1) / n * np.sum((left - np.mean(left)) ** 2)))
+
+
+def plain_error(written: float, sigma: float, count: int) -> float:
+    """min(written, sigma) / sqrt(2 (count - 1))."""
+    return min(written, sigma) / math.sqrt(2 * (count - 1))
 
 
 # TABLES AND POINTS
@@ -258,9 +340,10 @@ def planned(found: dict, dropped: dict, searched: dict) -> tuple[list[Point], li
     return out, (slews, loads), searches
 
 
-def annotate(p: Point, figure: Figure, draws: np.ndarray) -> None:
-    """First-order sigma, closed-form mean shift and the projection of the draws (x_ik, [sample]
-    [transistor] in sigma units) on the slopes, at the point."""
+def annotate(p: Point, figure: Figure, draws: np.ndarray, skews: list, kurtoses: list) -> None:
+    """First-order sigma, closed-form mean shift, the projection of the draws (x_ik, [sample]
+    [transistor] in sigma units) on the slopes, and the control: the slopes and curvatures
+    interpolated at the point, taken on each sample's draws, with its closed-form sigma."""
     if p.variables == DELAY_VARIABLES:
         at = p.at
     else:
@@ -268,28 +351,60 @@ def annotate(p: Point, figure: Figure, draws: np.ndarray) -> None:
     p.first_order = figure.table(figure.first_order, ("row", "column")).at(*at)
     p.closed_form_mean_shift = figure.table(figure.mean_shift, ("row", "column")).at(*at)
     slopes = np.array([figure.table(a, ("row", "column")).at(*at) for a in figure.slopes])
-    p.projection = float(np.std(draws[:len(p.samples)] @ slopes, ddof=1))
+    curvatures = np.array([figure.table(c, ("row", "column")).at(*at) for c in figure.curvatures])
+    x = draws[:len(p.samples)]
+    p.projection = float(np.std(x @ slopes, ddof=1))
+    p.model = (x @ slopes + (x ** 2) @ curvatures).tolist()
+    p.model_sigma = float(sensitivity.second_order(slopes[:, None], curvatures[:, None], skews, kurtoses)[0])
 
 
 # VERDICT
 
-def share(error: float, standard_error: float, bound_ps: float, standard_errors: float) -> float:
-    """|error| as a share of the tighter of its two bounds."""
+def tighter(standard_error: float, bound_ps: float, standard_errors: float) -> float:
+    """The tighter of the two bounds: bound_ps, and standard_errors plain standard errors."""
+    return min(bound_ps, standard_errors * standard_error)
+
+
+def share(error: float, standard_error: float, bound_ps: float, standard_errors: float,
+          own_error: float = 0.0) -> float:
+    """The larger of |error| and standard_errors of the estimate's own errors, as a share of the
+    tighter of the two bounds."""
     # samples that all agree give no spread to measure by: only an exact table is within
-    allowed = min(bound_ps, standard_errors * standard_error)
+    allowed = tighter(standard_error, bound_ps, standard_errors)
+    worst = max(abs(error), standard_errors * own_error)
     if allowed <= 0:
-        return 0.0 if error == 0 else math.inf
-    return abs(error) / allowed
+        return 0.0 if worst == 0 else math.inf
+    return worst / allowed
 
 
-def within(error: float, standard_error: float, bound_ps: float, standard_errors: float) -> bool:
-    return abs(error) <= bound_ps and abs(error) <= standard_errors * standard_error
+def within(error: float, standard_error: float, bound_ps: float, standard_errors: float,
+           own_error: float = 0.0) -> bool:
+    """|error| within the tighter bound, and the estimate decided: standard_errors of its own
+    errors within the same bound."""
+    allowed = tighter(standard_error, bound_ps, standard_errors)
+    return abs(error) <= allowed and standard_errors * own_error <= allowed
+
+
+def miss_chance(standard_error: float, bound_ps: float, standard_errors: float, own_error: float) -> float:
+    """The chance that a table exactly right lies past the tighter bound, the estimate's error taken
+    as normal with the jackknife's standard error."""
+    allowed = tighter(standard_error, bound_ps, standard_errors)
+    if own_error == 0:
+        return 0.0
+    return math.erfc(allowed / (own_error * math.sqrt(2)))
+
+
+def any_miss(chances: list[float]) -> float:
+    """The chance of one or more misses among independent points, 1 - prod(1 - p), kept exact
+    where every p is small."""
+    return 0.0 - math.expm1(sum(math.log1p(-p) for p in chances))
 
 
 def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict:
-    """Every point of a written table within bound_ps and within standard_errors of its Monte Carlo
-    sigma; per table and overall, the worst is the point whose error is the largest share of the
-    tighter of its two bounds."""
+    """Every point of a written table within bound_ps and within standard_errors plain standard
+    errors of the estimate, and the estimate decided; per table and overall, the worst is the point
+    whose error, or standard_errors of its own errors, is the largest share of the tighter bound.
+    Per table also the chance that a table exactly right misses at one or more of its points."""
     def share_of(p: Point) -> float:
         return p.share(bound_ps, standard_errors)
 
@@ -312,7 +427,8 @@ def verdict(found: list[Point], bound_ps: float, standard_errors: float) -> dict
             by_table[p.table] = p
     return {"pass": all(within_of(p) for p in kept), "worst": worst, "worst_share": share_of(worst),
             "points": len(kept), "within": sum(within_of(p) for p in kept),
-            "tables": {t: (p, share_of(p), all(within_of(q) for q in found if q.table == t))
+            "tables": {t: (p, share_of(p), all(within_of(q) for q in found if q.table == t),
+                           any_miss([q.chance(bound_ps, standard_errors) for q in found if q.table == t]))
                        for t, p in by_table.items()},
             "left_out_within": sorted(t for t, ok in dropped.items() if ok)}
 
@@ -382,6 +498,8 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
     count = max(delay_count, constraint_count)
     shifts = [defect.sample_cell(traps_and_eta, root, cell, corner_name, k) for k in range(count)]
     draws = np.array([[(sample[s.transistor] - s.mean_v) / s.sigma_v for s in c.shifts] for sample in shifts])
+    skews = [defect.skewness(s.traps) for s in c.shifts]
+    kurtoses = [defect.excess_kurtosis(s.traps) for s in c.shifts]
 
     def start(table: str) -> float:
         kind, d_slew, clk_slew = searches[table]
@@ -436,5 +554,5 @@ def corner(cfg: dict, scope: str, corner_name: str, cell: str) -> list[Point]:
             p.base = results[(None, p.table)].x
             p.samples = [results[(k, p.table)].x for k in range(constraint_count)]
             p.failing = [results[(k, p.table)].failed for k in range(constraint_count)]
-        annotate(p, record[lvf], draws)
+        annotate(p, record[lvf], draws, skews, kurtoses)
     return check_points

@@ -180,34 +180,41 @@ def check_sigma(scope: str) -> int:
             points = sigma.corner(cfg, scope, corner, cell)
             for p in points:
                 mark = " (left out of the library)" if p.left_out else ""
+                failing = ("" if p.failing is None else f"; failing ends {p.sigma_failing:.3f} +- "
+                           f"{p.own_error_failing:.3f} ps (Monte Carlo {p.monte_carlo_failing:.3f} ps)")
                 print(f"check sigma {cell} {corner} {p.table}{mark} at {tuple(round(x, 2) for x in p.at)}: "
-                      f"written {p.written:.3f} ps (first order {p.first_order:.3f}), Monte Carlo "
-                      f"{p.sigma:.3f} ps ({len(p.samples)} samples), w/s {p.ratio:.3f}, error {p.error:+.3f} "
-                      f"+- {p.standard_error:.3f} ps; projection {p.projection:.3f} ps; mean shift "
-                      f"{p.mean_shift:+.3f} +- {p.mean_standard_error:.3f} ps, closed form "
+                      f"written {p.written:.3f} ps (first order {p.first_order:.3f}), estimate {p.sigma:.3f} "
+                      f"+- {p.own_error:.3f} ps (control {p.model_sigma:.3f} ps in closed form, "
+                      f"{p.model_spread:.3f} ps on the draws; Monte Carlo {p.monte_carlo:.3f} ps, "
+                      f"{len(p.samples)} samples){failing}, w/s {p.ratio:.3f}, error {p.error:+.3f} ps against "
+                      f"{sigma.tighter(p.standard_error, bound, errors):.3f} ps; projection {p.projection:.3f} ps; "
+                      f"mean shift {p.mean_shift:+.3f} +- {p.mean_standard_error:.3f} ps, closed form "
                       f"{p.closed_form_mean_shift:+.3f} ps")
             v = sigma.verdict(points, bound, errors)
-            for table, (w, worst_share, ok) in v["tables"].items():
+            for table, (w, worst_share, ok, chance) in v["tables"].items():
                 print(f"check sigma {cell} {corner} {table}: {'within' if ok else 'MISSED'}; worst w/s "
                       f"{w.ratio:.3f} at {tuple(round(x, 2) for x in w.at)}, error {w.error:+.3f} ps, "
-                      f"standard error {w.standard_error:.3f} ps, {worst_share:.2f} of its bound")
+                      f"own standard error {w.own_error:.3f} ps, {worst_share:.2f} of its bound; a table "
+                      f"exactly right misses with a chance of {chance:.2g}")
             back = [t for t in v["left_out_within"] if t.split(" ", 1)[1] in sensitivity.left_out(cfg)]
             if back:
                 raise CheckError(f"{', '.join(back)} of {cell} {corner} is within at every "
                                  f"point: take it off characterise.sigma.left_out and signoff/pending")
             w = v["worst"]
             print(f"check sigma {cell} {corner}: {'PASS' if v['pass'] else 'FAIL'}: {v['within']} of "
-                  f"{v['points']} points within {bound:g} ps and {errors:g} standard errors; worst "
-                  f"{w.table} at {tuple(round(x, 2) for x in w.at)}: {w.error:+.3f} ps, "
-                  f"{v['worst_share']:.2f} of its bound")
+                  f"{v['points']} points within {bound:g} ps and {errors:g} standard errors, each decided "
+                  f"to {errors:g} of its own standard errors; worst {w.table} at "
+                  f"{tuple(round(x, 2) for x in w.at)}: {w.error:+.3f} ps, {v['worst_share']:.2f} of its bound")
             failed += not v["pass"]
             found += [dict(cell=cell, corner=corner, table=p.table, at=list(p.at), written=p.written,
                            first_order=p.first_order, sigma=p.sigma, standard_error=p.standard_error,
-                           error=p.error, ratio=p.ratio, projection=p.projection, base=p.base,
-                           mean_shift=p.mean_shift, mean_standard_error=p.mean_standard_error,
+                           own_error=p.own_error, monte_carlo=p.monte_carlo, model_sigma=p.model_sigma,
+                           model_spread=p.model_spread, error=p.error, ratio=p.ratio, projection=p.projection,
+                           base=p.base, mean_shift=p.mean_shift, mean_standard_error=p.mean_standard_error,
                            closed_form_mean_shift=p.closed_form_mean_shift, samples=len(p.samples),
-                           sigma_failing=p.sigma_failing, left_out=p.left_out,
-                           within=p.within(bound, errors)) for p in points]
+                           sigma_failing=p.sigma_failing, own_error_failing=p.own_error_failing,
+                           monte_carlo_failing=p.monte_carlo_failing, left_out=p.left_out,
+                           chance=p.chance(bound, errors), within=p.within(bound, errors)) for p in points]
     if not checked:
         raise CheckError(f"scope {scope} has no shifted corner: no sigma to check")
     lib_runs = build_report.runs(record.scope_folder(scope) / "run.json")

@@ -23,8 +23,11 @@ CONSTRAINTS = ("setup_rising rise_constraint", "setup_rising fall_constraint",
 PAPER = '"Joint Impact of Random Variations and RTN on Dynamic Writeability in 28nm Bulk and FDSOI SRAM"'
 POINT_NAMES = ("cell", "corner", "table")
 PASS_COUNTS = ("points", "decks", "analyses", "cached")
-POINT_FIGURES = ("written", "first_order", "sigma", "standard_error", "error", "ratio", "projection", "base",
-                 "mean_shift", "mean_standard_error", "closed_form_mean_shift")
+POINT_FIGURES = ("written", "first_order", "sigma", "standard_error", "own_error", "monte_carlo", "model_sigma",
+                 "model_spread", "error", "ratio", "projection", "base", "mean_shift", "mean_standard_error",
+                 "closed_form_mean_shift", "chance")
+# at a constraint point each sample is a search's bracket: the same figures of its failing ends
+FAILING_FIGURES = ("sigma_failing", "own_error_failing", "monte_carlo_failing")
 FIGURE_FIELDS = ("up", "down", "slopes", "curvatures")
 GRID_FIELDS = ("sigma", "first_order", "mean_shift")
 COLOURS = {"nmos": "tab:blue", "pmos": "tab:orange"}
@@ -179,8 +182,9 @@ def _grid(record, where: str, constraints: list[str]) -> dict:
 
 def _growth(figure, what: str, samples: int) -> Growth:
     """A constraint table's rounds, refinement points and misses. Each refinement point's threshold
-    must be a third of a standard error of check sigma at its directly computed sigma, and its
-    within must follow it. The last round misses exactly when the table's refinement still missed."""
+    must be a third of a plain standard error, at check sigma's count of samples and its directly
+    computed sigma, and its within must follow it. The last round misses exactly when the table's
+    refinement still missed."""
     rounds = fields.count(figure, "rounds", what, 0)
     found = fields.field(figure, "refinement", what)
     if not isinstance(found, list) or not found:
@@ -293,21 +297,28 @@ def point_lvf_name(point: dict, where: str = "the sigma check record") -> str:
     return name
 
 
+def _ends(point: dict) -> list[tuple[float, float, float]]:
+    """(error, plain standard error, own error) of the passing ends and, at a constraint point, of
+    the failing ends."""
+    written, count = point["written"], point["samples"]
+    ends = [(point["sigma"], point["own_error"])]
+    if point["sigma_failing"] is not None:
+        ends.append((point["sigma_failing"], point["own_error_failing"]))
+    return [(written - s, check_sigma.plain_error(written, s, count), own) for s, own in ends]
+
+
 def share(point: dict, bound_ps: float, standard_errors: float) -> float:
-    return check_sigma.share(point["error"], point["standard_error"], bound_ps, standard_errors)
+    return max(check_sigma.share(e, se, bound_ps, standard_errors, own) for e, se, own in _ends(point))
 
 
 def within(point: dict, bound_ps: float, standard_errors: float) -> bool:
-    """Within both bounds for the sigma of the samples' passing ends and, at a constraint point,
-    for the sigma of their failing ends too."""
-    if not check_sigma.within(point["error"], point["standard_error"], bound_ps, standard_errors):
-        return False
-    failing = point["sigma_failing"]
-    if failing is None:
-        return True
-    written = point["written"]
-    return check_sigma.within(written - failing, min(written, failing) / math.sqrt(2 * (point["samples"] - 1)),
-                              bound_ps, standard_errors)
+    """Within the tighter bound, and decided to standard_errors of its own errors, for the estimate
+    of the samples' passing ends and, at a constraint point, of their failing ends too."""
+    return all(check_sigma.within(e, se, bound_ps, standard_errors, own) for e, se, own in _ends(point))
+
+
+def chance(point: dict, bound_ps: float, standard_errors: float) -> float:
+    return max(check_sigma.miss_chance(se, bound_ps, standard_errors, own) for _, se, own in _ends(point))
 
 
 def is_constraint(name: str) -> bool:
@@ -326,27 +337,34 @@ def _point(point, at: str, bound_ps: float, standard_errors: float) -> None:
     name = point_lvf_name(point, at)
 
     # a constraint sample is a search's bracket, and its failing ends spread too
-    failing = fields.field(point, "sigma_failing", at)
-    if is_constraint(name) and not is_number(failing):
-        raise CheckError(f"{at} sigma_failing is not a finite number at a constraint point: {failing!r}")
-    if not is_constraint(name) and failing is not None:
-        raise CheckError(f"{at} sigma_failing is not null at a delay point: {failing!r}")
+    for key in FAILING_FIGURES:
+        value = fields.field(point, key, at)
+        if is_constraint(name) and not is_number(value):
+            raise CheckError(f"{at} {key} is not a finite number at a constraint point: {value!r}")
+        if not is_constraint(name) and value is not None:
+            raise CheckError(f"{at} {key} is not null at a delay point: {value!r}")
+    failing = point["sigma_failing"]
 
     # the derived figures, from the point's own numbers
     written, sigma = point["written"], point["sigma"]
+    _agrees(np.array(sigma), np.array(point["model_sigma"] + point["monte_carlo"] - point["model_spread"]),
+            f"{at} sigma", "model_sigma + monte_carlo - model_spread")
     _agrees(np.array(point["error"]), np.array(written - sigma), f"{at} error", "written - sigma")
     if sigma == 0:
-        raise CheckError(f"{at} has a Monte Carlo sigma of zero, so no ratio")
+        raise CheckError(f"{at} has an estimated sigma of zero, so no ratio")
     if not math.isclose(point["ratio"], written / sigma, rel_tol=RELATIVE):
         raise CheckError(f"{at} ratio {point['ratio']!r} is not written/sigma = {written / sigma!r}")
-    _agrees(np.array(point["standard_error"]), np.array(min(written, sigma) / math.sqrt(2 * (count - 1))),
+    _agrees(np.array(point["standard_error"]), np.array(check_sigma.plain_error(written, sigma, count)),
             f"{at} standard_error", "min(written, sigma)/sqrt(2(N - 1))")
+    if not math.isclose(point["chance"], chance(point, bound_ps, standard_errors), rel_tol=1e-6, abs_tol=1e-12):
+        raise CheckError(f"{at} chance {point['chance']!r} is not that of its own errors, "
+                         f"{chance(point, bound_ps, standard_errors)!r}")
     if claimed != within(point, bound_ps, standard_errors):
-        ends = "" if failing is None else f" and the failing ends' sigma of {failing:.3f} ps"
+        ends = "" if failing is None else f" and the failing ends' estimate of {failing:.3f} ps"
         raise CheckError(f"{at} ({point['table']} of {point['cell']} at {point['corner']}) says within is "
-                         f"{claimed}, but its error of {point['error']:+.3f} ps{ends} against {bound_ps:g} ps and "
-                         f"{standard_errors:g} standard errors of {point['standard_error']:.3f} ps says "
-                         f"{not claimed}")
+                         f"{claimed}, but its error of {point['error']:+.3f} ps{ends}, own standard error "
+                         f"{point['own_error']:.3f} ps, against {bound_ps:g} ps and {standard_errors:g} standard "
+                         f"errors of {point['standard_error']:.3f} ps says {not claimed}")
 
 
 def read_check(check) -> None:
@@ -524,8 +542,8 @@ def method_section(check: dict, cfg: dict) -> list[str]:
             f"{start} ps for both D slew and CLK slew and grows by interval. At the grid's refinement points, "
             "the logarithmic midpoints of the first, the most curved and the last interval of each axis, the "
             "second-order sigma is computed directly from its own central differences and compared with the "
-            "grid interpolated there. An interval where the two differ by more than a third of one standard "
-            f"error of the check, sigma/sqrt(2(N - 1))/3 ({threshold:.1%} of sigma at "
+            "grid interpolated there. An interval where the two differ by more than a third of the plain "
+            f"standard error of the check's bound, sigma/sqrt(2(N - 1))/3 ({threshold:.1%} of sigma at "
             f"N = {samples['constraint']}), gains the kit's slew inside it, the upper of two equally near, or "
             f"its logarithmic midpoint where the kit has none. This repeats for at most "
             f"{cfg['characterise']['growth_rounds']} rounds, and a table that still misses is left out. Each "
@@ -539,14 +557,18 @@ def method_section(check: dict, cfg: dict) -> list[str]:
             f"constraint searches at one point of each constraint table, three fifths of the last interval "
             f"of both axes. Each sample's search starts from the mean-shift value and steps out to one side "
             f"by {cfg['checks']['sigma']['step_ps']:g} ps, doubling each step, until its bracket forms. The "
-            f"Monte Carlo sigma s at a point is the sample standard deviation, and its standard error is "
-            f"taken at the smaller of the written sigma w and s, min(w, s)/sqrt(2(N - 1)). A point passes "
-            f"when |w - s| is at most {check['bound_ps']:g} ps and at most {check['standard_errors']:g} "
-            f"standard errors. At a constraint point this must hold for the sigma of the samples' passing "
-            f"ends and for the sigma of their failing ends, because the boundary can lie anywhere in a "
-            f"bracket.", "",
+            f"check estimates sigma at a point with a control variate: the control is the written slopes and "
+            f"curvatures interpolated at the point, sum_i a_i x_i + c_i x_i^2 on each sample's own draws, whose "
+            f"sigma is known in closed form. The estimate is that closed-form sigma plus the samples' standard "
+            f"deviation less the control's over the same draws, and its own standard error comes from the "
+            f"jackknife, each draw left out of both in turn. The plain standard error of the written sigma w "
+            f"and the estimate s is min(w, s)/sqrt(2(N - 1)). A point passes when |w - s| is at most "
+            f"{check['bound_ps']:g} ps and at most {check['standard_errors']:g} plain standard errors, and "
+            f"{check['standard_errors']:g} of the estimate's own standard errors lie within the same bound. At "
+            f"a constraint point this must hold for the estimate of the samples' passing ends and for that of "
+            f"their failing ends, because the boundary can lie anywhere in a bracket.", "",
             "The projection is the sample standard deviation of sum_i a_i x_i over the check's own draws, "
-            "with a_i interpolated at the point. Its gap from the Monte Carlo sigma shows what the slopes "
+            "with a_i interpolated at the point. Its gap from the samples' standard deviation shows what the slopes "
             "leave out on those draws. Its gap from the first-order column comes from the draws' own spread "
             "and, off the grid, from interpolating sigma where the slopes change between grid points. The measured "
             "mean shift, the sample mean less the mean-shift value, is listed with its standard error "
@@ -665,35 +687,39 @@ def at_words(point: dict) -> str:
 
 
 def points_table(points: list[dict]) -> list[str]:
-    lines = ["| table | point | written (ps) | first order (ps) | Monte Carlo (ps) | failing ends (ps) | w/s | "
-             "projection (ps) | mean shift (ps) | closed-form mean shift (ps) | within |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| table | point | written (ps) | first order (ps) | estimate (ps) | Monte Carlo (ps) | control (ps) | "
+             "failing ends (ps) | w/s | projection (ps) | mean shift (ps) | closed-form mean shift (ps) | within |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in points:
         mark = " (left out)" if p["left_out"] else ""
-        failing = "-" if p["sigma_failing"] is None else f"{p['sigma_failing']:.3f}"
+        failing = ("-" if p["sigma_failing"] is None else
+                   f"{p['sigma_failing']:.3f} +- {p['own_error_failing']:.3f} ({p['monte_carlo_failing']:.3f})")
         lines.append(f"| {p['table']}{mark} | {at_words(p)} | {p['written']:.3f} | {p['first_order']:.3f} | "
-                     f"{p['sigma']:.3f} +- {p['standard_error']:.3f} | {failing} | {p['ratio']:.3f} | "
+                     f"{p['sigma']:.3f} +- {p['own_error']:.3f} | {p['monte_carlo']:.3f} | "
+                     f"{p['model_sigma']:.3f} ({p['model_spread']:.3f}) | {failing} | {p['ratio']:.3f} | "
                      f"{p['projection']:.3f} | {p['mean_shift']:+.3f} +- {p['mean_standard_error']:.3f} | "
                      f"{p['closed_form_mean_shift']:+.3f} | {'yes' if p['within'] else 'no'} |")
     return lines + [""]
 
 
 def verdict_table(record: Record, points: list[dict], bound: float, errors: float) -> list[str]:
-    lines = ["| table | points | within | worst point | w/s | error (ps) | standard error (ps) | "
-             "share of tighter bound | verdict |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| table | points | within | worst point | w/s | error (ps) | tighter bound (ps) | own standard "
+             "error (ps) | share of tighter bound | chance a right table misses | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for table in record.tables:
         name = lvf_name(table.name)
         found = [p for p in points if point_lvf_name(p) == name]
         left_out = name in record.left_out
         if not found:
-            lines.append(f"| {name} | 0 | - | - | - | - | - | - | left out, no check point |")
+            lines.append(f"| {name} | 0 | - | - | - | - | - | - | - | - | left out, no check point |")
             continue
         w = worst(found, bound, errors)
         passed = sum(p["within"] for p in found)
+        missing = check_sigma.any_miss([chance(p, bound, errors) for p in found])
         verdict = "left out, not judged" if left_out else ("pass" if passed == len(found) else "fail")
         lines.append(f"| {name} | {len(found)} | {passed} | {at_words(w)} | {w['ratio']:.3f} | "
-                     f"{w['error']:+.3f} | {w['standard_error']:.3f} | {share(w, bound, errors):.2f} | {verdict} |")
+                     f"{w['error']:+.3f} | {check_sigma.tighter(w['standard_error'], bound, errors):.3f} | "
+                     f"{w['own_error']:.3f} | {share(w, bound, errors):.2f} | {missing:.2g} | {verdict} |")
     return lines + [""]
 
 
@@ -701,12 +727,17 @@ def check_section(records: list[Record], check: dict, by_record: dict) -> list[s
     bound, errors = check["bound_ps"], check["standard_errors"]
     lines = ["## Against Monte Carlo", "",
              "A delay point is (clock slew in ps, load in fF) and a constraint point is (D slew, CLK slew) in "
-             "ps, in the order of the written table's index. Monte Carlo sigma and the measured mean shift "
-             "are given with their standard errors. At a constraint point the Monte Carlo sigma is that of "
-             "the samples' passing ends, and the sigma of their failing ends is given beside it.", "",
+             "ps, in the order of the written table's index. The estimate is the control's closed-form sigma "
+             "plus the samples' standard deviation (Monte Carlo) less the control's on the same draws, the "
+             "control being the written slopes and curvatures at the point (its closed-form sigma, and its "
+             "spread on the draws in brackets); it is given with its jackknife standard error, the measured "
+             "mean shift with its standard error. At a constraint point the estimate is that of the samples' "
+             "passing ends, and that of their failing ends is given beside it, with their Monte Carlo sigma in "
+             "brackets.", "",
              "A table left out of the library is run where the same decks measure it, and is not judged. The "
-             "worst point of a table is the one whose error is the largest share of the tighter of its two "
-             "bounds.", ""]
+             "worst point of a table is the one whose error, or three of its own standard errors, is the "
+             "largest share of the tighter of its two bounds. The chance that a right table misses takes each "
+             "estimate's error as normal with its jackknife standard error.", ""]
     for record in records:
         found = by_record[(record.cell, record.corner)]
         lines += [f"### {record.cell} at {record.corner}", ""]
@@ -726,10 +757,10 @@ def check_section(records: list[Record], check: dict, by_record: dict) -> list[s
               f"{share(w, bound, errors):.2f} of the tighter of its two bounds."]
     if passed == len(judged):
         lines.append(f"Every point of a written table is within both bounds ({bound:g} ps and {errors:g} "
-                     f"standard errors).")
+                     f"standard errors) and decided to {errors:g} of its own standard errors.")
     else:
         lines.append(f"{passed} of {len(judged)} points of written tables are within both bounds "
-                     f"({bound:g} ps and {errors:g} standard errors), so the check fails.")
+                     f"({bound:g} ps and {errors:g} standard errors) and decided, so the check fails.")
     return lines + [""]
 
 

@@ -19,12 +19,10 @@ below its mean shift (build/sample/sensitivity/) and writes the second-order sig
 sigma on setup_rising and hold_rising, sigma_type early_and_late). A table that the sigma check
 misses is left out alone and listed on signoff/pending with its error. An STA tool reads a missing
 LVF table as no variation on that edge, so the Liberty's opening comment and reports/sigma.md name
-the edges that carry none. In the committed eol_125c sample three are left out: the rise constraint
-sigma of hold_rising, whose sigma grid still missed at a refinement point after three rounds, and
-ocv_sigma_rise_transition and the fall constraint sigma of hold_rising, which the sigma check
-missed (signoff/pending gives each with its error). `make samples` copies the two libraries to
-lib/samples/, where they are
-committed and held to a fresh build by signoff's [[rebuilt]]. `make samples` also copies the build's
+the edges that carry none. In the committed eol_125c sample one is left out: the rise constraint
+sigma of hold_rising, whose sigma grid still missed at a refinement point after three rounds
+(signoff/pending gives its error). `make samples` copies the two libraries to lib/samples/, where
+they are committed and held to a fresh build by signoff's [[rebuilt]]. `make samples` also copies the build's
 short report to reports/sample.md (its runs, the assumed inputs, each transistor's shift, the range of
 each table).
 
@@ -40,9 +38,11 @@ below), `check gate-source` (the series source of a threshold shift against the 
 CDF), `udalshift check kit-constraints` (setup and hold against the kit's tables), `check constraints`
 (every setup, hold and min_pulse_width table against searches of its own at points off its index and
 off every point `make lib` searched, each within 2 ps on the whole bracket of its search), `check
-sigma` (every written LVF table against the standard deviation of Monte Carlo samples of every
-transistor's shift at points of the same rule, 200 delay decks and 100 searches a constraint table,
-within 2 ps and 3 standard errors taken at the smaller of the two sigmas), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
+sigma` (every written LVF table against Monte Carlo samples of every transistor's shift at points
+of the same rule, 200 delay decks and 100 searches a constraint table, sigma estimated with the
+written slopes and curvatures on the same draws as a control variate, within 2 ps and 3 standard
+errors taken at the smaller of the two sigmas, each point decided to 3 of the estimate's own
+jackknife standard errors), `check paths` (a chain of three flops timed by OpenSTA against ngspice, within 10%) and
 `check map` (Yosys maps a small design with each written Liberty, every ABC call through
 sta/abc_wrapper.sh). `make check` runs them alone and
 writes build/sample/checks.md, build/device/device.md, build/shift/shift.md and

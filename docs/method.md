@@ -301,9 +301,9 @@ NLDM tables' rule on refinement points of its own (the logarithmic midpoints of 
 curved and the last interval of each axis of the sigma table), never on the Monte Carlo check's
 points. At each refinement point make lib runs the same central differences and compares the
 second-order sigma computed there with the table interpolated there. An interval where the two differ
-by more than a third of one standard error of check sigma, sigma/sqrt(2(N - 1))/3 (2.37% at
-N = 100), gains a point, within the same three rounds (udalshift/cell/sensitivity.py, run). Accepted
-at one standard error, a correct table would miss its 3-standard-error check 4 to 5% of the time.
+by more than a third of a plain standard error, sigma/sqrt(2(N - 1))/3 at check sigma's N (2.37% at
+N = 100, a ninth of the relative side of that check's bound), gains a point, within the same three
+rounds (udalshift/cell/sensitivity.py, run).
 The kit's 80 and 160 ps lie equally far from the midpoint of 40 to 320 ps, and the tie goes to the
 upper one. A table whose refinement still misses after the rounds is left out and listed like any
 missed sigma table. Every pass of the sigma work (the first, and each round's refinement and new grid
@@ -467,16 +467,34 @@ and sample), one netlist a sample. Sample k runs the delay deck for k below 200,
 constraint point for k below 100. Each search starts at the mean-shift value (a search on the
 mean-shift netlist) and steps out to one side by 3 ps, doubling, until a trial on the other side
 closes the bracket. A sample that fails in ngspice stops the check. Each sample's answer is a bracket,
-so the constraint point is judged on the standard deviation of the passing ends and on that of the
-failing ends.
+so the constraint point is judged on the estimate of the passing ends and on that of the failing ends.
 
-Each written value must lie within 2 ps and within 3 standard errors of the samples' standard
-deviation s, where the standard error s/sqrt(2(N - 1)) is taken at the smaller of the written and
-the Monte Carlo sigma. A table below Monte Carlo thus meets the tighter side. The ratio w/s passes
-between 1/(1 + 3/sqrt(2(N - 1))) and 1 + 3/sqrt(2(N - 1)): 0.869 to 1.150 at N = 200 and 0.824 to
-1.213 at N = 100 (tests/test_check_sigma.py::test_both_edges_of_the_ratio). Over the sample's eight
-tables a correct library misses somewhere by chance about 5% of the time; such a table is listed like
-any miss.
+Sigma at a point is estimated with a control variate. The control is the written model itself: the
+slopes and curvatures interpolated at the point, Y_k = sum of a_i x_ik + c_i x_ik^2 on sample k's own
+draws, whose sigma sigma_Y follows in closed form from the shift's moments (Sensitivity and sigma).
+With s the samples' standard deviation and s_Y the control's over the same draws, the estimate is
+
+    sigma_est = sigma_Y + s - s_Y
+
+It holds for any control, right or wrong, because s - s_Y tends to sigma - sigma_Y; a control that
+follows the samples takes out most of the draws' own scatter, which the plain s carries in full.
+Its own standard error comes from the jackknife, each draw left out of s and s_Y together. The plain
+standard error min(w, sigma_est)/sqrt(2(N - 1)), at the smaller of the written sigma w and the
+estimate, sets the relative side of the bound, so w/sigma_est must lie between
+1/(1 + 3/sqrt(2(N - 1))) and 1 + 3/sqrt(2(N - 1)): 0.869 to 1.150 at N = 200 and 0.824 to 1.213 at
+N = 100 (tests/test_check_sigma.py::test_both_edges_of_the_ratio). A point is within when
+|w - sigma_est| is at most 2 ps and at most 3 plain standard errors, and decided only when 3 of its
+own standard errors lie within the same bound; a point that is not decided counts as a miss. The
+rule, the draws and their counts are fixed before a run (config/asap7.toml, [checks.sigma]).
+
+The chance that a table exactly right misses at a point takes the estimate's error as normal with its
+jackknife standard error, P(|Z| > bound / own error); a table's chance is that of a miss at one or
+more of its points. tests/test_sigma_decision.py runs the decision 200 times on made-up figures of
+the sampler's shifts with a cubic and a product term that central differences do not see: at 27.6 ps
+over 200 samples the estimates scatter by 0.167 ps against a mean jackknife error of 0.153 ps, at
+11.0 ps over 100 samples by 0.103 against 0.080 ps, and a right table passes all 200 times while
+tables 3 ps above and below fail all 200 times at both (the plain standard deviation passed the right
+table 148 and 183 times).
 
 At every point the check also gives the first-order sigma, the spread of its own draws projected on
 the slopes (sum of a_i x_ik, with a_i interpolated at the point), and the measured mean shift
@@ -486,7 +504,7 @@ error. The check fails if a left-out table comes back within at every point, so 
 taken off.
 
 The first run of this check on the 3 x 3 constraint grid (2026-12-20, the code of commit 7d40bbe
-without its [characterise.sigma.grown] entries) passed every delay and transition table at all 36 of
+without its [characterise.sigma.grown] entries, judging on the samples' plain standard deviation) passed every delay and transition table at all 36 of
 their points, and judged the constraint tables at 113.14 ps on both axes:
 
 | table | written (ps) | Monte Carlo (ps) | w/s | standard error (ps) | projection (ps) | verdict |
@@ -507,15 +525,14 @@ by nothing (design review, fourth round, finding 2). With those two tables grown
 times Monte Carlo. That table is gone: the configuration refuses it, and the sigma grid now grows by
 the rule under Sensitivity and sigma, on refinement points that the check never uses.
 
-On the committed eol_125c sample, on the grids grown by that rule, the check passes 62 of 62 points
-of the written tables (reports/sigma.md). It missed two tables, which are left out
-([characterise.sigma] left_out) and still judged at their points:
-ocv_sigma_rise_transition is 0.923 times Monte Carlo at (6.6, 69.84) ps, -2.64 ps against 2 ps, and
-hold_rising ocv_sigma_fall_constraint 1.230 times at (242.51, 242.51) ps, +2.23 ps. In both the
-written slopes and curvatures, taken on the check's own draws, give a sigma within 2% of its
-Monte Carlo (33.79 against 34.48 ps, 9.77 against 9.66 ps): the gap to the written sigma is the
-spread of those fixed draws along the slopes (M15's 100 draws have a standard deviation of 0.851
-of its sigma), which a bound of 2 ps cannot absorb at these sigmas with 100 or 200 samples. 200
-further draws of the same sampler, outside the gate, give 32.51 and 11.98 ps against the written
-31.84 and 11.89 ps (studies/sigma_draws.py, reports/sigma_draws.md). The gate's draws stay as
-they are, so both tables stay left out.
+On the committed eol_125c sample, on the grids grown by that rule, the check passes 83 of 83 points
+of the written tables (reports/sigma.md names its run). The jackknife puts the estimates' own
+standard errors at 0.005 to 0.21 ps; the largest error is -0.686 ps, ocv_sigma_rise_transition at
+(6.6, 69.84) ps against an estimate of 32.52 +- 0.21 ps, and the largest share of a bound 0.49,
+ocv_sigma_cell_fall at (6.6, 1.9) ps. The largest chance that a right table misses is 8.5e-10,
+ocv_sigma_cell_fall's. On the same draws the plain standard deviation gives 34.48 ps at that
+rise-transition point and 9.66 ps for hold_rising ocv_sigma_fall_constraint at (242.51, 242.51) ps,
+whose estimate is 11.57 +- 0.07 ps against the written 11.89 ps: those draws spread along the
+slopes less or more than the shifts do (M15's 100 draws have a standard deviation of 0.851 of its
+sigma), and the control takes that out. hold_rising ocv_sigma_rise_constraint, left out by its grid's
+refinement (Sensitivity and sigma), is within at its point too (+0.020 ps).

@@ -80,6 +80,7 @@ Rows are added as each finding is fixed.
 | DR21 | withholding a whole arc when one LVF table misses, a missing table read as no variation, and the falling-output excess unexplained | a table that misses is left out alone: check sigma judges each table on its own points (tests/test_check_sigma.py::test_worst_per_table_in_both_orders) and the writer leaves out only the tables named in [characterise.sigma] left_out. The Liberty's opening comment names the edges with no variation (tests/test_header.py::test_comment_names_the_edges_without_variation and ::test_comment_says_every_edge_carries_sigma), as do the README and reports/sigma.md. The falling excess was taken apart by studies/sigma_fall.py (reports/sigma_fall.md, commit 9ca2215): interpolation on the 3 x 3 grid and a set of 50 draws that spread 0.70 to 0.90 along the slopes, not curvature or the decks |
 | DR22 | KLU tried only on the nominal netlist, a sampled eol_125c deck stalling under Sparse, and nothing showing that a deck ran with KLU | every deck template holds `.option method=gear klu` (tests/test_spice.py::test_every_deck_template_asks_for_klu), and spice.parse requires ngspice's "Using KLU as Direct Linear Solver" for every analysis: tests/test_spice.py::test_analysis_without_klu_fails, and ::test_deck_without_klu_fails_and_is_not_cached, which runs the divider deck in ngspice without the option. The stalling state (CLK=0, D=1, stored 0, tt_25c) runs at the 2 ps step: tests/test_leakage.py::test_stalling_state_finishes_with_klu_at_the_measured_step. The hung-run guard stays a failure. A singular matrix on the way to an operating point passes only with a completed gmin or source stepping after it (tests/test_spice.py::test_singular_matrix_without_a_completed_stepping_after_it_fails). Sampled eol_125c decks: studies/solver.py (reports/solver.md, commit 006bcfd) ran check sigma's delay deck on samples 80 to 95 of its sampler (the held-back probe's sample 87 among them) under both solvers. Every run finished, in 13 to 22 s under KLU and 15 to 28 s under Sparse (sample 87: 16 s and 16 s), so none stalled under Sparse with today's decks, and their delays and transitions agree within 0.024 ps. Under KLU each of them met 9 to 54 singular matrices on the way to its 9 operating points, every one followed by a completed stepping. In CI (commit 4901c9d) check sigma's 50 sampled decks ran with KLU, and the sample Liberty agrees with the last Sparse build's within 0.015 ps on delays and transitions and 0.08 ps on constraints (reports/solver_libraries.md). The write test's lowest supply waits for the write test (brief:m3:write-test) |
 | DR23 | the standard error at the smaller sigma rejects a correct table now and then | kept: check sigma takes s/sqrt(2(N - 1)) at the smaller of the written and Monte Carlo sigma (udalshift/check/sigma.py, Point.standard_error), with cases just either side of both edges at N = 50, 100 and 200 (tests/test_check_sigma.py::test_both_edges_of_the_ratio) and a table 30% below Monte Carlo that fails (::test_a_table_thirty_percent_low_fails). A chance miss is listed like any other. The new-seed score is each review's own and was not run here |
+| DR23, issue 39 | a plain standard deviation of 100 or 200 draws errs 0.5 to 4 ps at end-of-life sigmas, so right tables missed 2 ps | a control variate on the written slopes and curvatures, each point decided to three jackknife errors: tests/test_sigma_decision.py |
 | DR24 | growing by the kit's index runs out in the last interval | a table whose search at one of its refinement points misses gains, on each axis, the kit's index point inside the interval that holds the missed point, or the interval's logarithmic midpoint where the kit has none left (udalshift/cell/growth.py, split and grow); make lib searches the refinement points of the new index, at most growth_rounds = 3 times, and leaves out a table that still misses, which must stand on signoff/pending: tests/test_grids.py::test_a_table_missing_twice_in_its_last_interval_grows_by_the_midpoint, ::test_a_table_missing_after_the_stated_count_is_left_out_with_its_misses; check kit-constraints compares only the entries the kit has (tests/test_kit_constraints.py::test_only_the_entries_the_kit_has_are_compared) |
 | DR25 | Yosys 0.69's reused yosys-abc deadlocking in check map | sta/map.ys runs synth -noabc and `abc -exe` with sta/abc_wrapper.sh; udalshift check map refuses a script that would start ABC any other way before Yosys runs (udalshift/check/map.py, abc_outside_wrapper): tests/test_check_map.py::test_written_script_starts_abc_only_through_the_wrapper, ::test_abc_outside_the_wrapper_is_found, ::test_template_with_a_bare_abc_fails and ::test_sample_run_used_no_reused_abc. check map ran 100 times in a row (two sets of 50) on the sample build of the clean-clone CI run of 4901c9d, beside `make lib` on 8 jobs, the solver study and four Sparse leakage decks that had stalled (load average 3.5 to 13.7 on 8 cores, 65 runs at 8 or more): 100 of 100 passed, each in 4.6 to 10.4 s, against the 600 s guard |
 
