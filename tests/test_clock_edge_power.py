@@ -20,6 +20,10 @@ BOUND = 0.05
 # D stored first, then D at the edge
 SWITCHING = ((0, 1), (1, 0))
 STILL = ((0, 0), (1, 1))
+# D stored by the rising clock edge, then D's level when the clock falls, having moved while it was high
+MOVED = ((0, 1), (1, 0))
+# the falling edge's clock slew (ps) and QN's load (fF)
+FALL_SLEW, FALL_LOAD = 20.0, 1.44
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&*|+()]))")
 OPERATOR = {"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ", "(": "(", ")": ")"}
@@ -66,14 +70,15 @@ def _energy(library, group, slew: float, load: float) -> float:
     return table.at(*(point[v] for v in table.variables))
 
 
-def liberty_energy(corner: str, slew: float, load: float, levels: dict, output: str | None) -> float:
-    """The energy (fJ) a reader adds up for one rising clock edge from the pin levels before it: every
-    CLK internal_power group whose when holds, and, when the edge moves QN ("rise" or "fall"), every
-    QN internal_power group related to CLK whose when holds."""
+def liberty_energy(corner: str, slew: float, load: float, levels: dict, output: str | None,
+                   clock: str = "rise_power") -> float:
+    """The energy (fJ) a reader adds up for one clock edge (clock "rise_power" or "fall_power") from
+    the pin levels before it: every CLK internal_power group whose when holds, and, when the edge
+    moves QN ("rise" or "fall"), every QN internal_power group related to CLK whose when holds."""
     library = _library(corner)
     pins = {_plain(p.args[0]): p for p in tables.cell(library, CELL, corner).get_groups("pin")}
     total = 0.0
-    groups = [("CLK", "rise_power", g) for g in pins["CLK"].get_groups("internal_power")]
+    groups = [("CLK", clock, g) for g in pins["CLK"].get_groups("internal_power")]
     if output is not None:
         groups += [("QN", f"{output}_power", g) for g in pins["QN"].get_groups("internal_power")
                    if _plain(g["related_pin"]) == "CLK"]
@@ -118,6 +123,32 @@ def runs(cfg, tmp_path_factory):
     return dict(zip(cases, pool.run(lambda case: run_energy(cfg, build, *case), cases)))
 
 
+def fall_energy(cfg: dict, build, corner: str, d0: int, d1: int) -> float:
+    """Supply energy (fJ) of the falling clock edge of tests/cases/clock_fall_energy.sp, after a
+    rising edge that stores d0 and D's move to d1 with the clock high, less the leakage current
+    before the edge over its window."""
+    c = netlist.prepare(cfg, CELL, corner, build)
+    values = netlist.deck_values(c, cfg["characterise"]["tmax_ps"])
+    values.update(clock="CLK", data="D", out="QN", slew=f"{FALL_SLEW}e-12", cload=f"{FALL_LOAD}e-15",
+                  d0=d0, d1=d1)
+    deck = spice.fill((CASES / "clock_fall_energy.sp").read_text(), values)
+    v = spice.run(deck, c.files, c.osdi, build=build,
+                  expect=["out_before", "out_after", "q_edge", "i_quiet", "window"])["values"]
+
+    # the falling clock edge leaves QN at the inverse of the stored d0
+    for name in ("out_before", "out_after"):
+        assert abs(v[name] - (1 - d0) * c.vdd) < 0.1 * c.vdd, f"{corner} {name} {v[name]} V"
+    return -c.vdd * (v["q_edge"] - v["i_quiet"] * v["window"]) * 1e15
+
+
+@pytest.fixture(scope="module")
+def falls(cfg, tmp_path_factory):
+    """Every corner and D sequence of the falling-edge tests, one ngspice run a job."""
+    build = tmp_path_factory.mktemp("clock_fall")
+    cases = [(corner, d0, d1) for corner in CORNERS for d0, d1 in MOVED + STILL]
+    return dict(zip(cases, pool.run(lambda case: fall_energy(cfg, build, *case), cases)))
+
+
 # TESTS
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -137,6 +168,16 @@ def test_a_clock_edge_that_leaves_qn_still_sums_as_the_run(runs, corner, slew, l
     levels = {"CLK": 0, "D": d1, "QN": 1 - d0}
     written = liberty_energy(corner, slew, load, levels, None)
     run = runs[(corner, slew, load, d0, d1)]
+    assert abs(written / run - 1) <= BOUND, f"Liberty {written:.4f} fJ against the run's {run:.4f} fJ"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("d0, d1", MOVED + STILL)
+def test_a_falling_clock_edge_sums_as_the_run(falls, corner, d0, d1):
+    # the clock's internal_power is a scalar: the reader takes it at any slew and load
+    levels = {"CLK": 1, "D": d1, "QN": 1 - d0}
+    written = liberty_energy(corner, FALL_SLEW, FALL_LOAD, levels, None, clock="fall_power")
+    run = falls[(corner, d0, d1)]
     assert abs(written / run - 1) <= BOUND, f"Liberty {written:.4f} fJ against the run's {run:.4f} fJ"
 
 
