@@ -75,6 +75,7 @@ def test_integer_beyond_a_double_fails(cfg):
     ("characterise.max_widenings", -1, 0),
     ("characterise.max_trials", 0, 1),
     ("characterise.tmax_ps", 0.0, 1e-3),
+    ("characterise.clock_power_pct", 0.0, 1e-3),
     ("seeds.root", -1, 0),
     ("checks.constraints.bound_ps", 0.0, 1e-3),
     ("checks.paths.bound_pct", 0.0, 1e-3),

@@ -87,10 +87,16 @@ class Bench:
         return [self.figures(c, slew, loads) for slew in slews]
 
     def pin(self, c, cfg, name, slew, load):
-        after = {"CLK": ((1, 0, 0), (0, 0, 0)), "D": ((0, 1, 0), (0, 0, 0))}[name]
+        # (edge, state before, state after, energy): the clock's rising edges with D held, and its
+        # falling edges with D held and moved while the clock was high
+        if name == "CLK":
+            edges = [("rise", (0, d, d), (1, d, d), 1.2) for d in (0, 1)]
+            edges += [("fall", (1, d, q), (0, d, q), 1.0 + 0.4 * (d != q)) for d in (0, 1) for q in (0, 1)]
+        else:
+            edges = [("rise", (0, 0, 0), (0, 1, 0), 1.2), ("fall", (0, 1, 0), (0, 0, 0), 1.0)]
         return {"rise_capacitance": 0.6, "fall_capacitance": 0.55,
-                "energy": [{"rise_fj": 1.2, "fall_fj": 1.0, "window_rise_ps": 400.0, "window_fall_ps": 449.0,
-                            "after_rise": after[0], "after_fall": after[1]}]}
+                "energy": [{"edge": edge, "fj": fj, "window_ps": 400.0, "before": before, "after": after}
+                           for edge, before, after, fj in edges]}
 
     def states(self, c, cfg):
         return [{"clk": s // 4, "d": (s // 2) % 2, "q": s % 2, "power_pw": 1000.0 + 10.0 * s} for s in range(8)]

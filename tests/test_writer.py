@@ -45,8 +45,10 @@ MODEL = CellModel(
     # state s = 4*clk + 2*d + q draws 1000 + s pW: each value tells its state
     leakage=[{"clk": s // 4, "d": (s // 2) % 2, "q": s % 2, "power_pw": 1000.0 + s} for s in range(8)],
     output_power={"rise_power": table(0.5), "fall_power": table(0.25)},
-    pin_power={"CLK": {"rise_power": 0.11, "fall_power": 0.12},
-               "D": {"rise_power": 0.021, "fall_power": 0.022}})
+    pin_power={"CLK": [{"states": [(1, 1), (0, 0)], "rise_power": 0.11, "fall_power": 0.12},
+                       {"states": [(1, 0)], "rise_power": 0.0, "fall_power": 0.15},
+                       {"states": [(0, 1)], "rise_power": 0.0, "fall_power": 0.17}],
+               "D": [{"states": None, "rise_power": 0.021, "fall_power": 0.022}]})
 
 
 @pytest.fixture(scope="module")
@@ -103,13 +105,13 @@ def test_pulse_width_leakage_and_power_read_back_in_place(text):
         assert np.array_equal(power.get_group(kind).get_array("values"), MODEL.output_power[kind])
 
 
-def test_clock_power_is_written_only_where_the_edge_leaves_the_output_still(text):
+def test_clock_power_is_written_under_the_when_of_its_states(text):
     cell = parse_liberty(text).get_group("cell", CELL)
     got = {}
     for group in cell.get_group("pin", "CLK").get_groups("internal_power"):
         got[str(group["when"]).strip('"')] = tuple(float(group.get_group(kind).get_array("values").ravel()[0])
                                                    for kind in ("rise_power", "fall_power"))
-    assert got == {"(D & !QN) | (!D & QN)": (0.11, 0.12), "(D & QN) | (!D & !QN)": (0.0, 0.12)}
+    assert got == {"(D & !QN) | (!D & QN)": (0.11, 0.12), "D & QN": (0.0, 0.15), "!D & !QN": (0.0, 0.17)}
     (power,) = cell.get_group("pin", "D").get_groups("internal_power")
     assert power["when"] is None
     assert float(power.get_group("rise_power").get_array("values").ravel()[0]) == 0.021
@@ -201,7 +203,9 @@ def bad_capacitance(value):
 
 
 def bad_pin_power(value):
-    return changed(pin_power={**MODEL.pin_power, "CLK": {"rise_power": value, "fall_power": 0.12}})
+    groups = [dict(group) for group in MODEL.pin_power["CLK"]]
+    groups[2]["rise_power"] = value
+    return changed(pin_power={**MODEL.pin_power, "CLK": groups})
 
 
 def bad_delay_index(value):

@@ -114,7 +114,7 @@ SHIFT = {"assumed": boolean, "nmos": POLARITY, "pmos": POLARITY, "ref_nfin": cou
 CHARACTERISE = {"constraint_slews_ps": numbers(above=0, rising=True), "pushout": number(above=0),
                 "long_offset_ps": number(above=0), "resolution_ps": number(above=0),
                 "max_widenings": count(0), "max_trials": count(1), "tmax_ps": number(above=0),
-                "growth_rounds": count(0),
+                "growth_rounds": count(0), "clock_power_pct": number(above=0),
                 "sigma": {"constraint_slews_ps": numbers(above=0, rising=True), "left_out": names}}
 CHECKS = {
     "constraints": {"bound_ps": number(above=0)},

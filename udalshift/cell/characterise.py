@@ -248,7 +248,9 @@ def characterise(cfg: dict, p: Plan, listed: set = frozenset()) -> dict[str, Cel
             pulse_index={(pw.constraint, pw.when): list(kept[pw].index[0]) for pw in pulse.PULSES if pw in kept},
             leakage=states,
             output_power=power.output(rows, p.loads, leak, p.corners[name].vdd),
-            pin_power={pin: power.passive(pins[pin], leak) for pin in pins},
+            pin_power={"CLK": power.clock_groups(power.clock(pins["CLK"], leak),
+                                                 cfg["characterise"]["clock_power_pct"]),
+                       "D": [{"states": None, **power.passive(pins["D"], leak)}]},
             shifts=p.corners[name].shifts, searches=searches)
 
     # LVF sigma at each shifted corner, from the boundaries just found, of the tables the model holds

@@ -21,7 +21,9 @@ class CellModel:
     pulse_index: dict = field(default_factory=dict)   # the same keys -> clock slews
     leakage: list = field(default_factory=list)       # [{clk, d, q, power_pw}], q stored
     output_power: dict = field(default_factory=dict)  # rise_power, fall_power -> [slew][load] (fJ)
-    pin_power: dict = field(default_factory=dict)     # pin -> {rise_power, fall_power} (fJ)
+    # pin -> internal_power groups, each {states: [(d, stored), ...] or None for every state,
+    # rise_power, fall_power} (fJ)
+    pin_power: dict = field(default_factory=dict)
     shifts: list = field(default_factory=list)        # netlist.Shift per transistor; empty at a kit corner
     # LVF at a shifted corner: cell_rise, cell_fall, rise_transition, fall_transition and
     # (timing_type, rise|fall_constraint) -> second-order sigma (ps), on sigma_index's axes

@@ -2,7 +2,8 @@
 * supply energy of its edges when the output does not switch. Inputs start low (a clean operating
 * point); D goes to its first level (20 ps), a clock pulse (40 to 110 ps) stores it, the clock goes
 * to its first level (150 ps); the pin then rises at 300 ps and falls at 700 ps with a straight
-* ramp of @slew@ s (10% to 90%).
+* ramp of @slew@ s (10% to 90%). In the clock's deck D may move at 450 ps, with the clock high, so
+* that the falling clock edge opens the master latch onto a value other than the stored one.
 .include @models@
 .include @netlist@
 .temp @temp@
@@ -10,14 +11,16 @@
 
 .param vdd=@vdd@
 .param tr='@slew@/0.8'
-* levels of each input before and after the edges: a held input has both equal
-.param clk0=@clk0@ clk1=@clk1@ d0=@d0@ d1=@d1@
+* levels of each input: the clock before and after its rising edge at 300 ps; D before 300 ps (d0),
+* from 300 ps (d1), from 450 ps (d2) and from 700 ps (d3). A held input has all its levels equal.
+.param clk0=@clk0@ clk1=@clk1@ d0=@d0@ d1=@d1@ d2=@d2@ d3=@d3@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vclk CLK 0 pwl(0 0 40p 0 50p {vdd} 100p {vdd} 110p 0 150p 0 160p {clk0*vdd}
 + 300p {clk0*vdd} {300p+tr} {clk1*vdd} 700p {clk1*vdd} {700p+tr} {clk0*vdd})
-vd D 0 pwl(0 0 20p 0 30p {d0*vdd} 300p {d0*vdd} {300p+tr} {d1*vdd} 700p {d1*vdd} {700p+tr} {d0*vdd})
+vd D 0 pwl(0 0 20p 0 30p {d0*vdd} 300p {d0*vdd} {300p+tr} {d1*vdd} 450p {d1*vdd} {450p+tr} {d2*vdd}
++ 700p {d2*vdd} {700p+tr} {d3*vdd})
 cl QN 0 @cload@
 xdut @ports@ @cell@
 

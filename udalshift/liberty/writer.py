@@ -147,26 +147,27 @@ def _leakage(c: CellModel) -> list[str]:
     return [f"    cell_leakage_power : {average};"] + states
 
 
-def _pin_power(c: CellModel, pin: str, where: str) -> list[str]:
-    """The output's arcs hold the whole supply energy of a clock edge that moves the output, so the
-    clock's rise_power is written under the states in which D matches the stored value, and as 0
-    under those in which the edge stores a new one. Exactly one group holds in every state."""
-    energy = {kind: _number(c.pin_power[pin][kind], f"{where}, internal_power {kind}")
-              for kind in ("rise_power", "fall_power")}
-    d, qn = c.data, c.out
-    if pin == c.clock:
-        groups = [(f"({d} & !{qn}) | (!{d} & {qn})", energy["rise_power"], energy["fall_power"]),
-                  (f"({d} & {qn}) | (!{d} & !{qn})", "0", energy["fall_power"])]
-    else:
-        groups = [(None, energy["rise_power"], energy["fall_power"])]
+def _state_when(d: int, stored: int, c: CellModel) -> str:
+    """One state of D and the stored value, on D and the output (QN is the inverse of the stored)."""
+    return ("" if d else "!") + c.data + " & " + ("!" if stored else "") + c.out
 
+
+def _pin_power(c: CellModel, pin: str, where: str) -> list[str]:
+    """The pin's internal_power groups, each under the when of its states (udalshift.cell.power):
+    the clock's rise_power is measured where D matches the stored value and is 0 where the edge
+    stores a new one, because the output's arcs hold the whole energy of an edge that moves the
+    output. Exactly one group holds in every state."""
     lines = []
-    for when, rise, fall in groups:
+    for group in c.pin_power[pin]:
+        energy = {kind: _number(group[kind], f"{where}, internal_power {kind}")
+                  for kind in ("rise_power", "fall_power")}
         lines.append("      internal_power () {")
-        if when is not None:
+        if group["states"] is not None:
+            terms = [_state_when(d, stored, c) for d, stored in group["states"]]
+            when = terms[0] if len(terms) == 1 else " | ".join(f"({t})" for t in terms)
             lines.append(f'        when : "{when}";')
-        lines += [f'        rise_power (scalar) {{ values ("{rise}"); }}',
-                  f'        fall_power (scalar) {{ values ("{fall}"); }}', "      }"]
+        lines += [f'        rise_power (scalar) {{ values ("{energy["rise_power"]}"); }}',
+                  f'        fall_power (scalar) {{ values ("{energy["fall_power"]}"); }}', "      }"]
     return lines
 
 
