@@ -216,7 +216,8 @@ can differ between the two axes.
 
 Charge drawn from the pin's source over each 20 ps edge, over the supply, with the other input held
 low and then high; the larger of the two states is written as rise_capacitance and
-fall_capacitance, and capacitance is the larger of those.
+fall_capacitance, and capacitance is the larger of those. The clock's runs with D moved while the
+clock is high (Internal power) give its falling edge's energy only, not its capacitance.
 
 ## Liberty (udalshift/liberty/)
 
@@ -255,12 +256,22 @@ is drawn from the supply and both inputs, -V*I summed. Written as one leakage_po
 The delay deck integrates the supply current over each measured clock edge's window (the data edge
 lies outside both windows). The output's rise_power and fall_power are that energy less the leakage
 of the state the edge leaves over the window, and less the load's C*V^2 on the rising edge, where
-the supply charges the load. An input's rise_power and fall_power come from the pin deck's windows,
-with the output not switching (the deck stores the held D first, and fails if the output moves), as
-the mean over the other input's two states. The clock's rise_power is written under when
-"(D & !QN) | (!D & QN)", where the edge leaves QN still, and as 0 with the same fall_power under
-"(D & QN) | (!D & !QN)", because the output's arcs already hold the whole energy of an edge that
-moves QN.
+the supply charges the load. D's rise_power and fall_power come from the pin deck's windows, with
+the output not switching (the deck stores the held D first, and fails if the output moves), as the
+mean over the clock's two levels. The clock's figures are kept for each state of D and the stored
+value before the edge. Its rising edge is run with D held at the stored value; where D differs from
+the stored value the rising edge moves QN, and the clock's rise_power there is 0, because the
+output's arcs already hold the whole energy of that edge. Its falling edge is run with D held, and
+again with D moved to the other level at 450 ps while the clock is high, so that the falling edge
+opens the master latch onto a value other than the stored one. The two states with D at the stored
+value, when "(D & !QN) | (!D & QN)", and the two with D moved, "(D & QN) | (!D & !QN)", are each
+written as one group with the pair's mean while that mean lies within clock_power_pct (5%, the
+brief's bound on a value against a direct run) of each state's own rise_power and fall_power, and
+as one group per state otherwise. In the samples (make samples at 4f05c6a) the pair with D at the
+stored value is one group: rise_power 0.4825 fJ and fall_power 0.719 fJ at tt_25c, 0.4844 and
+0.7085 fJ at eol_125c. The moved pair is written per state, rise_power 0 and fall_power 1.0006 fJ
+under "D & QN" (stored 0, D 1) and 1.1525 fJ under "!D & !QN" (stored 1, D 0) at tt_25c, 0.9876
+and 1.1439 fJ at eol_125c.
 
 ## Sensitivity and sigma (udalshift/cell/sensitivity.py, decks/constraint_points.sp)
 

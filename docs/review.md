@@ -94,3 +94,4 @@ Rows are added as each finding is fixed.
 | DR27 | check constraints derived make lib's own growth points and read its searches from the cache, so it could not fail | growth searches refinement points (log midpoints, udalshift/cell/offgrid.py) and records every point make lib searched per table (build/SCOPE/searches/); check constraints and check sigma judge at two fifths and three fifths of the log span with searches of their own, and fail on a point on the index or in the record: tests/test_left_out_tables.py::test_growth_never_asks_for_a_gate_point, tests/test_check_constraints.py::test_a_gate_point_in_the_record_of_searches_fails, ::test_a_point_on_the_grid_fails, tests/test_offgrid.py::test_gate_points_of_a_two_axis_table, ::test_no_gate_point_is_a_refinement_point_of_the_same_table, tests/test_check_sigma.py::test_a_constraint_point_in_the_record_of_searches_fails |
 | DR29 | a setup or hold table left out by growth stopped make lib at eol_125c | the sensitivities, the sigma tables, check sigma, the Verilog model and the Liberty comment take their tables from the written model: tests/test_left_out_tables.py::test_a_setup_table_left_out_at_end_of_life_leaves_make_lib_and_check_sigma_whole, ::test_a_listed_table_is_characterised_and_recorded_but_not_written, tests/test_sensitivity.py::test_a_table_the_model_does_not_hold_gets_no_sigma, tests/test_check_sigma.py::test_a_setup_table_left_out_needs_no_sigma, tests/test_verilog.py::test_a_table_left_out_gives_no_figure |
 | DR30 | the sigma grid grown by a slew written into the configuration after the check missed at its own point, a threshold that spent a third of the check's band, and an 80/160 ps tie | [characterise.sigma.grown] is gone and refused; each constraint sigma table grows on its own refinement points where the interpolated sigma differs from the sigma computed there by more than a third of a standard error of check sigma, ties to the upper kit point (udalshift/cell/sensitivity.py, run; growth.split): tests/test_sensitivity.py::test_the_threshold_at_100_samples_is_a_third_of_a_standard_error, ::test_the_rule_at_and_just_past_its_threshold, ::test_a_table_nearly_linear_in_log_slew_keeps_its_grid_and_one_curved_grows, ::test_a_tie_between_two_kit_slews_goes_to_the_upper, ::test_a_table_that_misses_after_the_stated_rounds_is_left_out; tests/test_config.py::test_the_stated_sigma_growth_of_before_is_refused |
+| issue 40 | CLK fall_power after D moved with CLK high written as with D held, 28 to 40% low | the pin deck runs that edge; a state more than 5% from its pair's mean gets its own when group: tests/test_clock_edge_power.py::test_a_falling_clock_edge_sums_as_the_run |
