@@ -33,7 +33,6 @@ def pin(c: Corner, cfg: dict, name: str, slew_ps: float, cload_ff: float) -> dic
     rise, fall, energy = [], [], []
     for state in STATES[name]:
         clk = state.get("clk")
-        d = state.get("d")
         moved = state.get("moved", False)
         levels = _d_levels(name, state)
         values = deck_values(c, cfg["characterise"]["tmax_ps"])

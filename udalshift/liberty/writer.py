@@ -125,10 +125,14 @@ def _sigma(c: CellModel, key, kind: str, templates: dict, pad: str, where: str) 
                   index_2, c.sigma[key], pad, where, (SIGMA_TYPE,))
 
 
+def _state_when(d: int, stored: int, c: CellModel) -> str:
+    """D and the stored value as a Liberty condition. The output pin is the inverse of the stored."""
+    return ("" if d else "!") + c.data + " & " + ("!" if stored else "") + c.out
+
+
 def _when(clk: int, d: int, q: int, c: CellModel) -> str:
-    """A state as a Liberty condition. The output pin is the inverse of the stored value q."""
-    return " & ".join([("" if clk else "!") + c.clock, ("" if d else "!") + c.data,
-                       ("!" if q else "") + c.out])
+    """A state as a Liberty condition, the clock's level first."""
+    return ("" if clk else "!") + c.clock + " & " + _state_when(d, q, c)
 
 
 def _leakage(c: CellModel) -> list[str]:
@@ -145,11 +149,6 @@ def _leakage(c: CellModel) -> list[str]:
 
     average = _number(total / len(c.leakage), f"cell {c.name}, cell_leakage_power")
     return [f"    cell_leakage_power : {average};"] + states
-
-
-def _state_when(d: int, stored: int, c: CellModel) -> str:
-    """One state of D and the stored value, on D and the output (QN is the inverse of the stored)."""
-    return ("" if d else "!") + c.data + " & " + ("!" if stored else "") + c.out
 
 
 def _pin_power(c: CellModel, pin: str, where: str) -> list[str]:
