@@ -29,6 +29,7 @@ copies of the latest run's reports.
 | 2026-12-21 | 894adfa | 8 | 87.1 | 4,836 decks (32,229 analyses), 60.8 min on 8 jobs | 216 decks (216 analyses) | 324 decks (324 analyses) of its own | 3,344 decks (6,359 analyses), 16.85 min | 2 decks | the last run of issue 20's commits, from its closing note: both signoff runs SIGNOFF PASS with both faults caught, every own check PASS with the same figures as a8504a7, 1,457 tests passed |
 | 2026-12-21 | fb389fc | 8 | 59.0 | 4,525 decks (27,092 analyses: 1,878 the characterisation with its refinement points, 25,214 the sensitivities), 39.52 min on 8 jobs, 686 analyses a minute | 216 decks (216 analyses), 0.46 and 0.24 min | 315 decks (315 analyses) of its own, 0.41 min | 3,660 decks (7,479 analyses), 14.04 min | 2 decks, 0.11 min | the brief's area law at eol_125c: both signoff runs SIGNOFF PASS with both faults caught, check constraints 24 of 24 points at each corner, check sigma 62 of 62 points of the written tables with two tables left out, 1,465 tests passed; studies/sigma_draws.py's first form ran at 3 jobs beside about 17 minutes of make lib |
 | 2026-12-22 | ffd002b | 8 | 31.7 | 4,525 decks (27,092 analyses), 19.33 min on 8 jobs, 1,402 analyses a minute | 216 decks (216 analyses), 0.36 and 0.18 min | 315 decks (315 analyses) of its own, 0.24 min | 3,660 decks (7,479 analyses), 8.57 min | 2 decks, 0.07 min | check sigma by control variate (issue 39): both signoff runs SIGNOFF PASS with both faults caught, check constraints 24 of 24 points at each corner, check sigma 83 of 83 points with hold_rising ocv_sigma_fall_constraint and ocv_sigma_rise_transition written again, 1,508 tests passed; the same analyses as fb389fc in 54% of its time (that run had a study at 3 jobs beside part of make lib, this one nothing) |
+| 2026-12-22 | 2453e6b | 8 | 32.7 | 4,529 decks (27,096 analyses), 20.75 min on 8 jobs, 1,306 analyses a minute | 216 decks (216 analyses), 0.35 and 0.17 min | 315 decks (315 analyses) of its own, 0.23 min | 3,660 decks (7,479 analyses), 8.12 min | 2 decks, 0.08 min | the clock's falling edge after D moved while the clock was high, written per state (issue 40): the four decks more than ffd002b are those runs of the pin deck; both signoff runs SIGNOFF PASS with both faults caught and each rebuilt library (tt_25c, eol_125c) equal to its committed sample, check constraints 24 of 24 points at each corner, check sigma 83 of 83 points, check paths and check map PASS with the figures of ffd002b, 1,531 tests passed |
 
 With KLU in every deck (the runs of 4901c9d and 7529d23), `make lib` ran the same 3,515 analyses in
 6.97 and 9.26 min, against 9.14 and 6.89 min for the last two Sparse runs on 8 cores (443b1ab and
