@@ -93,24 +93,32 @@ def liberty_energy(corner: str, slew: float, load: float, levels: dict, output: 
 
 # DIRECT RUN
 
-def run_energy(cfg: dict, build, corner: str, slew: float, load: float, d0: int, d1: int) -> float:
-    """Supply energy (fJ) of the rising clock edge of tests/cases/clock_edge_energy.sp, less the
-    leakage over its window and, when QN rises, less the load's C*V^2."""
+def edge_energy(cfg: dict, build, case: str, corner: str, slew: float, load: float, d0: int, d1: int,
+                stored_after: int) -> tuple:
+    """Supply energy (fJ) of the measured clock edge of one deck of tests/cases, less the leakage
+    current over its window, and the corner's supply; QN must be the inverse of d0 before the edge
+    and of stored_after after it."""
     c = netlist.prepare(cfg, CELL, corner, build)
     values = netlist.deck_values(c, cfg["characterise"]["tmax_ps"])
     values.update(clock="CLK", data="D", out="QN", slew=f"{slew}e-12", cload=f"{load}e-15", d0=d0, d1=d1)
-    deck = spice.fill((CASES / "clock_edge_energy.sp").read_text(), values)
+    deck = spice.fill((CASES / case).read_text(), values)
     v = spice.run(deck, c.files, c.osdi, build=build,
                   expect=["out_before", "out_after", "q_edge", "i_quiet", "window"])["values"]
 
     # QN is the inverse of the stored D, at a rail before and after the edge
-    for name, stored in (("out_before", d0), ("out_after", d1)):
+    for name, stored in (("out_before", d0), ("out_after", stored_after)):
         assert abs(v[name] - (1 - stored) * c.vdd) < 0.1 * c.vdd, f"{corner} {name} {v[name]} V"
 
     # the supply's current is negative while it drives current into the cell
-    energy = -c.vdd * (v["q_edge"] - v["i_quiet"] * v["window"]) * 1e15
+    return -c.vdd * (v["q_edge"] - v["i_quiet"] * v["window"]) * 1e15, c.vdd
+
+
+def run_energy(cfg: dict, build, corner: str, slew: float, load: float, d0: int, d1: int) -> float:
+    """Supply energy (fJ) of the rising clock edge of tests/cases/clock_edge_energy.sp, less the
+    leakage over its window (measured after the edge) and, when QN rises, less the load's C*V^2."""
+    energy, vdd = edge_energy(cfg, build, "clock_edge_energy.sp", corner, slew, load, d0, d1, d1)
     if d0 == 1 and d1 == 0:
-        energy -= load * c.vdd ** 2
+        energy -= load * vdd ** 2
     return energy
 
 
@@ -126,19 +134,8 @@ def runs(cfg, tmp_path_factory):
 def fall_energy(cfg: dict, build, corner: str, d0: int, d1: int) -> float:
     """Supply energy (fJ) of the falling clock edge of tests/cases/clock_fall_energy.sp, after a
     rising edge that stores d0 and D's move to d1 with the clock high, less the leakage current
-    before the edge over its window."""
-    c = netlist.prepare(cfg, CELL, corner, build)
-    values = netlist.deck_values(c, cfg["characterise"]["tmax_ps"])
-    values.update(clock="CLK", data="D", out="QN", slew=f"{FALL_SLEW}e-12", cload=f"{FALL_LOAD}e-15",
-                  d0=d0, d1=d1)
-    deck = spice.fill((CASES / "clock_fall_energy.sp").read_text(), values)
-    v = spice.run(deck, c.files, c.osdi, build=build,
-                  expect=["out_before", "out_after", "q_edge", "i_quiet", "window"])["values"]
-
-    # the falling clock edge leaves QN at the inverse of the stored d0
-    for name in ("out_before", "out_after"):
-        assert abs(v[name] - (1 - d0) * c.vdd) < 0.1 * c.vdd, f"{corner} {name} {v[name]} V"
-    return -c.vdd * (v["q_edge"] - v["i_quiet"] * v["window"]) * 1e15
+    before the edge over its window; the falling edge leaves the stored d0."""
+    return edge_energy(cfg, build, "clock_fall_energy.sp", corner, FALL_SLEW, FALL_LOAD, d0, d1, d0)[0]
 
 
 @pytest.fixture(scope="module")

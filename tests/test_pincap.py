@@ -60,11 +60,9 @@ def test_output_that_moves_fails(tmp_path, cfg, monkeypatch, out, ok):
             pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)
 
 
-def test_clock_deck_moves_d_while_the_clock_is_high(tmp_path, cfg, monkeypatch):
-    """The clock's decks hold D at each level, and move it to the other level while the clock is
-    high; a moved deck gives only its falling clock edge, from the state (clk 1, D moved, stored),
-    and its charges (here twice the held deck's) do not enter the capacitance."""
-    decks = []
+def recorded(monkeypatch, decks: list, moved_charge: float = 1.0) -> None:
+    """spice.run as fake_run answers it, keeping each deck in decks; a deck in which D moves at
+    450 ps (d2 other than d0) has its charges times moved_charge."""
     fake_run(monkeypatch, {0: (0.60, 0.50), 1: (0.45, 0.55)})
     answer = spice.run
 
@@ -72,12 +70,23 @@ def test_clock_deck_moves_d_while_the_clock_is_high(tmp_path, cfg, monkeypatch):
         decks.append(deck)
         got = answer(deck, *args, **kwargs)
         if re.search(r"\bd0=(\d)", deck).group(1) != re.search(r"\bd2=(\d)", deck).group(1):
-            got["values"] = {k: 2 * v if k.startswith("q_") else v for k, v in got["values"].items()}
+            got["values"] = {k: moved_charge * v if k.startswith("q_") else v for k, v in got["values"].items()}
         return got
     monkeypatch.setattr(spice, "run", run)
+
+
+def d_levels(decks: list) -> set:
+    return {tuple(int(re.search(rf"\bd{i}=(\d)", deck).group(1)) for i in range(4)) for deck in decks}
+
+
+def test_clock_deck_moves_d_while_the_clock_is_high(tmp_path, cfg, monkeypatch):
+    """The clock's decks hold D at each level, and move it to the other level while the clock is
+    high; a moved deck gives only its falling clock edge, from the state (clk 1, D moved, stored),
+    and its charges (here twice the held deck's) do not enter the capacitance."""
+    decks = []
+    recorded(monkeypatch, decks, moved_charge=2.0)
     got = pincap.pin(corner(tmp_path), cfg, "CLK", 20.0, 1.44)
-    levels = {tuple(int(re.search(rf"\bd{i}=(\d)", deck).group(1)) for i in range(4)) for deck in decks}
-    assert levels == {(0, 0, 0, 0), (1, 1, 1, 1), (0, 0, 1, 1), (1, 1, 0, 0)}
+    assert d_levels(decks) == {(0, 0, 0, 0), (1, 1, 1, 1), (0, 0, 1, 1), (1, 1, 0, 0)}
     edges = sorted((e["edge"], e["before"], e["after"]) for e in got["energy"])
     assert edges == sorted([("rise", (0, 0, 0), (1, 0, 0)), ("rise", (0, 1, 1), (1, 1, 1)),
                             ("fall", (1, 0, 0), (0, 0, 0)), ("fall", (1, 1, 1), (0, 1, 1)),
@@ -90,12 +99,9 @@ def test_clock_deck_moves_d_while_the_clock_is_high(tmp_path, cfg, monkeypatch):
 
 def test_data_deck_moves_d_once_each_way(tmp_path, cfg, monkeypatch):
     decks = []
-    fake_run(monkeypatch, {0: (0.60, 0.50), 1: (0.45, 0.55)})
-    answer = spice.run
-    monkeypatch.setattr(spice, "run", lambda deck, *a, **k: decks.append(deck) or answer(deck, *a, **k))
+    recorded(monkeypatch, decks)
     got = pincap.pin(corner(tmp_path), cfg, "D", 20.0, 1.44)
-    levels = {tuple(int(re.search(rf"\bd{i}=(\d)", deck).group(1)) for i in range(4)) for deck in decks}
-    assert levels == {(0, 1, 1, 0)}
+    assert d_levels(decks) == {(0, 1, 1, 0)}
     edges = sorted((e["edge"], e["before"], e["after"]) for e in got["energy"])
     assert edges == sorted([("rise", (0, 0, 0), (0, 1, 0)), ("fall", (0, 1, 0), (0, 0, 0)),
                             ("rise", (1, 0, 0), (1, 1, 0)), ("fall", (1, 1, 0), (1, 0, 0))])
